@@ -1,0 +1,51 @@
+VENV := .venv
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/swgm_mixer.toml
+
+.PHONY: all venv netlist devices layout ringcheck signoff test tran clean
+
+all: signoff
+
+# PYTHON
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+# SCHEMATIC
+netlist: build/xschem/swgm_core.spice
+build/xschem/%.spice: xschem/%.sch
+	mkdir -p $(HOME)/.xschem build/xschem
+	rm -f $@
+	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -n -s -q -x -o build/xschem $< > build/xschem/$*.log 2>&1
+	grep -q '^\.subckt $* ' $@
+
+# LAYOUT
+devices: venv
+	$(PY) -m ilmos.layout.devices --out build/devices
+
+layout: devices
+	$(PY) -m ilmos.layout.swgm_core --devices build/devices --out build/gds/swgm_core.gds \
+	    --report build/layout/swgm_core_layout.md
+
+ringcheck: venv
+	$(PY) -m ilmos.rules.guard_ring build/gds/swgm_core.gds
+
+# SIGN-OFF
+signoff: netlist layout
+	signoff run $(CONFIG)
+
+# TESTS
+test: venv netlist devices
+	$(PY) -m pytest -q
+
+# BENCHES
+tran: venv netlist
+	bash benches/run_core_tran.sh
+
+clean:
+	rm -rf build

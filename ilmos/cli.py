@@ -1,0 +1,22 @@
+import sys
+
+from ilmos.layout import devices, swgm_core
+from ilmos.rules import guard_ring
+
+COMMANDS = {
+    "devices": devices.main,
+    "layout": swgm_core.main,
+    "guard-ring": guard_ring.main,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: ilmos {{{','.join(COMMANDS)}}} [options]", file=sys.stderr)
+        return 2
+    return COMMANDS[argv[0]](argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,350 @@
+"""Placement and wiring of the mixer core, from the Magic device cells."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ilmos.design import DEFAULT, load_sizes
+from ilmos.layout import report
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+
+# RULES
+CONT_SIZE, CONT_SPACE = 0.16, 0.20
+VIA_SIZE, VIA_SPACE = 0.19, 0.22
+VIA_ENCLOSURE = 0.06
+STRIP_PITCH = 0.51
+STRAP_OVERHANG = 0.3                 # Metal3 past the outer strip, for the via2 endcap
+BAR_INNER = 2.62                     # inner edge of the generator's gate bar
+
+# FLOORPLAN (um)
+UNIT_PITCH = 4.8
+DUMMY_GAP = 0.42                     # Activ to Activ, as between units
+ROW_Y = (0.0, -8.0)
+TAIL_X = -35.0
+TAIL_Y = {"A": 1.6, "B": -7.6}
+STRAP_Y = {"IFP": 1.8, "XA": 0.6, "XB": -0.6, "IFN": -1.8}
+STRAP_HALF = 0.4
+BUS = (3.2, 3.7)                     # gate bus, above the row for RFP, mirrored for RFN
+COLUMN_X = {"XA": -29.5, "XB": -28.0, "RFP": -26.5, "RFN": -25.0, "IFP": 25.0, "IFN": 26.5}
+COLUMN_HALF = 0.5
+TAP_WIDTH = 0.5
+NTAP_INNER = (-40.1, -11.5, 21.6, 5.1)     # left, bottom, right, top
+NWELL_MARGIN = 0.4
+PTAP_GAP = 0.6
+PSD_MARGIN = 0.2
+LOAD_X = {"IFP": 30.0, "IFN": 33.0}
+LOAD_LINK_Y = {"IFP": (-3.2, -2.6), "IFN": (-4.6, -4.0)}
+STUB_END = {"LOA": 8.0, "LOB": -14.5}
+STUB_HALF = 0.665                    # covers the gate-contact pads of three strips
+
+# Row order for a common centroid of M1, M2, M4 and M5
+ROWS = (("M1", "M2", "M4", "M5", "M5", "M4", "M2", "M1"),
+        ("M5", "M4", "M2", "M1", "M1", "M2", "M4", "M5"))
+NETS = {  # gate, source, drain
+    "M1": ("RFP", "XA", "IFP"),
+    "M2": ("RFN", "XA", "IFN"),
+    "M4": ("RFN", "XB", "IFP"),
+    "M5": ("RFP", "XB", "IFN"),
+}
+
+
+class Drawer:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, left, bottom, right, top):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+
+    def metal(self, level, left, bottom, right, top):
+        self.box(METAL[level], left, bottom, right, top)
+
+    def via_array(self, level, left, bottom, right, top):
+        """Fill the overlap box with vias between level and level + 1."""
+        left, bottom = left + VIA_ENCLOSURE, bottom + VIA_ENCLOSURE
+        right, top = right - VIA_ENCLOSURE, top - VIA_ENCLOSURE
+        pitch = VIA_SIZE + VIA_SPACE
+        columns = int((right - left - VIA_SIZE) / pitch + 1e-6) + 1
+        rows = int((top - bottom - VIA_SIZE) / pitch + 1e-6) + 1
+        if right - left < VIA_SIZE - 1e-6 or top - bottom < VIA_SIZE - 1e-6:
+            raise ValueError(f"no room for via{level} in {left, bottom, right, top}")
+        x0 = (left + right) / 2 - ((columns - 1) * pitch + VIA_SIZE) / 2
+        y0 = (bottom + top) / 2 - ((rows - 1) * pitch + VIA_SIZE) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
+                self.box(VIA[level], x, y, x + VIA_SIZE, y + VIA_SIZE)
+
+    def stack(self, low, high, left, bottom, right, top):
+        """Metal from level low to high over one box, with vias between."""
+        for level in range(low, high + 1):
+            self.metal(level, left, bottom, right, top)
+        for level in range(low, high):
+            self.via_array(level, left, bottom, right, top)
+
+    def label(self, level, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[level])).insert(db.DText(text, x, y))
+
+    def tap_ring(self, inner, width):
+        """Activ, contacts and Metal1 of a closed tie ring; returns its outer edge."""
+        left, bottom, right, top = inner
+        outer = (left - width, bottom - width, right + width, top + width)
+        sides = [
+            (outer[0], outer[1], outer[2], bottom),     # bottom
+            (outer[0], top, outer[2], outer[3]),        # top
+            (outer[0], bottom, left, top),              # left
+            (right, bottom, outer[2], top),             # right
+        ]
+        for side in sides:
+            self.box(ACTIV, *side)
+            self.metal(1, *side)
+        pitch = CONT_SIZE + CONT_SPACE
+        middle = width / 2
+        for start, end, fixed, horizontal in (
+                (outer[0], outer[2], bottom - middle, True),
+                (outer[0], outer[2], top + middle, True),
+                (bottom + 0.1, top - 0.1, left - middle, False),
+                (bottom + 0.1, top - 0.1, right + middle, False)):
+            count = int((end - start - 0.3 - CONT_SIZE) / pitch) + 1
+            first = (start + end) / 2 - ((count - 1) * pitch + CONT_SIZE) / 2
+            for k in range(count):
+                a = round(first + k * pitch, 3)
+                b = round(fixed - CONT_SIZE / 2, 3)
+                if horizontal:
+                    self.box(CONT, a, b, a + CONT_SIZE, b + CONT_SIZE)
+                else:
+                    self.box(CONT, b, a, b + CONT_SIZE, a + CONT_SIZE)
+        return outer
+
+
+def read_devices(layout, device_dir):
+    cells = {}
+    for name in ("pair_unit", "pair_dummy", "tail", "load"):
+        path = Path(device_dir) / f"{name}.gds"
+        if not path.is_file():
+            raise FileNotFoundError(f"device cell {path} is missing (run make devices)")
+        layout.read(str(path))
+        cell = layout.cell(name)
+        if cell is None:
+            raise ValueError(f"{path} holds no cell {name}")
+        cells[name] = cell
+    return cells
+
+
+def activ_half(layout, cell):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).bbox().to_dtype(layout.dbu).width() / 2
+
+
+def psd_half(layout, cell):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*PSD))).bbox().to_dtype(layout.dbu).width() / 2
+
+
+def strip_offsets(fingers):
+    """Centres of the source/drain strips of a generated device, left to right."""
+    return [(k - fingers / 2) * STRIP_PITCH for k in range(fingers + 1)]
+
+
+def draw_quad(layout, cells, sizes):
+    quad = layout.create_cell("swgm_core_quad")
+    draw = Drawer(layout, quad)
+    fingers = sizes.unit_fingers
+    strips = strip_offsets(fingers)
+    half_bar = strips[-1]
+    units = len(ROWS[0])
+    dummy_offset = (activ_half(layout, cells["pair_unit"]) + DUMMY_GAP
+                    + activ_half(layout, cells["pair_dummy"]))
+    placed = []
+
+    for row, y in zip(ROWS, ROW_Y):
+        xs = [(k - (units - 1) / 2) * UNIT_PITCH for k in range(units)]
+        for name, x in zip(row, xs):
+            quad.insert(db.DCellInstArray(cells["pair_unit"].cell_index(), db.DTrans(x, y)))
+            gate, source, drain = NETS[name]
+            for index, offset in enumerate(strips):
+                net = drain if index % 2 == 0 else source
+                centre = y + STRAP_Y[net]
+                draw.via_array(2, x + offset - 0.1 - VIA_ENCLOSURE + 0.005, centre - STRAP_HALF,
+                               x + offset + 0.1 + VIA_ENCLOSURE - 0.005, centre + STRAP_HALF)
+            # gate link from the generator's bar to the bus of its net
+            if gate == "RFP":
+                draw.metal(2, x - half_bar, y + BAR_INNER, x + half_bar, y + BUS[0])
+            else:
+                draw.metal(2, x - half_bar, y - BUS[0], x + half_bar, y - BAR_INNER)
+            placed.append((name, x, y))
+
+        left_dummy = xs[0] - dummy_offset
+        right_dummy = xs[-1] + dummy_offset
+        for x in (left_dummy, right_dummy):
+            quad.insert(db.DCellInstArray(cells["pair_dummy"].cell_index(), db.DTrans(x, y)))
+            draw.metal(1, x - 0.64, y - 2.825, x + 0.64, y + 2.825)
+            placed.append(("dummy", x, y))
+
+        # one implant over the row, so that no pSD notch is left between units
+        dummy_psd = psd_half(layout, cells["pair_dummy"])
+        draw.box(PSD, left_dummy - dummy_psd, y - 2.8, right_dummy + dummy_psd, y + 2.8)
+
+        span = (xs[0] - half_bar - STRAP_OVERHANG, xs[-1] + half_bar + STRAP_OVERHANG)
+        draw.metal(2, span[0], y + BUS[0], span[1], y + BUS[1])
+        draw.metal(2, span[0], y - BUS[1], span[1], y - BUS[0])
+        for net, centre in STRAP_Y.items():
+            draw.metal(3, span[0], y + centre - STRAP_HALF, span[1], y + centre + STRAP_HALF)
+    return quad, placed, (left_dummy, right_dummy)
+
+
+def build(device_dir, sizes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = read_devices(layout, device_dir)
+    quad, placed, dummy_x = draw_quad(layout, cells, sizes)
+
+    top = layout.create_cell("swgm_core")
+    draw = Drawer(layout, top)
+    top.insert(db.DCellInstArray(quad.cell_index(), db.DTrans()))
+    half_bar = strip_offsets(sizes.unit_fingers)[-1]
+    quad_left = -((len(ROWS[0]) - 1) / 2 * UNIT_PITCH + half_bar)
+    quad_right = -quad_left
+
+    # TAILS
+    tail_strips = strip_offsets(sizes.tail.fingers)
+    tail_half = tail_strips[-1]
+    tail_net = {"A": "XA", "B": "XB"}
+    tail_row = {"A": ROW_Y[0], "B": ROW_Y[1]}
+    for side, y in TAIL_Y.items():
+        top.insert(db.DCellInstArray(cells["tail"].cell_index(), db.DTrans(TAIL_X, y)))
+        placed.append(("M3" if side == "A" else "M6", TAIL_X, y))
+        strap = tail_row[side] + STRAP_Y[tail_net[side]]
+        vdd = (y + 0.6, y + 1.8)
+        for index, offset in enumerate(tail_strips):
+            x = TAIL_X + offset
+            if index % 2:
+                draw.via_array(2, x - 0.155, strap - STRAP_HALF, x + 0.155, strap + STRAP_HALF)
+            else:
+                draw.via_array(2, x - 0.155, vdd[0], x + 0.155, vdd[1])
+        # the tail strap runs on into the quad row that it feeds
+        draw.metal(3, TAIL_X - tail_half - STRAP_OVERHANG, strap - STRAP_HALF, quad_left,
+                   strap + STRAP_HALF)
+        ring_left = NTAP_INNER[0] - TAP_WIDTH
+        draw.metal(3, ring_left, vdd[0], TAIL_X + tail_half + STRAP_OVERHANG, vdd[1])
+        draw.metal(2, ring_left, vdd[0], NTAP_INNER[0], vdd[1])
+        draw.via_array(2, ring_left, vdd[0], NTAP_INNER[0], vdd[1])
+        draw.via_array(1, ring_left, vdd[0], NTAP_INNER[0], vdd[1])
+
+    # tail gates out over the rings as LO pins
+    draw.metal(2, TAIL_X - STUB_HALF, TAIL_Y["A"] + BAR_INNER, TAIL_X + STUB_HALF, STUB_END["LOA"])
+    draw.metal(2, TAIL_X - STUB_HALF, STUB_END["LOB"], TAIL_X + STUB_HALF, TAIL_Y["B"] - BAR_INNER)
+
+    # QUAD STRAPS OUT TO THE COLUMNS
+    for y in ROW_Y:
+        for net in ("XA", "XB"):
+            centre = y + STRAP_Y[net]
+            draw.metal(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF, quad_left,
+                       centre + STRAP_HALF)
+            draw.via_array(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF,
+                           COLUMN_X[net] + COLUMN_HALF, centre + STRAP_HALF)
+        for net in ("IFP", "IFN"):
+            centre = y + STRAP_Y[net]
+            draw.metal(3, quad_right, centre - STRAP_HALF, COLUMN_X[net] + COLUMN_HALF,
+                       centre + STRAP_HALF)
+            draw.via_array(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF,
+                           COLUMN_X[net] + COLUMN_HALF, centre + STRAP_HALF)
+        for net, (low, high) in (("RFP", (y + BUS[0], y + BUS[1])),
+                                 ("RFN", (y - BUS[1], y - BUS[0]))):
+            column = COLUMN_X[net]
+            draw.metal(2, column - COLUMN_HALF, low, quad_left, high)
+            draw.metal(3, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
+            draw.via_array(2, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
+            draw.via_array(3, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
+
+    spans = {"XA": (ROW_Y[1] + STRAP_Y["XA"], ROW_Y[0] + STRAP_Y["XA"]),
+             "XB": (ROW_Y[1] + STRAP_Y["XB"], ROW_Y[0] + STRAP_Y["XB"]),
+             "RFP": (ROW_Y[1] + BUS[0], ROW_Y[0] + BUS[1]),
+             "RFN": (ROW_Y[1] - BUS[1], ROW_Y[0] - BUS[0]),
+             "IFP": (ROW_Y[1] + STRAP_Y["IFP"], ROW_Y[0] + STRAP_Y["IFP"]),
+             "IFN": (ROW_Y[1] + STRAP_Y["IFN"], ROW_Y[0] + STRAP_Y["IFN"])}
+    for net, (low, high) in spans.items():
+        x = COLUMN_X[net]
+        draw.metal(4, x - COLUMN_HALF, low - STRAP_HALF, x + COLUMN_HALF, high + STRAP_HALF)
+
+    # DUMMIES TO THE N-WELL TIE RING
+    for row, y in enumerate(ROW_Y):
+        for x in dummy_x:
+            if row == 0:
+                draw.metal(1, x - 0.64, y + 2.825, x + 0.64, NTAP_INNER[3])
+            else:
+                draw.metal(1, x - 0.64, NTAP_INNER[1], x + 0.64, y - 2.825)
+
+    # RINGS
+    ntap_outer = draw.tap_ring(NTAP_INNER, TAP_WIDTH)
+    well = (ntap_outer[0] - NWELL_MARGIN, ntap_outer[1] - NWELL_MARGIN,
+            ntap_outer[2] + NWELL_MARGIN, ntap_outer[3] + NWELL_MARGIN)
+    draw.box(NWELL, *well)
+    ptap_inner = (well[0] - PTAP_GAP, well[1] - PTAP_GAP, well[2] + PTAP_GAP, well[3] + PTAP_GAP)
+    ptap_outer = draw.tap_ring(ptap_inner, TAP_WIDTH)
+    psd_in = [ptap_inner[0] + PSD_MARGIN, ptap_inner[1] + PSD_MARGIN,
+              ptap_inner[2] - PSD_MARGIN, ptap_inner[3] - PSD_MARGIN]
+    psd_out = [ptap_outer[0] - PSD_MARGIN, ptap_outer[1] - PSD_MARGIN,
+               ptap_outer[2] + PSD_MARGIN, ptap_outer[3] + PSD_MARGIN]
+    ring = db.Region(db.DBox(*psd_out).to_itype(layout.dbu)) - db.Region(
+        db.DBox(*psd_in).to_itype(layout.dbu))
+    top.shapes(layout.layer(*PSD)).insert(ring)
+
+    # LOADS
+    for net, x in LOAD_X.items():
+        low, high = LOAD_LINK_Y[net]
+        y = (low + high) / 2 - 2.225
+        top.insert(db.DCellInstArray(cells["load"].cell_index(), db.DTrans(x, y)))
+        placed.append(("RL1" if net == "IFP" else "RL2", x, y))
+        column = COLUMN_X[net]
+        draw.metal(3, column - COLUMN_HALF, low, x + 0.93, high)
+        draw.via_array(3, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
+        draw.via_array(2, x - 0.93, y + 2.04, x + 0.93, y + 2.41)
+        draw.metal(2, x - 0.5, ptap_outer[1], x + 0.5, y - 2.04)
+    draw.metal(2, ptap_inner[2], ptap_outer[1], LOAD_X["IFN"] + 0.5, ptap_inner[1])
+    draw.via_array(1, ptap_inner[2], ptap_outer[1], ptap_outer[2], ptap_inner[1])
+
+    # PORT LABELS
+    middle = (ROW_Y[0] + ROW_Y[1]) / 2
+    for net in ("XA", "XB", "RFP", "RFN", "IFP", "IFN"):
+        draw.label(4, net, COLUMN_X[net], spans[net][0])
+    draw.label(2, "LOA", TAIL_X, STUB_END["LOA"] - 0.3)
+    draw.label(2, "LOB", TAIL_X, STUB_END["LOB"] + 0.3)
+    draw.label(1, "VDD", NTAP_INNER[0] - TAP_WIDTH / 2, middle)
+    draw.label(1, "VSS", ptap_inner[0] - TAP_WIDTH / 2, middle)
+    return layout, top, placed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sizes", default=str(DEFAULT))
+    parser.add_argument("--devices", default="build/devices")
+    parser.add_argument("--out", default="build/gds/swgm_core.gds")
+    parser.add_argument("--report", default="build/layout/swgm_core_layout.md")
+    args = parser.parse_args(argv)
+    try:
+        sizes = load_sizes(args.sizes)
+        layout, top, placed = build(args.devices, sizes)
+    except (OSError, ValueError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.out)
+    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.report).write_text(report.render(layout, top, placed, sizes, args.devices))
+    box = top.dbbox()
+    print(f"{args.out}: {box.width():.2f} x {box.height():.2f} um, {len(placed)} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+# ILMOS
+
+ILMOS designs analog and RF blocks on IHP SG13G2 and contains the Python sizing
+tool that designs them. It turns a specification table into device sizes, xschem
+schematics and klayout.db layouts, and hands the result to `signoff`. The first
+block is a current-source-switched, switched-gm down-conversion mixer with pMOS
+transconductors at 1.2 V (`swgm_mixer`). Its core (`swgm_core`) is drawn at a
+first-cut sizing. The bias, the LO driver and the sizing tool itself are not
+built yet, and `signoff/pending` lists everything that is still open.
+
+## Use
+
+On a fresh machine, from the repository root:
+
+    make          # netlist, device cells, layout and sign-off of the default design
+    make test     # the tests
+
+`make` builds the core from `design/swgm_core.toml` and runs
+`signoff run signoff/swgm_mixer.toml`. Only a last line of `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list, so the design is not signed off yet.
+
+Other targets are `make netlist`, `make devices`, `make layout`, `make ringcheck`
+(the guard-ring rule check on the built layout) and `make tran` (the first-cut
+transient of the core schematic). Everything is written under `build/`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, specification rows, faults); it must be on PATH |
+| xschem | netlisting the schematics in batch, with the PDK's xschemrc |
+| ngspice | every bench |
+| Magic | the device cells, from the PDK's generators; extraction inside `signoff` |
+| KLayout | placement and wiring (klayout.db), the guard-ring rule check, DRC inside `signoff` |
+| netgen | LVS inside `signoff` |
+
+The PDK is ihp-sg13g2 under `$PDK_ROOT` (default `/opt/pdk`). The Python
+packages are numpy, scipy, pandas, jinja2, spicelib, klayout and pytest. All of
+them are served by PyPI as named, and `make` installs them into `.venv` inside
+the clone.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `ilmos/` | the package: device generation, placement, layout report, rule checks |
+| `design/` | the sizing file |
+| `xschem/` | schematics |
+| `benches/` | ngspice benches and their post scripts |
+| `signoff/` | sign-off configuration, the specification's limits, the pending list |
+| `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted faults |
+| `doc/` | design notes, the review table and the generated layout report |
