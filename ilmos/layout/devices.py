@@ -29,7 +29,9 @@ def magicrc():
 def device_table(sizes):
     """Cell name, generator and parameters of every device cell."""
     pair, tail = sizes.pair, sizes.tail
-    mos = "guard 0 doports 0 conn_gates 1"
+    # Source and drain strips are left in Metal1 and tapped only under their own
+    # strap, so the full-height Metal2 strips do not add to the tail capacitance.
+    mos = "guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0"
     return [
         ("pair_unit", "sg13_lv_pmos",
          f"w {pair.w_finger_um} l {pair.l_um} nf {sizes.unit_fingers} {mos}"),

@@ -24,6 +24,7 @@ CONT_SIZE, CONT_SPACE = 0.16, 0.20
 VIA_SIZE, VIA_SPACE = 0.19, 0.22
 VIA_ENCLOSURE = 0.06
 STRIP_PITCH = 0.51
+STRIP_HALF = 0.13                    # half width of the generator's Metal1 strip
 STRAP_OVERHANG = 0.3                 # Metal3 past the outer strip, for the via2 endcap
 BAR_INNER = 2.62                     # inner edge of the generator's gate bar
 
@@ -92,6 +93,12 @@ class Drawer:
             self.metal(level, left, bottom, right, top)
         for level in range(low, high):
             self.via_array(level, left, bottom, right, top)
+
+    def strip_tap(self, x, bottom, top):
+        """Metal1 strip up to the Metal3 strap over it, through a Metal2 pad."""
+        self.metal(2, x - STRIP_HALF, bottom, x + STRIP_HALF, top)
+        for level in (1, 2):
+            self.via_array(level, x - STRIP_HALF - 0.025, bottom, x + STRIP_HALF + 0.025, top)
 
     def label(self, level, text, x, y):
         self.cell.shapes(self.layout.layer(*LABEL[level])).insert(db.DText(text, x, y))
@@ -174,8 +181,7 @@ def draw_quad(layout, cells, sizes):
             for index, offset in enumerate(strips):
                 net = drain if index % 2 == 0 else source
                 centre = y + STRAP_Y[net]
-                draw.via_array(2, x + offset - 0.1 - VIA_ENCLOSURE + 0.005, centre - STRAP_HALF,
-                               x + offset + 0.1 + VIA_ENCLOSURE - 0.005, centre + STRAP_HALF)
+                draw.strip_tap(x + offset, centre - STRAP_HALF, centre + STRAP_HALF)
             # gate link from the generator's bar to the bus of its net
             if gate == "RFP":
                 draw.metal(2, x - half_bar, y + BAR_INNER, x + half_bar, y + BUS[0])
@@ -228,9 +234,9 @@ def build(device_dir, sizes):
         for index, offset in enumerate(tail_strips):
             x = TAIL_X + offset
             if index % 2:
-                draw.via_array(2, x - 0.155, strap - STRAP_HALF, x + 0.155, strap + STRAP_HALF)
+                draw.strip_tap(x, strap - STRAP_HALF, strap + STRAP_HALF)
             else:
-                draw.via_array(2, x - 0.155, vdd[0], x + 0.155, vdd[1])
+                draw.strip_tap(x, vdd[0], vdd[1])
         # the tail strap runs on into the quad row that it feeds
         draw.metal(3, TAIL_X - tail_half - STRAP_OVERHANG, strap - STRAP_HALF, quad_left,
                    strap + STRAP_HALF)
