@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv netlist devices layout ringcheck signoff test tran clean
+.PHONY: all venv netlist devices layout ringcheck signoff test tran tail-sweep review clean
 
 all: signoff
 
@@ -49,3 +49,12 @@ tran: venv netlist
 
 clean:
 	rm -rf build
+
+tail-sweep: netlist
+	mkdir -p build/tail_sweep
+	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tail_sweep/.spiceinit
+	cd build/tail_sweep && ngspice -b ../../benches/tail_op_sweep.sp > tail_op_sweep.log 2>&1
+	grep '^vb ' build/tail_sweep/tail_op_sweep.log
+
+review: venv netlist
+	bash benches/review/run.sh all

@@ -1,0 +1,73 @@
+swgm_core first-cut transient, tt, 27 C
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include ../build/xschem/swgm_core.spice
+.temp 27
+
+* BIAS AND STIMULUS
+* vlol and vb were set by operating-point runs of the core for I_B near 2 mA with XA near 1.0 V.
+* The RF sources drive the pins directly, so the 100 ohm termination is left out.
+.param vdd=1.2 vlol=0.46 vb=0.43
+.param flo=1e9 fif=5e6 frf={flo+fif}
+.param prf_dbm=-30
+.param vrf={sqrt(2*100*1e-3*10**(prf_dbm/10))/2} ; peak per side
+.param tedge=100p
+
+* SOURCES
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VLOA loa 0 PULSE({vlol} {vdd} {0.5/flo-tedge/2} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+VLOB lob 0 PULSE({vdd} {vlol} {0.5/flo-tedge/2} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+VRFP rfp 0 SIN({vb} {vrf} {frf} 0 0 0)
+VRFN rfn 0 SIN({vb} {vrf} {frf} 0 0 180)
+
+* CORE AND IF LOAD
+X1 vdd vss rfp rfn loa lob ifp ifn swgm_core
+CIFP ifp 0 0.5p
+CIFN ifn 0 0.5p
+
+.control
+set num_threads=1
+
+if $?lo_freq
+  alterparam flo=$lo_freq
+  reset
+end
+
+* OPERATING POINT
+* At t = 0 LOA sits at vlol and LOB at vdd, so the op is pair A on and pair B off.
+op
+let op_i_b_ma = -i(vdd)*1e3
+let op_v_xa = v(x1.xa)
+let op_v_xb = v(x1.xb)
+let op_v_ifp = v(ifp)
+let op_v_sd3 = v(vdd) - v(x1.xa)
+let op_v_sd1 = v(x1.xa) - v(ifp)
+let op_vdsat3 = @n.x1.xm3.nsg13_lv_pmos[vdss]
+let op_vdsat1 = @n.x1.xm1.nsg13_lv_pmos[vdss]
+let op_id1_ma = @n.x1.xm1.nsg13_lv_pmos[ids]*1e3
+let op_gm1_ms = @n.x1.xm1.nsg13_lv_pmos[gm]*1e3
+let op_gds1_ms = @n.x1.xm1.nsg13_lv_pmos[gds]*1e3
+let op_gm_id1 = @n.x1.xm1.nsg13_lv_pmos[gm]/@n.x1.xm1.nsg13_lv_pmos[ids]
+let op_vth1 = @n.x1.xm1.nsg13_lv_pmos[vth]
+let op_vgs1 = @n.x1.xm1.nsg13_lv_pmos[vgs]
+let op_css1_ff = @n.x1.xm1.nsg13_lv_pmos[css]*1e15
+let op_cjs1_ff = @n.x1.xm1.nsg13_lv_pmos[cjs]*1e15
+let op_cgg1_ff = @n.x1.xm1.nsg13_lv_pmos[cgg]*1e15
+let op_cdd3_ff = @n.x1.xm3.nsg13_lv_pmos[cdd]*1e15
+let op_cjd3_ff = @n.x1.xm3.nsg13_lv_pmos[cjd]*1e15
+let op_cgg3_ff = @n.x1.xm3.nsg13_lv_pmos[cgg]*1e15
+let op_vth3 = @n.x1.xm3.nsg13_lv_pmos[vth]
+let op_gds3_ms = @n.x1.xm3.nsg13_lv_pmos[gds]*1e3
+print op_i_b_ma op_v_xa op_v_xb op_v_ifp op_v_sd3 op_v_sd1 op_vdsat3 op_vdsat1
+print op_id1_ma op_gm1_ms op_gds1_ms op_gm_id1 op_vth1 op_vgs1 op_vth3 op_gds3_ms
+print op_css1_ff op_cjs1_ff op_cgg1_ff op_cdd3_ff op_cjd3_ff op_cgg3_ff
+
+* TRANSIENT
+* The window is 10 ns to 210 ns. Saving starts at 9.9 ns so that the window edge can be interpolated.
+tran 2p 210n 9.9n 2p
+set wr_singlescale
+set wr_vecnames
+wrdata core_tran.txt v(ifp) v(ifn) v(rfp) v(rfn) v(loa) v(lob) v(x1.xa) i(vdd)
+.endc
+.end

@@ -1,0 +1,167 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[2]
+BENCHES = Path(__file__).resolve().parent
+KIT = "ihp-sg13g2"
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+# ngspice batch mode exits 0 on many errors, so the log is read as well
+LOG_FAILURES = (
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"fatal", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"run simulation\(s\) aborted", re.IGNORECASE),
+)
+
+
+class ReviewError(RuntimeError):
+    pass
+
+
+def require_close(label, value, reference, tolerance, relative=False):
+    """Fail when value is further than tolerance from reference (a fraction of it if relative)."""
+    limit = tolerance * abs(reference) if relative else tolerance
+    if not abs(value - reference) <= limit:
+        raise ReviewError(f"{label}: {value:.6g} is more than {limit:.3g} from {reference:.6g}")
+
+
+def run_dir(case):
+    folder = REPO / "build" / "review" / case
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def render(template_name, **values):
+    env = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(BENCHES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    return env.get_template(template_name).render(**values)
+
+
+def kit_spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ReviewError("PDK_ROOT is not set")
+    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise ReviewError(f"kit spiceinit missing: {path}")
+    return path
+
+
+def check_log(text):
+    for line in text.splitlines():
+        for pattern in LOG_FAILURES:
+            if pattern.search(line):
+                raise ReviewError(f"ngspice reported: {line.strip()}")
+
+
+def run_deck(deck_text, folder, name, timeout=600):
+    if shutil.which("ngspice") is None:
+        raise ReviewError("ngspice not found")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if init.is_symlink() or init.exists():
+        init.unlink()
+    init.symlink_to(kit_spiceinit())
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    try:
+        with log.open("w") as handle:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=folder, env=env,
+                stdout=handle, stderr=subprocess.STDOUT, timeout=timeout,
+            )
+    except subprocess.TimeoutExpired as exc:
+        raise ReviewError(f"{name}: ngspice timed out after {timeout} s") from exc
+    elapsed = time.monotonic() - start
+    if result.returncode != 0:
+        raise ReviewError(f"{name}: ngspice exit code {result.returncode}, see {log}")
+    check_log(log.read_text(errors="replace"))
+    return elapsed
+
+
+def read_figures(path, expected=()):
+    path = Path(path)
+    if not path.is_file():
+        raise ReviewError(f"figure file missing: {path}")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise ReviewError(f"{path}:{number}: unparsed line {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError as exc:
+            raise ReviewError(f"{path}:{number}: not a number {line!r}") from exc
+        if not math.isfinite(value):
+            raise ReviewError(f"{path}:{number}: not finite {line!r}")
+        figures[match.group(1)] = value
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise ReviewError(f"{path}: missing {', '.join(missing)}")
+    return figures
+
+
+def read_wrdata(path, vectors, increasing=True):
+    """Columns of an ngspice wrdata file as (scale, [vector, ...])."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReviewError(f"waveform file missing: {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise ReviewError(f"{path}: unparsed waveform data") from exc
+    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
+        raise ReviewError(f"{path}: expected {2 * vectors} columns, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ReviewError(f"{path}: non-finite samples")
+    time_axis = data[:, 0]
+    steps = np.diff(time_axis)
+    if np.any(steps <= 0) if increasing else not (np.all(steps < 0) or np.all(steps > 0)):
+        raise ReviewError(f"{path}: scale is not monotonic")
+    return time_axis, [data[:, 2 * index + 1] for index in range(vectors)]
+
+
+def write_figures(path, figures):
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def tone_phasors(time_axis, signal, frequencies, window):
+    """Complex amplitudes at each frequency over exactly window seconds from the first sample."""
+    if len(time_axis) < 2:
+        raise ReviewError("too few samples")
+    step = time_axis[1] - time_axis[0]
+    if not np.allclose(np.diff(time_axis), step, rtol=1e-6, atol=1e-18):
+        raise ReviewError("samples are not evenly spaced")
+    count = int(round(window / step))
+    if abs(count * step - window) > 1e-3 * step or count > len(time_axis):
+        raise ReviewError("window does not fit the samples")
+    for frequency in frequencies:
+        periods = frequency * window
+        if abs(periods - round(periods)) > 1e-6:
+            raise ReviewError(f"{frequency} Hz is not coherent in {window} s")
+    t = time_axis[:count] - time_axis[0]
+    x = signal[:count]
+    return [2 / count * np.sum(x * np.exp(-2j * np.pi * f * t)) for f in frequencies]

@@ -1,0 +1,557 @@
+Design review
+=============
+
+The mixer core is a current-source-switched, switched-gm down-converter with pMOS
+transconductors at 1.2 V (ILMOS architecture, The mixer). Its plan went through two
+reviews by reading and hand calculation, which gave R1 to R17 (ILMOS design review).
+A second review found five more cases by reading the plan (R18 to R22). We ran the
+shortest simulation that could show each of the three that can be simulated today, and
+wrote the bench rule of the other two into its item.
+
+Every item below names its failing case, its severity, the fix, the test or run that
+covers it, and its state. An item whose covering test does not exist yet is open and
+is kept in ``signoff/pending`` under ``ilmos:review:R<n>``. Today the project has the
+first-cut core schematic and layout with their DRC, LVS and extraction in signoff, the
+guard-ring rule check, a first-cut tt transient of the core schematic and the review
+studies under ``benches/review/``. None of these covers R1 to R17, so every item is open.
+
+The review studies are rerun one at a time with ``benches/review/run.sh <study>``
+(``reset_drive``, ``pair_iip3``, ``lo_feedthrough`` or ``all``). Each writes its own
+folder ``build/review/<study>/`` and its figures to ``figures.txt`` there. The figures
+below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (pairs
+160 um / 0.13 um with 32 fingers, tails 80 um / 0.13 um with 16 fingers, rppd
+2 um x 3.97 um). The whole set took about one minute of wall time on one core, almost
+all of it in the four core transients of R22 (10 to 17 s each on a loaded machine).
+
+.. list-table:: Review items
+   :header-rows: 1
+
+   * - item
+     - severity
+     - state
+   * - R1 to R10
+     - R1 to R8 serious, R9 and R10 minor
+     - open
+   * - R11 to R17
+     - R11 to R14 serious, R15 to R17 minor
+     - open
+   * - R18 to R22
+     - R18 to R21 serious, R22 minor
+     - open
+
+
+First review
+------------
+
+R1. Tail edges swapped for pMOS, turn-off tail missing from the gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: In the pMOS port only the pair's own current discharges C_P when M3
+   turns off, so the slow edge (20) belongs to turn-off. The decaying g_m of the
+   turning-off pair overlaps the other pair and costs 1.2 to 2 dB at 1 GHz and 0.5 to
+   0.9 dB of the drop row.
+:Severity: serious
+:Fix: The equation library maps each edge to its own equation and a test fails on a
+   swap. The gain model carries the turn-off tail and r_o, tau = C_P/g_m0 is an
+   optimiser constraint, and the proof measures both edges of XA.
+:Covered by: equation tests, the losweep row, the t_0 proof
+:State: open, ``ilmos:review:R1``
+
+R2. MCMRR statistic harsher than (23)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: Each sample's MCMRR in dB is a constant minus 20 log of a half-normal
+   variable, so mean minus 3 sigma over 40 samples sits about 23 dB below the figure of
+   (23) at one sigma of mismatch.
+:Severity: serious
+:Fix: The optimiser draws mismatch samples for both pairs and takes mean minus 3 sigma
+   of the dB figure, as signoff does. Its seed margin is checked with several seeds
+   outside CI.
+:Covered by: an optimiser test with a case just past 30 dB, the mcmrr row
+:State: open, ``ilmos:review:R2``
+
+R3. Narrow-transconductor fault unlikely to be caught
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: A mismatch in one pair reads 6 dB above (23) at mixer level, so M1 made
+   30 % narrower still gives 32 to 36 dB against the 30 dB limit.
+:Severity: serious
+:Fix: The MCMRR model carries the mixer-level factor (2 for one pair, the square root
+   of 2 for both). The faulted figure is predicted for the sized C_P before the entry is
+   written, and a miss is listed. C_P is never raised to make the catch work.
+:Covered by: the narrow-transconductor ``[[fault]]`` entry and its recorded margin
+:State: open, ``ilmos:review:R3``
+
+R4. Doubled switch length unlikely to be caught
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: C_P follows the switch width, not its length. Doubling L only slows the
+   LO slope at the gate and moves the drop by 0.1 to 0.35 dB, so a design with margin
+   passes.
+:Severity: serious
+:Fix: The tool predicts the faulted drop at each corner with the replica wired as built,
+   before the entry is written. A miss is listed, and a second entry may name the row
+   that does catch it.
+:Covered by: the long-switch ``[[fault]]`` entries and their recorded margins
+:State: open, ``ilmos:review:R4``
+
+R5. CI time did not close
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The Monte Carlo and the fault that reruns it had no budget line, and at
+   the plan's own cost they alone filled about 60 minutes on 2 cores.
+:Severity: serious
+:Fix: The MCMRR tones moved to 1.020 and 1.030 GHz for a 100 ns window. The cost of one
+   simulated nanosecond is measured at the first extracted run and every item has its
+   own budget line. Windows and steps are cut first, rows, corners and samples never.
+:Covered by: the CI wall time recorded at each landing
+:State: open, ``ilmos:review:R5``
+
+R6. No common window for gain and IIP3 under a fixed current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: At a fixed current g_m/I_D spreads by 1.3 to 1.6 times from ss_hot to
+   ff_cold, so a pair sized for gain at ss_hot was expected to lose IIP3 at ff_cold.
+:Severity: serious
+:Fix: A constant-gm reference on rppd holds g_m R_L nearly flat, with its own start-up
+   circuit and start-up bench. Each row is held at its own worst corner, and the
+   optimiser's first output is the window check. Degeneration is the second lever.
+:Covered by: the optimiser's window report, the startup bench, the cg, iip3 and
+   core_current rows
+:State: open, ``ilmos:review:R6``. R20 shows that the IIP3 half of the failing case
+   does not hold for the first-cut pair.
+
+R7. LO driver pull-down without gate drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: An nMOS pull-down whose source sits at VLOL sees at most V_swing (about
+   0.6 V) of V_GS against a body-affected threshold, and at the slow and cold crossing
+   the falling LO edge takes nanoseconds.
+:Severity: serious
+:Fix: Full-swing inverters drive the tail gates through MIM coupling capacitors, and the
+   on-level is restored to VLOL by a clamp or a high-value resistor. The driver is sized
+   at the slow and cold crossing and at ff_cold, and the benches print the LOA edge
+   times.
+:Covered by: the crossing study, the losweep row
+:State: open, ``ilmos:review:R7``
+
+R8. Gate charge dumped into VLOL
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: Each LO cycle moves 2 C_G3 V_swing into VLOL, 50 to 100 uA at 1 GHz for a
+   100 um switch. That halves at 0.5 GHz, so a soft VLOL takes part of the drop row.
+:Severity: serious
+:Fix: The AC-coupled drive of R7 keeps the charge off VLOL. VLOL must move by less than
+   2 mV between the two LO-sweep points, and losweep prints the shift.
+:Covered by: the losweep VLOL-shift figure
+:State: open, ``ilmos:review:R8``
+
+R9. First IIP3 tones put second-order products on the IM3 bins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: IF tones at 4 and 6 MHz put f2 - f1 and 2 f1 on the 2 and 8 MHz IM3
+   bins.
+:Severity: minor
+:Fix: Tones at 1.006 and 1.008 GHz put IM3 at 4 and 10 MHz, clear of every second-order
+   product, in the same 500 ns window.
+:Covered by: the iip3 bench and its two-level slope check
+:State: open, ``ilmos:review:R9``
+
+R10. Short noise-figure window wanders
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: trnoise does not repeat under signoff, and seven 1 MHz bins of a 1 us
+   window scatter by about 1.4 dB.
+:Severity: minor
+:Fix: The window is set for about 1 dB (about 2 us), at tt only, with its own budget
+   line.
+:Covered by: the nf bench
+:State: open, ``ilmos:review:R10``
+
+
+Review of the tail reset and IF bleed
+-------------------------------------
+
+R11. Reset gate drive lost at the slow and cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: Gated from the coupled LOA node, the reset has 0.14 V of overdrive at tt
+   and none at ss, -40 C, 1.08 V, so the slow turn-off edge returns at the gain row's
+   own worst corner.
+:Severity: serious
+:Fix: The reset gate takes the full-swing inverter output ahead of the coupling
+   capacitor. R18 changes the device to a pMOS on the opposite phase.
+:Covered by: the crossing study, the losweep row
+:State: open, ``ilmos:review:R11``
+
+R12. Reset replaces both tail edges and adds a dead time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The turning-on tail must lift C_P from VRST before the pair conducts,
+   t_d = C_P (V_XA,on - V_RST)/I_B, 88 to 150 ps for a 0.5 V lift. At 150 ps that costs
+   1 dB at 1 GHz.
+:Severity: serious
+:Fix: Reset-aware edges in the equation library, t_d in the gain model, reset width and
+   VRST as optimiser variables, and (20) and (22) proved on one off-optimum sizing
+   without the reset.
+:Covered by: equation tests, the t_0 proof, the losweep row
+:State: open, ``ilmos:review:R12``
+
+R13. Reset current loaded VB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: Each off phase moves about C_P x 0.4 V into the reset's return node,
+   tenths of a mA at 1 GHz, which lifts a follower-fed VB until M3 leaves saturation.
+:Severity: serious
+:Fix: The reset returns to its own rail VRST with a sinking stage and decoupling, and
+   losweep prints the VRST shift.
+:Covered by: the losweep VRST-shift figure
+:State: open, ``ilmos:review:R13``
+
+R14. IF level moves with f_LO, and a bleed doubles the move
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: With the reset each load carries (I_B - I_RST)/2, so the IF level moves
+   by 38 to 66 mV between 0.5 and 1 GHz at 550 ohm and twice that with a bleed, where
+   the iip3 swing pushes the bleed out of saturation.
+:Severity: serious
+:Fix: A slow common-mode loop sets the bleed while the LO runs, and the bleed's V_DS is
+   checked at 1 GHz under the iip3 swing at ss_hot and ff_cold.
+:Covered by: the iip3 and losweep rows, a bench figure for the bleed's V_DS margin
+:State: open, ``ilmos:review:R14``
+
+R15. Bleed flicker noise outside the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The bleed's 1/f noise reaches the IF directly and is not in (16).
+:Severity: minor
+:Fix: Its 1/f term joins (16) with the nMOS Kf, and its gate area is sized for a stated
+   share of the flicker-corner row.
+:Covered by: the equation tests, the flicker_corner_khz row
+:State: open, ``ilmos:review:R15``
+
+R16. Constant gm holds gain less flat once r_o matters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: With r_o carrying more of the IF conductance, g_m R_L no longer sets the
+   gain alone, so the corner spread grows.
+:Severity: minor
+:Fix: The window check models both r_o terms at each corner.
+:Covered by: the optimiser's window report, the cg row
+:State: open, ``ilmos:review:R16``
+
+R17. Dead-time charge raises core current at 1 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: M3 supplies the charge of the dead time, up to 0.15 mA more core current
+   at 1 GHz.
+:Severity: minor
+:Fix: The core-current row is budgeted at 1 GHz and ss_hot.
+:Covered by: the core_current_ma row
+:State: open, ``ilmos:review:R17``
+
+
+Second review
+-------------
+
+R18. nMOS tail reset has no gate drive at the VRST level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: An nMOS reset with its source at VRST and its gate at VDD sees only
+   VDD - VRST of V_GS against a body-affected threshold. With VRST near the pair's
+   cut-off (0.8 V), where R12 wants it, the reset does not conduct.
+:Severity: serious
+:Fix: The reset is an sg13_lv_pmos (bulk VDD) from XA to VRST. Its gate is driven by the
+   opposite phase's full-swing inverter output, which is low while this tail is off and
+   at VDD while it is on.
+:Rule: The crossing study must show XA within 50 mV of VRST within a quarter of the LO
+   period (250 ps at 1 GHz) at ss, -40 C, 1.08 V, for the sized reset and C_P.
+:Covered by: the crossing study, the losweep row
+:State: open, ``ilmos:review:R18``. The case holds. No reset is drawn yet.
+
+The study (``benches/review/run.sh reset_drive``) discharges 0.4 pF from 1.0 V toward
+VRST through one reset device. The nMOS has its gate at VDD and bulk at VSS, the pMOS its
+gate at 0 V and bulk at VDD, both at L = 0.13 um with 5 um fingers. The start current
+is the operating-point drain current with XA held at 1.0 V. Wherever it is above 1 nA
+it agrees with C_P dV/dt of the transient within 7 % (the device's own capacitance
+makes up the difference). V_th is the kit's model threshold at that start bias. For the
+5 um devices at VRST = 0.6 V it lies within 50 mV of a constant-current threshold
+(100 nA x W/L) taken from a gate sweep of a probe device at the same bias.
+
+.. list-table:: Reset discharge of 0.4 pF from 1.0 V
+   :header-rows: 1
+
+   * - corner
+     - device
+     - VRST (V)
+     - V_th (V)
+     - overdrive at start (V)
+     - start current (uA)
+     - time to within 50 mV (ps)
+   * - tt
+     - nMOS 5 um
+     - 0.6
+     - 0.490
+     - +0.110
+     - 58.0
+     - 3218
+   * - tt
+     - nMOS 20 um
+     - 0.6
+     - 0.490
+     - +0.110
+     - 232
+     - 822
+   * - tt
+     - nMOS 20 um
+     - 0.8
+     - 0.507
+     - -0.107
+     - 1.71
+     - not reached in 20 ns
+   * - tt
+     - pMOS 5 um
+     - 0.8
+     - 0.458
+     - +0.542
+     - 278
+     - 461
+   * - tt
+     - pMOS 20 um
+     - 0.6
+     - 0.451
+     - +0.549
+     - 1636
+     - 431
+   * - tt
+     - pMOS 20 um
+     - 0.8
+     - 0.458
+     - +0.542
+     - 1113
+     - 119
+   * - ss, -40 C, 1.08 V
+     - nMOS 20 um
+     - 0.6
+     - 0.556
+     - -0.076
+     - 1.53
+     - not reached in 20 ns
+   * - ss, -40 C, 1.08 V
+     - nMOS 20 um
+     - 0.8
+     - 0.572
+     - -0.292
+     - 0.0002
+     - not reached in 20 ns
+   * - ss, -40 C, 1.08 V
+     - pMOS 5 um
+     - 0.8
+     - 0.545
+     - +0.455
+     - 244
+     - 553
+   * - ss, -40 C, 1.08 V
+     - pMOS 20 um
+     - 0.6
+     - 0.538
+     - +0.462
+     - 1372
+     - 845
+   * - ss, -40 C, 1.08 V
+     - pMOS 20 um
+     - 0.8
+     - 0.545
+     - +0.455
+     - 975
+     - 143
+
+The threshold the case assumed (0.58 V at tt) is high. The model gives 0.49 V at tt, so
+the nMOS does conduct toward 0.6 V there, but even at 20 um it needs 0.82 ns, longer
+than the 0.5 ns off phase at 1 GHz. At 0.8 V, or at the slow and cold crossing at
+either level, it stays below threshold. A 20 um pMOS reaches 0.8 V in 119 ps at tt and
+143 ps at the crossing. Toward 0.6 V it slows down (0.43 and 0.85 ns) because its V_SG
+falls toward VRST, so the pMOS reset also favours VRST near the cut-off.
+
+R19. A fast supply ramp can start a constant-gm reference by itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The startup bench ramps the supplies in 1 us. Capacitive coupling during
+   so fast a ramp can kick the reference out of its zero-current state, so a missing or
+   weak start-up circuit passes.
+:Severity: serious
+:Fix: The startup bench uses a slow supply ramp and a release from the zero state.
+:Rule: The startup bench runs twice at every corner and at the slow and cold crossing.
+   The first run ramps both supplies from zero in about 10 ms. The second holds the
+   reference in its zero-current state with the supplies steady and then releases it.
+   Both runs must end with the core current, VB and VLOL within 1 % of the values of a
+   run started from the operating point.
+:Covered by: the startup bench
+:State: open, ``ilmos:review:R19``. Not built yet, no reference exists.
+
+R20. Constant-gm bias worsens IIP3 at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: A constant-gm reference cuts the pair current at ff_cold, which raises
+   g_m/I_D there and lowers the pair's IIP3 against a fixed current.
+:Severity: serious
+:Fix: The optimiser and its window check take the pair current that the reference gives
+   at each corner, and IIP3 comes from the pair's transfer curve at that current. The
+   4.8/(g_m/I_D) rule is not used to rank corners.
+:Rule: The iip3 row is held at ff_cold with the constant-gm current, and the window
+   report prints the pair current and IIP3 at ss_hot and ff_cold.
+:Covered by: the optimiser's window report, the iip3 row at ff_cold
+:State: open, ``ilmos:review:R20``. The case holds. The optimiser is not built.
+
+The study (``benches/review/run.sh pair_iip3``) takes one first-cut pair with rppd loads
+and an ideal tail current. The gate common mode is set so that the source sits 0.2 V
+below VDD, leaving room for the tail. The differential gate voltage is swept by
++-0.3 V in 1 mV steps, and a fifth-order polynomial fitted over +-50 mV gives a1 and a3
+of the differential output. ``A_IIP3 = sqrt(4/3 |a1/a3|)`` is the differential peak
+amplitude, converted to dBm into 100 ohm differential (P = A^2 / 200 ohm). The fit over
++-30 mV gives the same figure within 0.01 dB. At ff_cold with constant gm, a two-tone
+transient (10 and 11 MHz, -25 dBm each) gives 0.69 dBm against 0.77 dBm from the fit.
+The fitted small-signal gain agrees with g_m (R_L || r_o) from the operating point
+within 0.1 %.
+
+.. list-table:: Pair IIP3 from the DC transfer curve
+   :header-rows: 1
+
+   * - corner and bias
+     - tail current (mA)
+     - g_m (mS)
+     - g_m/I_D (S/A)
+     - IIP3, fit (dBm)
+     - IIP3, 4.8/(g_m/I_D) rule (dBm)
+   * - tt, fixed
+     - 2.00
+     - 11.9
+     - 11.9
+     - +2.1
+     - -0.9
+   * - ss_hot, fixed
+     - 2.00
+     - 10.2
+     - 10.2
+     - +0.7
+     - +0.4
+   * - ff_cold, fixed
+     - 2.00
+     - 13.5
+     - 13.5
+     - +2.5
+     - -2.0
+   * - ff_cold, g_m equal to ss_hot
+     - 1.24
+     - 10.2
+     - 16.5
+     - +0.8
+     - -3.8
+   * - ff_cold, g_m R_L equal to ss_hot
+     - 0.94
+     - 8.6
+     - 18.4
+     - -0.9
+     - -4.7
+
+Holding g_m costs 1.8 dB of pair IIP3 at ff_cold against the fixed current, and holding
+g_m R_L, as the rppd reference does (load 503 ohm at ss_hot, 596 ohm at ff_cold), costs
+3.5 dB. With a fixed current the pair's worst IIP3 corner is ss_hot, not ff_cold, and
+constant g_m R_L moves it to ff_cold. The rule of thumb is close at ss_hot but 3 to
+4.5 dB pessimistic at tt and ff_cold, and it ranks the fixed-current corners the wrong
+way round.
+
+Note that this is the IIP3 of one pair at DC, not the mixer's IIP3. It is referred to
+the differential gate voltage, which is the mixer's RF pin voltage, with the same
+100 ohm definition as the iip3 row. Ideal commutation multiplies the wanted tone and the
+IM3 products by the same 2/pi, so no 2/pi is applied to an input-referred figure. The
+tail edges, during which each pair passes through low current twice per LO period, the
+turn-off tail of R1, the reset and the IF level moves of R14 are all left out. The
+figures compare bias schemes and do not predict ``iip3_dbm``.
+
+R21. Presets and short windows let a wrongly settling bias loop pass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: Every bench starts from a static operating point with the decoupling
+   nodes preset, and its window is short. A static point carries no reset current, so
+   a slow loop (the IF common-mode loop, VRST, VLOL) can sit on a wrong or drifting
+   value that no window is long enough to show.
+:Severity: serious
+:Fix: The presets are proved with the LO running, and every bench checks the drift of
+   its slow nodes.
+:Rule: The presets are proved at each corner and LO frequency, either by one long run
+   with the LO running or by two starts, one above and one below the preset, that end
+   within 1 mV of each other. Every bench fails when one of its slow nodes (VB, VLOL,
+   VRST, the common-mode loop node and the IF common mode) moves by more than 1 mV over
+   its measurement window.
+:Covered by: the preset proof runs, the drift check of each bench
+:State: open, ``ilmos:review:R21``. Not built yet, no common-mode loop exists.
+
+R22. LO-to-IF feedthrough judged on a matched circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: In a double-balanced core the differential LO at IF cancels exactly when
+   the pairs match, so the nominal cg bench reads far below -40 dBc whatever the design.
+   The leak follows the difference of the two pairs' own offsets.
+:Severity: minor (stretch row)
+:Fix: The feedthrough row is judged on mismatched samples.
+:Rule: ``lo_if_feedthrough_dbc`` must hold over the 40-run Monte Carlo, not on the
+   matched circuit.
+:Covered by: the 40-run Monte Carlo of the cg bench
+:State: open, ``ilmos:review:R22``. The case holds. The cg bench and its Monte Carlo
+   are not built.
+
+The study (``benches/review/run.sh lo_feedthrough``) is a tt transient of the core
+schematic with 0.5 pF on each IF. An operating-point search with pair A on sets
+VLOL = 0.461 V for 2.00 mA and VB = 0.433 V for XA = 1.0 V. The LO is an ideal
+trapezoid between VDD and VLOL with 100 ps edges at 1 GHz, and the RF is 1.005 GHz at
+-30 dBm (14.1 mV peak differential). The spectrum is taken over a coherent 200 ns
+window after a 10 ns lead-in, with samples every 2 ps. Offsets are ideal DC sources in
+series with one gate, placed in a copy of the netlist written by the study. M1 and M4
+both drive IFP, so +3 mV on M1 and +2 mV on M4 leave the pairs' own offsets 1 mV apart.
+
+.. list-table:: Differential IF at 1 GHz against the 5 MHz tone, tt
+   :header-rows: 1
+
+   * - offsets
+     - lo_if_feedthrough_dbc
+     - conversion gain (dB)
+   * - none (matched)
+     - -206 (numerical floor)
+     - 8.95
+   * - +1 mV on M1
+     - -28.8
+     - 8.95
+   * - +3 mV on M1, +2 mV on M4
+     - -28.8
+     - 8.95
+   * - +3 mV on M1, +2 mV on M5
+     - -14.9
+     - 8.95
+
+The hand estimate of the case is 1 mV over 14.1 mV (-23.0 dB) through the 550 ohm,
+0.5 pF pole at 1 GHz (-6.0 dB), which gives -29.0 dBc against -28.8 dBc simulated. The
+conversion gain agrees with (2/pi) g_m (R_L || r_o) = 9.2 dB from the operating point
+within 0.3 dB. The last row places the same offsets so that the pairs' own offsets are
+5 mV apart, and it reads 14.0 dB higher, as 20 log 5 predicts. The leak is therefore
+linear in the offset difference, and at tt the -40 dBc row needs that difference below
+about 0.28 mV.
+
+Findings of the first-cut runs
+------------------------------
+
+F1. The first-cut tail is not a saturated current source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: At the tt operating point of the first-cut transient (80 um by 0.13 um
+   tails at 2.02 mA), V_SD3 is 0.20 V against a V_DSsat3 of 0.29 V, and g_ds3 is
+   4.6 mS (about 220 ohm). The high tail impedance that the MCMRR argument rests on
+   (ILMOS architecture, The mixer) is missing. The operating-point sweep of VB and VLOL
+   on the same schematic (``make tail-sweep``) shows that a lower XA alone does not
+   mend it. With XA at 0.90 V (V_SD3 0.30 V, 2.11 mA) g_ds3 is still 2.2 mS.
+:Severity: serious
+:Fix: The optimiser sizes the tail (width and length) for a stated tail impedance at
+   each corner, against its added C_P and gate charge.
+:Covered by: the optimiser's window report, the mcmrr row
+:State: open, ``ilmos:review:F1``. Found by the operating point printed by
+   ``benches/run_core_tran.sh`` (see the swgm_core first-cut sizing note).

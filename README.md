@@ -21,8 +21,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, so the design is not signed off yet.
 
 Other targets are `make netlist`, `make devices`, `make layout`, `make ringcheck`
-(the guard-ring rule check on the built layout) and `make tran` (the first-cut
-transient of the core schematic). Everything is written under `build/`.
+(the guard-ring rule check on the built layout), `make tran` (the first-cut
+transient of the core schematic), `make tail-sweep` (an operating-point sweep of
+the tail) and `make review` (the studies of the design-review cases). Everything
+is written under `build/`.
 
 ## Tools
 
