@@ -1,11 +1,14 @@
 VENV := .venv
 PY := $(VENV)/bin/python
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
+endif
+export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv netlist devices layout ringcheck signoff test tran tail-sweep review clean
+.PHONY: all venv netlist devices layout ringcheck signoff test tran tran-extracted tail-sweep review clean
 
 all: signoff
 
@@ -58,3 +61,7 @@ tail-sweep: netlist
 
 review: venv netlist
 	bash benches/review/run.sh all
+
+tran-extracted: venv netlist layout
+	signoff extract $(CONFIG) swgm_core
+	NETLIST=build/extracted/swgm_core.spice RUN_DIR=build/tran_extracted bash benches/run_core_tran.sh

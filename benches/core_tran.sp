@@ -1,7 +1,7 @@
 swgm_core first-cut transient, tt, 27 C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
-.include ../build/xschem/swgm_core.spice
+.include core_netlist.spice
 .temp 27
 
 * BIAS AND STIMULUS
@@ -43,25 +43,29 @@ let op_v_xb = v(x1.xb)
 let op_v_ifp = v(ifp)
 let op_v_sd3 = v(vdd) - v(x1.xa)
 let op_v_sd1 = v(x1.xa) - v(ifp)
-let op_vdsat3 = @n.x1.xm3.nsg13_lv_pmos[vdss]
-let op_vdsat1 = @n.x1.xm1.nsg13_lv_pmos[vdss]
-let op_id1_ma = @n.x1.xm1.nsg13_lv_pmos[ids]*1e3
-let op_gm1_ms = @n.x1.xm1.nsg13_lv_pmos[gm]*1e3
-let op_gds1_ms = @n.x1.xm1.nsg13_lv_pmos[gds]*1e3
-let op_gm_id1 = @n.x1.xm1.nsg13_lv_pmos[gm]/@n.x1.xm1.nsg13_lv_pmos[ids]
-let op_vth1 = @n.x1.xm1.nsg13_lv_pmos[vth]
-let op_vgs1 = @n.x1.xm1.nsg13_lv_pmos[vgs]
-let op_css1_ff = @n.x1.xm1.nsg13_lv_pmos[css]*1e15
-let op_cjs1_ff = @n.x1.xm1.nsg13_lv_pmos[cjs]*1e15
-let op_cgg1_ff = @n.x1.xm1.nsg13_lv_pmos[cgg]*1e15
-let op_cdd3_ff = @n.x1.xm3.nsg13_lv_pmos[cdd]*1e15
-let op_cjd3_ff = @n.x1.xm3.nsg13_lv_pmos[cjd]*1e15
-let op_cgg3_ff = @n.x1.xm3.nsg13_lv_pmos[cgg]*1e15
-let op_vth3 = @n.x1.xm3.nsg13_lv_pmos[vth]
-let op_gds3_ms = @n.x1.xm3.nsg13_lv_pmos[gds]*1e3
-print op_i_b_ma op_v_xa op_v_xb op_v_ifp op_v_sd3 op_v_sd1 op_vdsat3 op_vdsat1
-print op_id1_ma op_gm1_ms op_gds1_ms op_gm_id1 op_vth1 op_vgs1 op_vth3 op_gds3_ms
-print op_css1_ff op_cjs1_ff op_cgg1_ff op_cdd3_ff op_cjd3_ff op_cgg3_ff
+print op_i_b_ma op_v_xa op_v_xb op_v_ifp op_v_sd3 op_v_sd1
+* Device probes need the schematic names, which an extracted netlist does not keep.
+if $?device_probes
+  let op_vdsat3 = @n.x1.xm3.nsg13_lv_pmos[vdss]
+  let op_vdsat1 = @n.x1.xm1.nsg13_lv_pmos[vdss]
+  let op_id1_ma = @n.x1.xm1.nsg13_lv_pmos[ids]*1e3
+  let op_gm1_ms = @n.x1.xm1.nsg13_lv_pmos[gm]*1e3
+  let op_gds1_ms = @n.x1.xm1.nsg13_lv_pmos[gds]*1e3
+  let op_gm_id1 = @n.x1.xm1.nsg13_lv_pmos[gm]/@n.x1.xm1.nsg13_lv_pmos[ids]
+  let op_vth1 = @n.x1.xm1.nsg13_lv_pmos[vth]
+  let op_vgs1 = @n.x1.xm1.nsg13_lv_pmos[vgs]
+  let op_css1_ff = @n.x1.xm1.nsg13_lv_pmos[css]*1e15
+  let op_cjs1_ff = @n.x1.xm1.nsg13_lv_pmos[cjs]*1e15
+  let op_cgg1_ff = @n.x1.xm1.nsg13_lv_pmos[cgg]*1e15
+  let op_cdd3_ff = @n.x1.xm3.nsg13_lv_pmos[cdd]*1e15
+  let op_cjd3_ff = @n.x1.xm3.nsg13_lv_pmos[cjd]*1e15
+  let op_cgg3_ff = @n.x1.xm3.nsg13_lv_pmos[cgg]*1e15
+  let op_vth3 = @n.x1.xm3.nsg13_lv_pmos[vth]
+  let op_gds3_ms = @n.x1.xm3.nsg13_lv_pmos[gds]*1e3
+  print op_vdsat3 op_vdsat1
+  print op_id1_ma op_gm1_ms op_gds1_ms op_gm_id1 op_vth1 op_vgs1 op_vth3 op_gds3_ms
+  print op_css1_ff op_cjs1_ff op_cgg1_ff op_cdd3_ff op_cjd3_ff op_cgg3_ff
+end
 
 * TRANSIENT
 * The window is 10 ns to 210 ns. Saving starts at 9.9 ns so that the window edge can be interpolated.

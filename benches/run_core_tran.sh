@@ -3,10 +3,11 @@ set -euo pipefail
 
 cd "$(dirname "$0")/.."
 export PDK=ihp-sg13g2
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds the ihp-sg13g2 kit}"
 export OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
 python=${PYTHON:-.venv/bin/python}
-run_dir=build/tran
+run_dir=${RUN_DIR:-build/tran}
+netlist=${NETLIST:-build/xschem/swgm_core.spice}
 spiceinit=$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit
 
 fail() {
@@ -21,12 +22,18 @@ done
 [[ -x $python ]] || fail "$python not found"
 
 # NETLIST
+# The schematic is netlisted here; any other netlist (an extracted one) must exist already.
 mkdir -p "$HOME/.xschem" build/xschem "$run_dir"
-rm -f build/xschem/swgm_core.spice
-xschem --rcfile "$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc" --tcl 'set top_is_subckt 1' \
-    -n -s -q -x -o build/xschem xschem/swgm_core.sch >"$run_dir/xschem.log" 2>&1 || fail "xschem failed"
-grep -q '^\.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN$' build/xschem/swgm_core.spice \
-    || fail "build/xschem/swgm_core.spice lacks the expected .subckt line"
+probes=""
+if [[ $netlist == build/xschem/swgm_core.spice ]]; then
+    rm -f "$netlist"
+    xschem --rcfile "$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc" --tcl 'set top_is_subckt 1' \
+        -n -s -q -x -o build/xschem xschem/swgm_core.sch >"$run_dir/xschem.log" 2>&1 || fail "xschem failed"
+    probes="-D device_probes=1"
+fi
+[[ -s $netlist ]] || fail "$netlist not found"
+grep -Eiq '^\.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN *$' "$netlist" \
+    || fail "$netlist lacks the expected .subckt line"
 
 # TRANSIENTS
 # The kit's .spiceinit is read from the working folder, so each run folder gets a copy.
@@ -36,10 +43,11 @@ run_case() {
     rm -rf "$dir"
     mkdir -p "$dir"
     cp "$spiceinit" "$dir/.spiceinit"
+    cp "$netlist" "$dir/core_netlist.spice"
 
     local start end status=0
     start=$(date +%s.%N)
-    (cd "$dir" && timeout 900 ngspice -b -D lo_freq="$lo_freq" ../../../benches/core_tran.sp >ngspice.log 2>&1) || status=$?
+    (cd "$dir" && timeout 900 ngspice -b -D lo_freq="$lo_freq" $probes "$deck" >ngspice.log 2>&1) || status=$?
     end=$(date +%s.%N)
     [[ $status -eq 0 ]] || fail "ngspice $name exited with $status, see $dir/ngspice.log"
     if grep -Eiq '^ *(error|fatal)|timestep too small|singular matrix|could not find|unknown (model|subckt)' "$dir/ngspice.log"; then
@@ -50,6 +58,7 @@ run_case() {
     awk -v name="$name" -v start="$start" -v end="$end" 'BEGIN { printf "wall_s_%s = %.1f\n", name, end - start }'
 }
 
+deck=$(pwd)/benches/core_tran.sp
 run_case lo_1g 1e9
 run_case lo_500m 0.5e9
 

@@ -150,8 +150,11 @@ report, with the source and size of every device.
   transistors share one centroid. A two-finger dummy closes each row end, with every
   terminal on VDD.
 - XA and XB take the four inner strips of each unit, which are shared by two fingers.
-  The strips stay in Metal1 and are tapped only under their own Metal3 strap (IFP, XA,
-  XB and IFN across each row). Metal4 columns join the two rows.
+  The strips stay in Metal1 and are tapped only under their own Metal3 strap. Four
+  straps cross each row, IFP, XA, XB and IFN from the top in the upper row and IFN,
+  XA, XB and IFP in the lower one. The swap makes each tail strap couple equally to
+  both IF nets, so that its LO-rate swing cancels in the differential output. Metal4
+  columns join the two rows.
 - The tails M3 and M6 (16 fingers each) sit beside the quad inside the same N-well, and
   the drain strap of each runs straight into the row that it feeds.
 - An N-well tie ring on VDD surrounds the quad and the tails, and a substrate tie ring
@@ -161,7 +164,7 @@ report, with the source and size of every device.
 ``make`` (``signoff run signoff/swgm_mixer.toml``) passes DRC, LVS and extraction of the
 core. In that run the bounding box is 76.5 um by 22.5 um (1721 um2, against the
 20000 um2 row) and the extracted wiring capacitance is 279 fF. XA carries 93 fF of it
-(33 fF to IFP, 24 fF to IFN, 14 fF to VDD and 12 fF to XB), read from
+(28 fF to each IF net, 14 fF to VDD, 12 fF to XB and 8 fF to the RF gates), read from
 ``build/signoff/swgm_mixer/netlists/swgm_core.spice``. That is 60 % on top of the
 152 fF of device capacitance above, so tau and the drop will grow after extraction.
 Most of it is the lateral coupling of the Metal1 source and drain strips inside the

@@ -34,7 +34,10 @@ DUMMY_GAP = 0.42                     # Activ to Activ, as between units
 ROW_Y = (0.0, -8.0)
 TAIL_X = -35.0
 TAIL_Y = {"A": 1.6, "B": -7.6}
-STRAP_Y = {"IFP": 1.8, "XA": 0.6, "XB": -0.6, "IFN": -1.8}
+# The IF straps swap between the rows, so that each tail strap couples equally to IFP
+# and IFN and its LO-rate swing cancels in the differential output.
+STRAP_Y = ({"IFP": 1.8, "XA": 0.6, "XB": -0.6, "IFN": -1.8},
+           {"IFN": 1.8, "XA": 0.6, "XB": -0.6, "IFP": -1.8})
 STRAP_HALF = 0.4
 BUS = (3.2, 3.7)                     # gate bus, above the row for RFP, mirrored for RFN
 COLUMN_X = {"XA": -29.5, "XB": -28.0, "RFP": -26.5, "RFN": -25.0, "IFP": 25.0, "IFN": 26.5}
@@ -173,14 +176,14 @@ def draw_quad(layout, cells, sizes):
                     + activ_half(layout, cells["pair_dummy"]))
     placed = []
 
-    for row, y in zip(ROWS, ROW_Y):
+    for row, y, straps in zip(ROWS, ROW_Y, STRAP_Y):
         xs = [(k - (units - 1) / 2) * UNIT_PITCH for k in range(units)]
         for name, x in zip(row, xs):
             quad.insert(db.DCellInstArray(cells["pair_unit"].cell_index(), db.DTrans(x, y)))
             gate, source, drain = NETS[name]
             for index, offset in enumerate(strips):
                 net = drain if index % 2 == 0 else source
-                centre = y + STRAP_Y[net]
+                centre = y + straps[net]
                 draw.strip_tap(x + offset, centre - STRAP_HALF, centre + STRAP_HALF)
             # gate link from the generator's bar to the bus of its net
             if gate == "RFP":
@@ -203,7 +206,7 @@ def draw_quad(layout, cells, sizes):
         span = (xs[0] - half_bar - STRAP_OVERHANG, xs[-1] + half_bar + STRAP_OVERHANG)
         draw.metal(2, span[0], y + BUS[0], span[1], y + BUS[1])
         draw.metal(2, span[0], y - BUS[1], span[1], y - BUS[0])
-        for net, centre in STRAP_Y.items():
+        for net, centre in straps.items():
             draw.metal(3, span[0], y + centre - STRAP_HALF, span[1], y + centre + STRAP_HALF)
     return quad, placed, (left_dummy, right_dummy)
 
@@ -225,11 +228,12 @@ def build(device_dir, sizes):
     tail_strips = strip_offsets(sizes.tail.fingers)
     tail_half = tail_strips[-1]
     tail_net = {"A": "XA", "B": "XB"}
-    tail_row = {"A": ROW_Y[0], "B": ROW_Y[1]}
+    tail_row = {"A": 0, "B": 1}
     for side, y in TAIL_Y.items():
         top.insert(db.DCellInstArray(cells["tail"].cell_index(), db.DTrans(TAIL_X, y)))
         placed.append(("M3" if side == "A" else "M6", TAIL_X, y))
-        strap = tail_row[side] + STRAP_Y[tail_net[side]]
+        row = tail_row[side]
+        strap = ROW_Y[row] + STRAP_Y[row][tail_net[side]]
         vdd = (y + 0.6, y + 1.8)
         for index, offset in enumerate(tail_strips):
             x = TAIL_X + offset
@@ -251,15 +255,15 @@ def build(device_dir, sizes):
     draw.metal(2, TAIL_X - STUB_HALF, STUB_END["LOB"], TAIL_X + STUB_HALF, TAIL_Y["B"] - BAR_INNER)
 
     # QUAD STRAPS OUT TO THE COLUMNS
-    for y in ROW_Y:
+    for y, straps in zip(ROW_Y, STRAP_Y):
         for net in ("XA", "XB"):
-            centre = y + STRAP_Y[net]
+            centre = y + straps[net]
             draw.metal(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF, quad_left,
                        centre + STRAP_HALF)
             draw.via_array(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF,
                            COLUMN_X[net] + COLUMN_HALF, centre + STRAP_HALF)
         for net in ("IFP", "IFN"):
-            centre = y + STRAP_Y[net]
+            centre = y + straps[net]
             draw.metal(3, quad_right, centre - STRAP_HALF, COLUMN_X[net] + COLUMN_HALF,
                        centre + STRAP_HALF)
             draw.via_array(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF,
@@ -272,12 +276,10 @@ def build(device_dir, sizes):
             draw.via_array(2, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
             draw.via_array(3, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
 
-    spans = {"XA": (ROW_Y[1] + STRAP_Y["XA"], ROW_Y[0] + STRAP_Y["XA"]),
-             "XB": (ROW_Y[1] + STRAP_Y["XB"], ROW_Y[0] + STRAP_Y["XB"]),
-             "RFP": (ROW_Y[1] + BUS[0], ROW_Y[0] + BUS[1]),
-             "RFN": (ROW_Y[1] - BUS[1], ROW_Y[0] - BUS[0]),
-             "IFP": (ROW_Y[1] + STRAP_Y["IFP"], ROW_Y[0] + STRAP_Y["IFP"]),
-             "IFN": (ROW_Y[1] + STRAP_Y["IFN"], ROW_Y[0] + STRAP_Y["IFN"])}
+    spans = {net: tuple(sorted((ROW_Y[0] + STRAP_Y[0][net], ROW_Y[1] + STRAP_Y[1][net])))
+             for net in ("XA", "XB", "IFP", "IFN")}
+    spans["RFP"] = (ROW_Y[1] + BUS[0], ROW_Y[0] + BUS[1])
+    spans["RFN"] = (ROW_Y[1] - BUS[1], ROW_Y[0] - BUS[0])
     for net, (low, high) in spans.items():
         x = COLUMN_X[net]
         draw.metal(4, x - COLUMN_HALF, low - STRAP_HALF, x + COLUMN_HALF, high + STRAP_HALF)

@@ -37,7 +37,7 @@ is written under `build/`.
 | KLayout | placement and wiring (klayout.db), the guard-ring rule check, DRC inside `signoff` |
 | netgen | LVS inside `signoff` |
 
-The PDK is ihp-sg13g2 under `$PDK_ROOT` (default `/opt/pdk`). The Python
+The PDK is ihp-sg13g2 under `$PDK_ROOT`, which must be set. The Python
 packages are numpy, scipy, pandas, jinja2, spicelib, klayout and pytest. All of
 them are served by PyPI as named, and `make` installs them into `.venv` inside
 the clone.
