@@ -105,7 +105,12 @@ R5. CI time did not close
    simulated nanosecond is measured at the first extracted run and every item has its
    own budget line. Windows and steps are cut first, rows, corners and samples never.
 :Covered by: the CI wall time recorded at each landing
-:State: open, ``ilmos:review:R5``
+:State: open, ``ilmos:review:R5``. The first extracted run (``make tran-extracted``, the
+   first-cut core at tt, 2 ps maximum step) took about 1.1 s of wall time per simulated
+   nanosecond on one core. At that cost the 3 us of corner benches and the two sets of
+   40 x 100 ns in the budget table (11 us in all) need about 3.4 hours of core time, so the budget does
+   not close on 2 cores in 60 minutes without a coarser step or a lighter netlist. The
+   budget lines are not drawn up yet.
 
 R6. No common window for gain and IIP3 under a fixed current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -168,7 +168,37 @@ core. In that run the bounding box is 76.5 um by 22.5 um (1721 um2, against the
 ``build/signoff/swgm_mixer/netlists/swgm_core.spice``. That is 60 % on top of the
 152 fF of device capacitance above, so tau and the drop will grow after extraction.
 Most of it is the lateral coupling of the Metal1 source and drain strips inside the
-units. The transient above has not been rerun on the extracted netlist.
+units.
+
+``make tran-extracted`` runs the same two transients on the netlist that
+``signoff extract`` writes from this layout (``build/extracted/swgm_core.spice``, with
+capacitance only). The first column is the schematic run quoted above. The second is the
+layout of commit c501139, whose IF straps lay in the same order in both rows, and the
+third is the layout with the swapped straps (commit 41128c3).
+
+===================== ========= ========================= =======================
+figure                schematic extracted, straps aligned extracted, straps swapped
+===================== ========= ========================= =======================
+cg_db                 8.97      8.81                      8.80
+cg_low_db             9.10      9.01                      9.01
+cg_drop_db            0.13      0.20                      0.20
+core_current_ma       1.790     1.791                     1.791
+lo_if_feedthrough_dbc -243.3    -25.9                     -69.5
+xa_turn_off_ps        50.3      52.2                      52.2
+xa_turn_on_ps         54.5      56.1                      56.1
+===================== ========= ========================= =======================
+
+With the straps aligned, XA coupled 33 fF into IFP and 24 fF into IFN, and XB the
+mirror image. The two tails swing in antiphase, so the LO reached the IF outputs
+differentially at -25.9 dBc. The swap balances the coupling within 0.1 fF and the
+matched feedthrough falls to -69.5 dBc. Mismatch still dominates (R22 of the design
+review gives -28.8 dBc for 1 mV between the pairs). Extraction costs 0.17 dB of gain
+and 0.07 dB of drop at tt.
+
+Each extracted transient of 210 ns took 218 to 225 s of wall time on one core at the
+2 ps maximum step, about 1.1 s per simulated nanosecond, against about 0.05 s for the
+schematic. The extracted netlist carries every finger as its own device (168 sg13_lv_pmos
+against 6), which accounts for most of the difference.
 
 Findings
 --------
@@ -183,7 +213,7 @@ Not run
 -------
 
 - The ss_hot and ff_cold corners and the crossings.
-- Extraction, so C_P and the drop are unextracted values.
+- Extraction at the corners. The extracted core is run at tt only (see Layout).
 - Mismatch and Monte Carlo, so there is no feedthrough or MCMRR figure.
 - The bias (constant-gm reference, VB replica, VLOL restore) and the LO driver, which do not exist yet. VB and VLOL are ideal sources, and the LO is an ideal trapezoid.
 - The tail reset and the IF bleed.
