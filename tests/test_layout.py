@@ -80,3 +80,24 @@ def test_report_matches_the_committed_one(built):
 def test_guard_ring_check_passes_on_the_built_core(built):
     ok, lines = guard_ring.check(built / "swgm_core.gds")
     assert ok, lines
+
+
+def test_strip_pitch_mismatch_is_refused():
+    layout = db.Layout()
+    layout.read(str(DEVICES / "pair_unit.gds"))
+    cell = layout.top_cell()
+    swgm_core.check_strips(layout, cell, 8)
+    with pytest.raises(ValueError, match="wiring expects"):
+        swgm_core.check_strips(layout, cell, 6)
+
+
+def test_resistor_needs_two_pads():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("load")
+    cell.shapes(layout.layer(*swgm_core.METAL[2])).insert(db.DBox(0, 0, 1, 0.4))
+    with pytest.raises(ValueError, match="two Metal2 terminal pads"):
+        swgm_core.terminal_pads(layout, cell)
+    cell.shapes(layout.layer(*swgm_core.METAL[2])).insert(db.DBox(0, 3, 1, 3.4))
+    bottom, top = swgm_core.terminal_pads(layout, cell)
+    assert bottom.bottom == pytest.approx(0) and top.bottom == pytest.approx(3)

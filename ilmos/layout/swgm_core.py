@@ -90,13 +90,6 @@ class Drawer:
                 x, y = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
                 self.box(VIA[level], x, y, x + VIA_SIZE, y + VIA_SIZE)
 
-    def stack(self, low, high, left, bottom, right, top):
-        """Metal from level low to high over one box, with vias between."""
-        for level in range(low, high + 1):
-            self.metal(level, left, bottom, right, top)
-        for level in range(low, high):
-            self.via_array(level, left, bottom, right, top)
-
     def strip_tap(self, x, bottom, top):
         """Metal1 strip up to the Metal3 strap over it, through a Metal2 pad."""
         self.metal(2, x - STRIP_HALF, bottom, x + STRIP_HALF, top)
@@ -160,6 +153,27 @@ def psd_half(layout, cell):
     return db.Region(cell.begin_shapes_rec(layout.layer(*PSD))).bbox().to_dtype(layout.dbu).width() / 2
 
 
+def terminal_pads(layout, cell):
+    """The resistor's two Metal2 terminal pads, bottom first."""
+    pads = [polygon.bbox().to_dtype(layout.dbu) for polygon in
+            db.Region(cell.begin_shapes_rec(layout.layer(*METAL[2]))).merged().each()]
+    if len(pads) != 2:
+        raise ValueError(f"{cell.name}: expected two Metal2 terminal pads, found {len(pads)}")
+    return sorted(pads, key=lambda box: box.bottom)
+
+
+def check_strips(layout, cell, fingers):
+    """The wiring assumes the generator's strip pitch, so refuse a cell that differs."""
+    strips = sorted(box.center().x for box in
+                    (polygon.bbox().to_dtype(layout.dbu) for polygon in
+                     db.Region(cell.begin_shapes_rec(layout.layer(*METAL[1]))).merged().each())
+                    if box.height() > 2 * box.width())
+    expected = strip_offsets(fingers)
+    if len(strips) != len(expected) or any(abs(a - b) > 0.002 for a, b in zip(strips, expected)):
+        raise ValueError(f"{cell.name}: source and drain strips at {strips}, "
+                         f"the wiring expects {expected}")
+
+
 def strip_offsets(fingers):
     """Centres of the source/drain strips of a generated device, left to right."""
     return [(k - fingers / 2) * STRIP_PITCH for k in range(fingers + 1)]
@@ -215,6 +229,8 @@ def build(device_dir, sizes):
     layout = db.Layout()
     layout.dbu = 0.001
     cells = read_devices(layout, device_dir)
+    check_strips(layout, cells["pair_unit"], sizes.unit_fingers)
+    check_strips(layout, cells["tail"], sizes.tail.fingers)
     quad, placed, dummy_x = draw_quad(layout, cells, sizes)
 
     top = layout.create_cell("swgm_core")
@@ -308,16 +324,18 @@ def build(device_dir, sizes):
     top.shapes(layout.layer(*PSD)).insert(ring)
 
     # LOADS
+    bottom_pad, top_pad = terminal_pads(layout, cells["load"])
     for net, x in LOAD_X.items():
         low, high = LOAD_LINK_Y[net]
-        y = (low + high) / 2 - 2.225
+        y = (low + high) / 2 - top_pad.center().y
         top.insert(db.DCellInstArray(cells["load"].cell_index(), db.DTrans(x, y)))
         placed.append(("RL1" if net == "IFP" else "RL2", x, y))
         column = COLUMN_X[net]
-        draw.metal(3, column - COLUMN_HALF, low, x + 0.93, high)
+        pad = top_pad.moved(x, y)
+        draw.metal(3, column - COLUMN_HALF, low, pad.right, high)
         draw.via_array(3, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
-        draw.via_array(2, x - 0.93, y + 2.04, x + 0.93, y + 2.41)
-        draw.metal(2, x - 0.5, ptap_outer[1], x + 0.5, y - 2.04)
+        draw.via_array(2, pad.left, pad.bottom, pad.right, pad.top)
+        draw.metal(2, x - 0.5, ptap_outer[1], x + 0.5, y + bottom_pad.top)
     draw.metal(2, ptap_inner[2], ptap_outer[1], LOAD_X["IFN"] + 0.5, ptap_inner[1])
     draw.via_array(1, ptap_inner[2], ptap_outer[1], ptap_outer[2], ptap_inner[1])
 
