@@ -15,20 +15,17 @@ fail() {
     exit 1
 }
 
-for tool in xschem ngspice timeout; do
+for tool in ngspice timeout; do
     command -v "$tool" >/dev/null || fail "$tool not found"
 done
 [[ -f $spiceinit ]] || fail "$spiceinit not found"
 [[ -x $python ]] || fail "$python not found"
 
 # NETLIST
-# The schematic is netlisted here; any other netlist (an extracted one) must exist already.
-mkdir -p "$HOME/.xschem" build/xschem "$run_dir"
+# make netlist writes the schematic netlist; an extracted one comes from signoff extract.
+mkdir -p "$run_dir"
 probes=""
 if [[ $netlist == build/xschem/swgm_core.spice ]]; then
-    rm -f "$netlist"
-    xschem --rcfile "$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc" --tcl 'set top_is_subckt 1' \
-        -n -s -q -x -o build/xschem xschem/swgm_core.sch >"$run_dir/xschem.log" 2>&1 || fail "xschem failed"
     probes="-D device_probes=1"
 fi
 [[ -s $netlist ]] || fail "$netlist not found"

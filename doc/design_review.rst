@@ -20,8 +20,8 @@ The review studies are rerun one at a time with ``benches/review/run.sh <study>`
 folder ``build/review/<study>/`` and its figures to ``figures.txt`` there. The figures
 below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (pairs
 160 um / 0.13 um with 32 fingers, tails 80 um / 0.13 um with 16 fingers, rppd
-2 um x 3.97 um). The whole set took about one minute of wall time on one core, almost
-all of it in the four core transients of R22 (10 to 17 s each on a loaded machine).
+2 um x 3.97 um). The whole set (``make review``) took 46 s of wall time on one core,
+40 s of it in the four core transients of R22.
 
 .. list-table:: Review items
    :header-rows: 1
@@ -506,14 +506,13 @@ R22. LO-to-IF feedthrough judged on a matched circuit
 :State: open, ``ilmos:review:R22``. The case holds. The cg bench and its Monte Carlo
    are not built.
 
-The study (``benches/review/run.sh lo_feedthrough``) is a tt transient of the core
-schematic with 0.5 pF on each IF. An operating-point search with pair A on sets
-VLOL = 0.461 V for 2.00 mA and VB = 0.433 V for XA = 1.0 V. The LO is an ideal
-trapezoid between VDD and VLOL with 100 ps edges at 1 GHz, and the RF is 1.005 GHz at
--30 dBm (14.1 mV peak differential). The spectrum is taken over a coherent 200 ns
-window after a 10 ns lead-in, with samples every 2 ps. Offsets are ideal DC sources in
-series with one gate, placed in a copy of the netlist written by the study. M1 and M4
-both drive IFP, so +3 mV on M1 and +2 mV on M4 leave the pairs' own offsets 1 mV apart.
+The study (``benches/review/run.sh lo_feedthrough``) runs the first-cut transient bench
+(``benches/core_tran.sp`` at f_LO = 1 GHz, read by ``benches/core_tran_post.py``) on
+copies of the schematic netlist that carry the offsets. The bias is the bench's own
+(VLOL = 0.46 V, VB = 0.43 V, 2.02 mA, XA = 1.0 V), with 0.5 pF on each IF, and the RF is
+1.005 GHz at -30 dBm (14.1 mV peak differential). Offsets are ideal DC sources in
+series with one gate. M1 and M4 both drive IFP, so +3 mV on M1 and +2 mV on M4 leave
+the pairs' own offsets 1 mV apart.
 
 .. list-table:: Differential IF at 1 GHz against the 5 MHz tone, tt
    :header-rows: 1
@@ -522,17 +521,17 @@ both drive IFP, so +3 mV on M1 and +2 mV on M4 leave the pairs' own offsets 1 mV
      - lo_if_feedthrough_dbc
      - conversion gain (dB)
    * - none (matched)
-     - -206 (numerical floor)
-     - 8.95
+     - -243 (numerical floor)
+     - 8.97
    * - +1 mV on M1
      - -28.8
-     - 8.95
+     - 8.97
    * - +3 mV on M1, +2 mV on M4
      - -28.8
-     - 8.95
+     - 8.97
    * - +3 mV on M1, +2 mV on M5
-     - -14.9
-     - 8.95
+     - -14.8
+     - 8.97
 
 The hand estimate of the case is 1 mV over 14.1 mV (-23.0 dB) through the 550 ohm,
 0.5 pF pole at 1 GHz (-6.0 dB), which gives -29.0 dBc against -28.8 dBc simulated. The
@@ -559,4 +558,4 @@ F1. The first-cut tail is not a saturated current source
    each corner, against its added C_P and gate charge.
 :Covered by: the optimiser's window report, the mcmrr row
 :State: open, ``ilmos:review:F1``. Found by the operating point printed by
-   ``benches/run_core_tran.sh`` (see the swgm_core first-cut sizing note).
+   ``make tran`` (see the swgm_core first-cut sizing note).

@@ -47,7 +47,7 @@ because V_RL is fixed by the headroom VDD = V_SD3 + V_SD1 + V_RL (ILMOS architec
 - Tails of 80 um by 0.13 um.
 - R_L of 550 ohm from an rppd of w 2 um and l 3.97 um. At res_typ, R = 70e-6/w + 260 l/(w + 6 nm) ohm gives 549.6 ohm.
 
-The bench operating point (pair A on, pair B off) was found by operating-point runs of the core. We set VLOL so that the on tail carries about 2 mA, and VB so that XA sits near 1.0 V. The search itself was a scratch loop around ``op`` and is not committed. VLOL and VB are fixed in ``benches/core_tran.sp``, and the other figures in the table below are printed by the ``op`` step of ``benches/run_core_tran.sh`` (tt, 27 C, unextracted).
+The bench operating point (pair A on, pair B off) was found by operating-point runs of the core. We set VLOL so that the on tail carries about 2 mA, and VB so that XA sits near 1.0 V. ``make tail-sweep`` (``benches/tail_op_sweep.sp``) sweeps both, and its point at VB = 0.43 V and VLOL = 0.46 V gives 2.02 mA with XA at 0.999 V. Those two values are fixed in ``benches/core_tran.sp``, and the other figures in the table below are printed by the ``op`` step of ``make tran`` (tt, 27 C, unextracted).
 
 =============== =================== ==================================
 quantity        value               note
@@ -114,7 +114,7 @@ The on level of XA is its value where LOA starts to rise (10 % of the LO swing a
 Results
 -------
 
-All figures come from one run of ``benches/run_core_tran.sh`` from the repository root (tt, unextracted schematic, ideal LO and bias). The 0.5 GHz column is printed as cg_low_db, core_current_low_ma, xa_turn_off_low_ps and xa_turn_on_low_ps.
+All figures come from one run of ``make tran``, which runs ``benches/run_core_tran.sh`` on the netlist of ``make netlist`` (tt, unextracted schematic, ideal LO and bias). The 0.5 GHz column is printed as cg_low_db, core_current_low_ma, xa_turn_off_low_ps and xa_turn_on_low_ps.
 
 ===================== ========= ========= ==================================================
 figure                1 GHz     0.5 GHz   hand estimate

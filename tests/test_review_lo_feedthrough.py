@@ -53,18 +53,7 @@ def test_bad_core_fails(core, offsets):
         lo_feedthrough.add_gate_offsets(core, offsets)
 
 
-# FEEDTHROUGH FIGURES
-
-def test_feedthrough_ratio():
-    assert lo_feedthrough.feedthrough_dbc(1e-3, 10e-3) == pytest.approx(-20)
-    assert lo_feedthrough.feedthrough_dbc(10e-3, 1e-3) == pytest.approx(20)
-
-
-@pytest.mark.parametrize("lo, tone", [(1e-3, 0.0), (0.0, 1e-3)])
-def test_empty_bin_fails(lo, tone):
-    with pytest.raises(ReviewError):
-        lo_feedthrough.feedthrough_dbc(lo, tone)
-
+# HAND FIGURES
 
 def test_hand_estimate_of_one_millivolt():
     amplitude = lo_feedthrough.rf_amplitude(-30)
@@ -75,3 +64,23 @@ def test_hand_estimate_of_one_millivolt():
 
 def test_hand_gain_of_ideal_commutation():
     assert lo_feedthrough.hand_gain_db(10e-3, 0.0, 500) == pytest.approx(20 * math.log10(10 / math.pi))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ReviewError, match="make netlist"):
+        lo_feedthrough.read_netlist(tmp_path / "swgm_core.spice")
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    path = tmp_path / "swgm_core.spice"
+    path.write_text(CORE.replace("IFP IFN\n", "IFN IFP\n", 1))
+    with pytest.raises(ReviewError, match="unexpected ports"):
+        lo_feedthrough.read_netlist(path)
+
+
+def test_operating_point_needs_every_figure():
+    log = "op_i_b_ma = 2.0\nop_v_ifp = 0.55\nop_gm1_ms = 12.0\n"
+    with pytest.raises(ReviewError, match="op_gds1_ms"):
+        lo_feedthrough.operating_point(log)
+    point = lo_feedthrough.operating_point(log + "op_gds1_ms = 8.2e-01\n")
+    assert point["op_gds1_ms"] == pytest.approx(0.82)

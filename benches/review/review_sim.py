@@ -69,7 +69,7 @@ def check_log(text):
                 raise ReviewError(f"ngspice reported: {line.strip()}")
 
 
-def run_deck(deck_text, folder, name, timeout=600):
+def run_deck(deck_text, folder, name, timeout=600, defines=None):
     if shutil.which("ngspice") is None:
         raise ReviewError("ngspice not found")
     folder = Path(folder)
@@ -86,7 +86,9 @@ def run_deck(deck_text, folder, name, timeout=600):
     try:
         with log.open("w") as handle:
             result = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=folder, env=env,
+                ["ngspice", "-b",
+                 *[f"-D{key}={value}" for key, value in (defines or {}).items()], deck.name],
+                cwd=folder, env=env,
                 stdout=handle, stderr=subprocess.STDOUT, timeout=timeout,
             )
     except subprocess.TimeoutExpired as exc:

@@ -10,10 +10,9 @@ from pathlib import Path
 import klayout.db as db
 
 from ilmos.design import DEFAULT, load_sizes
+from ilmos.layers import EXTBLOCK, PSD
 
 HERE = Path(__file__).resolve().parent
-EXTBLOCK = (111, 0)
-PSD = (14, 0)
 
 
 def magicrc():

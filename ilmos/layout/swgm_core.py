@@ -7,17 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from ilmos.design import DEFAULT, load_sizes
+from ilmos.layers import ACTIV, CONT, LABEL, METAL, NWELL, PSD, VIA
 from ilmos.layout import report
-
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 
 # RULES
 CONT_SIZE, CONT_SPACE = 0.16, 0.20

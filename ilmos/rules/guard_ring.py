@@ -4,14 +4,16 @@ import sys
 
 import klayout.db as db
 
+from ilmos import layers
+
 # LAYERS
 LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
+    "Activ": layers.ACTIV,
+    "GatPoly": layers.GATPOLY,
+    "Cont": layers.CONT,
+    "Metal1": layers.METAL[1],
+    "pSD": layers.PSD,
+    "NWell": layers.NWELL,
 }
 
 GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, length 6
