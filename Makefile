@@ -8,9 +8,9 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv netlist devices layout ringcheck signoff test tran tran-extracted tail-sweep review clean
+.PHONY: all venv netlist devices layout ringcheck tables tables-check signoff test tran tran-extracted tail-sweep review clean
 
-all: signoff
+all: tables signoff
 
 # PYTHON
 venv: $(VENV)/.installed
@@ -18,6 +18,17 @@ $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
+
+# DEVICE TABLES
+TABLES := build/tables/index.json
+TABLE_SOURCES := ilmos/spice.py ilmos/tables/sweep.py ilmos/templates/mos_sweep.sp.j2
+tables: $(TABLES) build/tables/sg13_lv_pmos_gm_id.png
+$(TABLES): $(TABLE_SOURCES) | $(VENV)/.installed
+	$(VENV)/bin/ilmos tables --out build/tables
+build/tables/sg13_lv_pmos_gm_id.png: $(TABLES) ilmos/tables/plot.py
+	$(VENV)/bin/ilmos tables-plot --tables build/tables --out $@
+tables-check: tables
+	$(VENV)/bin/ilmos tables-check --tables build/tables --out build/tables/interpolation.txt
 
 # SCHEMATIC
 netlist: build/xschem/swgm_core.spice
@@ -43,7 +54,7 @@ signoff: netlist layout
 	signoff run $(CONFIG)
 
 # TESTS
-test: venv netlist devices
+test: venv netlist devices tables
 	$(PY) -m pytest -q
 
 # BENCHES

@@ -12,8 +12,9 @@ Every item below names its failing case, its severity, the fix, the test or run 
 covers it, and its state. An item whose covering test does not exist yet is open and
 is kept in ``signoff/pending`` under ``ilmos:review:R<n>``. Today the project has the
 first-cut core schematic and layout with their DRC, LVS and extraction in signoff, the
-guard-ring rule check, a first-cut tt transient of the core schematic and the review
-studies under ``benches/review/``. None of these covers R1 to R17, so every item is open.
+guard-ring rule check, a first-cut tt transient of the core schematic, the review
+studies under ``benches/review/`` and the device tables. None of these covers R1 to R22,
+so those items are open. A later review added R24, which the device tables close.
 
 The review studies are rerun one at a time with ``benches/review/run.sh <study>``
 (``reset_drive``, ``pair_iip3``, ``lo_feedthrough`` or ``all``). Each writes its own
@@ -38,6 +39,9 @@ below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (
    * - R18 to R22
      - R18 to R21 serious, R22 minor
      - open
+   * - R24
+     - serious
+     - closed by the tables' .ac test
 
 
 First review
@@ -540,6 +544,28 @@ within 0.3 dB. The last row places the same offsets so that the pairs' own offse
 5 mV apart, and it reads 14.0 dB higher, as 20 log 5 predicts. The leak is therefore
 linear in the offset difference, and at tt the -40 dBc row needs that difference below
 about 0.28 mV.
+
+Later review
+------------
+
+R24. Gate capacitance for the LO drive left out the overlaps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The PSP operating-point value ``cgg`` is the intrinsic part only. A 5 um
+   by 0.13 um pMOS at V_SG 0.6 V and V_SD 0.5 V gives cgg 1.98 fF, cgsol 2.59 fF and
+   cgdol 2.46 fF, and an .ac run gives 7.03 fF, their sum. A driver, coupling capacitor
+   or VLOL charge sized on ``cgg`` is about three times too small.
+:Severity: serious
+:Fix: The device tables store the overlaps beside the intrinsic terms and the totals
+   that the circuit sees (``cgg_total`` and the other ``*_total`` columns), and every
+   later step reads the totals.
+:Covered by: ``test_capacitance_and_ft_by_ac`` in ``tests/test_tables_second_simulation.py``.
+   An .ac run of a plain deck gives C_gg,total and C_gd,total of one pMOS (the bias
+   above, tt, 27 C) and one nMOS (ss, 125 C) within 2 % of the tables, and f_T within
+   10 %. It asserts that the pMOS total is near 7.0 fF and more than twice ``cgg``,
+   so a table without the overlaps fails.
+:State: closed. The run gave 7.031 fF against 7.031 fF in the table (the device tables
+   note, Checks).
 
 Findings of the first-cut runs
 ------------------------------

@@ -2,11 +2,15 @@ import sys
 
 from ilmos.layout import devices, swgm_core
 from ilmos.rules import guard_ring
+from ilmos.tables import check, plot, sweep
 
 COMMANDS = {
     "devices": devices.main,
     "layout": swgm_core.main,
     "guard-ring": guard_ring.main,
+    "tables": sweep.main,
+    "tables-plot": plot.main,
+    "tables-check": check.main,
 }
 
 

@@ -9,22 +9,13 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from ilmos.spice import LOG_FAILURES
+
 REPO = Path(__file__).resolve().parents[2]
 BENCHES = Path(__file__).resolve().parent
 KIT = "ihp-sg13g2"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-
-# ngspice batch mode exits 0 on many errors, so the log is read as well
-LOG_FAILURES = (
-    re.compile(r"^\s*error", re.IGNORECASE),
-    re.compile(r"fatal", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"no such vector", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"run simulation\(s\) aborted", re.IGNORECASE),
-)
-
 
 class ReviewError(RuntimeError):
     pass

@@ -5,8 +5,10 @@ tool that designs them. It turns a specification table into device sizes, xschem
 schematics and klayout.db layouts, and hands the result to `signoff`. The first
 block is a current-source-switched, switched-gm down-conversion mixer with pMOS
 transconductors at 1.2 V (`swgm_mixer`). Its core (`swgm_core`) is drawn at a
-first-cut sizing. The bias, the LO driver and the sizing tool itself are not
-built yet, and `signoff/pending` lists everything that is still open.
+first-cut sizing. The first step of the sizing tool, the gm/ID and capacitance
+tables of sg13_lv_nmos and sg13_lv_pmos, is built. The rest of the tool, the
+bias and the LO driver are not built yet, and `signoff/pending` lists everything
+that is still open.
 
 ## Use
 
@@ -15,12 +17,15 @@ On a fresh machine, from the repository root:
     make          # netlist, device cells, layout and sign-off of the default design
     make test     # the tests
 
-`make` builds the core from `design/swgm_core.toml` and runs
+`make` builds the device tables and the core from `design/swgm_core.toml` and runs
 `signoff run signoff/swgm_mixer.toml`. Only a last line of `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, so the design is not signed off yet.
 
-Other targets are `make netlist`, `make devices`, `make layout`, `make ringcheck`
+Other targets are `make tables` (the gm/ID and capacitance tables under
+`build/tables/`, with their index and a plot of the pMOS), `make tables-check`
+(direct operating points at the interpolation points of `tests/cases/`),
+`make netlist`, `make devices`, `make layout`, `make ringcheck`
 (the guard-ring rule check on the built layout), `make tran` (the first-cut
 transient of the core schematic), `make tail-sweep` (an operating-point sweep of
 the tail) and `make review` (the studies of the design-review cases). Everything
@@ -38,15 +43,25 @@ is written under `build/`.
 | netgen | LVS inside `signoff` |
 
 The PDK is ihp-sg13g2 under `$PDK_ROOT`, which must be set. The Python
-packages are numpy, scipy, pandas, jinja2, spicelib, klayout and pytest. All of
-them are served by PyPI as named, and `make` installs them into `.venv` inside
-the clone.
+packages are numpy, scipy, pandas, jinja2, spicelib, matplotlib, klayout and
+pytest. All of them are served by PyPI as named, and `make` installs them into
+`.venv` inside the clone.
+
+The table sweeps run through spicelib: its `NGspiceSimulator` starts each
+ngspice run, with spicelib's compatibility mode switched off so that the kit's
+model files are read as plain ngspice reads them, and its `RawRead` reads the
+binary raw files. spicelib's own `SimRunner` is not used, because it runs every
+deck in one output folder, and each run here needs a folder of its own with the
+kit's `.spiceinit` beside the deck. A thread pool of our own starts one
+single-threaded ngspice run per device, corner and temperature, as many at a time
+as the process has cores. The first-cut benches under `benches/` still call
+ngspice directly.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `ilmos/` | the package: device generation, placement, layout report, rule checks |
+| `ilmos/` | the package: device tables, device generation, placement, layout report, rule checks |
 | `design/` | the sizing file |
 | `xschem/` | schematics |
 | `benches/` | ngspice benches and their post scripts |
