@@ -25,7 +25,7 @@ TABLE_SOURCES := ilmos/spice.py ilmos/tables/sweep.py ilmos/templates/mos_sweep.
 tables: $(TABLES) build/tables/sg13_lv_pmos_gm_id.png
 $(TABLES): $(TABLE_SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/ilmos tables --out build/tables
-build/tables/sg13_lv_pmos_gm_id.png: $(TABLES) ilmos/tables/plot.py
+build/tables/sg13_lv_pmos_gm_id.png: $(TABLES) ilmos/tables/plot.py ilmos/tables/lookup.py
 	$(VENV)/bin/ilmos tables-plot --tables build/tables --out $@
 tables-check: tables
 	$(VENV)/bin/ilmos tables-check --tables build/tables --out build/tables/interpolation.txt

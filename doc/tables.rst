@@ -8,7 +8,7 @@ Bench
 
 Each table is one ngspice run of ``ilmos/templates/mos_sweep.sp.j2``. The deck holds one finger for each L and V_SB on the grid, 50 devices, each W = 5 um with ng = 1, which is the form that Magic's extracted netlist simulates. The sources sit at ground, the gates share one swept source and the drains another, and each bulk has its own fixed source. A .dc sweep of V_GS inside V_DS solves all 50 devices at once. The drain current is read through a 0 V source in series with each drain, so it is the terminal current that the circuit sees. Every other quantity is an operating-point vector of the kit's PSP instance (for example ``@n.x0.nsg13_lv_pmos[cgsol]``).
 
-The run uses ``reltol=1e-6``. At the default of 1e-3 the branch current of the series source settled up to 0.07 % away from a fresh operating point, while the model's own vectors agreed to 1e-13. At 1e-6 the sweep takes 20 % longer and the current agrees to 5e-7. A tighter ``abstol`` (1e-14 A) sent ngspice into gmin stepping and took 15 times longer, so it is left at its default.
+The run uses ``reltol=1e-6``. The figures of this paragraph come from one-off runs of the generated ``sg13_lv_pmos_sf_125C.sp`` deck at three tolerance settings, compared vector by vector (the comparison is not kept in the repository). At the default of 1e-3 the branch current of the series source settled up to 0.07 % away from a fresh operating point, while the model's own vectors agreed to 1e-13. At 1e-6 the sweep takes 20 % longer and the current agrees to 5e-7. A tighter ``abstol`` (1e-14 A) sent ngspice into gmin stepping and took 15 times longer, so it is left at its default.
 
 ============ ======================================================
 axis         grid
@@ -69,7 +69,7 @@ Below about 0.1 pA/um the pMOS drain current at -40 C is gate-drain tunnelling, 
 Checks
 ------
 
-The figures below come from ``pytest -s tests/test_tables.py tests/test_tables_second_simulation.py`` and ``make tables-check`` on the tables of this checkout.
+The figures below come from ``pytest -s tests/test_tables.py tests/test_tables_second_simulation.py`` and ``make tables-check`` on tables built by ``make tables`` at the commit that added them. The tables were rebuilt after a later clean-up and came out with the same SHA-256 for all 30 files.
 
 The gate capacitances are checked by an .ac run of a plain deck, with the AC drive on the gate for C_gg (Im Y_gg / omega at 10 MHz) and on the drain for C_gd. f_T is taken from the same run as f |h21| at 100 MHz.
 
@@ -104,7 +104,7 @@ g_m         -1.09 %      same point
 C_gg,total  +0.41 %      same point
 =========== ============ =================================================================
 
-The worst point is set by V_DS. In weak inversion at V_DS = 0.15 V (a few U_T) the current still follows 1 - exp(-V_DS/U_T), which a 0.1 V grid step does not resolve. The same point at V_DS = 0.2 V reads -0.02 %. Outside weak inversion the I_D errors stay within 0.75 % and the g_m errors within 0.97 % (pMOS ff 27 C at V_SD 0.15 V). The scheme was chosen between two candidates on these same 20 points, so they are not an independent measure of it. Interpolating the plain values instead of the logarithms and ratios gave a worst error of 1.78 % in I_D and 1.70 % in g_m (pMOS ss -40 C, L 0.2, V_SB 0.05, V_DS 0.85, V_GS 0.355, set by the exponential dependence on V_SB), but within 0.52 % in moderate and strong inversion.
+The worst point is set by V_DS. In weak inversion at V_DS = 0.15 V (a few U_T) the current still follows 1 - exp(-V_DS/U_T), which a 0.1 V grid step does not resolve. The same point at V_DS = 0.2 V reads -0.02 % (a one-off run of ``check.simulate`` at nearby points, not kept). Outside weak inversion the I_D errors stay within 0.75 % and the g_m errors within 0.97 % (pMOS ff 27 C at V_SD 0.15 V). The scheme was chosen between two candidates on these same 20 points, so they are not an independent measure of it. Interpolating the plain values instead of the logarithms and ratios gave a worst error of 1.78 % in I_D and 1.70 % in g_m (pMOS ss -40 C, L 0.2, V_SB 0.05, V_DS 0.85, V_GS 0.355, set by the exponential dependence on V_SB), but within 0.52 % in moderate and strong inversion (``make tables-check`` before the transform was added).
 
 In weak inversion (V_GS at least 100 mV below V_th and I_D above 1 pA/um) g_m/I_D stays below 1/U_T in every table. Its largest value is 0.894 of 1/U_T at -40 C, 0.861 at 27 C and 0.861 at 125 C. Every row has f_T equal to g_m/(2 pi C_gg,total) of the same row.
 
@@ -113,4 +113,4 @@ A rebuild of one table gives the same SHA-256 as the full build's index records 
 Build time
 ----------
 
-The full build is 30 ngspice runs, one per device, corner and temperature, each on one thread in its own folder, started from a pool of as many workers as the process has cores. Timed as a whole process over three runs after one warm-up, pinned to two cores of this machine, it took a median of 41.2 s of wall time (40.1 to 43.1 s) and 78.8 s of CPU time, with a peak of 294 MiB. The CI budget line for the tables is 5 minutes on 2 cores, so it holds. The tables take about 620 MB of ``build/``.
+The full build is 30 ngspice runs, one per device, corner and temperature, each on one thread in its own folder, started from a pool of as many workers as the process has cores. Timed as a whole process, ``ilmos tables --out <folder>`` over three runs after one warm-up, pinned to two cores of an 8-core AMD EPYC host, it took a median of 41.2 s of wall time (40.1 to 43.1 s) and 78.8 s of CPU time, with a peak of 294 MiB. The CI budget line for the tables is 5 minutes on 2 cores, so it holds. The tables take about 620 MB of ``build/`` (``du`` of ``build/tables``).

@@ -37,7 +37,7 @@ def kit_folder(kit=KIT):
     if not root:
         raise SpiceError("PDK_ROOT is not set")
     if kit != KIT:
-        raise SpiceError(f"kit {kit!r} is not supported; the tables are built for {KIT}")
+        raise SpiceError(f"kit {kit!r} is not supported; ILMOS designs on {KIT}")
     folder = Path(root) / kit
     if not folder.is_dir():
         raise SpiceError(f"kit {kit!r} is not installed: {folder} is missing")
@@ -51,9 +51,9 @@ def models_folder(kit=KIT):
     return folder
 
 
-def render(template, **values):
+def render(template, folder=TEMPLATES, **values):
     env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        loader=jinja2.FileSystemLoader(str(folder)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )

@@ -6,9 +6,9 @@ import subprocess
 import time
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
+from ilmos import spice
 from ilmos.spice import LOG_FAILURES
 
 REPO = Path(__file__).resolve().parents[2]
@@ -35,12 +35,7 @@ def run_dir(case):
 
 
 def render(template_name, **values):
-    env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(BENCHES)),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    return env.get_template(template_name).render(**values)
+    return spice.render(template_name, folder=BENCHES, **values)
 
 
 def kit_spiceinit():

@@ -10,6 +10,7 @@ from scipy.optimize import brentq
 
 from ilmos import spice
 from ilmos.tables import sweep
+from ilmos.tables.sweep import derive
 
 DEFAULT = Path(__file__).resolve().parents[2] / "build" / "tables"
 TOLERANCE = 1e-9
@@ -53,14 +54,6 @@ def along(grid, block, x, axis, name):
         return np.take(local, exact[0], axis=axis)
     # a fixed rng keeps scipy from shuffling the points, which changes the last digit
     return barycentric_interpolate(points, local, x, axis=axis, rng=0)
-
-
-def derive(values):
-    values = dict(values)
-    values["gm_id"] = values["gm"] / values["id"]
-    values["gm_gds"] = values["gm"] / values["gds"]
-    values["ft"] = values["gm"] / (2 * math.pi * values["cgg_total"])
-    return values
 
 
 def forward(data, column):

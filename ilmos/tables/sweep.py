@@ -127,10 +127,10 @@ def deck(job):
     polarity = DEVICES[job.device]
     units = [{"index": index, "l_um": f"{l_um:g}", "v_sb": f"{v_sb:g}"}
              for index, (l_um, v_sb) in enumerate(job.units)]
-    saves = ["v(g) v(d)"]
-    for index in range(len(units)):
-        probes = " ".join(f"@n.x{index}.n{job.device}[{name}]" for name in OPVARS)
-        saves.append(f"i(vid{index}) {probes}")
+    names = vector_names(job)
+    per_unit = 1 + len(OPVARS)
+    saves = [" ".join(names[:2])] + [" ".join(names[start:start + per_unit])
+                                     for start in range(2, len(names), per_unit)]
     return spice.render(
         "mos_sweep.sp.j2", device=job.device, section=f"mos_{job.corner}",
         temperature=job.temperature, polarity=polarity, units=units, w_um=f"{FINGER_W_UM:g}",
@@ -147,6 +147,15 @@ def vector_names(job):
         names.append(f"i(vid{index})")
         names += [f"@n.x{index}.n{job.device}[{name}]" for name in OPVARS]
     return names
+
+
+def derive(values):
+    """gm/ID, intrinsic gain and f_T from the total gate capacitance."""
+    values = dict(values)
+    values["gm_id"] = values["gm"] / values["id"]
+    values["gm_gds"] = values["gm"] / values["gds"]
+    values["ft"] = values["gm"] / (2 * math.pi * values["cgg_total"])
+    return values
 
 
 def frame(job, vectors):
@@ -189,9 +198,7 @@ def frame(job, vectors):
         part["cdd_total"] = part["cdd_intr"] + part["cgd_ovl"] + part["cdb_junc"]
         part["css_total"] = part["css_intr"] + part["cgs_ovl"] + part["csb_junc"]
         with np.errstate(divide="ignore", invalid="ignore"):
-            part["gm_id"] = part["gm"] / part["id"]
-            part["gm_gds"] = part["gm"] / part["gds"]
-            part["ft"] = part["gm"] / (2 * math.pi * part["cgg_total"])
+            part = derive(part)
         parts.append(pd.DataFrame(part, columns=COLUMNS))
     table = pd.concat(parts, ignore_index=True)
     bad = ~np.isfinite(table.to_numpy()).all(axis=1)

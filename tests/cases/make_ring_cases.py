@@ -3,12 +3,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+from ilmos.layers import ACTIV, CONT, GATPOLY, METAL, NWELL, PSD
+
+METAL1 = METAL[1]
 
 NWELL_INNER = (-1.5, -1.5, 5.5, 3.5)  # quad Activ is (0, 0) to (4, 2)
 SUBSTRATE_INNER = (-3.5, -3.5, 7.5, 5.5)
