@@ -14,7 +14,9 @@ is kept in ``signoff/pending`` under ``ilmos:review:R<n>``. Today the project ha
 first-cut core schematic and layout with their DRC, LVS and extraction in signoff, the
 guard-ring rule check, a first-cut tt transient of the core schematic, the review
 studies under ``benches/review/`` and the device tables. None of these covers R1 to R22,
-so those items are open. A later review added R24, which the device tables close.
+so those items are open. A later review added R23 to R27 (ILMOS design review). R24 is
+closed by the device tables and written out below. R23, R25, R26 and R27 are open in
+``signoff/pending`` and not written out here yet.
 
 The review studies are rerun one at a time with ``benches/review/run.sh <study>``
 (``reset_drive``, ``pair_iip3``, ``lo_feedthrough`` or ``all``). Each writes its own
