@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv netlist devices layout ringcheck tables tables-check signoff test tran tran-extracted tail-sweep review clean
+.PHONY: all venv netlist devices layout ringcheck balance tables tables-check signoff test tran tran-extracted tran-step tail-loss tail-sweep review clean
 
 all: tables signoff
 
@@ -42,24 +42,34 @@ build/xschem/%.spice: xschem/%.sch
 devices: venv
 	$(PY) -m ilmos.layout.devices --out build/devices
 
-layout: devices
+layout: devices netlist
 	$(PY) -m ilmos.layout.swgm_core --devices build/devices --out build/gds/swgm_core.gds \
-	    --report build/layout/swgm_core_layout.md
+	    --schematic build/xschem/swgm_core.spice --report build/layout/swgm_core_layout.md
 
 ringcheck: venv
 	$(PY) -m ilmos.rules.guard_ring build/gds/swgm_core.gds
+
+balance: venv layout
+	signoff extract $(CONFIG) swgm_core
+	$(PY) -m ilmos.layout.balance build/extracted/swgm_core.spice
 
 # SIGN-OFF
 signoff: netlist layout
 	signoff run $(CONFIG)
 
 # TESTS
-test: venv netlist devices tables
+test: venv netlist layout tables
 	$(PY) -m pytest -q
 
 # BENCHES
 tran: venv netlist
-	bash benches/run_core_tran.sh
+	$(PY) benches/run_core_tran.py
+
+tran-step: venv netlist
+	$(PY) benches/tran_step.py
+
+tail-loss: venv
+	$(PY) benches/tail_loss.py build/tran/lo_1g/core_tran.log
 
 clean:
 	rm -rf build
@@ -75,4 +85,4 @@ review: venv netlist
 
 tran-extracted: venv netlist layout
 	signoff extract $(CONFIG) swgm_core
-	NETLIST=build/extracted/swgm_core.spice RUN_DIR=build/tran_extracted bash benches/run_core_tran.sh
+	NETLIST=build/extracted/swgm_core.spice RUN_DIR=build/tran_extracted $(PY) benches/run_core_tran.py

@@ -69,7 +69,10 @@ end
 
 * TRANSIENT
 * The window is 10 ns to 210 ns. Saving starts at 9.9 ns so that the window edge can be interpolated.
-tran 2p 210n 9.9n 2p
+if $?max_step = 0
+  set max_step = 2p
+end
+tran $max_step 210n 9.9n $max_step
 set wr_singlescale
 set wr_vecnames
 wrdata core_tran.txt v(ifp) v(ifn) v(rfp) v(rfn) v(loa) v(lob) v(x1.xa) i(vdd)

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,17 +8,27 @@ from pathlib import Path
 import numpy as np
 
 REQUIRED = ("time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(loa)", "v(x1.xa)", "i(vdd)")
+MANTISSA = re.compile(r"^[-+]?\d\.(\d+)e[-+]\d+$", re.IGNORECASE)
+BELOW = re.compile(r"^below (\S+)$")
 
 
 class PostError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class BelowFloor:
+    floor_dbc: float
+
+    def __str__(self):
+        return f"below {self.floor_dbc:.1f}"
+
+
 @dataclass
 class RunFigures:
     cg_db: float
     core_current_ma: float
-    lo_if_feedthrough_dbc: float
+    lo_if_feedthrough_dbc: float | BelowFloor
     xa_turn_off_ps: float
     xa_turn_on_ps: float
 
@@ -53,6 +64,17 @@ def read_samples(path):
     return columns
 
 
+def written_decimals(path):
+    with Path(path).open() as stream:
+        stream.readline()
+        fields = stream.readline().split()
+    matches = [MANTISSA.match(field) for field in fields]
+    decimals = {len(match.group(1)) for match in matches if match}
+    if not fields or not all(matches) or len(decimals) != 1:
+        raise PostError(f"{path}: the first row does not show the written precision")
+    return decimals.pop()
+
+
 # WINDOW AND SPECTRUM
 
 def check_coherent(window, frequencies, tolerance=1e-6):
@@ -83,6 +105,22 @@ def resample(columns, t_start, window, step):
 def tone_amplitude(grid, values, frequency):
     phasor = np.exp(-2j * np.pi * frequency * (grid - grid[0]))
     return 2.0 * abs(np.mean(values * phasor))
+
+
+def fft_floor(count, largest, decimals):
+    # Rounding each IF node to its written digits adds white noise of rms ulp/sqrt(12), so one bin
+    # of the difference over count samples holds 2 ulp sqrt(2/(12 count)) rms of it. The floor is
+    # three times that, which the rounding noise alone passes with a probability of about 1e-4.
+    if not largest > 0:
+        raise PostError("IF nodes are zero throughout")
+    ulp = 10.0 ** (math.floor(math.log10(largest)) - decimals)
+    return 3 * 2 * ulp * math.sqrt(2 / (12 * count))
+
+
+def feedthrough(lo_amplitude, if_amplitude, floor):
+    if lo_amplitude <= floor:
+        return BelowFloor(20 * math.log10(floor / if_amplitude))
+    return 20 * math.log10(lo_amplitude / if_amplitude)
 
 
 # LO AND TAIL EDGES
@@ -148,7 +186,8 @@ def run_figures(path, f_lo, f_if, t_start, window, step, xa_drop):
     if_amplitude = tone_amplitude(grid, if_diff, f_if)
     if rf_amplitude <= 0 or if_amplitude <= 0:
         raise PostError(f"{path}: no RF or IF tone")
-    lo_amplitude = max(tone_amplitude(grid, if_diff, f_lo), 1e-30)
+    largest = max(np.abs(columns["v(ifp)"]).max(), np.abs(columns["v(ifn)"]).max())
+    floor = fft_floor(len(grid), largest, written_decimals(path))
 
     # ngspice reports the VDD source current flowing into its positive node, so the supply current is its negative.
     core_current = -float(np.mean(samples["i(vdd)"]))
@@ -160,7 +199,7 @@ def run_figures(path, f_lo, f_if, t_start, window, step, xa_drop):
     return RunFigures(
         cg_db=20 * math.log10(if_amplitude / rf_amplitude),
         core_current_ma=1e3 * core_current,
-        lo_if_feedthrough_dbc=20 * math.log10(lo_amplitude / if_amplitude),
+        lo_if_feedthrough_dbc=feedthrough(tone_amplitude(grid, if_diff, f_lo), if_amplitude, floor),
         xa_turn_off_ps=1e12 * turn_off,
         xa_turn_on_ps=1e12 * turn_on,
     )
@@ -179,7 +218,27 @@ def report(main, low):
         ("xa_turn_on_low_ps", low.xa_turn_on_ps, 1),
         ("cg_drop_db", low.cg_db - main.cg_db, 2),
     ]
-    return "\n".join(f"{name} = {value:.{digits}f}" for name, value, digits in lines)
+    return "\n".join(f"{name} = {shown(value, digits)}" for name, value, digits in lines)
+
+
+def shown(value, digits):
+    return str(value) if isinstance(value, BelowFloor) else f"{value:.{digits}f}"
+
+
+def read_report(text):
+    """Figures of a printed report, with a BelowFloor for a tone under the FFT floor."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        below = BELOW.match(value)
+        try:
+            number = float(below.group(1) if below else value)
+        except ValueError:
+            number = math.nan
+        if not equals or name in figures or not math.isfinite(number):
+            raise PostError(f"unparsed report line {line!r}")
+        figures[name] = BelowFloor(number) if below else number
+    return figures
 
 
 def main(argv=None):

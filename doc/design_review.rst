@@ -8,23 +8,30 @@ A second review found five more cases by reading the plan (R18 to R22). We ran t
 shortest simulation that could show each of the three that can be simulated today, and
 wrote the bench rule of the other two into its item.
 
-Every item below names its failing case, its severity, the fix, the test or run that
-covers it, and its state. An item whose covering test does not exist yet is open and
-is kept in ``signoff/pending`` under ``ilmos:review:R<n>``. Today the project has the
-first-cut core schematic and layout with their DRC, LVS and extraction in signoff, the
-guard-ring rule check, a first-cut tt transient of the core schematic, the review
-studies under ``benches/review/`` and the device tables. None of these covers R1 to R22,
-so those items are open. A later review added R23 to R27 (ILMOS design review). R24 is
-closed by the device tables and written out below. R23, R25, R26 and R27 are open in
-``signoff/pending`` and not written out here yet.
+Every item below names its failing case, its severity, the fix and its state. A test or
+run that exists and has passed is listed under Covered by. One that is not built yet is
+listed under Planned cover, and its item stays open in ``signoff/pending`` under
+``ilmos:review:<item>``. Today the project has the first-cut core schematic and layout
+with their DRC, LVS and extraction in signoff, the guard-ring rule check, a first-cut tt
+transient of the core schematic, the review studies under ``benches/review/`` and the
+device tables. Of these only the tables' .ac test covers an item (R24). No test in
+``tests/`` and no Makefile target covers any other item yet, so all the others are open.
+A later review read the plan again once the IF bleed had become the lever for the gain
+row and sign-off had moved to a merged extracted netlist, and it added R23 to R27 (ILMOS
+design review).
+
+The failing cases of R1 to R17, R23 and R25 to R27 and the threshold that R18 assumed
+are the review's own figures. They come from hand calculation or from probe runs that
+are not part of this project, so no run of ours can be named for them. Every other
+figure below names the run that made it.
 
 The review studies are rerun one at a time with ``benches/review/run.sh <study>``
 (``reset_drive``, ``pair_iip3``, ``lo_feedthrough`` or ``all``). Each writes its own
 folder ``build/review/<study>/`` and its figures to ``figures.txt`` there. The figures
 below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (pairs
 160 um / 0.13 um with 32 fingers, tails 80 um / 0.13 um with 16 fingers, rppd
-2 um x 3.97 um). The whole set (``make review``) took 46 s of wall time on one core,
-40 s of it in the four core transients of R22.
+2 um x 3.97 um). The whole set (``make review``) took 49 s of wall time on one core,
+42 s of it in the four core transients of R22.
 
 .. list-table:: Review items
    :header-rows: 1
@@ -41,9 +48,18 @@ below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (
    * - R18 to R22
      - R18 to R21 serious, R22 minor
      - open
+   * - R23
+     - serious
+     - open
    * - R24
      - serious
      - closed by the tables' .ac test
+   * - R25 to R27
+     - serious
+     - open
+   * - F1
+     - serious
+     - open
 
 
 First review
@@ -60,7 +76,7 @@ R1. Tail edges swapped for pMOS, turn-off tail missing from the gain
 :Fix: The equation library maps each edge to its own equation and a test fails on a
    swap. The gain model carries the turn-off tail and r_o, tau = C_P/g_m0 is an
    optimiser constraint, and the proof measures both edges of XA.
-:Covered by: equation tests, the losweep row, the t_0 proof
+:Planned cover: equation tests, the losweep row, the t_0 proof
 :State: open, ``ilmos:review:R1``
 
 R2. MCMRR statistic harsher than (23)
@@ -73,7 +89,7 @@ R2. MCMRR statistic harsher than (23)
 :Fix: The optimiser draws mismatch samples for both pairs and takes mean minus 3 sigma
    of the dB figure, as signoff does. Its seed margin is checked with several seeds
    outside CI.
-:Covered by: an optimiser test with a case just past 30 dB, the mcmrr row
+:Planned cover: an optimiser test with a case just past 30 dB, the mcmrr row
 :State: open, ``ilmos:review:R2``
 
 R3. Narrow-transconductor fault unlikely to be caught
@@ -85,7 +101,7 @@ R3. Narrow-transconductor fault unlikely to be caught
 :Fix: The MCMRR model carries the mixer-level factor (2 for one pair, the square root
    of 2 for both). The faulted figure is predicted for the sized C_P before the entry is
    written, and a miss is listed. C_P is never raised to make the catch work.
-:Covered by: the narrow-transconductor ``[[fault]]`` entry and its recorded margin
+:Planned cover: the narrow-transconductor ``[[fault]]`` entry and its recorded margin
 :State: open, ``ilmos:review:R3``
 
 R4. Doubled switch length unlikely to be caught
@@ -98,7 +114,7 @@ R4. Doubled switch length unlikely to be caught
 :Fix: The tool predicts the faulted drop at each corner with the replica wired as built,
    before the entry is written. A miss is listed, and a second entry may name the row
    that does catch it.
-:Covered by: the long-switch ``[[fault]]`` entries and their recorded margins
+:Planned cover: the long-switch ``[[fault]]`` entries and their recorded margins
 :State: open, ``ilmos:review:R4``
 
 R5. CI time did not close
@@ -110,13 +126,13 @@ R5. CI time did not close
 :Fix: The MCMRR tones moved to 1.020 and 1.030 GHz for a 100 ns window. The cost of one
    simulated nanosecond is measured at the first extracted run and every item has its
    own budget line. Windows and steps are cut first, rows, corners and samples never.
-:Covered by: the CI wall time recorded at each landing
+:Planned cover: the CI wall time recorded at each landing
 :State: open, ``ilmos:review:R5``. The first extracted run (``make tran-extracted``, the
    first-cut core at tt, 2 ps maximum step) took about 1.1 s of wall time per simulated
    nanosecond on one core. At that cost the 3 us of corner benches and the two sets of
-   40 x 100 ns in the budget table (11 us in all) need about 3.4 hours of core time, so the budget does
-   not close on 2 cores in 60 minutes without a coarser step or a lighter netlist. The
-   budget lines are not drawn up yet.
+   40 x 100 ns in the budget table (11 us in all) need about 3.4 hours of core time, so
+   the budget does not close on 2 cores in 60 minutes without a coarser step or a
+   lighter netlist. The budget lines are not drawn up yet.
 
 R6. No common window for gain and IIP3 under a fixed current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -127,7 +143,7 @@ R6. No common window for gain and IIP3 under a fixed current
 :Fix: A constant-gm reference on rppd holds g_m R_L nearly flat, with its own start-up
    circuit and start-up bench. Each row is held at its own worst corner, and the
    optimiser's first output is the window check. Degeneration is the second lever.
-:Covered by: the optimiser's window report, the startup bench, the cg, iip3 and
+:Planned cover: the optimiser's window report, the startup bench, the cg, iip3 and
    core_current rows
 :State: open, ``ilmos:review:R6``. R20 shows that the IIP3 half of the failing case
    does not hold for the first-cut pair.
@@ -143,7 +159,7 @@ R7. LO driver pull-down without gate drive
    on-level is restored to VLOL by a clamp or a high-value resistor. The driver is sized
    at the slow and cold crossing and at ff_cold, and the benches print the LOA edge
    times.
-:Covered by: the crossing study, the losweep row
+:Planned cover: the crossing study, the losweep row
 :State: open, ``ilmos:review:R7``
 
 R8. Gate charge dumped into VLOL
@@ -154,8 +170,9 @@ R8. Gate charge dumped into VLOL
 :Severity: serious
 :Fix: The AC-coupled drive of R7 keeps the charge off VLOL. VLOL must move by less than
    2 mV between the two LO-sweep points, and losweep prints the shift.
-:Covered by: the losweep VLOL-shift figure
-:State: open, ``ilmos:review:R8``
+:Planned cover: the losweep VLOL-shift figure
+:State: open, ``ilmos:review:R8``. The gate capacitance behind the 50 to 100 uA left out
+   the overlaps (R24), so the charge is about three times larger.
 
 R9. First IIP3 tones put second-order products on the IM3 bins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -165,7 +182,7 @@ R9. First IIP3 tones put second-order products on the IM3 bins
 :Severity: minor
 :Fix: Tones at 1.006 and 1.008 GHz put IM3 at 4 and 10 MHz, clear of every second-order
    product, in the same 500 ns window.
-:Covered by: the iip3 bench and its two-level slope check
+:Planned cover: the iip3 bench and its two-level slope check
 :State: open, ``ilmos:review:R9``
 
 R10. Short noise-figure window wanders
@@ -176,7 +193,7 @@ R10. Short noise-figure window wanders
 :Severity: minor
 :Fix: The window is set for about 1 dB (about 2 us), at tt only, with its own budget
    line.
-:Covered by: the nf bench
+:Planned cover: the nf bench
 :State: open, ``ilmos:review:R10``
 
 
@@ -192,7 +209,7 @@ R11. Reset gate drive lost at the slow and cold crossing
 :Severity: serious
 :Fix: The reset gate takes the full-swing inverter output ahead of the coupling
    capacitor. R18 changes the device to a pMOS on the opposite phase.
-:Covered by: the crossing study, the losweep row
+:Planned cover: the crossing study, the losweep row
 :State: open, ``ilmos:review:R11``
 
 R12. Reset replaces both tail edges and adds a dead time
@@ -205,7 +222,7 @@ R12. Reset replaces both tail edges and adds a dead time
 :Fix: Reset-aware edges in the equation library, t_d in the gain model, reset width and
    VRST as optimiser variables, and (20) and (22) proved on one off-optimum sizing
    without the reset.
-:Covered by: equation tests, the t_0 proof, the losweep row
+:Planned cover: equation tests, the t_0 proof, the losweep row
 :State: open, ``ilmos:review:R12``
 
 R13. Reset current loaded VB
@@ -216,7 +233,7 @@ R13. Reset current loaded VB
 :Severity: serious
 :Fix: The reset returns to its own rail VRST with a sinking stage and decoupling, and
    losweep prints the VRST shift.
-:Covered by: the losweep VRST-shift figure
+:Planned cover: the losweep VRST-shift figure
 :State: open, ``ilmos:review:R13``
 
 R14. IF level moves with f_LO, and a bleed doubles the move
@@ -228,7 +245,7 @@ R14. IF level moves with f_LO, and a bleed doubles the move
 :Severity: serious
 :Fix: A slow common-mode loop sets the bleed while the LO runs, and the bleed's V_DS is
    checked at 1 GHz under the iip3 swing at ss_hot and ff_cold.
-:Covered by: the iip3 and losweep rows, a bench figure for the bleed's V_DS margin
+:Planned cover: the iip3 and losweep rows, a bench figure for the bleed's V_DS margin
 :State: open, ``ilmos:review:R14``
 
 R15. Bleed flicker noise outside the model
@@ -238,7 +255,7 @@ R15. Bleed flicker noise outside the model
 :Severity: minor
 :Fix: Its 1/f term joins (16) with the nMOS Kf, and its gate area is sized for a stated
    share of the flicker-corner row.
-:Covered by: the equation tests, the flicker_corner_khz row
+:Planned cover: the equation tests, the flicker_corner_khz row
 :State: open, ``ilmos:review:R15``
 
 R16. Constant gm holds gain less flat once r_o matters
@@ -248,7 +265,7 @@ R16. Constant gm holds gain less flat once r_o matters
    gain alone, so the corner spread grows.
 :Severity: minor
 :Fix: The window check models both r_o terms at each corner.
-:Covered by: the optimiser's window report, the cg row
+:Planned cover: the optimiser's window report, the cg row
 :State: open, ``ilmos:review:R16``
 
 R17. Dead-time charge raises core current at 1 GHz
@@ -258,7 +275,7 @@ R17. Dead-time charge raises core current at 1 GHz
    at 1 GHz.
 :Severity: minor
 :Fix: The core-current row is budgeted at 1 GHz and ss_hot.
-:Covered by: the core_current_ma row
+:Planned cover: the core_current_ma row
 :State: open, ``ilmos:review:R17``
 
 
@@ -277,7 +294,7 @@ R18. nMOS tail reset has no gate drive at the VRST level
    at VDD while it is on.
 :Rule: The crossing study must show XA within 50 mV of VRST within a quarter of the LO
    period (250 ps at 1 GHz) at ss, -40 C, 1.08 V, for the sized reset and C_P.
-:Covered by: the crossing study, the losweep row
+:Planned cover: the crossing study, the losweep row
 :State: open, ``ilmos:review:R18``. The case holds. No reset is drawn yet.
 
 The study (``benches/review/run.sh reset_drive``) discharges 0.4 pF from 1.0 V toward
@@ -397,7 +414,7 @@ R19. A fast supply ramp can start a constant-gm reference by itself
    reference in its zero-current state with the supplies steady and then releases it.
    Both runs must end with the core current, VB and VLOL within 1 % of the values of a
    run started from the operating point.
-:Covered by: the startup bench
+:Planned cover: the startup bench
 :State: open, ``ilmos:review:R19``. Not built yet, no reference exists.
 
 R20. Constant-gm bias worsens IIP3 at ff_cold
@@ -411,7 +428,7 @@ R20. Constant-gm bias worsens IIP3 at ff_cold
    4.8/(g_m/I_D) rule is not used to rank corners.
 :Rule: The iip3 row is held at ff_cold with the constant-gm current, and the window
    report prints the pair current and IIP3 at ss_hot and ff_cold.
-:Covered by: the optimiser's window report, the iip3 row at ff_cold
+:Planned cover: the optimiser's window report, the iip3 row at ff_cold
 :State: open, ``ilmos:review:R20``. The case holds. The optimiser is not built.
 
 The study (``benches/review/run.sh pair_iip3``) takes one first-cut pair with rppd loads
@@ -492,10 +509,11 @@ R21. Presets and short windows let a wrongly settling bias loop pass
    its slow nodes.
 :Rule: The presets are proved at each corner and LO frequency, either by one long run
    with the LO running or by two starts, one above and one below the preset, that end
-   within 1 mV of each other. Every bench fails when one of its slow nodes (VB, VLOL,
-   VRST, the common-mode loop node and the IF common mode) moves by more than 1 mV over
-   its measurement window.
-:Covered by: the preset proof runs, the drift check of each bench
+   within 2 mV of each other. Every bench prints each slow node (VB, VLOL, VRST, the
+   bleed gate and the IF common mode) averaged over one LO period at the start and at
+   the end of its window, and fails when one moves by more than 2 mV (ILMOS
+   architecture, Tail switching).
+:Planned cover: the preset proof runs, the drift check of each bench
 :State: open, ``ilmos:review:R21``. Not built yet, no common-mode loop exists.
 
 R22. LO-to-IF feedthrough judged on a matched circuit
@@ -508,7 +526,7 @@ R22. LO-to-IF feedthrough judged on a matched circuit
 :Fix: The feedthrough row is judged on mismatched samples.
 :Rule: ``lo_if_feedthrough_dbc`` must hold over the 40-run Monte Carlo, not on the
    matched circuit.
-:Covered by: the 40-run Monte Carlo of the cg bench
+:Planned cover: the 40-run Monte Carlo of the cg bench
 :State: open, ``ilmos:review:R22``. The case holds. The cg bench and its Monte Carlo
    are not built.
 
@@ -527,7 +545,7 @@ the pairs' own offsets 1 mV apart.
      - lo_if_feedthrough_dbc
      - conversion gain (dB)
    * - none (matched)
-     - -243 (numerical floor)
+     - below the FFT floor of -194.2
      - 8.97
    * - +1 mV on M1
      - -28.8
@@ -550,24 +568,122 @@ about 0.28 mV.
 Later review
 ------------
 
+The plan now makes an nMOS bleed at each IF node the main lever for the gain row (ILMOS
+architecture, Operating point at 1.2 V). It also signs off on our own extracted netlist,
+with identical parallel fingers merged into one device with m (ILMOS architecture,
+Budgets). The later review read the whole plan against these two changes. Neither the
+bleed nor the merged netlist exists in the project yet.
+
+R23. IIP3 depends on the whole IF node once a bleed is added
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: With a bleed the output side of the pair adds to the IM3, and the pair's
+   transfer curve does not see it. At ss_hot, with a load three times as long and the
+   tail in saturation (V_SD3 about 0.35 V), the pair sits near V_SD1 = 0.35 V, and the
+   two-tone peak moves V_SD1 between 0.23 and 0.47 V. The pair's g_ds about doubles
+   over that range and makes up about 60 % of the IF conductance with the long load.
+   The output side then gives an IM3 of about -47 dBc at -25 dBm per tone, in phase
+   with the input side, so a sizing that the transfer-curve model puts at -4 dBm ends
+   near -6 dBm. The ideal-bleed probe of the plan (ILMOS architecture, Operating point
+   at 1.2 V) ran on the triode headroom of the first-cut tail, so its gain is also 0.5
+   to 1 dB high. In the review's two-tone runs on the first-cut schematic at ss_hot,
+   IIP3 was +3.2 dBm without a bleed, +3.5 dBm with an ideal sink and the long load,
+   and -1.7 dBm with an nMOS mirror bleed of 60 um by 1 um devices. The largest
+   output-side term therefore comes from the bleed itself.
+:Severity: serious
+:Fix: The optimiser computes IIP3 for the whole IF node at each corner. It takes
+   I_D(V_GS, V_DS) of the pair and of the bleed from the tables, the load, and the
+   two-tone swing at the gain that the sizing reaches. The headroom sum carries the
+   tail's saturation margin, every V_DSsat and the peak swing, and the sized design is
+   simulated with its tail in saturation.
+:Planned cover: the optimiser's second IIP3 simulation, the iip3 row
+:State: open, ``ilmos:review:R23``. There is no bleed and no optimiser yet, and the
+   two-tone runs quoted above are not part of this project.
+
 R24. Gate capacitance for the LO drive left out the overlaps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-:Failing case: The PSP operating-point value ``cgg`` is the intrinsic part only. A 5 um
-   by 0.13 um pMOS at V_SG 0.6 V and V_SD 0.5 V gives cgg 1.98 fF, cgsol 2.59 fF and
-   cgdol 2.46 fF, and an .ac run gives 7.03 fF, their sum. A driver, coupling capacitor
-   or VLOL charge sized on ``cgg`` is about three times too small.
+:Failing case: The PSP operating-point value ``cgg`` is the intrinsic part only. For a
+   5 um by 0.13 um pMOS at V_SG 0.6 V and V_SD 0.5 V (tt, 27 C), the tables built by
+   ``make tables`` hold cgg 1.98 fF, cgsol 2.59 fF and cgdol 2.46 fF. The .ac run of
+   the test below gives 7.03 fF, their sum. A driver, coupling capacitor or VLOL charge
+   sized on ``cgg`` is about three times too small.
 :Severity: serious
 :Fix: The device tables store the overlaps beside the intrinsic terms and the totals
    that the circuit sees (``cgg_total`` and the other ``*_total`` columns), and every
    later step reads the totals.
-:Covered by: ``test_capacitance_and_ft_by_ac`` in ``tests/test_tables_second_simulation.py``.
-   An .ac run of a plain deck gives C_gg,total and C_gd,total of one pMOS (the bias
-   above, tt, 27 C) and one nMOS (ss, 125 C) within 2 % of the tables, and f_T within
-   10 %. It asserts that the pMOS total is near 7.0 fF and more than twice ``cgg``,
-   so a table without the overlaps fails.
-:State: closed. The run gave 7.031 fF against 7.031 fF in the table (the device tables
-   note, Checks).
+:Covered by: ``test_capacitance_and_ft_by_ac`` in
+   ``tests/test_tables_second_simulation.py``. An .ac run of a plain deck gives
+   C_gg,total and C_gd,total of one pMOS (the bias above, tt, 27 C) and one nMOS (ss,
+   125 C) within 2 % of the tables, and f_T within 10 %. It asserts that the pMOS total
+   is near 7.0 fF and more than twice ``cgg``, so a table without the overlaps fails.
+:State: closed. ``pytest -s tests/test_tables_second_simulation.py`` gave 7.031 fF
+   against 7.031 fF in the table (the device tables note, Checks).
+
+R25. Merged fingers are exact at nominal but not under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The kit's mismatch model draws w and l once per instance. Their absolute
+   sigmas (4 nm and 2 nm) stay the same whatever m is, while the threshold and mobility
+   terms fall with 1/sqrt(m w l). A merged pair device (m = 32 of 5 um by 0.13 um)
+   therefore takes a single current-factor draw of about 1.5 %, where the 32 fingers
+   of Magic's netlist average out to about 0.27 %. The pair offset sigma comes to about
+   1.7 mV merged against about 0.7 mV unmerged, and the MCMRR statistic to about 7 dB
+   less. The ng form of the schematic also takes one draw per device.
+:Severity: serious
+:Fix: We sign off on the merged netlist, which errs on the safe side. The optimiser
+   draws mismatch per instance with the grouping of that netlist. A DC comparison of
+   pair offset and g_m ratio over 200 samples on both netlists records the difference.
+   A test expands m in the merged netlist and compares it with Magic's netlist device
+   by device and capacitor by capacitor.
+:Rule: If the merge alone makes the MCMRR row fail, each device is merged into the
+   fewest groups that bring the statistic within 1 dB of Magic's netlist. If that is
+   not enough, we sign off on Magic's netlist at a coarser step that is proved again.
+   The row is not eased (ILMOS architecture, Budgets).
+:Planned cover: the optimiser's mismatch model, the 200-sample comparison run
+:State: open, ``ilmos:review:R25``. The project does not merge fingers yet, and the
+   extracted core of ``make tran-extracted`` carries every finger as its own device.
+
+R26. A slow bleed loop breaks the drift rule in samples, fault copies and LO steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: Each Monte Carlo sample moves I_B by 2 to 3 %, and with the long load
+   that moves the IF common mode by about 35 mV per sigma. A common-mode loop with a
+   2 us time constant drifts by about 1.7 mV per sigma over the 100 ns window, so about
+   a quarter of the 40 samples drift by more than 2 mV and fail the drift rule of R21.
+   A slower loop leaves them about 100 mV from their settled level. The fault copies
+   fail in the same way, and an LO step from 0.5 to 1 GHz moves the IF level by 100 to
+   170 mV.
+:Severity: serious
+:Fix: The loop acts on the common mode only, with a unity-gain frequency of some tens
+   of MHz, and its current is counted in the core current. The startup bench starts the
+   LO once the bias has settled and checks the IF level and the bleed gate with the LO
+   running.
+:Rule: The loop must settle within the 20 ns lead-in of each bench, and its phase margin
+   is checked at every corner against the IF common-mode pole.
+:Planned cover: the drift figures of the Monte Carlo and fault runs, the startup bench
+:State: open, ``ilmos:review:R26``. Neither the bleed nor its common-mode loop exists
+   yet.
+
+R27. Simulation budget measured on the core alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The benches instantiate the whole mixer, with the LO driver, resets,
+   bleeds, loop amplifier, reference and replicas, some 40 to 55 instances after
+   merging. At about 8 ms per simulated ns and instance that is about 0.4 s per ns,
+   and the runs of the budget (ILMOS architecture, Budgets) take about an hour on two
+   cores. The 5 ps and 10 ps steps were proved with ideal LO edges only, and the
+   startup and noise benches had no budget lines.
+:Severity: serious
+:Fix: The cost per ns is measured again on the merged extracted ``swgm_mixer`` once it
+   exists, and the step is proved again on the edges of the real LO driver. At 5 ps the
+   runs are expected to take about 26 minutes on two cores. The startup and noise
+   benches get budget lines of their own.
+:Planned cover: the CI wall time, the budget table of the design notes
+:State: open, ``ilmos:review:R27``. The ``swgm_mixer`` cell is not drawn yet. The only
+   cost measured in this project is that of the unmerged extracted core in R5
+   (``make tran-extracted``, 1.1 s per ns for 168 transistors, about 6.5 ms per ns and
+   transistor).
 
 Findings of the first-cut runs
 ------------------------------
@@ -584,6 +700,76 @@ F1. The first-cut tail is not a saturated current source
 :Severity: serious
 :Fix: The optimiser sizes the tail (width and length) for a stated tail impedance at
    each corner, against its added C_P and gate charge.
-:Covered by: the optimiser's window report, the mcmrr row
+:Planned cover: the optimiser's window report, the mcmrr row
 :State: open, ``ilmos:review:F1``. Found by the operating point printed by
    ``make tran`` (see the swgm_core first-cut sizing note).
+
+Repairs of the first-cut core
+-----------------------------
+
+A review of the first-cut layout, rule script, reports and tests found the faults
+below. Each is repaired with the test or run named beside it, which fails on the first
+cut. The layout figures come from ``make layout``, ``make balance`` and
+``make ringcheck`` and are written out in the swgm_core note (Layout).
+
+.. list-table:: Repairs
+   :header-rows: 1
+
+   * - fault
+     - repair
+     - test or run
+   * - The quad rows cancelled the first moment of each pair only. The x2 moments of
+       M1 and M2 differed by 1474.56 um2 over their 32 fingers, and those of M4 and M5
+       by the same amount in the other sense.
+     - Rows M1 M2 M4 M5 M5 M4 M2 M1 over M2 M1 M5 M4 M4 M5 M1 M2, whose pairs have
+       equal first and second moments and share one centroid.
+     - ``test_built_quad_cancels_first_and_second_moments`` and
+       ``test_first_cut_row_order_leaves_a_second_moment`` in ``tests/test_layout.py``
+       read the fingers back from the built GDS. The first fails on the first-cut GDS.
+   * - The N-well ring was the only tie of the well and carried the tails' VDD.
+     - The tails take VDD from their own Metal3 bar over an N-well tie strip, the quad's
+       well is tied by a strip between its rows, and the ring meets VDD at one point.
+     - ``test_faulted_layout_still_builds`` in ``tests/test_fault_patches.py``: without
+       the ring every finger keeps its schematic nets.
+   * - Removing the ring also removed the supply path, so more than the rule script
+       could see it.
+     - As above.
+     - ``signoff run signoff/swgm_mixer.toml --only drc,lvs`` on the faulted copy passes
+       DRC (LU.a clean) and LVS, and ``make ringcheck`` fails on it.
+   * - IFP-to-VSS 3.02 fF against 1.16 fF on IFN.
+     - The IF straps keep their order in both rows and the tail straps swap.
+     - ``tests/test_balance.py`` and ``make balance``. The first-cut figures fail the
+       0.5 fF bound.
+   * - The ring check passed a ring in another well, a ring 40 um away and a ring with
+       one contact.
+     - Same-well rule, 5.0 um spacing bounds of the project, LU.d and LU.d1 (6.0 um).
+     - ``tests/test_guard_ring.py``, with cases just past and just inside each bound.
+   * - The layout report wrote W, L, the unit count and the dummy nets from constants.
+     - ``ilmos/layout/measure.py`` extracts the fingers from the built GDS, and the
+       report prints what it finds, with the moment table.
+     - ``test_report_sizes_agree_with_the_sizing_file`` and
+       ``test_a_changed_layout_changes_the_report``, and the ``[[rebuilt]]`` entry.
+   * - The transient post script printed a floored LO tone as -243.3 dBc.
+     - A tone under the FFT floor prints as ``below N``.
+     - ``test_no_lo_tone_is_below_the_floor`` and the floor tests beside it in
+       ``tests/test_core_tran_post.py``.
+   * - The turn-off tail loss and the 1 ps step comparison came from no script.
+     - ``make tail-loss`` and ``make tran-step``.
+     - ``tests/test_tail_loss.py`` and the step tests in ``tests/test_run_core_tran.py``.
+   * - R23, R25, R26 and R27 were not written out.
+     - Written out above with their planned cover.
+     - Their rows in ``signoff/pending``.
+   * - Covered by was written for tests that did not exist.
+     - Planned cover until the test has run.
+     - Read item by item against ``tests/`` and the Makefile.
+   * - Two tests caught any exception and one asserted only a sign.
+     - The exact class, message and value.
+     - ``tests/test_design.py``, ``tests/test_review_sim.py``,
+       ``tests/test_core_tran_post.py``.
+   * - Dependencies declared before their first import.
+     - Every declared dependency is imported since the device tables landed.
+     - ``tests/test_dependencies.py``.
+   * - The review studies had their own ngspice runner.
+     - ``ilmos.spice.run`` runs the tables, the benches and the studies, one thread
+       and its own folder a run, with seed 1.
+     - ``tests/test_spice_run.py``.

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,6 +9,8 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 KIT = "ihp-sg13g2"
+SEED = 1
+DEFINE_NAME = re.compile(r"[A-Za-z_]\w*")
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 # ngspice batch mode exits 0 on many errors, so the log is read as well
@@ -67,15 +68,41 @@ def check_log(text, name):
                 raise SpiceError(f"{name}: ngspice reported: {line.strip()}")
 
 
-def run(deck_text, folder, name, kit=KIT):
+def switches(defines):
+    result = []
+    for name, value in (defines or {}).items():
+        text = str(value)
+        if not DEFINE_NAME.fullmatch(str(name)) or not text or any(char.isspace() for char in text):
+            raise SpiceError(f"define {name}={text!r} is not a name and a value without spaces")
+        # ngspice 45 takes -D rndseed=N as a string and seeds from the clock instead.
+        if str(name).lower() == "rndseed":
+            raise SpiceError("the seed is set by seed=, not by a define")
+        switch = NGspiceSimulator.valid_switch("-D", f"{name}={text}")
+        if not switch:
+            raise SpiceError(f"spicelib drops the define {name}={text}")
+        result += switch
+    return result
+
+
+def seeded(deck_text, seed):
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SpiceError(f"seed must be a positive integer, got {seed!r}")
+    title, _, body = deck_text.partition("\n")
+    return f"{title}\n.option seed={seed}\n{body}"
+
+
+def run(deck_text, folder, name, kit=KIT, defines=None, seed=SEED):
     """Run one deck in batch in its own folder, one thread, and return the log text.
 
-    spicelib starts ngspice with -b, -o and -r in the deck's folder. Its
-    compatibility mode is switched off so that the kit's model files are read
-    exactly as plain ngspice reads them.
+    defines become -D name=value switches. The seed goes into the deck as
+    .option seed, below the title line. spicelib's compatibility mode is
+    switched off so that the kit's model files are read exactly as plain
+    ngspice reads them.
     """
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
+    if not NGspiceSimulator.is_available():
+        raise SpiceError("ngspice not found")
+    command_line = switches(defines)
+    text = seeded(deck_text, seed)
     spiceinit = models_folder(kit) / ".spiceinit"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,7 +111,7 @@ def run(deck_text, folder, name, kit=KIT):
         link.unlink()
     link.symlink_to(spiceinit)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
+    deck.write_text(text)
     for stale in (folder / f"{name}.raw", folder / f"{name}.log"):
         stale.unlink(missing_ok=True)
 
@@ -94,7 +121,7 @@ def run(deck_text, folder, name, kit=KIT):
     os.environ["OMP_NUM_THREADS"] = "1"
     console = folder / f"{name}.console.txt"
     with console.open("w") as handle:
-        code = NGspiceSimulator.run(deck.name, cwd=folder, stdout=handle,
+        code = NGspiceSimulator.run(deck.name, command_line, cwd=folder, stdout=handle,
                                     stderr=subprocess.STDOUT)
     log_path = folder / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.is_file() else ""

@@ -54,7 +54,7 @@ def synthetic(f_lo=1e9, a_if=0.02, a_rf=0.01414, lo_dbc=-40.0, i_core=-1.5e-3,
         np.interp(phase, [0, xa_on_start, xa_on_start + xa_on_ramp], [xa_low, xa_low, xa_on]),
     )
 
-    a_lo = a_if * 10 ** (lo_dbc / 20)
+    a_lo = 0.0 if lo_dbc is None else a_if * 10 ** (lo_dbc / 20)
     ripple = 0.03 * np.cos(2 * np.pi * 2 * f_lo * time)
     if_tone = 0.5 * a_if * np.cos(2 * np.pi * F_IF * time + 0.3)
     lo_tone = 0.5 * a_lo * np.sin(2 * np.pi * f_lo * time)
@@ -106,6 +106,59 @@ def test_feedthrough_matches_hand_value(nominal):
     assert figures(nominal).lo_if_feedthrough_dbc == pytest.approx(-40.0, abs=0.05)
 
 
+# FFT FLOOR
+
+# Samples written to 8 decimals below 1 V round in steps of 1e-9 V, and the 20 ns window
+# holds 10000 points of 2 ps, so the floor is 6e-9 sqrt(2/120000) V against 0.02 V of IF.
+FLOOR_DBC = 20 * math.log10(6e-9 * math.sqrt(2 / 120000) / 0.02)
+
+
+def test_floor_hand_value():
+    assert post.fft_floor(10000, 0.55, 8) == pytest.approx(6e-9 * math.sqrt(2 / 120000), rel=1e-12)
+    assert post.fft_floor(10000, 1.2, 8) == pytest.approx(6e-8 * math.sqrt(2 / 120000), rel=1e-12)
+
+
+def test_zero_if_nodes_fail():
+    with pytest.raises(post.PostError, match="zero throughout"):
+        post.fft_floor(10000, 0.0, 8)
+
+
+def test_no_lo_tone_is_below_the_floor(tmp_path):
+    result = figures(write(tmp_path / "no_lo.txt", synthetic(lo_dbc=None)))
+    assert result.lo_if_feedthrough_dbc == post.BelowFloor(pytest.approx(FLOOR_DBC, abs=0.01))
+    assert str(result.lo_if_feedthrough_dbc) == "below -178.2"
+
+
+def test_lo_tone_just_above_the_floor_is_a_number(tmp_path):
+    result = figures(write(tmp_path / "above.txt", synthetic(lo_dbc=FLOOR_DBC + 1)))
+    assert result.lo_if_feedthrough_dbc == pytest.approx(FLOOR_DBC + 1, abs=0.5)
+
+
+def test_lo_tone_just_below_the_floor_is_not_a_number(tmp_path):
+    result = figures(write(tmp_path / "below.txt", synthetic(lo_dbc=FLOOR_DBC - 1)))
+    assert isinstance(result.lo_if_feedthrough_dbc, post.BelowFloor)
+
+
+def test_tone_at_the_floor_is_below_it():
+    assert post.feedthrough(1e-11, 0.01, 1e-11) == post.BelowFloor(-180.0)
+    assert post.feedthrough(1e-11 * (1 + 1e-9), 0.01, 1e-11) == pytest.approx(-180.0)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda field: field.replace("e", "0e", 1),   # one decimal more than the other fields
+    lambda field: "0.5",                          # no exponent
+])
+def test_unreadable_precision_fails(tmp_path, nominal, garble):
+    lines = nominal.read_text().splitlines()
+    fields = lines[1].split()
+    fields[1] = garble(fields[1])
+    lines[1] = " ".join(fields)
+    path = tmp_path / "precision.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.PostError, match="written precision"):
+        figures(path)
+
+
 def test_core_current_is_the_window_mean(nominal):
     assert figures(nominal).core_current_ma == pytest.approx(1.5, abs=1e-4)
 
@@ -148,7 +201,8 @@ def test_edges_follow_their_own_lo_edge_in_both_orders(tmp_path):
 
 def test_xa_drop_just_reached_passes(tmp_path):
     path = write(tmp_path / "reached.txt", synthetic(xa_off_swing=0.1005))
-    assert figures(path).xa_turn_off_ps > 0
+    # XA starts 10 ps after the LOA midpoint and falls 0.1005 V in 200 ps, so 0.1 V takes 199.005 ps
+    assert figures(path).xa_turn_off_ps == pytest.approx(10 + 200 * 0.1 / 0.1005, abs=1e-3)
 
 
 def test_xa_drop_just_missed_fails(tmp_path):
@@ -266,11 +320,28 @@ def test_main_prints_every_figure_and_the_drop(tmp_path, capsys):
     main_file = write(tmp_path / "main.txt", synthetic(a_if=0.02))
     low_file = write(tmp_path / "low.txt", synthetic(f_lo=0.5e9, a_if=0.025))
     assert post.main(command_line(main_file, low_file)) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = post.read_report(capsys.readouterr().out)
     assert set(printed) == {"cg_db", "core_current_ma", "lo_if_feedthrough_dbc", "xa_turn_off_ps", "xa_turn_on_ps",
                             "cg_low_db", "core_current_low_ma", "xa_turn_off_low_ps", "xa_turn_on_low_ps",
                             "cg_drop_db"}
-    assert float(printed["cg_drop_db"]) == pytest.approx(20 * math.log10(0.025 / 0.02), abs=0.02)
+    assert printed["cg_drop_db"] == pytest.approx(20 * math.log10(0.025 / 0.02), abs=0.02)
+    assert printed["lo_if_feedthrough_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_main_prints_a_tone_under_the_floor_as_below(tmp_path, capsys):
+    main_file = write(tmp_path / "main.txt", synthetic(lo_dbc=None))
+    low_file = write(tmp_path / "low.txt", synthetic(f_lo=0.5e9))
+    assert post.main(command_line(main_file, low_file)) == 0
+    text = capsys.readouterr().out
+    assert "lo_if_feedthrough_dbc = below -178.2\n" in text
+    assert post.read_report(text)["lo_if_feedthrough_dbc"] == post.BelowFloor(-178.2)
+
+
+@pytest.mark.parametrize("text", ["cg_db 8.97", "cg_db = fast", "cg_db = nan", "cg_db = 8.97\ncg_db = 8.98",
+                                  "lo_if_feedthrough_dbc = below", "lo_if_feedthrough_dbc = below -inf"])
+def test_garbled_report_fails(text):
+    with pytest.raises(post.PostError, match="unparsed report line"):
+        post.read_report(text)
 
 
 def test_main_fails_on_a_missing_low_run(tmp_path, capsys):

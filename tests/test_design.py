@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -59,5 +60,5 @@ def test_uneven_units_fail(tmp_path):
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text("[pair\nw_finger_um = ")
-    with pytest.raises(Exception):
+    with pytest.raises(tomllib.TOMLDecodeError, match="end of a table declaration"):
         load_sizes(path)

@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -24,3 +25,28 @@ def test_patch_applies_to_the_tree(patch, tmp_path):
     run = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "-i", str(patch)],
                          cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
+def test_faulted_layout_still_builds(patch, tmp_path):
+    # a fault that breaks the build is no catch, so the layout and its report must build
+    shutil.copytree(ROOT / "ilmos", tmp_path / "ilmos",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=tmp_path, check=True,
+                   capture_output=True)
+    run = subprocess.run(
+        [sys.executable, "-m", "ilmos.layout.swgm_core",
+         "--sizes", str(ROOT / "design" / "swgm_core.toml"),
+         "--devices", str(ROOT / "build" / "devices"),
+         "--schematic", str(ROOT / "build" / "xschem" / "swgm_core.spice"),
+         "--out", str(tmp_path / "fault.gds"), "--report", str(tmp_path / "fault.md")],
+        cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    if patch.stem == "guard_ring_removed":
+        # every finger keeps its schematic nets, so VDD reaches the tails and the
+        # dummies without the ring
+        assert (tmp_path / "fault.md").read_text() == (
+            ROOT / "doc" / "swgm_core_layout.md").read_text()
+    if patch.stem == "switch_source_short":
+        assert "| unmatched | ? | 0 | 16 | 5 | 0.13 | 80 | LOA | VDD,XA, VDD,XA |" in (
+            tmp_path / "fault.md").read_text()

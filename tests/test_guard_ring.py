@@ -13,6 +13,12 @@ GENERATOR = CASES / "make_ring_cases.py"
 PASS = "guard ring PASS"
 NWELL_REMOVED = "guard ring FAIL: no closed N-well tie ring around swgm_core_quad"
 SECOND = "swgm_core_quad at (20.000, 0.000)"
+OTHER_WELL = "N-well tie ring around swgm_core_quad is not in the NWell of swgm_core_quad (same well)"
+NWELL_SPACE = "is {} um from swgm_core_quad Activ on the {}, over the 5.0 um N-well ring space"
+SUBSTRATE_SPACE = "is 5.100 um from swgm_core_quad NWell on the right, over the 5.0 um substrate ring space"
+EXTENSION = "tie ring around swgm_core_quad has Activ more than 6.0 um from a Cont"
+NWELL_EXTENSION = f"N-well {EXTENSION} (LU.d)"
+SUBSTRATE_EXTENSION = f"substrate {EXTENSION} (LU.d1)"
 
 # CASE TABLE
 OUTCOMES = [
@@ -45,6 +51,18 @@ OUTCOMES = [
     ("ring_garbled_text", {}, False, "ring_garbled_text.gds: not a GDSII stream"),
     ("ring_empty", {}, False, "ring_empty.gds: not a GDSII stream"),
     ("ring_truncated", {}, False, "ring_truncated.gds: Unexpected end-of-file"),
+    ("ring_pass_strip_tails", {}, True, PASS),
+    ("ring_nwell_other_well", {}, False, OTHER_WELL),
+    ("ring_nwell_far_40um", {}, False, NWELL_SPACE.format("40.000", "left")),
+    ("ring_nwell_one_cont", {}, False, NWELL_EXTENSION),
+    ("ring_nwell_space_4900nm", {}, True, PASS),
+    ("ring_nwell_space_5100nm", {}, False, NWELL_SPACE.format("5.100", "right")),
+    ("ring_substrate_space_4900nm", {}, True, PASS),
+    ("ring_substrate_space_5100nm", {}, False, SUBSTRATE_SPACE),
+    ("ring_nwell_extension_5900nm", {}, True, PASS),
+    ("ring_nwell_extension_6100nm", {}, False, f"{NWELL_EXTENSION} within (1.900, -2.000)"),
+    ("ring_substrate_extension_5900nm", {}, True, PASS),
+    ("ring_substrate_extension_6100nm", {}, False, f"{SUBSTRATE_EXTENSION} within (1.900, -4.000)"),
 ]
 
 
@@ -76,6 +94,14 @@ def test_one_line_per_ring():
     assert len(lines) == 3
     assert lines[0].startswith("N-well tie ring around swgm_core_quad: PASS")
     assert lines[1].startswith("substrate tie ring around swgm_core_quad: PASS")
+    assert "largest gap 1.500 um" in lines[0]
+    assert "largest gap 1.000 um" in lines[1]
+
+
+def test_swapped_rings_name_both_faults():
+    passed, lines = guard_ring.check(CASES / "ring_rings_swapped.gds")
+    assert not passed
+    assert OTHER_WELL in lines[-1]
 
 
 @pytest.mark.parametrize("name", ["ring_two_quads_second_bare", "ring_two_quads_first_bare"])

@@ -1,14 +1,18 @@
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from ilmos.design import load_sizes
-from ilmos.layout import swgm_core
+from ilmos.layout import measure, swgm_core
 from ilmos.rules import guard_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
+SCHEMATIC = ROOT / "build" / "xschem" / "swgm_core.spice"
+FIRST_CUT_ROWS = (("M1", "M2", "M4", "M5", "M5", "M4", "M2", "M1"),
+                  ("M5", "M4", "M2", "M1", "M1", "M2", "M4", "M5"))
 PORTS = {"VDD", "VSS", "RFP", "RFN", "LOA", "LOB", "IFP", "IFN", "XA", "XB"}
 
 
@@ -47,7 +51,8 @@ def built(tmp_path_factory):
     if not (DEVICES / "pair_unit.gds").is_file():
         pytest.fail("build/devices is missing: run make devices before the tests")
     out = tmp_path_factory.mktemp("layout")
-    assert swgm_core.main(["--devices", str(DEVICES), "--out", str(out / "swgm_core.gds"),
+    assert swgm_core.main(["--devices", str(DEVICES), "--schematic", str(SCHEMATIC),
+                           "--out", str(out / "swgm_core.gds"),
                            "--report", str(out / "report.md")]) == 0
     return out
 
@@ -63,14 +68,71 @@ def test_every_port_and_tail_is_labelled_in_the_top_cell(built):
     assert labels == PORTS
 
 
-def test_quad_is_common_centroid():
-    for name in ("M1", "M2", "M4", "M5"):
-        places = [(k, row) for row, order in enumerate(swgm_core.ROWS)
-                  for k, device in enumerate(order) if device == name]
-        assert len(places) == load_sizes().pair_units
-        mean_k = sum(k for k, _ in places) / len(places)
-        mean_row = sum(row for _, row in places) / len(places)
-        assert (mean_k, mean_row) == (3.5, 0.5)
+def test_built_quad_cancels_first_and_second_moments(built):
+    found = measure.fingers(built / "swgm_core.gds", SCHEMATIC)
+    assert Counter(finger.device for finger in found) == {
+        "M1": 32, "M2": 32, "M4": 32, "M5": 32, "M3": 16, "M6": 16, "dummy": 8}
+    for label, row in measure.pair_moments(found).items():
+        for key, value in row.items():
+            assert value == pytest.approx(0, abs=1e-6), (label, key)
+
+
+def test_first_cut_row_order_leaves_a_second_moment(tmp_path, monkeypatch):
+    # M1 sits in units at +-3.5 and +-0.5 unit pitches from the centre, M2 at +-2.5 and
+    # +-1.5, so with 8 fingers a unit the x2 moments differ by 8 (25 - 17) 4.8^2 um2.
+    monkeypatch.setattr(swgm_core, "ROWS", FIRST_CUT_ROWS)
+    assert swgm_core.main(["--devices", str(DEVICES), "--schematic", str(SCHEMATIC),
+                           "--out", str(tmp_path / "old.gds"),
+                           "--report", str(tmp_path / "old.md")]) == 0
+    rows = measure.pair_moments(measure.fingers(tmp_path / "old.gds", SCHEMATIC))
+    expected = 8 * (25 - 17) * swgm_core.UNIT_PITCH ** 2
+    assert rows["M1 - M2"]["xx"] == pytest.approx(expected, abs=1e-6)
+    assert rows["M4 - M5"]["xx"] == pytest.approx(-expected, abs=1e-6)
+    assert rows["(M1 - M2) - (M4 - M5)"]["xx"] == pytest.approx(2 * expected, abs=1e-6)
+    assert rows["M1 - M2"]["x"] == pytest.approx(0, abs=1e-6)
+
+
+def test_report_sizes_agree_with_the_sizing_file(built):
+    sizes = load_sizes()
+    text = (built / "report.md").read_text()
+    pair = (f"| M1 | pair_unit | {sizes.pair_units} | {sizes.pair.fingers} | "
+            f"{sizes.pair.w_finger_um:g} | {sizes.pair.l_um:g} | {sizes.pair.w_um:g} | RFP | XA, IFP |")
+    tail = (f"| M3 | tail | 1 | {sizes.tail.fingers} | {sizes.tail.w_finger_um:g} | "
+            f"{sizes.tail.l_um:g} | {sizes.tail.w_um:g} | LOA | VDD, XA |")
+    load = f"| RL1 | load | 1 | {sizes.load_w_um:g} | {sizes.load_l_um:g} |"
+    for line in (pair, tail, load):
+        assert line in text
+
+
+def test_a_changed_layout_changes_the_report(tmp_path, monkeypatch):
+    monkeypatch.setattr(swgm_core, "ROWS", FIRST_CUT_ROWS)
+    assert swgm_core.main(["--devices", str(DEVICES), "--schematic", str(SCHEMATIC),
+                           "--out", str(tmp_path / "old.gds"),
+                           "--report", str(tmp_path / "old.md")]) == 0
+    assert (tmp_path / "old.md").read_text() != (ROOT / "doc" / "swgm_core_layout.md").read_text()
+    assert "| M1 - M2 | 0 | 0 | 1474.56 | 0 | 0 |" in (tmp_path / "old.md").read_text()
+
+
+def test_measure_refuses_missing_and_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError, match="GDS .* is missing"):
+        measure.fingers(tmp_path / "none.gds", SCHEMATIC)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x00\x07garbage")
+    with pytest.raises(measure.MeasureError, match="cannot read GDS"):
+        measure.fingers(garbled, SCHEMATIC)
+    with pytest.raises(measure.MeasureError, match="schematic netlist .* is missing"):
+        measure.fingers(ROOT / "tests" / "cases" / "ring_pass.gds", tmp_path / "none.spice")
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt swgm_core VDD VSS\n.ends\n")
+    with pytest.raises(measure.MeasureError, match="holds no sg13_lv MOS device"):
+        measure.fingers(ROOT / "tests" / "cases" / "ring_pass.gds", empty)
+
+
+def test_a_finger_of_no_schematic_device_is_listed_as_unmatched():
+    # the ring cases carry gates on Activ but no labels, so no finger has a named net
+    found = measure.fingers(ROOT / "tests" / "cases" / "ring_pass.gds", SCHEMATIC)
+    assert {finger.device for finger in found} == {measure.UNMATCHED}
+    assert all(finger.gate.startswith("$") for finger in found)
 
 
 def test_report_matches_the_committed_one(built):

@@ -84,3 +84,20 @@ def test_operating_point_needs_every_figure():
         lo_feedthrough.operating_point(log)
     point = lo_feedthrough.operating_point(log + "op_gds1_ms = 8.2e-01\n")
     assert point["op_gds1_ms"] == pytest.approx(0.82)
+
+
+# FFT FLOOR
+
+def test_matched_core_may_sit_under_the_floor():
+    below = lo_feedthrough.core_tran_post.BelowFloor(-194.2)
+    assert lo_feedthrough.checked_feedthrough("matched", {}, below) is below
+
+
+def test_offset_core_under_the_floor_fails():
+    below = lo_feedthrough.core_tran_post.BelowFloor(-194.2)
+    with pytest.raises(ReviewError, match="pair_a_1mv: LO tone below -194.2 dBc"):
+        lo_feedthrough.checked_feedthrough("pair_a_1mv", {"M1": 1e-3}, below)
+
+
+def test_offset_core_above_the_floor_passes():
+    assert lo_feedthrough.checked_feedthrough("pair_a_1mv", {"M1": 1e-3}, -28.8) == -28.8

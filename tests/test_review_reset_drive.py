@@ -117,7 +117,7 @@ wrdata wave.txt v(node)
 .endc
 .end
 """
-    review_sim.run_deck(deck, tmp_path, "rc")
+    review_sim.simulate(deck, tmp_path, "rc")
     time_axis, (voltage,) = review_sim.read_wrdata(tmp_path / "wave.txt", 1)
     expected = 1e-9 * math.log(0.4 / 0.05)
     assert reset_drive.time_within(time_axis, voltage, 0.6, 0.05) == pytest.approx(expected, rel=0.01)

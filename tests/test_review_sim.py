@@ -1,13 +1,16 @@
-import math
-import os
 import sys
 from pathlib import Path
 
+import jinja2
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "review"))
+from ilmos import spice
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "review"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import core_tran_post  # noqa: E402
 import review_sim  # noqa: E402
 from review_sim import ReviewError  # noqa: E402
 
@@ -38,6 +41,13 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_figure_file_fails(tmp_path):
     with pytest.raises(ReviewError):
         review_sim.read_figures(tmp_path / "absent.txt")
+
+
+def test_written_figures_keep_a_tone_under_the_floor(tmp_path):
+    below = core_tran_post.BelowFloor(-194.2)
+    lines = review_sim.write_figures(tmp_path / "figures.txt", {"cg_db": 8.968411, "lo": below})
+    assert lines == ["cg_db = 8.96841", "lo = below -194.2"]
+    assert (tmp_path / "figures.txt").read_text() == "cg_db = 8.96841\nlo = below -194.2\n"
 
 
 # WAVEFORM FILES
@@ -72,71 +82,23 @@ def test_descending_sweep_needs_flag(tmp_path):
     assert scale[0] == 1.0
 
 
-# NGSPICE LOG AND RUN
+# NGSPICE RUN
 
-@pytest.mark.parametrize("line", [
-    "Error: no such vector v(xa)", "ERROR, library file cornerMOSlv.lib not found",
-    "Warning: singular matrix:  check node ifn", "doAnalyses: TRAN:  Timestep too small",
-])
-def test_log_failures(line):
-    with pytest.raises(ReviewError):
-        review_sim.check_log("Circuit: test\n" + line + "\n")
-
-
-def test_clean_log_passes():
-    review_sim.check_log("Circuit: test\nNote: Simulation executed from .control section\n")
-
-
-def fake_tree(tmp_path, script):
-    kit = tmp_path / "pdk" / review_sim.KIT / "libs.tech" / "ngspice"
+def test_simulate_returns_the_log_and_wall_time(tmp_path, monkeypatch):
+    kit = tmp_path / "pdk" / spice.KIT / "libs.tech" / "ngspice"
     kit.mkdir(parents=True)
     (kit / ".spiceinit").write_text("* empty\n")
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    tool = bin_dir / "ngspice"
-    tool.write_text("#!/bin/sh\n" + script + "\n")
+    tool = tmp_path / "ngspice"
+    tool.write_text("#!/bin/sh\necho 'op_i_b_ma = 2.0'\n")
     tool.chmod(0o755)
-    return tmp_path / "pdk", bin_dir
-
-
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(review_sim.shutil, "which", lambda name: None)
-    with pytest.raises(ReviewError, match="ngspice not found"):
-        review_sim.run_deck("title\n.end\n", tmp_path, "deck")
-
-
-def test_missing_kit_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(ReviewError, match="spiceinit missing"):
-        review_sim.run_deck("title\n.end\n", tmp_path / "run", "deck")
-
-
-def test_nonzero_exit_fails(tmp_path, monkeypatch):
-    root, bin_dir = fake_tree(tmp_path, "exit 1")
-    monkeypatch.setenv("PDK_ROOT", str(root))
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(ReviewError, match="exit code 1"):
-        review_sim.run_deck("title\n.end\n", tmp_path / "run", "deck")
-
-
-def test_timeout_fails(tmp_path, monkeypatch):
-    root, bin_dir = fake_tree(tmp_path, "sleep 5")
-    monkeypatch.setenv("PDK_ROOT", str(root))
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(ReviewError, match="timed out"):
-        review_sim.run_deck("title\n.end\n", tmp_path / "run", "deck", timeout=1)
-
-
-def test_error_in_log_fails(tmp_path, monkeypatch):
-    root, bin_dir = fake_tree(tmp_path, "echo 'Error: unknown subckt: xm1'")
-    monkeypatch.setenv("PDK_ROOT", str(root))
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(ReviewError, match="unknown subckt"):
-        review_sim.run_deck("title\n.end\n", tmp_path / "run", "deck")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setattr(spice.NGspiceSimulator, "spice_exe", [str(tool)])
+    log, elapsed = review_sim.simulate("title\n.end\n", tmp_path / "run", "deck")
+    assert "op_i_b_ma = 2.0" in log and elapsed >= 0
 
 
 def test_template_needs_every_value():
-    with pytest.raises(Exception):
+    with pytest.raises(jinja2.UndefinedError, match="no attribute 'process'"):
         review_sim.render("reset_drive.sp", corner={"name": "tt"})
 
 

@@ -109,6 +109,13 @@ def operating_point(log_text):
     return figures
 
 
+def checked_feedthrough(variant, offsets, value):
+    # Only the matched core may leave its LO tone under the FFT floor.
+    if offsets and isinstance(value, core_tran_post.BelowFloor):
+        raise review_sim.ReviewError(f"{variant}: LO tone {value} dBc, under the FFT floor")
+    return value
+
+
 def main():
     folder = review_sim.run_dir(CASE)
     matched = read_netlist()
@@ -122,10 +129,10 @@ def main():
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "core_tran.txt").unlink(missing_ok=True)
         (run_folder / "core_netlist.spice").write_text(add_gate_offsets(matched, offsets))
-        elapsed = review_sim.run_deck(deck, run_folder, CASE, timeout=900,
-                                      defines={"lo_freq": F_LO, "device_probes": 1})
+        log, elapsed = review_sim.simulate(deck, run_folder, CASE,
+                                           defines={"lo_freq": F_LO, "device_probes": 1})
         if variant == "matched":
-            point = operating_point((run_folder / f"{CASE}.log").read_text())
+            point = operating_point(log)
             figures.update({f"bias.{name[3:]}": value for name, value in point.items()
                             if name in ("op_i_b_ma", "op_v_xa", "op_v_ifp", "op_gm1_ms", "op_gds1_ms")})
         try:
@@ -133,7 +140,8 @@ def main():
                                              WINDOW, STEP, XA_DROP)
         except core_tran_post.PostError as error:
             raise review_sim.ReviewError(f"{variant}: {error}") from None
-        figures[f"{variant}.lo_if_feedthrough_dbc"] = run.lo_if_feedthrough_dbc
+        figures[f"{variant}.lo_if_feedthrough_dbc"] = checked_feedthrough(variant, offsets,
+                                                                          run.lo_if_feedthrough_dbc)
         figures[f"{variant}.cg_db"] = run.cg_db
         figures[f"{variant}.run_s"] = elapsed
 

@@ -87,7 +87,7 @@ def run_point(label, corner, i_tail, gm_target=None, two_tone=False):
         v_source=corner["vdd"] - V_TAIL, sweep_span=SWEEP_SPAN, sweep_step=SWEEP_STEP,
         two_tone=two_tone, tone_amplitude=amplitude, f_one=F_ONE, f_two=F_TWO,
         tone_start=TONE_START, tone_stop=TONE_START + TONE_WINDOW, tone_step=TONE_STEP)
-    elapsed = review_sim.run_deck(deck, folder, CASE)
+    _, elapsed = review_sim.simulate(deck, folder, CASE)
     op = review_sim.read_figures(
         folder / "op.txt", ("gm", "ids", "vth", "gds", "rl", "vsd", "vsource", "vdrain", "itail", "vb"))
     review_sim.require_close(f"{label} source level", op["vsource"], corner["vdd"] - V_TAIL, 1e-3)

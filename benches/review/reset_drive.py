@@ -35,7 +35,7 @@ def cells():
 
 
 def time_within(time_axis, voltage, target, band):
-    """First time the node is within band of target, linearly interpolated, or None."""
+    """None when the node never enters the band."""
     inside = np.abs(voltage - target) <= band + 1e-12
     if not inside.any():
         return None
@@ -49,7 +49,7 @@ def time_within(time_axis, voltage, target, band):
 
 
 def start_current(time_axis, voltage, capacitance, span=2e-12):
-    """Discharge current at t = 0 from the slope of the first span seconds."""
+    """Positive while the node falls."""
     window = time_axis <= time_axis[0] + span
     if window.sum() < 2:
         raise review_sim.ReviewError("too few samples for the start slope")
@@ -58,7 +58,7 @@ def start_current(time_axis, voltage, capacitance, span=2e-12):
 
 
 def constant_current_threshold(gate, current, source, criterion):
-    """Gate-source voltage magnitude where current first reaches criterion (log interpolation)."""
+    """Interpolates log(current), and returns a magnitude."""
     gate = np.asarray(gate, dtype=float)
     current = np.abs(np.asarray(current, dtype=float))
     above = current >= criterion
@@ -117,7 +117,7 @@ def main():
         deck = review_sim.render(
             "reset_drive.sp", corner=corner, cells=cell_list, vrst_levels=VRST_LEVELS,
             v_start=V_START, c_p=C_P, step=STEP, stop=STOP)
-        elapsed = review_sim.run_deck(deck, sub, CASE)
+        _, elapsed = review_sim.simulate(deck, sub, CASE)
         expected = [f"{cell['name']}.{item}" for cell in cell_list for item in ("ids", "vth")]
         op = review_sim.read_figures(sub / "op.txt", expected)
         time_axis, waves = review_sim.read_wrdata(sub / "wave.txt", len(cell_list))

@@ -1,19 +1,14 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
 
 from ilmos import spice
-from ilmos.spice import LOG_FAILURES
 
 REPO = Path(__file__).resolve().parents[2]
 BENCHES = Path(__file__).resolve().parent
-KIT = "ihp-sg13g2"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -38,52 +33,11 @@ def render(template_name, **values):
     return spice.render(template_name, folder=BENCHES, **values)
 
 
-def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ReviewError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise ReviewError(f"kit spiceinit missing: {path}")
-    return path
-
-
-def check_log(text):
-    for line in text.splitlines():
-        for pattern in LOG_FAILURES:
-            if pattern.search(line):
-                raise ReviewError(f"ngspice reported: {line.strip()}")
-
-
-def run_deck(deck_text, folder, name, timeout=600, defines=None):
-    if shutil.which("ngspice") is None:
-        raise ReviewError("ngspice not found")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = folder / ".spiceinit"
-    if init.is_symlink() or init.exists():
-        init.unlink()
-    init.symlink_to(kit_spiceinit())
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+def simulate(deck_text, folder, name, defines=None):
+    """Run a deck with ilmos.spice.run and return its log and the wall time in seconds."""
     start = time.monotonic()
-    try:
-        with log.open("w") as handle:
-            result = subprocess.run(
-                ["ngspice", "-b",
-                 *[f"-D{key}={value}" for key, value in (defines or {}).items()], deck.name],
-                cwd=folder, env=env,
-                stdout=handle, stderr=subprocess.STDOUT, timeout=timeout,
-            )
-    except subprocess.TimeoutExpired as exc:
-        raise ReviewError(f"{name}: ngspice timed out after {timeout} s") from exc
-    elapsed = time.monotonic() - start
-    if result.returncode != 0:
-        raise ReviewError(f"{name}: ngspice exit code {result.returncode}, see {log}")
-    check_log(log.read_text(errors="replace"))
-    return elapsed
+    log = spice.run(deck_text, folder, name, defines=defines)
+    return log, time.monotonic() - start
 
 
 def read_figures(path, expected=()):
@@ -131,7 +85,8 @@ def read_wrdata(path, vectors, increasing=True):
 
 
 def write_figures(path, figures):
-    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines = [f"{name} = {value:.6g}" if isinstance(value, (int, float)) else f"{name} = {value}"
+             for name, value in figures.items()]
     Path(path).write_text("\n".join(lines) + "\n")
     return lines
 

@@ -8,44 +8,60 @@ import klayout.db as db
 
 from ilmos.design import DEFAULT, load_sizes
 from ilmos.layers import ACTIV, CONT, LABEL, METAL, NWELL, PSD, VIA
-from ilmos.layout import report
+from ilmos.layout import measure, report
 
-# RULES
+# KIT RULES
 CONT_SIZE, CONT_SPACE = 0.16, 0.20
 VIA_SIZE, VIA_SPACE = 0.19, 0.22
 VIA_ENCLOSURE = 0.06
+
+# GENERATED CELLS
 STRIP_PITCH = 0.51
 STRIP_HALF = 0.13                    # half width of the generator's Metal1 strip
-STRAP_OVERHANG = 0.3                 # Metal3 past the outer strip, for the via2 endcap
 BAR_INNER = 2.62                     # inner edge of the generator's gate bar
 
-# FLOORPLAN (um)
+# QUAD (um)
 UNIT_PITCH = 4.8
 DUMMY_GAP = 0.42                     # Activ to Activ, as between units
 ROW_Y = (0.0, -8.0)
+# The tail straps swap between the rows, so that each couples equally to IFP and IFN and
+# its LO-rate swing cancels in the differential output. The IF straps keep their order,
+# so that each IF net has one outer and one inner strap and the same load to VSS.
+STRAP_Y = ({"IFP": 1.8, "XA": 0.6, "XB": -0.6, "IFN": -1.8},
+           {"IFP": 1.8, "XB": 0.6, "XA": -0.6, "IFN": -1.8})
+STRAP_HALF = 0.4
+STRAP_OVERHANG = 0.3                 # Metal3 past the outer strip, for the via2 endcap
+BUS = (3.2, 3.7)                     # gate bus, above the row for RFP, mirrored for RFN
+
+# TAILS AND COLUMNS (um)
 TAIL_X = -35.0
 TAIL_Y = {"A": 1.6, "B": -7.6}
-# The IF straps swap between the rows, so that each tail strap couples equally to IFP
-# and IFN and its LO-rate swing cancels in the differential output.
-STRAP_Y = ({"IFP": 1.8, "XA": 0.6, "XB": -0.6, "IFN": -1.8},
-           {"IFN": 1.8, "XA": 0.6, "XB": -0.6, "IFP": -1.8})
-STRAP_HALF = 0.4
-BUS = (3.2, 3.7)                     # gate bus, above the row for RFP, mirrored for RFN
+TAIL_VDD = (0.6, 1.8)                # VDD strap of a tail, on its side away from the spine
+STUB_END = {"LOA": 8.0, "LOB": -14.5}
+STUB_HALF = 0.665                    # covers the gate-contact pads of three strips
 COLUMN_X = {"XA": -29.5, "XB": -28.0, "RFP": -26.5, "RFN": -25.0, "IFP": 25.0, "IFN": 26.5}
 COLUMN_HALF = 0.5
+
+# WELL TIES AND RINGS (um)
 TAP_WIDTH = 0.5
-NTAP_INNER = (-40.1, -11.5, 21.6, 5.1)     # left, bottom, right, top
+RING_GAP = 1.0                       # quad Activ to the inner edge of its N-well ring
+SPINE_Y = -4.0                       # N-well tie between the quad rows, and its VDD spine
+TAIL_TIE_GAP = 1.0                   # tail Activ to its N-well tie strip
+VDD_BAR_HALF = 0.5
 NWELL_MARGIN = 0.4
 PTAP_GAP = 0.6
 PSD_MARGIN = 0.2
+
+# LOADS (um)
 LOAD_X = {"IFP": 30.0, "IFN": 33.0}
 LOAD_LINK_Y = {"IFP": (-3.2, -2.6), "IFN": (-4.6, -4.0)}
-STUB_END = {"LOA": 8.0, "LOB": -14.5}
-STUB_HALF = 0.665                    # covers the gate-contact pads of three strips
+LOAD_STRAP_HALF = 0.5
 
-# Row order for a common centroid of M1, M2, M4 and M5
+# Row order of M1, M2, M4 and M5. Each pair (M1 and M2, M4 and M5) has equal first and
+# second moments of position, so a linear or quadratic gradient leaves no pair offset,
+# and all four share one centroid.
 ROWS = (("M1", "M2", "M4", "M5", "M5", "M4", "M2", "M1"),
-        ("M5", "M4", "M2", "M1", "M1", "M2", "M4", "M5"))
+        ("M2", "M1", "M5", "M4", "M4", "M5", "M1", "M2"))
 NETS = {  # gate, source, drain
     "M1": ("RFP", "XA", "IFP"),
     "M2": ("RFN", "XA", "IFN"),
@@ -81,45 +97,59 @@ class Drawer:
                 x, y = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
                 self.box(VIA[level], x, y, x + VIA_SIZE, y + VIA_SIZE)
 
+    def via_stack(self, low, high, left, bottom, right, top):
+        """Vias and pads from Metal low up to Metal high over one box."""
+        for level in range(low, high):
+            if level > low:
+                self.metal(level, left, bottom, right, top)
+            self.via_array(level, left, bottom, right, top)
+
     def strip_tap(self, x, bottom, top):
         """Metal1 strip up to the Metal3 strap over it, through a Metal2 pad."""
-        self.metal(2, x - STRIP_HALF, bottom, x + STRIP_HALF, top)
-        for level in (1, 2):
-            self.via_array(level, x - STRIP_HALF - 0.025, bottom, x + STRIP_HALF + 0.025, top)
+        self.via_stack(1, 3, x - STRIP_HALF - 0.025, bottom, x + STRIP_HALF + 0.025, top)
 
     def label(self, level, text, x, y):
         self.cell.shapes(self.layout.layer(*LABEL[level])).insert(db.DText(text, x, y))
 
+    def contact_row(self, left, bottom, right, top):
+        """Cont along the centre line of a tie strip, 0.15 um clear of its ends."""
+        pitch = CONT_SIZE + CONT_SPACE
+        horizontal = right - left >= top - bottom
+        start, end = (left, right) if horizontal else (bottom, top)
+        middle = (bottom + top) / 2 if horizontal else (left + right) / 2
+        count = int((end - start - 0.3 - CONT_SIZE) / pitch) + 1
+        first = (start + end) / 2 - ((count - 1) * pitch + CONT_SIZE) / 2
+        for k in range(count):
+            a = round(first + k * pitch, 3)
+            b = round(middle - CONT_SIZE / 2, 3)
+            if horizontal:
+                self.box(CONT, a, b, a + CONT_SIZE, b + CONT_SIZE)
+            else:
+                self.box(CONT, b, a, b + CONT_SIZE, a + CONT_SIZE)
+
+    def tie_strip(self, left, bottom, right, top):
+        """Activ, Metal1 and a row of contacts; the implant is the caller's."""
+        self.box(ACTIV, left, bottom, right, top)
+        self.metal(1, left, bottom, right, top)
+        self.contact_row(left, bottom, right, top)
+
     def tap_ring(self, inner, width):
-        """Activ, contacts and Metal1 of a closed tie ring; returns its outer edge."""
+        """A closed tie ring of four strips; returns its outer edge."""
         left, bottom, right, top = inner
         outer = (left - width, bottom - width, right + width, top + width)
-        sides = [
-            (outer[0], outer[1], outer[2], bottom),     # bottom
-            (outer[0], top, outer[2], outer[3]),        # top
-            (outer[0], bottom, left, top),              # left
-            (right, bottom, outer[2], top),             # right
-        ]
-        for side in sides:
+        for side in ((outer[0], outer[1], outer[2], bottom),
+                     (outer[0], top, outer[2], outer[3])):
+            self.tie_strip(*side)
+        for side in ((outer[0], bottom, left, top), (right, bottom, outer[2], top)):
             self.box(ACTIV, *side)
             self.metal(1, *side)
-        pitch = CONT_SIZE + CONT_SPACE
-        middle = width / 2
-        for start, end, fixed, horizontal in (
-                (outer[0], outer[2], bottom - middle, True),
-                (outer[0], outer[2], top + middle, True),
-                (bottom + 0.1, top - 0.1, left - middle, False),
-                (bottom + 0.1, top - 0.1, right + middle, False)):
-            count = int((end - start - 0.3 - CONT_SIZE) / pitch) + 1
-            first = (start + end) / 2 - ((count - 1) * pitch + CONT_SIZE) / 2
-            for k in range(count):
-                a = round(first + k * pitch, 3)
-                b = round(fixed - CONT_SIZE / 2, 3)
-                if horizontal:
-                    self.box(CONT, a, b, a + CONT_SIZE, b + CONT_SIZE)
-                else:
-                    self.box(CONT, b, a, b + CONT_SIZE, a + CONT_SIZE)
+            self.contact_row(side[0], side[1] + 0.1, side[2], side[3] - 0.1)
         return outer
+
+
+def grow(box, amount):
+    left, bottom, right, top = box
+    return (left - amount, bottom - amount, right + amount, top + amount)
 
 
 def read_devices(layout, device_dir):
@@ -136,12 +166,12 @@ def read_devices(layout, device_dir):
     return cells
 
 
-def activ_half(layout, cell):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).bbox().to_dtype(layout.dbu).width() / 2
-
-
-def psd_half(layout, cell):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*PSD))).bbox().to_dtype(layout.dbu).width() / 2
+def layer_box(layout, cell, layer):
+    """Bounding box of one layer of a cell, in um."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    if region.is_empty():
+        raise ValueError(f"{cell.name} has nothing on layer {layer}")
+    return region.bbox().to_dtype(layout.dbu)
 
 
 def terminal_pads(layout, cell):
@@ -177,8 +207,11 @@ def draw_quad(layout, cells, sizes):
     strips = strip_offsets(fingers)
     half_bar = strips[-1]
     units = len(ROWS[0])
-    dummy_offset = (activ_half(layout, cells["pair_unit"]) + DUMMY_GAP
-                    + activ_half(layout, cells["pair_dummy"]))
+    unit_activ = layer_box(layout, cells["pair_unit"], ACTIV)
+    dummy_activ = layer_box(layout, cells["pair_dummy"], ACTIV)
+    dummy_metal = layer_box(layout, cells["pair_dummy"], METAL[1])
+    dummy_psd = layer_box(layout, cells["pair_dummy"], PSD)
+    dummy_offset = unit_activ.right + DUMMY_GAP - dummy_activ.left
     placed = []
 
     for row, y, straps in zip(ROWS, ROW_Y, STRAP_Y):
@@ -201,19 +234,22 @@ def draw_quad(layout, cells, sizes):
         right_dummy = xs[-1] + dummy_offset
         for x in (left_dummy, right_dummy):
             quad.insert(db.DCellInstArray(cells["pair_dummy"].cell_index(), db.DTrans(x, y)))
-            draw.metal(1, x - 0.64, y - 2.825, x + 0.64, y + 2.825)
+            # every terminal of the dummy on one Metal1 plate, run on to the N-well tie
+            spine = SPINE_Y - TAP_WIDTH / 2 if y > SPINE_Y else SPINE_Y + TAP_WIDTH / 2
+            draw.metal(1, x + dummy_metal.left, min(y + dummy_metal.bottom, spine),
+                       x + dummy_metal.right, max(y + dummy_metal.top, spine))
             placed.append(("dummy", x, y))
 
         # one implant over the row, so that no pSD notch is left between units
-        dummy_psd = psd_half(layout, cells["pair_dummy"])
-        draw.box(PSD, left_dummy - dummy_psd, y - 2.8, right_dummy + dummy_psd, y + 2.8)
+        draw.box(PSD, left_dummy + dummy_psd.left, y + dummy_psd.bottom,
+                 right_dummy + dummy_psd.right, y + dummy_psd.top)
 
         span = (xs[0] - half_bar - STRAP_OVERHANG, xs[-1] + half_bar + STRAP_OVERHANG)
         draw.metal(2, span[0], y + BUS[0], span[1], y + BUS[1])
         draw.metal(2, span[0], y - BUS[1], span[1], y - BUS[0])
         for net, centre in straps.items():
             draw.metal(3, span[0], y + centre - STRAP_HALF, span[1], y + centre + STRAP_HALF)
-    return quad, placed, (left_dummy, right_dummy)
+    return quad, placed
 
 
 def build(device_dir, sizes):
@@ -222,7 +258,7 @@ def build(device_dir, sizes):
     cells = read_devices(layout, device_dir)
     check_strips(layout, cells["pair_unit"], sizes.unit_fingers)
     check_strips(layout, cells["tail"], sizes.tail.fingers)
-    quad, placed, dummy_x = draw_quad(layout, cells, sizes)
+    quad, placed = draw_quad(layout, cells, sizes)
 
     top = layout.create_cell("swgm_core")
     draw = Drawer(layout, top)
@@ -230,18 +266,25 @@ def build(device_dir, sizes):
     half_bar = strip_offsets(sizes.unit_fingers)[-1]
     quad_left = -((len(ROWS[0]) - 1) / 2 * UNIT_PITCH + half_bar)
     quad_right = -quad_left
+    quad_activ = layer_box(layout, quad, ACTIV)
+    quad_activ = (quad_activ.left, quad_activ.bottom, quad_activ.right, quad_activ.top)
 
     # TAILS
     tail_strips = strip_offsets(sizes.tail.fingers)
     tail_half = tail_strips[-1]
+    tail_activ = layer_box(layout, cells["tail"], ACTIV)
+    tail_tie = TAIL_X + tail_activ.left - TAIL_TIE_GAP - TAP_WIDTH / 2
     tail_net = {"A": "XA", "B": "XB"}
     tail_row = {"A": 0, "B": 1}
+    vdd_straps = []
     for side, y in TAIL_Y.items():
         top.insert(db.DCellInstArray(cells["tail"].cell_index(), db.DTrans(TAIL_X, y)))
         placed.append(("M3" if side == "A" else "M6", TAIL_X, y))
         row = tail_row[side]
         strap = ROW_Y[row] + STRAP_Y[row][tail_net[side]]
-        vdd = (y + 0.6, y + 1.8)
+        away = 1 if strap > SPINE_Y else -1
+        vdd = tuple(sorted((y + away * TAIL_VDD[0], y + away * TAIL_VDD[1])))
+        vdd_straps.append(vdd)
         for index, offset in enumerate(tail_strips):
             x = TAIL_X + offset
             if index % 2:
@@ -251,15 +294,27 @@ def build(device_dir, sizes):
         # the tail strap runs on into the quad row that it feeds
         draw.metal(3, TAIL_X - tail_half - STRAP_OVERHANG, strap - STRAP_HALF, quad_left,
                    strap + STRAP_HALF)
-        ring_left = NTAP_INNER[0] - TAP_WIDTH
-        draw.metal(3, ring_left, vdd[0], TAIL_X + tail_half + STRAP_OVERHANG, vdd[1])
-        draw.metal(2, ring_left, vdd[0], NTAP_INNER[0], vdd[1])
-        draw.via_array(2, ring_left, vdd[0], NTAP_INNER[0], vdd[1])
-        draw.via_array(1, ring_left, vdd[0], NTAP_INNER[0], vdd[1])
+        draw.metal(3, tail_tie - VDD_BAR_HALF, vdd[0], TAIL_X + tail_half + STRAP_OVERHANG,
+                   vdd[1])
 
-    # tail gates out over the rings as LO pins
+    # tail gates out as LO pins
     draw.metal(2, TAIL_X - STUB_HALF, TAIL_Y["A"] + BAR_INNER, TAIL_X + STUB_HALF, STUB_END["LOA"])
     draw.metal(2, TAIL_X - STUB_HALF, STUB_END["LOB"], TAIL_X + STUB_HALF, TAIL_Y["B"] - BAR_INNER)
+
+    # VDD
+    # The tails take VDD from their own bar, which also ties the well beside them. The
+    # quad's well is tied between its rows, on a Metal1 spine from the same tie.
+    tail_bottom = min(TAIL_Y.values()) + tail_activ.bottom
+    tail_top = max(TAIL_Y.values()) + tail_activ.top
+    strip = (tail_tie - TAP_WIDTH / 2, tail_bottom, tail_tie + TAP_WIDTH / 2, tail_top)
+    draw.tie_strip(*strip)
+    bar = (tail_tie - VDD_BAR_HALF, min(low for low, _ in vdd_straps),
+           tail_tie + VDD_BAR_HALF, max(high for _, high in vdd_straps))
+    draw.metal(3, *bar)
+    for low, high in vdd_straps:
+        draw.via_stack(1, 3, strip[0], low, strip[2], high)
+    draw.tie_strip(quad_activ[0], SPINE_Y - TAP_WIDTH / 2, quad_activ[2], SPINE_Y + TAP_WIDTH / 2)
+    draw.metal(1, strip[0], SPINE_Y - TAP_WIDTH / 2, quad_activ[2], SPINE_Y + TAP_WIDTH / 2)
 
     # QUAD STRAPS OUT TO THE COLUMNS
     for y, straps in zip(ROW_Y, STRAP_Y):
@@ -291,25 +346,16 @@ def build(device_dir, sizes):
         x = COLUMN_X[net]
         draw.metal(4, x - COLUMN_HALF, low - STRAP_HALF, x + COLUMN_HALF, high + STRAP_HALF)
 
-    # DUMMIES TO THE N-WELL TIE RING
-    for row, y in enumerate(ROW_Y):
-        for x in dummy_x:
-            if row == 0:
-                draw.metal(1, x - 0.64, y + 2.825, x + 0.64, NTAP_INNER[3])
-            else:
-                draw.metal(1, x - 0.64, NTAP_INNER[1], x + 0.64, y - 2.825)
-
     # RINGS
-    ntap_outer = draw.tap_ring(NTAP_INNER, TAP_WIDTH)
-    well = (ntap_outer[0] - NWELL_MARGIN, ntap_outer[1] - NWELL_MARGIN,
-            ntap_outer[2] + NWELL_MARGIN, ntap_outer[3] + NWELL_MARGIN)
+    # The N-well ring guards the quad alone and meets VDD only where the spine crosses it.
+    ntap_outer = draw.tap_ring(grow(quad_activ, RING_GAP), TAP_WIDTH)
+    well = grow((strip[0], min(ntap_outer[1], tail_bottom), ntap_outer[2],
+                 max(ntap_outer[3], tail_top)), NWELL_MARGIN)
     draw.box(NWELL, *well)
-    ptap_inner = (well[0] - PTAP_GAP, well[1] - PTAP_GAP, well[2] + PTAP_GAP, well[3] + PTAP_GAP)
+    ptap_inner = grow(well, PTAP_GAP)
     ptap_outer = draw.tap_ring(ptap_inner, TAP_WIDTH)
-    psd_in = [ptap_inner[0] + PSD_MARGIN, ptap_inner[1] + PSD_MARGIN,
-              ptap_inner[2] - PSD_MARGIN, ptap_inner[3] - PSD_MARGIN]
-    psd_out = [ptap_outer[0] - PSD_MARGIN, ptap_outer[1] - PSD_MARGIN,
-               ptap_outer[2] + PSD_MARGIN, ptap_outer[3] + PSD_MARGIN]
+    psd_in = grow(ptap_inner, -PSD_MARGIN)
+    psd_out = grow(ptap_outer, PSD_MARGIN)
     ring = db.Region(db.DBox(*psd_out).to_itype(layout.dbu)) - db.Region(
         db.DBox(*psd_in).to_itype(layout.dbu))
     top.shapes(layout.layer(*PSD)).insert(ring)
@@ -326,18 +372,17 @@ def build(device_dir, sizes):
         draw.metal(3, column - COLUMN_HALF, low, pad.right, high)
         draw.via_array(3, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
         draw.via_array(2, pad.left, pad.bottom, pad.right, pad.top)
-        draw.metal(2, x - 0.5, ptap_outer[1], x + 0.5, y + bottom_pad.top)
-    draw.metal(2, ptap_inner[2], ptap_outer[1], LOAD_X["IFN"] + 0.5, ptap_inner[1])
+        draw.metal(2, x - LOAD_STRAP_HALF, ptap_outer[1], x + LOAD_STRAP_HALF, y + bottom_pad.top)
+    draw.metal(2, ptap_inner[2], ptap_outer[1], LOAD_X["IFN"] + LOAD_STRAP_HALF, ptap_inner[1])
     draw.via_array(1, ptap_inner[2], ptap_outer[1], ptap_outer[2], ptap_inner[1])
 
     # PORT LABELS
-    middle = (ROW_Y[0] + ROW_Y[1]) / 2
     for net in ("XA", "XB", "RFP", "RFN", "IFP", "IFN"):
         draw.label(4, net, COLUMN_X[net], spans[net][0])
     draw.label(2, "LOA", TAIL_X, STUB_END["LOA"] - 0.3)
     draw.label(2, "LOB", TAIL_X, STUB_END["LOB"] + 0.3)
-    draw.label(1, "VDD", NTAP_INNER[0] - TAP_WIDTH / 2, middle)
-    draw.label(1, "VSS", ptap_inner[0] - TAP_WIDTH / 2, middle)
+    draw.label(3, "VDD", tail_tie, (bar[1] + bar[3]) / 2)
+    draw.label(1, "VSS", ptap_inner[0] - TAP_WIDTH / 2, (ROW_Y[0] + ROW_Y[1]) / 2)
     return layout, top, placed
 
 
@@ -345,19 +390,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizes", default=str(DEFAULT))
     parser.add_argument("--devices", default="build/devices")
+    parser.add_argument("--schematic", default="build/xschem/swgm_core.spice",
+                        help="netlist whose device names the report uses")
     parser.add_argument("--out", default="build/gds/swgm_core.gds")
     parser.add_argument("--report", default="build/layout/swgm_core_layout.md")
     args = parser.parse_args(argv)
     try:
         sizes = load_sizes(args.sizes)
         layout, top, placed = build(args.devices, sizes)
-    except (OSError, ValueError) as error:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        layout.write(args.out)
+        # the report reads the written GDS back, so that it shows what was built
+        found = measure.fingers(args.out, args.schematic)
+        text = report.render(layout, top, placed, found)
+    except (OSError, ValueError, measure.MeasureError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(args.out)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text(report.render(layout, top, placed, sizes, args.devices))
+    Path(args.report).write_text(text)
     box = top.dbbox()
     print(f"{args.out}: {box.width():.2f} x {box.height():.2f} um, {len(placed)} devices")
     return 0

@@ -7,8 +7,11 @@ from ilmos.layers import ACTIV, CONT, GATPOLY, METAL, NWELL, PSD
 
 METAL1 = METAL[1]
 
-NWELL_INNER = (-1.5, -1.5, 5.5, 3.5)  # quad Activ is (0, 0) to (4, 2)
+QUAD_ACTIV = (0.0, 0.0, 4.0, 2.0)
+NWELL_INNER = (-1.5, -1.5, 5.5, 3.5)
 SUBSTRATE_INNER = (-3.5, -3.5, 7.5, 5.5)
+WIDE_INNER = (-4.5, -1.5, 8.5, 3.5)  # room for a 12.2 um run without Cont on the bottom side
+WIDE_SUBSTRATE_INNER = (-4.5, -3.5, 8.5, 5.5)
 RING_WIDTH = 0.5
 CONT_SIZE = 0.16
 CONT_PITCH = 0.5
@@ -44,23 +47,36 @@ def contact_cell(layout):
     return cell
 
 
-def contact_rows(cell, inner, width):
-    """Places Cont arrays along the centre line of a loop drawn by frame()."""
+def contact_array(cell, x, y, dx, dy, count):
     layout = cell.layout()
     contact = contact_cell(layout).cell_index()
+    origin = db.DVector(x, y).to_itype(layout.dbu)
+    step = db.DVector(dx * CONT_PITCH, dy * CONT_PITCH).to_itype(layout.dbu)
+    cell.insert(db.CellInstArray(contact, db.Trans(origin), step, db.Vector(), count, 1))
+
+
+def contact_rows(cell, inner, width, run=0.0):
+    """Places Cont arrays along the centre line of a loop drawn by frame().
+
+    A run leaves that length of bare Activ between Cont edges in the middle of the bottom side.
+    """
     left, bottom, right, top = inner
     middle = width / 2
-    rows = (
+    rows = [
         ((left - middle, bottom - middle), (1, 0), right - left + width),
         ((left - middle, top + middle), (1, 0), right - left + width),
         ((left - middle, bottom + CONT_PITCH), (0, 1), top - bottom - CONT_PITCH),
         ((right + middle, bottom + CONT_PITCH), (0, 1), top - bottom - CONT_PITCH),
-    )
+    ]
+    if run:
+        del rows[0]
+        last = (left + right) / 2 - run / 2 - CONT_SIZE / 2
+        count = int((last - left + middle) / CONT_PITCH + 1e-6) + 1
+        contact_array(cell, last - (count - 1) * CONT_PITCH, bottom - middle, 1, 0, count)
+        contact_array(cell, last + run + CONT_SIZE, bottom - middle, 1, 0, count)
+
     for (x, y), (dx, dy), length in rows:
-        count = int(length / CONT_PITCH + 1e-6)
-        origin = db.DVector(x, y).to_itype(layout.dbu)
-        step = db.DVector(dx * CONT_PITCH, dy * CONT_PITCH).to_itype(layout.dbu)
-        cell.insert(db.CellInstArray(contact, db.Trans(origin), step, db.Vector(), count, 1))
+        contact_array(cell, x, y, dx, dy, int(length / CONT_PITCH + 1e-6))
 
 
 def grow(inner, amount):
@@ -71,7 +87,7 @@ def grow(inner, amount):
 # CELLS
 def quad_cell(layout, gates=True):
     cell = layout.create_cell("swgm_core_quad")
-    box(cell, ACTIV, 0.0, 0.0, 4.0, 2.0)
+    box(cell, ACTIV, *QUAD_ACTIV)
     box(cell, PSD, -0.2, -0.2, 4.2, 2.2)
     box(cell, NWELL, -0.6, -0.6, 4.6, 2.6)
     if gates:
@@ -103,24 +119,29 @@ def load_cell(layout, gates=True):
     return cell
 
 
-def nwell_ring(cell, inner=NWELL_INNER, width=RING_WIDTH, gap=0.0, metal_gap=0.0, contacts=True, metal=True):
+def nwell_ring(
+    cell, inner=NWELL_INNER, width=RING_WIDTH, gap=0.0, metal_gap=0.0, contacts=True, metal=True, run=0.0,
+    single_contact=False,
+):
     frame(cell, ACTIV, inner, width, gap)
     if metal:
         frame(cell, METAL1, inner, width, metal_gap, gap_side="left")
-    if contacts:
-        contact_rows(cell, inner, width)
+    if single_contact:
+        contact_array(cell, inner[0] - width / 2, inner[1] - width / 2, 1, 0, 1)
+    elif contacts:
+        contact_rows(cell, inner, width, run)
 
 
 def nwell_cover(cell, inner=NWELL_INNER, width=RING_WIDTH):
     box(cell, NWELL, *grow(inner, width + 0.5))
 
 
-def substrate_ring(cell, inner=SUBSTRATE_INNER, width=RING_WIDTH, gap=0.0, contacts=True):
+def substrate_ring(cell, inner=SUBSTRATE_INNER, width=RING_WIDTH, gap=0.0, contacts=True, run=0.0):
     frame(cell, ACTIV, inner, width, gap)
     frame(cell, PSD, grow(inner, -0.2), width + 0.4)
     frame(cell, METAL1, inner, width)
     if contacts:
-        contact_rows(cell, inner, width)
+        contact_rows(cell, inner, width, run)
 
 
 def place(parent, child, x=0.0, y=0.0, rotation=0, mirror=False):
@@ -130,8 +151,10 @@ def place(parent, child, x=0.0, y=0.0, rotation=0, mirror=False):
 
 # LAYOUTS
 def core(
-    nwell_rings=({},), substrate=True, substrate_gap=0.0, gates=True, quads=((0.0, 0.0),), poly_cut=False,
+    nwell_rings=({},), nwell_inner=NWELL_INNER, cover=True, substrate=True, substrate_inner=None,
+    substrate_gap=0.0, substrate_run=0.0, gates=True, quads=((0.0, 0.0),), poly_cut=False,
 ):
+    """Quad, rings and neighbours. The well and the substrate ring follow nwell_inner unless given."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("swgm_core")
@@ -140,15 +163,19 @@ def core(
         place(top, quad, x, y)
 
     for ring in nwell_rings:
-        nwell_ring(top, **ring)
-    nwell_cover(top)
+        nwell_ring(top, **{"inner": nwell_inner, **ring})
+    if cover:
+        nwell_cover(top, nwell_inner)
+    if substrate_inner is None:
+        substrate_inner = grow(nwell_inner, 2.0)
     if substrate:
-        substrate_ring(top, gap=substrate_gap)
+        substrate_ring(top, substrate_inner, gap=substrate_gap, run=substrate_run)
     if poly_cut:
         box(top, GATPOLY, -2.2, 1.0, -1.3, 1.13)
 
-    place(top, switch_cell(layout, gates), 11.0, 0.0)
-    place(top, load_cell(layout, gates), 11.0, -5.0)
+    aside = substrate_inner[2] + 3.5
+    place(top, switch_cell(layout, gates), aside, 0.0)
+    place(top, load_cell(layout, gates), aside, -5.0)
     return layout
 
 
@@ -184,6 +211,48 @@ def swapped_rings():
     return layout
 
 
+def other_well():
+    """Quad in the small well of its own cell, ring in a separate annular well around it."""
+    layout = core(cover=False)
+    frame(layout.cell("swgm_core"), NWELL, grow(NWELL_INNER, -0.3), RING_WIDTH + 0.8)
+    return layout
+
+
+def rows_cell(layout):
+    """Two pMOS rows with room between them for an N-well tie strip."""
+    cell = layout.create_cell("swgm_core_quad")
+    for bottom in (0.0, 2.0):
+        box(cell, ACTIV, 0.0, bottom, 4.0, bottom + 1.0)
+        box(cell, PSD, -0.2, bottom - 0.2, 4.2, bottom + 1.2)
+        for x in (0.8, 1.6, 2.4, 3.2):
+            box(cell, GATPOLY, x - 0.065, bottom - 0.3, x + 0.065, bottom + 1.3)
+    return cell
+
+
+def strip_and_tails():
+    """One well holds the quad, a tie strip between its rows and the tails outside the N-well ring."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("swgm_core")
+    place(top, rows_cell(layout))
+    nwell_ring(top, inner=(-1.0, -1.0, 5.0, 4.0))
+
+    # Tie strip
+    box(top, ACTIV, 0.2, 1.4, 3.8, 1.6)
+    box(top, METAL1, 0.2, 1.4, 3.8, 1.6)
+    contact_array(top, 0.5, 1.5, 1, 0, 7)
+
+    # Tails
+    box(top, ACTIV, 7.0, 0.0, 9.0, 3.0)
+    box(top, PSD, 6.8, -0.2, 9.2, 3.2)
+    box(top, GATPOLY, 7.935, -0.3, 8.065, 3.3)
+
+    well = (-2.0, -2.0, 10.0, 5.0)
+    box(top, NWELL, *well)
+    substrate_ring(top, inner=grow(well, 0.6))
+    return layout
+
+
 def without_quad(keep_cell):
     layout = core()
     quad = layout.cell("swgm_core_quad")
@@ -194,6 +263,17 @@ def without_quad(keep_cell):
     if not keep_cell:
         layout.delete_cell(quad.cell_index())
     return layout
+
+
+def nwell_space(gap):
+    """Quad Activ to N-well ring inner edge is `gap` on the right side and 1.5 um elsewhere."""
+    return core(nwell_inner=(-1.5, -1.5, QUAD_ACTIV[2] + gap, 3.5))
+
+
+def substrate_space(gap):
+    """NWell to substrate ring inner edge is `gap` on the right side and 1.0 um elsewhere."""
+    well = grow(NWELL_INNER, RING_WIDTH + 0.5)
+    return core(substrate_inner=(well[0] - 1.0, well[1] - 1.0, well[2] + gap, well[3] + 1.0))
 
 
 INNER = {"inner": (-1.0, -1.0, 5.0, 3.0), "width": 0.3}  # 0.2 um inside the standard ring
@@ -224,6 +304,18 @@ CASES = {
     "ring_no_gatpoly": lambda: core(gates=False),
     "ring_no_quad": lambda: without_quad(keep_cell=False),
     "ring_quad_unplaced": lambda: without_quad(keep_cell=True),
+    "ring_nwell_other_well": other_well,
+    "ring_nwell_far_40um": lambda: core(nwell_inner=grow(QUAD_ACTIV, 40.0)),
+    "ring_nwell_one_cont": lambda: core(nwell_rings=({"single_contact": True},)),
+    "ring_pass_strip_tails": strip_and_tails,
+    "ring_nwell_space_4900nm": lambda: nwell_space(4.9),
+    "ring_nwell_space_5100nm": lambda: nwell_space(5.1),
+    "ring_substrate_space_4900nm": lambda: substrate_space(4.9),
+    "ring_substrate_space_5100nm": lambda: substrate_space(5.1),
+    "ring_nwell_extension_5900nm": lambda: core(nwell_rings=({"run": 11.8},), nwell_inner=WIDE_INNER),
+    "ring_nwell_extension_6100nm": lambda: core(nwell_rings=({"run": 12.2},), nwell_inner=WIDE_INNER),
+    "ring_substrate_extension_5900nm": lambda: core(substrate_inner=WIDE_SUBSTRATE_INNER, substrate_run=11.8),
+    "ring_substrate_extension_6100nm": lambda: core(substrate_inner=WIDE_SUBSTRATE_INNER, substrate_run=12.2),
 }
 
 

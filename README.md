@@ -25,11 +25,15 @@ list, so the design is not signed off yet.
 Other targets are `make tables` (the gm/ID and capacitance tables under
 `build/tables/`, with their index and a plot of the pMOS), `make tables-check`
 (direct operating points at the interpolation points of `tests/cases/`),
-`make netlist`, `make devices`, `make layout`, `make ringcheck`
-(the guard-ring rule check on the built layout), `make tran` (the first-cut
-transient of the core schematic), `make tail-sweep` (an operating-point sweep of
-the tail) and `make review` (the studies of the design-review cases). Everything
-is written under `build/`.
+`make netlist`, `make devices`, `make layout` (the GDS and the layout report
+measured from it), `make ringcheck` (the guard-ring rule check on the built
+layout), `make balance` (the wiring capacitance of the IF pair on the extracted
+core), `make tran` (the first-cut transient of the core schematic),
+`make tran-extracted` (the same on the extracted core), `make tran-step` (the
+1 ps step comparison), `make tail-loss` (the hand estimate of the turn-off tail
+loss from the operating point of `make tran`), `make tail-sweep` (an
+operating-point sweep of the tail) and `make review` (the studies of the
+design-review cases). Everything is written under `build/`.
 
 ## Tools
 
@@ -54,8 +58,8 @@ binary raw files. spicelib's own `SimRunner` is not used, because it runs every
 deck in one output folder, and each run here needs a folder of its own with the
 kit's `.spiceinit` beside the deck. A thread pool of our own starts one
 single-threaded ngspice run per device, corner and temperature, as many at a time
-as the process has cores. The first-cut benches under `benches/` still call
-ngspice directly.
+as the process has cores. The benches and the review studies start ngspice through
+the same runner (`ilmos.spice.run`), one thread and one folder a run, with seed 1.
 
 ## Layout of the repository
 
