@@ -423,12 +423,13 @@ R20. Constant-gm bias worsens IIP3 at ff_cold
 :Failing case: A constant-gm reference cuts the pair current at ff_cold, which raises
    g_m/I_D there and lowers the pair's IIP3 against a fixed current.
 :Severity: serious
-:Fix: The optimiser and its window check take the pair current that the reference gives
-   at each corner, and IIP3 comes from the pair's transfer curve at that current. The
-   4.8/(g_m/I_D) rule is not used to rank corners.
-:Rule: The iip3 row is held at ff_cold with the constant-gm current, and the window
-   report prints the pair current and IIP3 at ss_hot and ff_cold.
-:Planned cover: the optimiser's window report, the iip3 row at ff_cold
+:Fix: The bias law is an output of the optimiser. Its window check compares a fixed
+   current, a 1/R-tracking current and constant g_m at every corner, with a flat or
+   cold-rising current as the first candidate, and IIP3 comes from the pair's transfer
+   curve at the current of each law. The 4.8/(g_m/I_D) rule is not used to rank corners.
+:Rule: The iip3 row is held at every corner with the current of the chosen law, and the
+   window report prints the pair current and IIP3 of each law at ss_hot and ff_cold.
+:Planned cover: the optimiser's window report, the iip3 row at every corner
 :State: open, ``ilmos:review:R20``. The case holds. The optimiser is not built.
 
 The study (``benches/review/run.sh pair_iip3``) takes one first-cut pair with rppd loads
@@ -698,8 +699,8 @@ F1. The first-cut tail is not a saturated current source
    on the same schematic (``make tail-sweep``) shows that a lower XA alone does not
    mend it. With XA at 0.90 V (V_SD3 0.30 V, 2.11 mA) g_ds3 is still 2.2 mS.
 :Severity: serious
-:Fix: The optimiser sizes the tail (width and length) for a stated tail impedance at
-   each corner, against its added C_P and gate charge.
+:Fix: The optimiser sizes the tail (width and length) with a saturation margin of the
+   tail as a constraint at each corner, against its added C_P and gate charge.
 :Planned cover: the optimiser's window report, the mcmrr row
 :State: open, ``ilmos:review:F1``. Found by the operating point printed by
    ``make tran`` (see the swgm_core first-cut sizing note).

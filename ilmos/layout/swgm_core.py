@@ -14,6 +14,11 @@ from ilmos.layout import measure, report
 CONT_SIZE, CONT_SPACE = 0.16, 0.20
 VIA_SIZE, VIA_SPACE = 0.19, 0.22
 VIA_ENCLOSURE = 0.06
+PAD_MARGIN = 0.025                   # Metal2 pad past each side of a strip, for via enclosure
+CONT_END_CLEAR = 0.15                # first and last Cont of a tie strip from its ends
+RING_CORNER_CLEAR = 0.1              # side contacts of a ring from its corner strips
+LABEL_INSET = 0.3                    # pin label inside the end of its stub
+STRIP_TOLERANCE = 0.002              # generator strip position against the expected one
 
 # GENERATED CELLS
 STRIP_PITCH = 0.51
@@ -106,18 +111,18 @@ class Drawer:
 
     def strip_tap(self, x, bottom, top):
         """Metal1 strip up to the Metal3 strap over it, through a Metal2 pad."""
-        self.via_stack(1, 3, x - STRIP_HALF - 0.025, bottom, x + STRIP_HALF + 0.025, top)
+        self.via_stack(1, 3, x - STRIP_HALF - PAD_MARGIN, bottom, x + STRIP_HALF + PAD_MARGIN, top)
 
     def label(self, level, text, x, y):
         self.cell.shapes(self.layout.layer(*LABEL[level])).insert(db.DText(text, x, y))
 
     def contact_row(self, left, bottom, right, top):
-        """Cont along the centre line of a tie strip, 0.15 um clear of its ends."""
+        """Cont along the centre line of a tie strip, clear of its ends."""
         pitch = CONT_SIZE + CONT_SPACE
         horizontal = right - left >= top - bottom
         start, end = (left, right) if horizontal else (bottom, top)
         middle = (bottom + top) / 2 if horizontal else (left + right) / 2
-        count = int((end - start - 0.3 - CONT_SIZE) / pitch) + 1
+        count = int((end - start - 2 * CONT_END_CLEAR - CONT_SIZE) / pitch) + 1
         first = (start + end) / 2 - ((count - 1) * pitch + CONT_SIZE) / 2
         for k in range(count):
             a = round(first + k * pitch, 3)
@@ -143,7 +148,8 @@ class Drawer:
         for side in ((outer[0], bottom, left, top), (right, bottom, outer[2], top)):
             self.box(ACTIV, *side)
             self.metal(1, *side)
-            self.contact_row(side[0], side[1] + 0.1, side[2], side[3] - 0.1)
+            self.contact_row(side[0], side[1] + RING_CORNER_CLEAR, side[2],
+                             side[3] - RING_CORNER_CLEAR)
         return outer
 
 
@@ -190,7 +196,8 @@ def check_strips(layout, cell, fingers):
                      db.Region(cell.begin_shapes_rec(layout.layer(*METAL[1]))).merged().each())
                     if box.height() > 2 * box.width())
     expected = strip_offsets(fingers)
-    if len(strips) != len(expected) or any(abs(a - b) > 0.002 for a, b in zip(strips, expected)):
+    if len(strips) != len(expected) or any(abs(a - b) > STRIP_TOLERANCE
+                                               for a, b in zip(strips, expected)):
         raise ValueError(f"{cell.name}: source and drain strips at {strips}, "
                          f"the wiring expects {expected}")
 
@@ -379,8 +386,8 @@ def build(device_dir, sizes):
     # PORT LABELS
     for net in ("XA", "XB", "RFP", "RFN", "IFP", "IFN"):
         draw.label(4, net, COLUMN_X[net], spans[net][0])
-    draw.label(2, "LOA", TAIL_X, STUB_END["LOA"] - 0.3)
-    draw.label(2, "LOB", TAIL_X, STUB_END["LOB"] + 0.3)
+    draw.label(2, "LOA", TAIL_X, STUB_END["LOA"] - LABEL_INSET)
+    draw.label(2, "LOB", TAIL_X, STUB_END["LOB"] + LABEL_INSET)
     draw.label(3, "VDD", tail_tie, (bar[1] + bar[3]) / 2)
     draw.label(1, "VSS", ptap_inner[0] - TAP_WIDTH / 2, (ROW_Y[0] + ROW_Y[1]) / 2)
     return layout, top, placed
