@@ -9,7 +9,7 @@ import numpy as np
 
 REQUIRED = ("time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(loa)", "v(x1.xa)", "i(vdd)")
 MANTISSA = re.compile(r"^[-+]?\d\.(\d+)e[-+]\d+$", re.IGNORECASE)
-BELOW = re.compile(r"^below (\S+)$")
+OP_LINE = re.compile(r"^(op_\w+) = (\S+)$", re.MULTILINE)
 
 
 class PostError(Exception):
@@ -225,19 +225,22 @@ def shown(value, digits):
     return str(value) if isinstance(value, BelowFloor) else f"{value:.{digits}f}"
 
 
-def read_report(text):
-    """Figures of a printed report, with a BelowFloor for a tone under the FFT floor."""
+def operating_point(text, needed):
+    """The op_ figures that the bench prints, each once, with every needed one positive."""
     figures = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        below = BELOW.match(value)
+    for name, value in OP_LINE.findall(text):
+        if name in figures:
+            raise PostError(f"{name} is printed twice")
         try:
-            number = float(below.group(1) if below else value)
+            figures[name] = float(value)
         except ValueError:
-            number = math.nan
-        if not equals or name in figures or not math.isfinite(number):
-            raise PostError(f"unparsed report line {line!r}")
-        figures[name] = BelowFloor(number) if below else number
+            raise PostError(f"unparsed operating-point line {name} = {value}") from None
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise PostError(f"operating point lacks {', '.join(missing)}")
+    for name in needed:
+        if not (math.isfinite(figures[name]) and figures[name] > 0):
+            raise PostError(f"{name} = {figures[name]} is not a positive figure")
     return figures
 
 

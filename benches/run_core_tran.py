@@ -13,7 +13,6 @@ SCHEMATIC = REPO / "build" / "xschem" / "swgm_core.spice"
 DECK = REPO / "benches" / "core_tran.sp"
 SUBCKT_LINE = re.compile(r"^\.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN *$",
                          re.IGNORECASE | re.MULTILINE)
-OP_LINE = re.compile(r"^op_\w+ = .*$", re.MULTILINE)
 CASES = (("lo_1g", "1e9"), ("lo_500m", "0.5e9"))
 F_IF = 5e6
 START = 10e-9
@@ -52,8 +51,10 @@ def run_case(netlist, folder, lo_freq, probes, max_step=None):
     log = spice.run(DECK.read_text(), folder, "core_tran", defines=defines)
     wall = time.monotonic() - start
 
-    if not re.search(r"^op_i_b_ma = ", log, re.MULTILINE):
-        raise BenchError(f"ngspice {folder.name} printed no operating point")
+    try:
+        core_tran_post.operating_point(log, ("op_i_b_ma",))
+    except core_tran_post.PostError as error:
+        raise BenchError(f"ngspice {folder.name}: {error}") from None
     samples = folder / "core_tran.txt"
     if not samples.is_file() or samples.stat().st_size == 0:
         raise BenchError(f"ngspice {folder.name} wrote no samples")
@@ -77,7 +78,8 @@ def main():
         for name, lo_freq in CASES:
             logs[name], wall = run_case(netlist, run_dir / name, lo_freq, probes)
             print(f"wall_s_{name} = {wall:.1f}")
-        print("\n".join(OP_LINE.findall(logs["lo_1g"])))
+        for name, value in core_tran_post.operating_point(logs["lo_1g"], ()).items():
+            print(f"{name} = {value:e}")
         (main_case, main_freq), (low_case, low_freq) = CASES
         report = core_tran_post.report(case_figures(run_dir / main_case, main_freq),
                                        case_figures(run_dir / low_case, low_freq))

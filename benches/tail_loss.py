@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+from core_tran_post import PostError, operating_point
+
 REPO = Path(__file__).resolve().parents[1]
 DECK = REPO / "benches" / "core_tran.sp"
-OP_LINE = re.compile(r"^(op_\w+) = (\S+)$", re.MULTILINE)
 PARAM = re.compile(r"(\w+)=([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)(?=\s|$)", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NEEDED = ("op_css1_ff", "op_cjs1_ff", "op_cdd3_ff", "op_cjd3_ff", "op_gm1_ms", "op_gds1_ms", "op_vth3")
@@ -22,24 +23,6 @@ class TailError(ValueError):
 
 
 # OPERATING POINT AND BENCH
-
-def operating_point(text):
-    figures = {}
-    for name, value in OP_LINE.findall(text):
-        if name in figures:
-            raise TailError(f"{name} is printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise TailError(f"unparsed operating-point line {name} = {value}") from None
-    missing = [name for name in NEEDED if name not in figures]
-    if missing:
-        raise TailError(f"operating point lacks {', '.join(missing)}")
-    for name in NEEDED:
-        if not (math.isfinite(figures[name]) and figures[name] > 0):
-            raise TailError(f"{name} = {figures[name]} is not a positive figure")
-    return figures
-
 
 def deck_parameters(text):
     values = {}
@@ -108,8 +91,9 @@ def main(argv=None):
     try:
         if not args.log.is_file():
             raise TailError(f"{args.log} not found (run make tran first)")
-        figures = estimate(operating_point(args.log.read_text()), deck_parameters(DECK.read_text()))
-    except TailError as error:
+        figures = estimate(operating_point(args.log.read_text(), NEEDED),
+                           deck_parameters(DECK.read_text()))
+    except (TailError, PostError) as error:
         print(f"tail_loss: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

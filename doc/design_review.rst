@@ -2,9 +2,9 @@ Design review
 =============
 
 The mixer core is a current-source-switched, switched-gm down-converter with pMOS
-transconductors at 1.2 V (ILMOS architecture, The mixer). Its plan went through two
-reviews by reading and hand calculation, which gave R1 to R17 (ILMOS design review).
-A second review found five more cases by reading the plan (R18 to R22). We ran the
+transconductors at 1.2 V (ILMOS architecture, The mixer). Its architecture went through
+two reviews by reading and hand calculation, which gave R1 to R17 (ILMOS design review). A
+second review found five more cases by reading the architecture (R18 to R22). We ran the
 shortest simulation that could show each of the three that can be simulated today, and
 wrote the bench rule of the other two into its item.
 
@@ -15,10 +15,10 @@ listed under Planned cover, and its item stays open in ``signoff/pending`` under
 with their DRC, LVS and extraction in signoff, the guard-ring rule check, a first-cut tt
 transient of the core schematic, the review studies under ``benches/review/`` and the
 device tables. Of these only the tables' .ac test covers an item (R24). No test in
-``tests/`` and no Makefile target covers any other item yet, so all the others are open.
-A later review read the plan again once the IF bleed had become the lever for the gain
-row and sign-off had moved to a merged extracted netlist, and it added R23 to R27 (ILMOS
-design review).
+``tests/`` and no Makefile target covers any other item yet, so all the others are open. A
+later review read the architecture again once the IF bleed had become the lever for the
+gain row and sign-off had moved to a merged extracted netlist, and it added R23 to R27
+(ILMOS design review).
 
 The failing cases of R1 to R17, R23 and R25 to R27 and the threshold that R18 assumed
 are the review's own figures. They come from hand calculation or from probe runs that
@@ -121,7 +121,7 @@ R5. CI time did not close
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Failing case: The Monte Carlo and the fault that reruns it had no budget line, and at
-   the plan's own cost they alone filled about 60 minutes on 2 cores.
+   the architecture's own cost they alone filled about 60 minutes on 2 cores.
 :Severity: serious
 :Fix: The MCMRR tones moved to 1.020 and 1.030 GHz for a 100 ns window. The cost of one
    simulated nanosecond is measured at the first extracted run and every item has its
@@ -569,11 +569,11 @@ about 0.28 mV.
 Later review
 ------------
 
-The plan now makes an nMOS bleed at each IF node the main lever for the gain row (ILMOS
-architecture, Operating point at 1.2 V). It also signs off on our own extracted netlist,
-with identical parallel fingers merged into one device with m (ILMOS architecture,
-Budgets). The later review read the whole plan against these two changes. Neither the
-bleed nor the merged netlist exists in the project yet.
+The architecture now makes an nMOS bleed at each IF node the main lever for the gain row
+(ILMOS architecture, Operating point at 1.2 V). It also signs off on our own extracted
+netlist, with identical parallel fingers merged into one device with m (ILMOS
+architecture, Budgets). The later review read the whole architecture against these two
+changes. Neither the bleed nor the merged netlist exists in the project yet.
 
 R23. IIP3 depends on the whole IF node once a bleed is added
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -585,7 +585,7 @@ R23. IIP3 depends on the whole IF node once a bleed is added
    over that range and makes up about 60 % of the IF conductance with the long load.
    The output side then gives an IM3 of about -47 dBc at -25 dBm per tone, in phase
    with the input side, so a sizing that the transfer-curve model puts at -4 dBm ends
-   near -6 dBm. The ideal-bleed probe of the plan (ILMOS architecture, Operating point
+   near -6 dBm. The ideal-bleed probe (ILMOS architecture, Operating point
    at 1.2 V) ran on the triode headroom of the first-cut tail, so its gain is also 0.5
    to 1 dB high. In the review's two-tone runs on the first-cut schematic at ss_hot,
    IIP3 was +3.2 dBm without a bleed, +3.5 dBm with an ideal sink and the long load,

@@ -236,16 +236,16 @@ supply current dips to about 0.3 mA there, and the dip costs more at 1 GHz than 
 GHz. The same dip gives a common-mode ripple at 2 f_LO on the IF nodes (the IF common mode
 moves between 0.45 V and 0.52 V in those samples), which eats into V_SD1.
 
-The edge estimates are worked by hand from t_1 and tau of ``make tail-loss`` and the
-operating point of ``make tran``. They assume that the tail current stops t_1 (about 8 ps)
-before the LOA midpoint. Turn-off then follows the square-law discharge to 0.1 V below the
-on level, 4.5 tau after the tail stops. Turn-on charges C_P by about 0.19 V (the gate
-coupling of M3 pulls XA down by 0.05 V first) from a tail current that ramps from zero at
-t_1 to I_B at the end of the LO edge, taken as linear. The real ramp is closer to square
-law and starts later, which is why the measured turn-on is 11 ps longer. The slow part of
-the turn-off lies below the 0.1 V threshold, where XA keeps falling to about 0.8 V by the
-end of the off half period. The t_0 proof against equations (20) and (22) needs its own
-definition of the levels and is not part of this bench.
+The edge estimates are calculated from t_1 and tau of ``make tail-loss`` and the operating
+point of ``make tran``, and no script prints them. They assume that the tail current stops
+t_1 (about 8 ps) before the LOA midpoint. Turn-off then follows the square-law discharge
+to 0.1 V below the on level, 4.5 tau after the tail stops. Turn-on charges C_P by about
+0.19 V (the gate coupling of M3 pulls XA down by 0.05 V first) from a tail current that
+ramps from zero at t_1 to I_B at the end of the LO edge, taken as linear. The real ramp is
+closer to square law and starts later, which is why the measured turn-on is 11 ps longer.
+The slow part of the turn-off lies below the 0.1 V threshold, where XA keeps falling to
+about 0.8 V by the end of the off half period. The t_0 proof against equations (20) and
+(22) needs its own definition of the levels and is not part of this bench.
 
 The LO tone of the matched schematic stays under the FFT floor, as an exactly symmetric
 netlist requires. The feedthrough figure means nothing until mismatch and extraction are

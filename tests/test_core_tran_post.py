@@ -311,6 +311,11 @@ def test_nan_sample_fails(tmp_path, nominal):
 
 # COMMAND LINE
 
+def printed_figures(text):
+    figures = dict(line.split(" = ") for line in text.splitlines())
+    return {name: float(value) for name, value in figures.items()}
+
+
 def command_line(main_file, low_file):
     return [str(main_file), str(low_file), "--f-if", str(F_IF), "--t-start", str(T_START),
             "--window", str(WINDOW), "--step", str(STEP)]
@@ -320,7 +325,7 @@ def test_main_prints_every_figure_and_the_drop(tmp_path, capsys):
     main_file = write(tmp_path / "main.txt", synthetic(a_if=0.02))
     low_file = write(tmp_path / "low.txt", synthetic(f_lo=0.5e9, a_if=0.025))
     assert post.main(command_line(main_file, low_file)) == 0
-    printed = post.read_report(capsys.readouterr().out)
+    printed = printed_figures(capsys.readouterr().out)
     assert set(printed) == {"cg_db", "core_current_ma", "lo_if_feedthrough_dbc", "xa_turn_off_ps", "xa_turn_on_ps",
                             "cg_low_db", "core_current_low_ma", "xa_turn_off_low_ps", "xa_turn_on_low_ps",
                             "cg_drop_db"}
@@ -334,14 +339,6 @@ def test_main_prints_a_tone_under_the_floor_as_below(tmp_path, capsys):
     assert post.main(command_line(main_file, low_file)) == 0
     text = capsys.readouterr().out
     assert "lo_if_feedthrough_dbc = below -178.2\n" in text
-    assert post.read_report(text)["lo_if_feedthrough_dbc"] == post.BelowFloor(-178.2)
-
-
-@pytest.mark.parametrize("text", ["cg_db 8.97", "cg_db = fast", "cg_db = nan", "cg_db = 8.97\ncg_db = 8.98",
-                                  "lo_if_feedthrough_dbc = below", "lo_if_feedthrough_dbc = below -inf"])
-def test_garbled_report_fails(text):
-    with pytest.raises(post.PostError, match="unparsed report line"):
-        post.read_report(text)
 
 
 def test_main_fails_on_a_missing_low_run(tmp_path, capsys):

@@ -78,14 +78,6 @@ def test_netlist_with_other_ports_fails(tmp_path):
         lo_feedthrough.read_netlist(path)
 
 
-def test_operating_point_needs_every_figure():
-    log = "op_i_b_ma = 2.0\nop_v_ifp = 0.55\nop_gm1_ms = 12.0\n"
-    with pytest.raises(ReviewError, match="op_gds1_ms"):
-        lo_feedthrough.operating_point(log)
-    point = lo_feedthrough.operating_point(log + "op_gds1_ms = 8.2e-01\n")
-    assert point["op_gds1_ms"] == pytest.approx(0.82)
-
-
 # FFT FLOOR
 
 def test_matched_core_may_sit_under_the_floor():

@@ -47,7 +47,7 @@ def test_run_with_operating_point_and_samples_passes(tmp_path, stand_in):
 
 def test_run_without_operating_point_fails(tmp_path, stand_in):
     stand_in('echo "0 0" > core_tran.txt')
-    with pytest.raises(BenchError, match="no operating point"):
+    with pytest.raises(BenchError, match="operating point lacks op_i_b_ma"):
         run_core_tran.run_case(CORE, tmp_path / "lo_1g", "1e9", False)
 
 

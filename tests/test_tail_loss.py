@@ -9,6 +9,7 @@ from scipy.special import sici
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import tail_loss  # noqa: E402
+from core_tran_post import PostError, operating_point  # noqa: E402
 from tail_loss import TailError  # noqa: E402
 
 LOG = """op_i_b_ma = 2.017176e+00
@@ -62,7 +63,7 @@ def test_bad_tail_fails(tau, f_lo, samples):
 # ESTIMATE
 
 def test_estimate_hand_values():
-    figures = tail_loss.estimate(tail_loss.operating_point(LOG), BENCH)
+    figures = tail_loss.estimate(operating_point(LOG, tail_loss.NEEDED), BENCH)
     c_p = 2 * (35.11507 + 30.61830) + 5.96186 + 14.53649
     assert figures["c_p_ff"] == pytest.approx(c_p)
     assert figures["tau_square_law_ps"] == pytest.approx(c_p / 11.96970)
@@ -81,7 +82,7 @@ def test_estimate_hand_values():
 
 
 def test_drop_is_low_minus_high_frequency():
-    figures = tail_loss.estimate(tail_loss.operating_point(LOG), BENCH)
+    figures = tail_loss.estimate(operating_point(LOG, tail_loss.NEEDED), BENCH)
     assert figures["drop_square_law_db"] == pytest.approx(
         figures["cg_hand_500m_square_law_db"] - figures["cg_hand_1g_square_law_db"])
     assert figures["drop_square_law_db"] > figures["drop_weak_inversion_db"] > 0
@@ -98,8 +99,8 @@ def test_drop_is_low_minus_high_frequency():
     ("", "lacks"),
 ])
 def test_garbled_operating_point_fails(log, says):
-    with pytest.raises(TailError, match=says):
-        tail_loss.operating_point(log)
+    with pytest.raises(PostError, match=says):
+        operating_point(log, tail_loss.NEEDED)
 
 
 def test_deck_parameters_with_suffixes():

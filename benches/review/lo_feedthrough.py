@@ -19,8 +19,8 @@ STEP = 2e-12
 XA_DROP = 0.1
 NETLIST = review_sim.REPO / "build" / "xschem" / "swgm_core.spice"
 DECK = review_sim.REPO / "benches" / "core_tran.sp"
+OP_NEEDED = ("op_i_b_ma", "op_v_ifp", "op_gm1_ms", "op_gds1_ms")
 SUBCKT_PORTS = ["VDD", "VSS", "RFP", "RFN", "LOA", "LOB", "IFP", "IFN"]
-OP_LINE = re.compile(r"^(op_\w+) = (\S+)$", re.MULTILINE)
 
 # Offsets in volts in series with a gate, positive raises that gate. M1 and M4 both
 # drive IFP, so +3 mV on M1 and +2 mV on M4 leave the pairs' own offsets 1 mV apart.
@@ -100,15 +100,6 @@ def read_netlist(path=NETLIST):
     return text
 
 
-def operating_point(log_text):
-    figures = {name: float(value) for name, value in OP_LINE.findall(log_text)}
-    needed = ("op_i_b_ma", "op_v_ifp", "op_gm1_ms", "op_gds1_ms")
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise review_sim.ReviewError(f"operating point lacks {', '.join(missing)}")
-    return figures
-
-
 def checked_feedthrough(variant, offsets, value):
     # Only the matched core may leave its LO tone under the FFT floor.
     if offsets and isinstance(value, core_tran_post.BelowFloor):
@@ -131,15 +122,15 @@ def main():
         (run_folder / "core_netlist.spice").write_text(add_gate_offsets(matched, offsets))
         log, elapsed = review_sim.simulate(deck, run_folder, CASE,
                                            defines={"lo_freq": F_LO, "device_probes": 1})
-        if variant == "matched":
-            point = operating_point(log)
-            figures.update({f"bias.{name[3:]}": value for name, value in point.items()
-                            if name in ("op_i_b_ma", "op_v_xa", "op_v_ifp", "op_gm1_ms", "op_gds1_ms")})
         try:
+            point = core_tran_post.operating_point(log, OP_NEEDED) if variant == "matched" else {}
             run = core_tran_post.run_figures(run_folder / "core_tran.txt", F_LO, F_IF, START,
                                              WINDOW, STEP, XA_DROP)
         except core_tran_post.PostError as error:
             raise review_sim.ReviewError(f"{variant}: {error}") from None
+        if point:
+            figures.update({f"bias.{name[3:]}": value for name, value in point.items()
+                            if name in ("op_i_b_ma", "op_v_xa", "op_v_ifp", "op_gm1_ms", "op_gds1_ms")})
         figures[f"{variant}.lo_if_feedthrough_dbc"] = checked_feedthrough(variant, offsets,
                                                                           run.lo_if_feedthrough_dbc)
         figures[f"{variant}.cg_db"] = run.cg_db
