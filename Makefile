@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv netlist devices layout ringcheck balance tables tables-check signoff test tran tran-extracted tran-step tail-loss tail-sweep review clean
+.PHONY: all venv netlist devices layout ringcheck balance tables tables-check kf-fit signoff test tran tran-extracted tran-step cg-model wiring-allowance tail-sweep review clean
 
 all: tables signoff
 
@@ -29,6 +29,13 @@ build/tables/sg13_lv_pmos_gm_id.png: $(TABLES) ilmos/tables/plot.py ilmos/tables
 	$(VENV)/bin/ilmos tables-plot --tables build/tables --out $@
 tables-check: tables
 	$(VENV)/bin/ilmos tables-check --tables build/tables --out build/tables/interpolation.txt
+
+# FLICKER NOISE FIT
+KF_FIT := build/kf/kf_fit.json
+KF_SOURCES := ilmos/spice.py ilmos/kf.py ilmos/tables/sweep.py ilmos/templates/mos_noise.sp.j2
+kf-fit: $(KF_FIT)
+$(KF_FIT): $(KF_SOURCES) | $(VENV)/.installed
+	$(VENV)/bin/ilmos kf-fit --out build/kf
 
 # SCHEMATIC
 netlist: build/xschem/swgm_core.spice
@@ -58,7 +65,7 @@ signoff: netlist layout
 	signoff run $(CONFIG)
 
 # TESTS
-test: venv netlist layout tables
+test: venv netlist layout tables kf-fit
 	$(PY) -m pytest -q
 
 # BENCHES
@@ -68,8 +75,12 @@ tran: venv netlist
 tran-step: venv netlist
 	$(PY) benches/tran_step.py
 
-tail-loss: venv
-	$(PY) benches/tail_loss.py build/tran/lo_1g/core_tran.log
+cg-model: venv tables
+	$(PY) benches/cg_model.py --tran build/tran --extracted build/tran_extracted
+
+wiring-allowance: venv layout
+	signoff extract $(CONFIG) swgm_core
+	$(PY) -m ilmos.wiring --netlist build/extracted/swgm_core.spice --out design/wiring_allowance.toml
 
 clean:
 	rm -rf build

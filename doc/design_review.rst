@@ -13,10 +13,11 @@ run that exists and has passed is listed under Covered by. One that is not built
 listed under Planned cover, and its item stays open in ``signoff/pending`` under
 ``ilmos:review:<item>``. Today the project has the first-cut core schematic and layout
 with their DRC, LVS and extraction in signoff, the guard-ring rule check, a first-cut tt
-transient of the core schematic, the review studies under ``benches/review/`` and the
-device tables. Of these only the tables' .ac test covers an item (R24). No test in
-``tests/`` and no Makefile target covers any other item yet, so all the others are open. A
-later review read the architecture again once the IF bleed had become the lever for the
+transient of the core schematic, the review studies under ``benches/review/``, the
+device tables and the equation library with its Kf fit. The tables' .ac test closes R24.
+The equation tests cover the library's part of R1, R2, R3, R12 and R15, but each of those
+items also needs the optimiser, a bench or a fault entry, so they stay open with the rest.
+A later review read the architecture again once the IF bleed had become the lever for the
 gain row and sign-off had moved to a merged extracted netlist, and it added R23 to R27
 (ILMOS design review).
 
@@ -76,7 +77,12 @@ R1. Tail edges swapped for pMOS, turn-off tail missing from the gain
 :Fix: The equation library maps each edge to its own equation and a test fails on a
    swap. The gain model carries the turn-off tail and r_o, tau = C_P/g_m0 is an
    optimiser constraint, and the proof measures both edges of XA.
-:Planned cover: equation tests, the losweep row, the t_0 proof
+:Covered by: ``tests/test_equations.py`` (the pMOS edges against (20) and (22), the
+   turn-off tail against a sampled waveform and the closed forms) and
+   ``tests/test_equation_faults.py`` (a swapped-edge patch must fail). ``make cg-model``
+   compares the gain model with ``make tran`` (Equations of the pMOS switched-gm mixer and
+   the swgm_core note).
+:Planned cover: the losweep row, the t_0 proof, tau as an optimiser constraint
 :State: open, ``ilmos:review:R1``
 
 R2. MCMRR statistic harsher than (23)
@@ -89,6 +95,8 @@ R2. MCMRR statistic harsher than (23)
 :Fix: The optimiser draws mismatch samples for both pairs and takes mean minus 3 sigma
    of the dB figure, as signoff does. Its seed margin is checked with several seeds
    outside CI.
+:Covered by: the signed (23) and its mixer-level form in ``tests/test_equations.py``,
+   which the statistic will call
 :Planned cover: an optimiser test with a case just past 30 dB, the mcmrr row
 :State: open, ``ilmos:review:R2``
 
@@ -101,6 +109,9 @@ R3. Narrow-transconductor fault unlikely to be caught
 :Fix: The MCMRR model carries the mixer-level factor (2 for one pair, the square root
    of 2 for both). The faulted figure is predicted for the sized C_P before the entry is
    written, and a miss is listed. C_P is never raised to make the catch work.
+:Covered by: the mixer-level factors in ``tests/test_equations.py``
+   (``test_mixer_level_factors``, ``test_independent_mismatch_in_both_pairs_gives_root_two``)
+   and the dropped-factor patch of ``tests/test_equation_faults.py``
 :Planned cover: the narrow-transconductor ``[[fault]]`` entry and its recorded margin
 :State: open, ``ilmos:review:R3``
 
@@ -222,7 +233,11 @@ R12. Reset replaces both tail edges and adds a dead time
 :Fix: Reset-aware edges in the equation library, t_d in the gain model, reset width and
    VRST as optimiser variables, and (20) and (22) proved on one off-optimum sizing
    without the reset.
-:Planned cover: equation tests, the t_0 proof, the losweep row
+:Covered by: the dead time, its gain term and the reset-driven turn-off in
+   ``tests/test_equations.py`` (``test_dead_time_hand_value``,
+   ``test_reset_turn_off_becomes_equation_twenty_without_reset``,
+   ``test_dead_time_and_instant_shorten_one_pulse``, ``test_weak_reset_tail_is_the_hyperbolic_tail``)
+:Planned cover: reset width and VRST as optimiser variables, the t_0 proof, the losweep row
 :State: open, ``ilmos:review:R12``
 
 R13. Reset current loaded VB
@@ -255,7 +270,11 @@ R15. Bleed flicker noise outside the model
 :Severity: minor
 :Fix: Its 1/f term joins (16) with the nMOS Kf, and its gate area is sized for a stated
    share of the flicker-corner row.
-:Planned cover: the equation tests, the flicker_corner_khz row
+:Covered by: ``test_bleed_adds_its_own_flicker`` and
+   ``test_corner_without_bleed_is_equation_nineteen`` in ``tests/test_equations.py``, with
+   the nMOS Kf of ``make kf-fit``
+:Planned cover: the bleed's gate area sized for a stated share of the flicker-corner row,
+   the flicker_corner_khz row
 :State: open, ``ilmos:review:R15``
 
 R16. Constant gm holds gain less flat once r_o matters
@@ -755,8 +774,10 @@ cut. The layout figures come from ``make layout``, ``make balance`` and
      - ``test_no_lo_tone_is_below_the_floor`` and the floor tests beside it in
        ``tests/test_core_tran_post.py``.
    * - The turn-off tail loss and the 1 ps step comparison came from no script.
-     - ``make tail-loss`` and ``make tran-step``.
-     - ``tests/test_tail_loss.py`` and the step tests in ``tests/test_run_core_tran.py``.
+     - ``make tran-step``, and the tail loss in ``make cg-model``, which replaced
+       ``make tail-loss`` once the equation library existed.
+     - ``tests/test_cg_model.py``, ``tests/test_equations.py`` and the step tests in
+       ``tests/test_run_core_tran.py``.
    * - R23, R25, R26 and R27 were not written out.
      - Written out above with their planned cover.
      - Their rows in ``signoff/pending``.

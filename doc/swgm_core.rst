@@ -82,36 +82,35 @@ C_ss1, C_js1    35.1 fF, 30.6 fF
 C_dd3, C_jd3    6.0 fF, 14.5 fF
 =============== =================== ==================================
 
-The headroom at tt is 0.20 + 0.45 + 0.55 V. The gain estimate carries three terms beyond
-the ideal g_m R_L. ``make tail-loss`` (``benches/tail_loss.py``) prints the three terms
-and the hand gain below. It reads the operating point that ``make tran`` writes to
-``build/tran/lo_1g/core_tran.log``, so it must follow a ``make tran``.
+The headroom at tt is 0.20 + 0.45 + 0.55 V.
+
+Gain model
+----------
+
+``make cg-model`` (``benches/cg_model.py``) evaluates equation (1) with the loss terms of
+the equation library (Equations of the pMOS switched-gm mixer) at the operating point that
+``make tran`` prints, and sets the result beside the transient figures. It takes g_m0,
+g_ds and the capacitances from the tables at the bench's voltages (tt, 27 C), and fails
+when the tables' g_m1 differs from the bench's own by more than 2 %. R_L is V_IFP / I_D1
+from the operating point. It must follow ``make tran`` and ``make tran-extracted``.
 
 Output resistance
    The on pair loads each IF node with its own r_o, so R_L is replaced by R_L || r_o1 =
-   549.6 || 1217 = 379 ohm. This costs 3.2 dB, more than the 2 dB of the architecture
+   548 || 1218 = 378 ohm. This costs 3.2 dB, more than the 2 dB of the architecture
    table, because r_o1 is 1.22 kohm at V_SD1 = 0.45 V rather than 2 kohm.
 
 Switching instant
-   Equation (3) written for the pMOS tail gives t_1 = (V_th3 - V_swing/2)/S = (0.427 -
-   0.37)/7.4e9 = 7.7 ps for the 100 ps LO edges, so c = cos(2 pi f_LO t_1) costs only 0.01
-   dB at 1 GHz.
+   Equation (3) in its pMOS form gives t_1 = (\|V_th3\| - V_swing/2)/S = (0.427 -
+   0.37)/7.4e9 = 7.7 ps for the 100 ps LO edges, so c = cos(2 pi f_LO t_1) costs only
+   0.01 dB at 1 GHz.
 
 Tail turn-off (design review R1)
-   When M3 turns off, only the pair's own current discharges C_P, and the pair keeps
-   g_m0/(1 + t/tau) while the other pair is already on. From the operating-point
-   capacitances, C_P = 2 (C_ss1 + C_js1) + C_dd3 + C_jd3 = 152 fF. With square-law devices
-   tau = C_P/g_m0 = 12.7 ps. In weak inversion the same hyperbolic decay has tau = C_P/(2
-   g_m0) = 6.3 ps, so we take the two as bounds. The script adds this tail to the
-   commutating square wave and takes the fundamental numerically. The difference of the
-   two pairs changes sign every half period, so half an LO period of 65536 points is
-   enough. The loss is 0.29 to 0.54 dB at 1 GHz and 0.15 to 0.29 dB at 0.5 GHz.
-   ``tests/test_tail_loss.py`` checks the fundamental against its closed form in the sine
-   and cosine integrals.
-
-With ideal commutation and r_o, CG = (2/pi) (11.97 mS) (379 ohm) = 2.89, or 9.20 dB. After
-the two switching terms the hand estimate is 8.65 to 8.91 dB at 1 GHz and 8.91 to 9.05 dB
-at 0.5 GHz, so the predicted drop is 0.14 to 0.26 dB.
+   From the tables' totals, C_P = 2 C_ss1 + C_dd3 = 417 fF on the schematic, of which
+   165 fF are the pair's gate-source overlaps. An operating-point sum without the overlaps
+   gives only 152 fF, the figure of the earlier hand estimate of this note.
+   tau = C_P / g_m0 = 34.9 ps, and the tail costs 1.30 dB at 1 GHz and 0.72 dB at 0.5 GHz.
+   On the extracted core the wiring allowance adds 94 fF, tau becomes 42.7 ps and the tail
+   costs 1.55 and 0.86 dB.
 
 Transient bench
 ---------------
@@ -197,17 +196,17 @@ Results
 All figures in the table come from one run of ``make tran`` on the netlist of
 ``make netlist`` (tt, unextracted schematic, ideal LO and bias). The 0.5 GHz column is
 printed as cg_low_db, core_current_low_ma, xa_turn_off_low_ps and xa_turn_on_low_ps. The
-hand estimates of gain and drop are those of ``make tail-loss`` above.
+model column is printed by ``make cg-model`` from the same run.
 
 ===================== ============ ======= ==============================================
-figure                1 GHz        0.5 GHz hand estimate
+figure                1 GHz        0.5 GHz model
 ===================== ============ ======= ==============================================
-cg_db                 8.97         9.10    8.65 to 8.91 at 1 GHz, 8.91 to 9.05 at 0.5 GHz
-cg_drop_db            0.13                 0.14 to 0.26
+cg_db                 8.97         9.10    7.95 at 1 GHz, 8.50 at 0.5 GHz
+cg_drop_db            0.13                 0.54
 core_current_ma       1.790        1.906   2.017 from the operating point
 lo_if_feedthrough_dbc below -194.2         no differential LO term in a symmetric netlist
-xa_turn_off_ps        50.3         50.0    about 49 (square law)
-xa_turn_on_ps         54.5         56.6    about 43
+xa_turn_off_ps        50.3         50.0
+xa_turn_on_ps         54.5         56.6
 ===================== ============ ======= ==============================================
 
 In the run quoted here ngspice took 10.7 s of wall time at 1 GHz and 9.4 s at 0.5 GHz on
@@ -220,15 +219,25 @@ more than 0.1 ps. In its run the 1 ps case gave the same cg_db (8.97 dB) and
 core_current_ma (1.790 mA), and both edges moved by less than 0.02 ps. The 1 ps case took
 19.6 s of wall time against 10.5 s at 2 ps.
 
-The measured gain sits 0.06 to 0.32 dB above the hand estimate at 1 GHz, closer to the
-weak-inversion bound of the turn-off tail. The first 0.1 V of the XA fall follows the
-square law (see the edge times below), but XA spends most of the off half period below the
-pair's threshold (VB + V_th1 = 0.88 V). There the g_m tail holds half the area of the
-square-law one. The r_o term is also taken at the DC operating point only. The drop of
-0.13 dB lies just below the weak-inversion bound of 0.14 dB. It is far below the 0.87 to
-1.05 dB of the earlier probes (ILMOS architecture, Tail switching), because the
-unextracted C_P of 152 fF gives tau of 6 to 13 ps instead of 35 to 60 ps. Extraction will
-raise C_P, so this drop is not a margin.
+The model sits 1.02 dB below the transient at 1 GHz and predicts a drop of 0.54 dB
+against 0.13 dB, so it errs on the safe side. With the wiring allowance it gives 7.72 and
+8.36 dB against the 8.80 and 9.01 dB of ``make tran-extracted`` run beside it, a gap of
+1.08 dB, with a drop of 0.64 dB against 0.20 dB. Both gaps lie inside the 1.5 dB that the proof allows, but the drop is
+overstated about three times. Two effects in the 1 GHz samples of ``make tran``
+(``build/tran/lo_1g/core_tran.txt``) account for it, read from XA around one turn-off
+edge:
+
+- The tail current ramps down over the first half of the 100 ps LO edge, so XA has
+  already fallen from 0.997 V to 0.931 V when LOA crosses its midpoint. The pair starts
+  its tail with less than half of its 0.12 V overdrive, while the model starts it from the
+  full V_OV at t_1 before the midpoint.
+- Later in the off half period the pair is below threshold (VB + V_th1 = 0.88 V), and XA
+  falls by 0.015 V per 100 ps between 200 and 300 ps after the midpoint. That is the
+  weak-inversion discharge, whose g_m tail approaches C_P/(2t), half of the square-law
+  C_P/t that the model carries.
+
+A tail built from the tables' I_D(V_GS) would follow both effects. It is not part of the
+library yet, so the optimiser will hold the gain row on the pessimistic model.
 
 The core current falls below I_B because both tails are nearly off around each LO
 crossing. In the 1 GHz samples of ``make tran`` (``build/tran/lo_1g/core_tran.txt``) the
@@ -236,16 +245,10 @@ supply current dips to about 0.3 mA there, and the dip costs more at 1 GHz than 
 GHz. The same dip gives a common-mode ripple at 2 f_LO on the IF nodes (the IF common mode
 moves between 0.45 V and 0.52 V in those samples), which eats into V_SD1.
 
-The edge estimates are calculated from t_1 and tau of ``make tail-loss`` and the operating
-point of ``make tran``, and no script prints them. They assume that the tail current stops
-t_1 (about 8 ps) before the LOA midpoint. Turn-off then follows the square-law discharge
-to 0.1 V below the on level, 4.5 tau after the tail stops. Turn-on charges C_P by about
-0.19 V (the gate coupling of M3 pulls XA down by 0.05 V first) from a tail current that
-ramps from zero at t_1 to I_B at the end of the LO edge, taken as linear. The real ramp is
-closer to square law and starts later, which is why the measured turn-on is 11 ps longer.
-The slow part of the turn-off lies below the 0.1 V threshold, where XA keeps falling to
-about 0.8 V by the end of the off half period. The t_0 proof against equations (20) and
-(22) needs its own definition of the levels and is not part of this bench.
+The bench times both XA edges from the LOA midpoint to a 0.1 V move of XA. Equations
+(22) and (20) time the edges between other levels (the on level and (1 - alpha) V_OV), so
+the two are not compared here. The t_0 proof needs its own definition of the levels and is
+not part of this bench.
 
 The LO tone of the matched schematic stays under the FFT floor, as an exactly symmetric
 netlist requires. The feedthrough figure means nothing until mismatch and extraction are

@@ -1,5 +1,6 @@
 import sys
 
+from ilmos import kf
 from ilmos.layout import devices, swgm_core
 from ilmos.rules import guard_ring
 from ilmos.tables import check, plot, sweep
@@ -11,6 +12,7 @@ COMMANDS = {
     "tables": sweep.main,
     "tables-plot": plot.main,
     "tables-check": check.main,
+    "kf-fit": kf.main,
 }
 
 

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -130,6 +131,19 @@ def run(deck_text, folder, name, kit=KIT, defines=None, seed=SEED):
         raise SpiceError(f"{name}: ngspice exit code {code}, see {folder}")
     check_log(log, name)
     return log
+
+
+def run_all(work, items, describe, workers, errors):
+    """work(item) for every item on a pool, in order, with the failures that raised errors."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        results, failures = [], []
+        for item, future in zip(items, futures):
+            try:
+                results.append(future.result())
+            except errors as exc:
+                failures.append(f"{describe(item)}: {exc}")
+    return results, failures
 
 
 def read_raw(path, expected_points, names):

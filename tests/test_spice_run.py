@@ -121,3 +121,25 @@ def test_fixed_seed_repeats_the_draw(tmp_path):
 
 def test_other_seed_gives_another_draw(tmp_path):
     assert draw(tmp_path / "first") != draw(tmp_path / "second", seed=2)
+
+
+# POOL
+
+def test_run_all_keeps_the_order_and_lists_failures():
+    def work(item):
+        if item % 3 == 0:
+            raise spice.SpiceError(f"run {item} failed")
+        return item * 10
+
+    results, failures = spice.run_all(work, [5, 3, 1, 6, 2], lambda item: f"item {item}", 2,
+                                      spice.SpiceError)
+    assert results == [50, 10, 20]
+    assert failures == ["item 3: run 3 failed", "item 6: run 6 failed"]
+
+
+def test_run_all_lets_an_unexpected_error_through():
+    def work(item):
+        raise KeyError(item)
+
+    with pytest.raises(KeyError):
+        spice.run_all(work, [1], str, 1, spice.SpiceError)

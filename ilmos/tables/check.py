@@ -3,7 +3,6 @@ import csv
 import math
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -160,19 +159,16 @@ def compare(points, tables, runs, kit=spice.KIT, workers=None):
     for index, point in enumerate(points):
         groups.setdefault(point.group, []).append(index)
     direct = [None] * len(points)
-    failures = []
-    with ThreadPoolExecutor(max_workers=workers or sweep.worker_count()) as pool:
-        futures = {group: pool.submit(simulate, *group, [points[index] for index in members],
-                                      runs, kit)
-                   for group, members in groups.items()}
-        for group, future in futures.items():
-            try:
-                for index, values in zip(groups[group], future.result()):
-                    direct[index] = values
-            except spice.SpiceError as exc:
-                failures.append(str(exc))
+    members = list(groups.items())
+    results, failures = spice.run_all(
+        lambda item: simulate(*item[0], [points[index] for index in item[1]], runs, kit), members,
+        lambda item: " ".join(str(key) for key in item[0]), workers or sweep.worker_count(),
+        spice.SpiceError)
     if failures:
         raise sweep.TableError("interpolation check failed:\n  " + "\n  ".join(failures))
+    for (_, indices), values in zip(members, results):
+        for index, value in zip(indices, values):
+            direct[index] = value
 
     rows = []
     for point, simulated, table in zip(points, direct, interpolated):

@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -305,20 +304,16 @@ def build(out, devices=None, corners=None, temperatures=None, workers=None, kit=
     index = out / "index.json"
     index.unlink(missing_ok=True)
     runs = out / "runs"
-    workers = workers or worker_count()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(build_one, job, out, runs, kit) for job in jobs]
-        results, failures = [], []
-        for job, future in zip(jobs, futures):
-            try:
-                results.append(future.result())
-            except (spice.SpiceError, TableError) as exc:
-                failures.append(f"{job.name}: {exc}")
+    results, failures = spice.run_all(lambda job: build_one(job, out, runs, kit), jobs,
+                                      lambda job: job.name, workers or worker_count(),
+                                      (spice.SpiceError, TableError))
     if failures:
         raise TableError("table build failed:\n  " + "\n  ".join(failures))
 
     record = index_record(jobs, results, kit)
-    index.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    partial = index.with_suffix(".partial")
+    partial.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    os.replace(partial, index)
     return record
 
 

@@ -1,0 +1,147 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from core_tran_post import PostError, operating_point
+
+from ilmos import design, equations, wiring
+from ilmos.equations import Device, EquationError
+from ilmos.tables.lookup import OutsideGrid, Tables
+from ilmos.tables.sweep import TableError
+
+REPO = Path(__file__).resolve().parents[1]
+DECK = REPO / "benches" / "core_tran.sp"
+NEEDED = ("op_v_xa", "op_v_sd1", "op_vgs1", "op_v_sd3", "op_v_ifp", "op_id1_ma", "op_gm1_ms")
+SIMULATED = ("cg_db", "cg_low_db", "cg_drop_db")
+CORNER, TEMPERATURE = "tt", 27
+F_LO, F_LO_LOW = 1e9, 0.5e9
+GM_AGREEMENT = 0.02         # tables against the bench's own g_m1
+PARAM = re.compile(r"(\w+)=([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)(?=\s|$)", re.IGNORECASE)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class ModelError(ValueError):
+    pass
+
+
+def deck_parameters(text):
+    values = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, number, suffix in PARAM.findall(line):
+                values[name.lower()] = float(number) * SCALE[suffix.lower()]
+    missing = [name for name in ("vdd", "vlol", "tedge") if name not in values]
+    if missing:
+        raise ModelError(f"bench deck lacks .param {', '.join(missing)}")
+    return values
+
+
+def read_figures(path, needed=SIMULATED):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} not found")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        name, separator, value = line.partition(" = ")
+        if not separator or not name.strip() or name in figures:
+            raise ModelError(f"{path}:{number}: unparsed or repeated line: {line}")
+        figures[name] = value
+    values = {}
+    for name in needed:
+        if name not in figures:
+            raise ModelError(f"{path}: no {name}")
+        try:
+            values[name] = float(figures[name])
+        except ValueError:
+            raise ModelError(f"{path}: {name} = {figures[name]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ModelError(f"{path}: {name} is not finite")
+    return values
+
+
+def devices(op, bench, sizes):
+    vdd = bench["vdd"]
+    pair = Device(w_um=sizes.pair.w_um, l_um=sizes.pair.l_um, v_gs=op["op_vgs1"], v_ds=op["op_v_sd1"],
+                  v_sb=vdd - op["op_v_xa"])
+    tail = Device(w_um=sizes.tail.w_um, l_um=sizes.tail.l_um, v_gs=vdd - bench["vlol"], v_ds=op["op_v_sd3"],
+                  v_sb=0.0)
+    return pair, tail
+
+
+def model(op, bench, sizes, tables, wiring_f=0.0, label=""):
+    """Equation (1) with r_o and the turn-off tail at the bench's operating point, from the tables."""
+    pair, tail = devices(op, bench, sizes)
+    at_pair = tables.at("sg13_lv_pmos", CORNER, TEMPERATURE, l_um=pair.l_um, v_ds=pair.v_ds, v_sb=pair.v_sb,
+                        v_gs=pair.v_gs)
+    at_tail = tables.at("sg13_lv_pmos", CORNER, TEMPERATURE, l_um=tail.l_um, v_ds=tail.v_ds, v_sb=tail.v_sb,
+                        v_gs=tail.v_gs)
+    g_m0 = at_pair["gm"] * pair.w_um
+    bench_g_m = op["op_gm1_ms"] * 1e-3
+    if abs(g_m0 / bench_g_m - 1) > GM_AGREEMENT:
+        raise ModelError(f"g_m1 from the tables, {g_m0 * 1e3:.3f} mS, differs from the bench's "
+                         f"{bench_g_m * 1e3:.3f} mS by more than {GM_AGREEMENT:.0%}")
+    g_ds = at_pair["gds"] * pair.w_um
+    r_l = op["op_v_ifp"] / (op["op_id1_ma"] * 1e-3)
+    c_p = equations.tail_capacitance(tables, CORNER, TEMPERATURE, pair, tail, wiring_f)
+    tau = equations.tail_time_constant(c_p, g_m0)
+    swing = bench["vdd"] - bench["vlol"]
+    t_1 = equations.switching_instant(at_tail["vth"], swing, swing / bench["tedge"])
+
+    figures = {"g_m0_ms": g_m0 * 1e3, "r_l_ohm": r_l, "r_o_ohm": 1 / g_ds, "t_1_ps": t_1 * 1e12,
+               f"c_p{label}_ff": c_p * 1e15, f"tau{label}_ps": tau * 1e12}
+    for low, f_lo in (("", F_LO), ("_low", F_LO_LOW)):
+        gain = equations.conversion_gain(g_m0, r_l, f_lo, g_ds=g_ds, t_1=t_1, tau=tau)
+        figures[f"cg_model{low}{label}_db"] = 20 * math.log10(gain.linear)
+        figures[f"tail_loss{low}{label}_db"] = -20 * math.log10(equations.commutation_factor(f_lo, tau=tau))
+    figures["r_o_loss_db"] = -20 * math.log10(gain.load)
+    figures[f"drop_model{label}_db"] = figures[f"cg_model_low{label}_db"] - figures[f"cg_model{label}_db"]
+    return figures
+
+
+def compare(figures, simulated, label):
+    return {f"cg_sim{label}_db": simulated["cg_db"], f"cg_sim_low{label}_db": simulated["cg_low_db"],
+            f"drop_sim{label}_db": simulated["cg_drop_db"],
+            f"cg_gap{label}_db": simulated["cg_db"] - figures[f"cg_model{label}_db"],
+            f"drop_gap{label}_db": simulated["cg_drop_db"] - figures[f"drop_model{label}_db"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Conversion-gain model of swgm_core against its transient.")
+    parser.add_argument("--tran", type=Path, default=REPO / "build" / "tran")
+    parser.add_argument("--extracted", type=Path, help="folder of make tran-extracted")
+    parser.add_argument("--wiring", type=Path, default=REPO / "design" / "wiring_allowance.toml")
+    parser.add_argument("--tables", type=Path, default=REPO / "build" / "tables")
+    parser.add_argument("--sizes", type=Path, default=design.DEFAULT)
+    args = parser.parse_args(argv)
+    try:
+        log = args.tran / "lo_1g" / "core_tran.log"
+        if not log.is_file():
+            raise ModelError(f"{log} not found (run make tran first)")
+        op = operating_point(log.read_text(), NEEDED)
+        bench = deck_parameters(DECK.read_text())
+        sizes = design.load_sizes(args.sizes)
+        tables = Tables(args.tables)
+        figures = model(op, bench, sizes, tables)
+        figures.update(compare(figures, read_figures(args.tran / "figures.txt"), ""))
+        if args.extracted:
+            allowance = wiring.load(args.wiring)
+            wiring_f = allowance.at(wiring.tail_node_width(sizes))
+            extracted = model(op, bench, sizes, tables, wiring_f, "_extracted")
+            figures["wiring_ff"] = wiring_f * 1e15
+            figures.update((name, value) for name, value in extracted.items() if "_extracted" in name)
+            figures.update(compare(figures, read_figures(args.extracted / "figures.txt"), "_extracted"))
+    except (ModelError, EquationError, PostError, TableError, OutsideGrid,
+            wiring.WiringError, ValueError, OSError) as error:
+        print(f"cg_model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        digits = 0 if name.endswith("_ohm") else 1 if name.endswith(("_ff", "_ps")) else 3 if name.endswith(
+            "_ms") else 2
+        print(f"{name} = {value:.{digits}f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+Equations of the pMOS switched-gm mixer
+=======================================
+
+``ilmos/equations.py`` holds the equations of "Low-Frequency Noise in CMOS Switched-gm
+Mixers: A Quasi-Analytical Model" in the form that the pMOS core uses. The paper derives
+them for an nMOS mixer, so this note gives the mapping once. Every voltage below is a
+magnitude, as in the device tables (V_SG, V_SD, V_SB and \|V_th\|).
+
+Sign conventions
+----------------
+
+Tail drive in (3)
+   M3 conducts while LOA is low. The LO reaches the tail as V_SG3 = VDD - V_LOA, which
+   swings from 0 (LOA at VDD) to V_swing = VDD - VLOL. V_swing takes the place of the
+   paper's V_DDLO, and \|V_th3\| of the tail at its own bias takes the place of V_th.
+   With S the slew of V_SG3 (V_swing over the 0 to 100 % edge of a trapezoid),
+
+      t_1 = (\|V_th3\| - V_swing/2) / S,
+
+   counted from the LO midpoint. The tail must turn on (V_swing > \|V_th3\|) and the mixer
+   must stay in OFF overlap (V_swing <= 2 \|V_th3\|, so t_1 >= 0). Pair A then conducts
+   from t_1 after one LO midpoint to t_1 before the next, and c = cos(2 pi f_LO t_1).
+
+Edges of the tail node in (20) and (22)
+   Turn-on is the fast edge. The tail's saturated current I_B moves XA to its on level,
+   t_on = V_OV C_P / I_B, equation (22). Turn-off is the slow edge. Only the pair's own
+   current discharges C_P, equation (20). The paper's nMOS analysis has them the other
+   way round, and its Section IV reports the same swap for its pMOS prototype.
+
+Orientation in (23)
+   g_m1 is the device that drains to IFP and g_m2 the one that drains to IFN. Pair A is
+   (M1, M2) and pair B is (M4, M5), each ordered by its drain. (23) is kept signed and
+   complex, with Z_s = R_s / (1 + j 2 pi f R_s C_s), and its real part is positive when
+   g_m1 > g_m2. dB is taken by the caller.
+
+K of (20)
+---------
+
+The paper leaves K undefined. We take the square-law constant of one pair device,
+K = I_D / V_OV^2 with I_D = I_B/2. The pair then discharges C_P with 2 K V^2, and its
+overdrive falls as V(t) = V_OV / (1 + t/tau) with tau = C_P / (2 K V_OV). Reaching
+(1 - alpha) V_OV takes
+
+   t_off = alpha/(1 - alpha) x C_P / (2 K V_OV),
+
+which is (20). With this K, C_P / (2 K V_OV) = V_OV C_P / I_B, so (20) is exactly
+alpha/(1 - alpha) times (22). At the paper's alpha of 0.9 the turn-off edge is nine times
+the turn-on edge.
+
+Loss terms of the gain
+----------------------
+
+Output resistance
+   The on device loads its IF node with r_o, so R_L in (1) becomes R_L in parallel with
+   r_o and any other conductance on the node, such as a bleed.
+
+Turn-off tail (design review R1)
+   Since g_m = 2 K V, the turning-off pair keeps g_m0 / (1 + t/tau) with
+   tau = C_P / g_m0, while the other pair is already on. The gain model adds this tail to
+   pair A's switched g_m until A turns on again, and takes the LO fundamental over one
+   period. Pair B is the same waveform half a period later with its gates swapped, so the
+   fundamental of the difference is 4/T times the transform of pair A alone. The
+   hyperbolic part has a closed form in the sine and cosine integrals.
+
+Dead time with a reset (R12)
+   A reset pulls the off tail down to VRST. The turning-on tail must lift C_P back to
+   the on level before the pair conducts, t_d = C_P (V_XA,on - V_RST) / I_B. This lift
+   includes the last V_OV that (22) covers, so t_d replaces (22) rather than adding to it.
+   The pulse then runs from t_1 + t_d to T/2 - t_1, and its fundamental is
+   cos(2 pi f_LO t_1 + pi f_LO t_d) of the square wave. With t_1 = 0 this is the
+   cos(pi t_d f_LO) of the architecture.
+
+Turn-off with a reset (R12)
+   The reset sinks I_RST beside the pair's own 2 K V^2. With v_r = V_OV sqrt(I_RST/I_B)
+   and tau_r = C_P V_OV / sqrt(I_B I_RST), the overdrive is V(t) = v_r tan(atan(V_OV/v_r)
+   - t/tau_r), which reaches zero after tau_r atan(V_OV/v_r). The time to
+   (1 - alpha) V_OV becomes (20) as I_RST goes to zero, and alpha V_OV C_P / I_RST when the
+   reset dominates. The gain model takes the same decay, cut at zero, as the tail.
+
+MCMRR at mixer level
+--------------------
+
+Each pair leaks a common-mode input to the differential IF only while it conducts, half
+the period. The wanted signal is commutated by the square wave (fundamental 4/pi), the
+leak of pair A by a 0/1 wave (fundamental 2/pi), and pair B's leak has the opposite LO
+phase. With leak ratios 1/M_A and 1/M_B from (23),
+
+   MCMRR = 2 / (1/M_A - 1/M_B).
+
+A mismatch in one pair gives twice (23). Equal and opposite mismatches give (23) itself,
+and independent mismatches of equal sigma give the square root of two times (23) at one
+sigma.
+
+Noise
+-----
+
+Flicker noise of one device is (2), v_n^2 = Kf / (C_ox W L f). The transconductor term of
+(16) carries the duty factor of (5) and (10), 1/2 - 2 t_1 / T_LO with V_os3 taken off
+\|V_th3\|. The switch terms (8), (14) and (15) add as amplitudes. Each IF bleed conducts
+all the time, so its drain noise g_m,bl^2 Kf_n / (C_ox W L f) joins (16) twice and
+unswitched (R15). The thermal output of (18) gains the bleed's channel noise gamma g_m,bl
+beside the load's 1/R_L. The flicker corner is the 1/f output of (16) at 1 Hz over
+4 k T times the thermal output. Without the bleed and the switch terms this is (19).
+
+Inputs
+------
+
+C_P
+   Two pair sources and one tail drain from the tables' totals (intrinsic, overlap and
+   junction, design review R24), plus a wiring allowance. The tables' junction term is
+   that of one 5 um finger, which overstates a device with shared diffusions, so C_P
+   errs high. The allowance is 0.2355 fF per um of device width on the tail node. It is
+   the larger node of the extracted first-cut core (XB, 94.19 fF over 2 x 160 + 80 um,
+   XA 93.58 fF), written to ``design/wiring_allowance.toml`` by ``make wiring-allowance``.
+
+Kf
+   Fitted by ``make kf-fit`` (``ilmos/kf.py``) from the kit's own .noise results at tt
+   and 27 C, with C_ox = epsroxo eps_0 / toxo read from the model cards. The fit points
+   are single fingers with source and bulk at ground, so the pair's body bias is not
+   covered.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - device
+        - C_ox
+        - Kf
+        - residual, rms and max
+        - second simulation, fit over .noise
+      * - sg13_lv_pmos
+        - 17.525 fF/um2
+        - 1.174e-23 V2 F
+        - factor 1.20 and 1.54
+        - 1.18 (W 4 um, L 0.25 um, overdrive 97 mV, 100 Hz)
+      * - sg13_lv_nmos
+        - 15.413 fF/um2
+        - 3.134e-24 V2 F
+        - factor 1.10 and 1.20
+        - 0.95 (W 8 um, L 1.25 um, overdrive 72 mV, 100 Hz)
+
+   The pMOS spread comes from the two tail points (1.42 and 1.54 times Kf). The pair
+   points lie between 0.79 and 1.13 times.
+
+Tests
+-----
+
+``tests/test_equations.py`` checks (22) at 35.5 ps and (20) at nine times that
+(Section III), (23) at the Fig. 7 point with the arithmetic written out, both signs and
+orders of (23), the mixer-level factors, the tail and dead-time terms against closed forms
+and a sampled waveform, and each function's range. ``tests/test_equation_faults.py``
+applies the patches in ``tests/faults/equations/`` (swapped edges, a swapped sign, an
+absolute value, a max-minus-min form and a dropped mixer factor) to a copy of the module,
+and each must fail its check. ``tests/test_kf.py`` and ``tests/test_kf_second_simulation.py``
+cover the fit.

@@ -5,10 +5,11 @@ tool that designs them. It turns a specification table into device sizes, xschem
 schematics and klayout.db layouts, and hands the result to `signoff`. The first
 block is a current-source-switched, switched-gm down-conversion mixer with pMOS
 transconductors at 1.2 V (`swgm_mixer`). Its core (`swgm_core`) is drawn at a
-first-cut sizing. The first step of the sizing tool, the gm/ID and capacitance
-tables of sg13_lv_nmos and sg13_lv_pmos, is built. The rest of the tool, the
-bias and the LO driver are not built yet, and `signoff/pending` lists everything
-that is still open.
+first-cut sizing. The first two steps of the sizing tool are built: the gm/ID
+and capacitance tables of sg13_lv_nmos and sg13_lv_pmos, and the equation library
+of the mixer in its pMOS form (`ilmos/equations.py`), with Kf fitted from the kit's
+own .noise results. The optimiser, the bias and the LO driver are not built yet,
+and `signoff/pending` lists everything that is still open.
 
 ## Use
 
@@ -16,6 +17,9 @@ On a fresh machine, from the repository root:
 
     make          # netlist, device cells, layout and sign-off of the default design
     make test     # the tests
+
+`make test` first builds the netlist, the layout, the device tables and the Kf fit,
+which the tests read.
 
 `make` builds the device tables and the core from `design/swgm_core.toml` and runs
 `signoff run signoff/swgm_mixer.toml`. Only a last line of `SIGNOFF PASS` means
@@ -30,10 +34,12 @@ measured from it), `make ringcheck` (the guard-ring rule check on the built
 layout), `make balance` (the wiring capacitance of the IF pair on the extracted
 core), `make tran` (the first-cut transient of the core schematic),
 `make tran-extracted` (the same on the extracted core), `make tran-step` (the
-1 ps step comparison), `make tail-loss` (the hand estimate of the turn-off tail
-loss from the operating point of `make tran`), `make tail-sweep` (an
+1 ps step comparison), `make kf-fit` (the flicker-noise fit under `build/kf/`),
+`make wiring-allowance` (the tail-node wiring of the extracted core, written to
+`design/wiring_allowance.toml`), `make cg-model` (the gain model of the equation
+library against `make tran` and `make tran-extracted`), `make tail-sweep` (an
 operating-point sweep of the tail) and `make review` (the studies of the
-design-review cases). Everything is written under `build/`.
+design-review cases). Everything else is written under `build/`.
 
 ## Tools
 
@@ -65,8 +71,8 @@ the same runner (`ilmos.spice.run`), one thread and one folder a run, with seed 
 
 | folder | contents |
 |---|---|
-| `ilmos/` | the package: device tables, device generation, placement, layout report, rule checks |
-| `design/` | the sizing file |
+| `ilmos/` | the package: device tables, equation library, Kf fit, device generation, placement, layout report, rule checks |
+| `design/` | the sizing file and the measured wiring allowance of the tail nodes |
 | `xschem/` | schematics |
 | `benches/` | ngspice benches and their post scripts |
 | `signoff/` | sign-off configuration, the specification's limits, the pending list |
