@@ -73,10 +73,8 @@ def devices(op, bench, sizes):
 def model(op, bench, sizes, tables, wiring_f=0.0, label=""):
     """Equation (1) with r_o and the turn-off tail at the bench's operating point, from the tables."""
     pair, tail = devices(op, bench, sizes)
-    at_pair = tables.at("sg13_lv_pmos", CORNER, TEMPERATURE, l_um=pair.l_um, v_ds=pair.v_ds, v_sb=pair.v_sb,
-                        v_gs=pair.v_gs)
-    at_tail = tables.at("sg13_lv_pmos", CORNER, TEMPERATURE, l_um=tail.l_um, v_ds=tail.v_ds, v_sb=tail.v_sb,
-                        v_gs=tail.v_gs)
+    at_pair = equations.device_at(tables, CORNER, TEMPERATURE, pair)
+    at_tail = equations.device_at(tables, CORNER, TEMPERATURE, tail)
     g_m0 = at_pair["gm"] * pair.w_um
     bench_g_m = op["op_gm1_ms"] * 1e-3
     if abs(g_m0 / bench_g_m - 1) > GM_AGREEMENT:
@@ -84,7 +82,7 @@ def model(op, bench, sizes, tables, wiring_f=0.0, label=""):
                          f"{bench_g_m * 1e3:.3f} mS by more than {GM_AGREEMENT:.0%}")
     g_ds = at_pair["gds"] * pair.w_um
     r_l = op["op_v_ifp"] / (op["op_id1_ma"] * 1e-3)
-    c_p = equations.tail_capacitance(tables, CORNER, TEMPERATURE, pair, tail, wiring_f)
+    c_p = equations.tail_capacitance(at_pair, at_tail, pair.w_um, tail.w_um, wiring_f)
     tau = equations.tail_time_constant(c_p, g_m0)
     swing = bench["vdd"] - bench["vlol"]
     t_1 = equations.switching_instant(at_tail["vth"], swing, swing / bench["tedge"])
@@ -95,7 +93,7 @@ def model(op, bench, sizes, tables, wiring_f=0.0, label=""):
         gain = equations.conversion_gain(g_m0, r_l, f_lo, g_ds=g_ds, t_1=t_1, tau=tau)
         figures[f"cg_model{low}{label}_db"] = 20 * math.log10(gain.linear)
         figures[f"tail_loss{low}{label}_db"] = -20 * math.log10(equations.commutation_factor(f_lo, tau=tau))
-    figures["r_o_loss_db"] = -20 * math.log10(gain.load)
+    figures["r_o_loss_db"] = -20 * math.log10(gain.load)   # the same at both frequencies
     figures[f"drop_model{label}_db"] = figures[f"cg_model_low{label}_db"] - figures[f"cg_model{label}_db"]
     return figures
 

@@ -138,8 +138,10 @@ Kf
         - factor 1.10 and 1.20
         - 0.95 (W 8 um, L 1.25 um, overdrive 72 mV, 100 Hz)
 
-   The pMOS spread comes from the two tail points (1.42 and 1.54 times Kf). The pair
-   points lie between 0.79 and 1.13 times.
+   The first four columns come from one run of ``make kf-fit`` and the last from
+   ``tests/test_kf_second_simulation.py`` on that fit (``pytest -s`` prints it). The
+   pMOS spread comes from the two tail points (1.42 and 1.54 times Kf). The pair points
+   lie between 0.79 and 1.13 times.
 
 Tests
 -----

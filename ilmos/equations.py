@@ -14,21 +14,21 @@ class EquationError(ValueError):
     pass
 
 
+def finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise EquationError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
 def positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if finite(name, value) <= 0:
         raise EquationError(f"{name} must be a positive finite number, got {value!r}")
     return float(value)
 
 
 def not_negative(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+    if finite(name, value) < 0:
         raise EquationError(f"{name} must be a finite number of at least 0, got {value!r}")
-    return float(value)
-
-
-def finite(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise EquationError(f"{name} must be a finite number, got {value!r}")
     return float(value)
 
 
@@ -226,18 +226,21 @@ class Device:
     v_gs: float             # magnitudes, as in the tables
     v_ds: float
     v_sb: float
+    model: str = "sg13_lv_pmos"
 
 
-def tail_capacitance(tables, corner, temperature, pair, tail, wiring=0.0):
-    """C_P in F from the tables at one corner: two pair sources and one tail drain."""
+def device_at(tables, corner, temperature, device):
+    """The tables' quantities of one device at its bias, per um of width."""
+    positive("W", device.w_um)
+    return tables.at(device.model, corner, temperature, l_um=device.l_um, v_ds=device.v_ds,
+                     v_sb=device.v_sb, v_gs=device.v_gs)
+
+
+def tail_capacitance(source, drain, pair_w_um, tail_w_um, wiring=0.0):
+    """C_P in F: two pair sources and one tail drain, each from device_at, plus wiring."""
     wiring = not_negative("wiring capacitance", wiring)
-    for name, device in (("pair", pair), ("tail", tail)):
-        positive(f"{name} W", device.w_um)
-    source = tables.at("sg13_lv_pmos", corner, temperature, l_um=pair.l_um, v_ds=pair.v_ds,
-                       v_sb=pair.v_sb, v_gs=pair.v_gs)
-    drain = tables.at("sg13_lv_pmos", corner, temperature, l_um=tail.l_um, v_ds=tail.v_ds,
-                      v_sb=tail.v_sb, v_gs=tail.v_gs)
-    return 2 * source["css_total"] * pair.w_um + drain["cdd_total"] * tail.w_um + wiring
+    return (2 * source["css_total"] * positive("pair W", pair_w_um)
+            + drain["cdd_total"] * positive("tail W", tail_w_um) + wiring)
 
 
 # MCMRR (23)

@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -389,13 +388,6 @@ def point_key(result):
     return (result["role"], result["w_um"], result["l_um"], result["overdrive"], result["v_ds"])
 
 
-def write_through(path, text):
-    """Write through a temporary file, so that the file is whole or absent."""
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
 def corner_text(frequency):
     return "none" if frequency is None else f"{frequency:.2e}"
 
@@ -483,9 +475,9 @@ def fit(out=DEFAULT_OUT, points=FIT_SET, workers=None, section=SECTION, temperat
         "units": UNITS,
         "devices": entries,
     }
-    write_through(out / SUMMARY_FILE, summary(record))
+    sweep.write_text(out / SUMMARY_FILE, summary(record))
     text = json.dumps(record, indent=1, sort_keys=True, allow_nan=False) + "\n"
-    write_through(out / FIT_FILE, text)
+    sweep.write_text(out / FIT_FILE, text)
     return record
 
 

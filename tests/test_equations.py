@@ -294,29 +294,42 @@ PAIR = Device(w_um=160.0, l_um=0.13, v_gs=0.5686, v_ds=0.4459, v_sb=0.2014)
 TAIL = Device(w_um=80.0, l_um=0.13, v_gs=0.74, v_ds=0.2014, v_sb=0.0)
 
 
+def c_p(tables, corner="tt", pair=PAIR, tail=TAIL, wiring=0.0):
+    source = equations.device_at(tables, corner, 27, pair)
+    drain = equations.device_at(tables, corner, 27, tail)
+    return equations.tail_capacitance(source, drain, pair.w_um, tail.w_um, wiring)
+
+
 def test_tail_capacitance_sums_the_totals(tables):
     source = tables.at("sg13_lv_pmos", "tt", 27, l_um=0.13, v_ds=0.4459, v_sb=0.2014, v_gs=0.5686)
     drain = tables.at("sg13_lv_pmos", "tt", 27, l_um=0.13, v_ds=0.2014, v_sb=0.0, v_gs=0.74)
     expected = 2 * 160 * (source["css_intr"] + source["cgs_ovl"] + source["csb_junc"]) + 80 * (
         drain["cdd_intr"] + drain["cgd_ovl"] + drain["cdb_junc"]) + 94e-15
-    assert equations.tail_capacitance(tables, "tt", 27, PAIR, TAIL, wiring=94e-15) == pytest.approx(expected)
+    assert c_p(tables, wiring=94e-15) == pytest.approx(expected)
 
 
 def test_tail_capacitance_carries_the_overlaps(tables):
     # design review R24: the overlaps are more than half of the pair's source capacitance
-    c_p = equations.tail_capacitance(tables, "tt", 27, PAIR, TAIL)
+    total = c_p(tables)
     source = tables.at("sg13_lv_pmos", "tt", 27, l_um=0.13, v_ds=0.4459, v_sb=0.2014, v_gs=0.5686)
-    assert 2 * 160 * source["cgs_ovl"] > 0.25 * c_p
+    assert 2 * 160 * source["cgs_ovl"] > 0.25 * total
+
+
+@pytest.mark.parametrize("pair_w, tail_w, says", [(-160.0, 80.0, "pair W"), (160.0, 0.0, "tail W")])
+def test_bad_widths_fail(tables, pair_w, tail_w, says):
+    source = equations.device_at(tables, "tt", 27, PAIR)
+    with pytest.raises(EquationError, match=says):
+        equations.tail_capacitance(source, source, pair_w, tail_w)
 
 
 def test_negative_wiring_fails(tables):
     with pytest.raises(EquationError, match="wiring"):
-        equations.tail_capacitance(tables, "tt", 27, PAIR, TAIL, wiring=-1e-15)
+        c_p(tables, wiring=-1e-15)
 
 
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(TableError, match="make tables"):
-        equations.tail_capacitance(Tables(tmp_path), "tt", 27, PAIR, TAIL)
+        c_p(Tables(tmp_path))
 
 
 def test_tables_of_another_kit_fail(tmp_path):
@@ -329,7 +342,7 @@ def test_tables_of_another_kit_fail(tmp_path):
 
 def test_corner_not_in_the_tables_fails(tables):
     with pytest.raises(TableError, match="unknown corner"):
-        equations.tail_capacitance(tables, "nocorner", 27, PAIR, TAIL)
+        c_p(tables, corner="nocorner")
 
 
 # MCMRR (23)
@@ -398,9 +411,10 @@ def test_negative_transconductance_fails():
 # FLICKER NOISE
 
 def test_flicker_psd_hand_value():
-    # 4.5e-25 / (8.6e-3 F/m^2 x 210 um x 0.18 um x 1 kHz) = 1.384e-15 V^2/Hz
-    assert equations.flicker_psd(4.5e-25, 8.6e-3, 210e-6, 0.18e-6, 1e3) == pytest.approx(
-        4.5e-25 / (8.6e-3 * 210e-6 * 0.18e-6 * 1e3))
+    # first-cut pair with the fitted pMOS Kf:
+    # 1.174e-23 / (17.525e-3 F/m^2 x 160 um x 0.13 um x 1 kHz) = 3.2208e-14 V^2/Hz
+    assert equations.flicker_psd(1.174e-23, 17.525e-3, 160e-6, 0.13e-6, 1e3) == pytest.approx(
+        3.2208e-14, rel=1e-4)
 
 
 def test_duty_of_equation_five():
@@ -547,4 +561,4 @@ def test_offset_just_inside_the_threshold():
 def test_pair_length_outside_the_tables_fails(tables):
     short = Device(w_um=160.0, l_um=0.12, v_gs=0.5686, v_ds=0.4459, v_sb=0.2014)
     with pytest.raises(OutsideGrid, match="L = 0.12"):
-        equations.tail_capacitance(tables, "tt", 27, short, TAIL)
+        c_p(tables, pair=short)

@@ -361,7 +361,7 @@ def test_interrupted_write_leaves_no_fit(fake_kit, outputs, tmp_path, monkeypatc
             raise KeyboardInterrupt
         os.rename(source, target)
 
-    monkeypatch.setattr(kf.os, "replace", interrupted)
+    monkeypatch.setattr(os, "replace", interrupted)
     with pytest.raises(KeyboardInterrupt):
         kf.fit(tmp_path / "fit", POINTS, workers=2)
     assert not (tmp_path / "fit" / kf.FIT_FILE).exists()

@@ -8,7 +8,7 @@ from ilmos.wiring import WiringError
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "design" / "wiring_allowance.toml"
-NETLIST = """* extracted core, cut down by hand to its capacitors
+NETLIST = """* extracted core, cut down to its capacitors
 .subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN
 XM1 IFP RFP xa VDD sg13_lv_pmos w=5u l=0.13u
 Cw7 IFN xa 2.84997e-14

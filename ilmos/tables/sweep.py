@@ -216,6 +216,14 @@ def write_table(table, path):
     os.replace(partial, path)
 
 
+def write_text(path, text):
+    """Write through a temporary file, so that the file is whole or absent."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 def sha256(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
@@ -311,9 +319,7 @@ def build(out, devices=None, corners=None, temperatures=None, workers=None, kit=
         raise TableError("table build failed:\n  " + "\n  ".join(failures))
 
     record = index_record(jobs, results, kit)
-    partial = index.with_suffix(".partial")
-    partial.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-    os.replace(partial, index)
+    write_text(index, json.dumps(record, indent=1, sort_keys=True) + "\n")
     return record
 
 
