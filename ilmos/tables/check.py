@@ -18,6 +18,12 @@ QUANTITIES = {"id": "I_D", "gm": "g_m", "cgg_total": "C_gg,total"}
 OPVARS = ("gm", "cgg", "cgsol", "cgdol", "lp_cgbov")
 GRID_CLEARANCE = 1e-6       # V or um; closer than this a point counts as on a grid line
 
+# The bound on |table / direct - 1| is 1.5 times the worst error at the committed points,
+# rounded up to the next 0.1 %. Those worst errors were I_D -0.99 %, g_m -1.09 % and
+# C_gg +0.41 %, all at the nMOS ff 125 C point in weak inversion at V_DS 0.15 V. The
+# margin leaves room for small shifts of ngspice, the models or scipy between builds.
+BOUNDS = {"id": 0.015, "gm": 0.017, "cgg_total": 0.007}
+
 
 @dataclass(frozen=True)
 class Point:
@@ -191,9 +197,11 @@ def worst(results):
     """The largest relative error of each quantity, with the row where it occurs."""
     found = {}
     for quantity in QUANTITIES:
-        errors = results[f"{quantity}_error"].abs()
-        row = results.loc[errors.idxmax()]
-        found[quantity] = (float(row[f"{quantity}_error"]), point_of(row))
+        # a non-finite error counts as the worst, to avoid hiding it behind a finite one
+        errors = pd.to_numeric(results[f"{quantity}_error"], errors="coerce").abs()
+        row = results.loc[errors.where(np.isfinite(errors), np.inf).idxmax()]
+        found[quantity] = (float(pd.to_numeric(row[f"{quantity}_error"], errors="coerce")),
+                           point_of(row))
     return found
 
 
@@ -201,9 +209,58 @@ def point_of(row):
     return Point(**{field: row[field] for field in FIELDS})
 
 
+# BOUNDS
+
+@dataclass(frozen=True)
+class Failure:
+    quantity: str | None
+    error: float
+    point: Point | None
+    reason: str
+
+
+def judge(results, bounds=BOUNDS):
+    """Every error past its bound or not finite; a frame that cannot be judged fails as a whole."""
+    if not isinstance(results, pd.DataFrame):
+        return [Failure(None, math.nan, None, "the results are not a table")]
+    missing = [field for field in FIELDS if field not in results.columns]
+    if missing:
+        return [Failure(None, math.nan, None, f"no column {', '.join(missing)} in the results")]
+    if results.empty:
+        return [Failure(None, math.nan, None, "no rows in the results")]
+    for field in FIELDS[2:]:
+        if not np.all(np.isfinite(pd.to_numeric(results[field], errors="coerce"))):
+            return [Failure(None, math.nan, None, f"column {field} of the results holds a value "
+                                                  f"that is not a finite number")]
+
+    failures = []
+    for quantity, name in QUANTITIES.items():
+        column = f"{quantity}_error"
+        bound = bounds.get(quantity)
+        if column not in results.columns:
+            failures.append(Failure(quantity, math.nan, None, f"no column {column} in the results"))
+            continue
+        if not isinstance(bound, (int, float)) or not math.isfinite(bound) or bound <= 0:
+            failures.append(Failure(quantity, math.nan, None, f"no usable bound for {name}"))
+            continue
+        errors = pd.to_numeric(results[column], errors="coerce").to_numpy(dtype=float)
+        for position, error in enumerate(errors):
+            row = results.iloc[position]
+            point = point_of(row)
+            if not math.isfinite(error):
+                failures.append(Failure(quantity, float(error), point,
+                                        f"{name} error {row[column]!r} is not a finite number "
+                                        f"at {point.label()}"))
+            elif abs(error) > bound:
+                failures.append(Failure(quantity, float(error), point,
+                                        f"{name} error {error:+.2e} is past the bound "
+                                        f"{bound:.1e} at {point.label()}"))
+    return failures
+
+
 # REPORT
 
-def write_report(results, path, tables_folder, points_file):
+def write_report(results, path, tables_folder, points_file, failures=None):
     heading = (f"{'device':<14}{'corner':<8}{'T (C)':>6}{'L (um)':>8}{'V_SB':>7}{'V_DS':>7}"
                f"{'V_GS':>8}{'I_D (A)':>11}{'I_D err':>11}{'g_m err':>11}{'C_gg err':>11}")
     lines = [
@@ -225,6 +282,17 @@ def write_report(results, path, tables_folder, points_file):
     lines += ["", "Worst relative error"]
     for quantity, (error, point) in worst(results).items():
         lines.append(f"{QUANTITIES[quantity]:<12}{error:>+10.2e}  at {point.label()}")
+
+    failures = judge(results) if failures is None else failures
+    lines += ["", "Bound on the relative error, either sign"]
+    for quantity, name in QUANTITIES.items():
+        lines.append(f"{name:<12}{100 * BOUNDS[quantity]:>6.1f} %")
+    lines.append("")
+    if failures:
+        lines.append(f"Verdict: FAIL, {len(failures)} failures")
+        lines += [f"  {failure.reason}" for failure in failures]
+    else:
+        lines.append("Verdict: pass, every error is inside its bound")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -244,14 +312,21 @@ def main(argv=None):
         tables = lookup.Tables(args.tables)
         points = read_points(args.points)
         results = compare(points, tables, out.with_name(f"{out.stem}_runs"))
-        path = write_report(results, out, args.tables, args.points)
+        failures = judge(results)
+        path = write_report(results, out, args.tables, args.points, failures)
     except (spice.SpiceError, sweep.TableError, lookup.OutsideGrid) as exc:
         print(f"ilmos tables-check: {exc}", file=sys.stderr)
         return 1
     for quantity, (error, point) in worst(results).items():
         print(f"ilmos tables-check: worst {QUANTITIES[quantity]} error {error:+.2e} "
               f"at {point.label()}")
-    print(f"ilmos tables-check: {len(results)} points, {path}")
+    for failure in failures:
+        print(f"ilmos tables-check: {failure.reason}", file=sys.stderr)
+    if failures:
+        print(f"ilmos tables-check: {len(failures)} failures of the bounds, {path}",
+              file=sys.stderr)
+        return 1
+    print(f"ilmos tables-check: {len(results)} points inside the bounds, {path}")
     return 0
 
 
