@@ -15,7 +15,10 @@ NWELL_REMOVED = "guard ring FAIL: no closed N-well tie ring around swgm_core_qua
 SECOND = "swgm_core_quad at (20.000, 0.000)"
 OTHER_WELL = "N-well tie ring around swgm_core_quad is not in the NWell of swgm_core_quad (same well)"
 NWELL_SPACE = "is {} um from swgm_core_quad Activ on the {}, over the 5.0 um N-well ring space"
-SUBSTRATE_SPACE = "is 5.100 um from swgm_core_quad NWell on the right, over the 5.0 um substrate ring space"
+SUBSTRATE_SPACE = "is {} um from swgm_core_quad NWell on the {}, over the 5.0 um substrate ring space"
+NWELL_SPACE_FAIL = f"guard ring FAIL: N-well tie ring around swgm_core_quad {NWELL_SPACE}"
+SUBSTRATE_SPACE_FAIL = f"guard ring FAIL: substrate tie ring around swgm_core_quad {SUBSTRATE_SPACE}"
+SIDES = ("left", "top", "bottom")
 EXTENSION = "tie ring around swgm_core_quad has Activ more than 6.0 um from a Cont"
 NWELL_EXTENSION = f"N-well {EXTENSION} (LU.d)"
 SUBSTRATE_EXTENSION = f"substrate {EXTENSION} (LU.d1)"
@@ -58,7 +61,13 @@ OUTCOMES = [
     ("ring_nwell_space_4900nm", {}, True, PASS),
     ("ring_nwell_space_5100nm", {}, False, NWELL_SPACE.format("5.100", "right")),
     ("ring_substrate_space_4900nm", {}, True, PASS),
-    ("ring_substrate_space_5100nm", {}, False, SUBSTRATE_SPACE),
+    ("ring_substrate_space_5100nm", {}, False, SUBSTRATE_SPACE.format("5.100", "right")),
+    *[(f"ring_nwell_space_{side}_4900nm", {}, True, PASS) for side in SIDES],
+    *[(f"ring_nwell_space_{side}_5100nm", {}, False, NWELL_SPACE_FAIL.format("5.100", side))
+      for side in SIDES],
+    *[(f"ring_substrate_space_{side}_4900nm", {}, True, PASS) for side in SIDES],
+    *[(f"ring_substrate_space_{side}_5100nm", {}, False, SUBSTRATE_SPACE_FAIL.format("5.100", side))
+      for side in SIDES],
     ("ring_nwell_extension_5900nm", {}, True, PASS),
     ("ring_nwell_extension_6100nm", {}, False, f"{NWELL_EXTENSION} within (1.900, -2.000)"),
     ("ring_substrate_extension_5900nm", {}, True, PASS),
@@ -80,6 +89,32 @@ def test_case(name, options, ok, says):
     else:
         assert lines[-1].startswith("guard ring FAIL: ")
         assert says in lines[-1]
+
+
+SPACE_CASES = [
+    (kind, side, gap)
+    for kind in ("nwell", "substrate")
+    for side in ("left", "top", "bottom", "right")
+    for gap in (4900, 5100)
+]
+
+
+@pytest.mark.parametrize(
+    "kind, side, gap", SPACE_CASES, ids=[f"{kind}-{side}-{gap}" for kind, side, gap in SPACE_CASES],
+)
+def test_space_is_measured_on_the_moved_side(kind, side, gap):
+    # A check that measured the wrong side would still pass the 4.9 um cases, so the
+    # ring's own line must name the side and the space as well.
+    suffix = "" if side == "right" else f"_{side}"
+    passed, lines = guard_ring.check(CASES / f"ring_{kind}_space{suffix}_{gap}nm.gds")
+    line = lines[0] if kind == "nwell" else lines[1]
+    if gap < 5000:
+        assert passed
+        assert f"largest gap {gap / 1000:.3f} um on the {side}," in line
+    else:
+        assert not passed
+        expected = (NWELL_SPACE_FAIL if kind == "nwell" else SUBSTRATE_SPACE_FAIL).format("5.100", side)
+        assert lines[-1] == expected
 
 
 def test_nwell_removed_message_is_exact():

@@ -14,7 +14,43 @@ SCHEMATIC = ROOT / "build" / "xschem" / "swgm_core.spice"
 FIRST_CUT_ROWS = (("M1", "M2", "M4", "M5", "M5", "M4", "M2", "M1"),
                   ("M5", "M4", "M2", "M1", "M1", "M2", "M4", "M5"))
 PORTS = {"VDD", "VSS", "RFP", "RFN", "LOA", "LOB", "IFP", "IFN", "XA", "XB"}
+SIDE_BY_SIDE_ROWS = (("M1", "M2", "M2", "M1", "M4", "M5", "M5", "M4"),
+                     ("M2", "M1", "M1", "M2", "M5", "M4", "M4", "M5"))
 
+# SYNTHETIC QUAD
+# One finger a unit in the row order of the built core, units 4.8 um apart, rows at +-3 um
+QUAD_ROWS = (("M1", "M2", "M4", "M5", "M5", "M4", "M2", "M1"),
+             ("M2", "M1", "M5", "M4", "M4", "M5", "M1", "M2"))
+QUAD_NETS = {"M1": ("RFP", "XA", "IFP"), "M2": ("RFN", "XA", "IFN"),
+             "M4": ("RFN", "XB", "IFP"), "M5": ("RFP", "XB", "IFN")}
+PAIR_A = ("M1", "M2")
+PAIR_B = ("M4", "M5")
+
+
+def synthetic_quad(shifted=(), dx=0.0, dy=0.0, leave_out=()):
+    found = []
+    for row, y in zip(QUAD_ROWS, (3.0, -3.0)):
+        for index, name in enumerate(row):
+            if name in leave_out:
+                continue
+            move_x, move_y = (dx, dy) if name in shifted else (0.0, 0.0)
+            gate, source, drain = QUAD_NETS[name]
+            found.append(measure.Finger(name, gate, source, drain, (index - 3.5) * 4.8 + move_x,
+                                        y + move_y, 5.0, 0.13))
+    return found
+
+
+def off_centre(found):
+    """Every first moment of a quad device that is not zero, as (device, axis, um)."""
+    return [(name, axis, row[axis])
+            for name, row in measure.device_moments(found).items()
+            for axis in ("x", "y") if abs(row[axis]) > 1e-6]
+
+
+def assert_pair_differences_vanish(found):
+    for label, row in measure.pair_moments(found).items():
+        for key, value in row.items():
+            assert value == pytest.approx(0, abs=1e-6), (label, key)
 
 
 def drawer():
@@ -75,6 +111,76 @@ def test_built_quad_cancels_first_and_second_moments(built):
     for label, row in measure.pair_moments(found).items():
         for key, value in row.items():
             assert value == pytest.approx(0, abs=1e-6), (label, key)
+
+
+def test_built_quad_devices_share_one_centroid(built):
+    found = measure.fingers(built / "swgm_core.gds", SCHEMATIC)
+    rows = measure.device_moments(found)
+    assert list(rows) == ["M1", "M2", "M4", "M5"]
+    for name, row in rows.items():
+        assert row["fingers"] == 32, name
+        for key in ("x", "y", "dx", "dy"):
+            assert row[key] == pytest.approx(0, abs=1e-6), (name, key)
+    assert off_centre(found) == []
+
+
+def test_synthetic_quad_is_centred():
+    found = synthetic_quad()
+    assert_pair_differences_vanish(found)
+    assert off_centre(found) == []
+    assert {row["fingers"] for row in measure.device_moments(found).values()} == {4}
+
+
+@pytest.mark.parametrize("moved, still", [(PAIR_B, PAIR_A), (PAIR_A, PAIR_B)],
+                         ids=["pair_b_moved", "pair_a_moved"])
+def test_a_pair_shifted_as_a_whole_passes_the_differences_but_not_the_centroid(moved, still):
+    # The moved pair holds 8 of the 16 fingers, so the common centre follows it by half the
+    # shift of (0.4, -0.2) um. Each device then lies (0.2, -0.1) um off the centre, and with
+    # 4 fingers a device its first moment is 4 x 0.2 = 0.8 um in x and 4 x -0.1 = -0.4 um in y,
+    # with the opposite sign for the pair that stayed.
+    found = synthetic_quad(shifted=moved, dx=0.4, dy=-0.2)
+    assert_pair_differences_vanish(found)
+
+    rows = measure.device_moments(found)
+    for name in moved:
+        assert rows[name]["x"] == pytest.approx(4 * 0.2, abs=1e-9)
+        assert rows[name]["y"] == pytest.approx(4 * -0.1, abs=1e-9)
+        assert rows[name]["dx"] == pytest.approx(0.2, abs=1e-9)
+        assert rows[name]["dy"] == pytest.approx(-0.1, abs=1e-9)
+    for name in still:
+        assert rows[name]["x"] == pytest.approx(4 * -0.2, abs=1e-9)
+        assert rows[name]["y"] == pytest.approx(4 * 0.1, abs=1e-9)
+    assert {(name, axis) for name, axis, _ in off_centre(found)} == {
+        (name, axis) for name in measure.QUAD for axis in ("x", "y")}
+
+
+def test_pairs_placed_side_by_side_are_caught_on_the_built_gds(tmp_path, monkeypatch):
+    # Pair A takes the left four units of each row and pair B the right four, so every pair
+    # difference still cancels. M1 sits in units -3.5, -0.5, -2.5 and -1.5 pitches from the
+    # centre, so with 8 fingers a unit its x moment is 8 (-8) 4.8 = -307.2 um.
+    monkeypatch.setattr(swgm_core, "ROWS", SIDE_BY_SIDE_ROWS)
+    assert swgm_core.main(["--devices", str(DEVICES), "--schematic", str(SCHEMATIC),
+                           "--out", str(tmp_path / "side.gds"),
+                           "--report", str(tmp_path / "side.md")]) == 0
+    found = measure.fingers(tmp_path / "side.gds", SCHEMATIC)
+    assert_pair_differences_vanish(found)
+    rows = measure.device_moments(found)
+    expected = 8 * (-3.5 - 0.5 - 2.5 - 1.5) * swgm_core.UNIT_PITCH
+    for name, sign in (("M1", 1), ("M2", 1), ("M4", -1), ("M5", -1)):
+        assert rows[name]["x"] == pytest.approx(sign * expected, abs=1e-6), name
+        assert rows[name]["y"] == pytest.approx(0, abs=1e-6), name
+    assert "| M4 | 32 | 307.2 | 0 | 9.6 | 0 |" in (tmp_path / "side.md").read_text()
+
+
+def test_a_missing_quad_device_fails():
+    with pytest.raises(measure.MeasureError, match="no finger of M5 in the layout"):
+        measure.device_moments(synthetic_quad(leave_out=("M5",)))
+    with pytest.raises(measure.MeasureError, match="no finger of M1 in the layout"):
+        measure.device_moments(synthetic_quad(leave_out=("M1",)))
+    with pytest.raises(measure.MeasureError, match="no pair finger in the layout"):
+        measure.device_moments(synthetic_quad(leave_out=("M1", "M2", "M4", "M5")))
+    with pytest.raises(measure.MeasureError, match="no pair finger in the layout"):
+        measure.device_moments([])
 
 
 def test_first_cut_row_order_leaves_a_second_moment(tmp_path, monkeypatch):

@@ -195,18 +195,42 @@ def moments(found, device, centre):
     }
 
 
+QUAD = tuple(name for pair in PAIRS for name in pair)
+
+
+def pair_centre(found):
+    """Mean position of all pair fingers, in um."""
+    points = [(finger.x, finger.y) for finger in found if finger.device in QUAD]
+    if not points:
+        raise MeasureError("no pair finger in the layout")
+    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+
+def device_moments(found):
+    """Finger count, first moment (um) and centroid offset (um) of each quad device
+    about the centre of all pair fingers.
+
+    Zero for every device means that the four devices share one centroid. The pair
+    differences alone would miss a pair that is shifted as a whole.
+    """
+    centre = pair_centre(found)
+    rows = {}
+    for name in QUAD:
+        first = moments(found, name, centre)
+        count = sum(1 for finger in found if finger.device == name)
+        rows[name] = {"fingers": count, "x": first["x"], "y": first["y"],
+                      "dx": first["x"] / count, "dy": first["y"] / count}
+    return rows
+
+
 def pair_moments(found):
     """Moment differences of each pair and of the difference of the pairs.
 
     The moments are taken about the centre of all pair fingers, so a gradient of
     first or second order leaves an offset in a pair in proportion to its row.
     """
-    names = [name for pair in PAIRS for name in pair]
-    points = [(finger.x, finger.y) for finger in found if finger.device in names]
-    if not points:
-        raise MeasureError("no pair finger in the layout")
-    centre = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
-    each = {name: moments(found, name, centre) for name in names}
+    centre = pair_centre(found)
+    each = {name: moments(found, name, centre) for name in QUAD}
     rows = {}
     for first, second in PAIRS:
         rows[f"{first} - {second}"] = {key: each[first][key] - each[second][key]

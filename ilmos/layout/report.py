@@ -100,6 +100,25 @@ def render(layout, top, placed, fingers):
         values = " | ".join(f"{round(row[key], 3) + 0.0:g}" for key in measure.MOMENTS)
         lines.append(f"| {label} | {values} |")
 
+    columns = ("x", "y", "dx", "dy")
+    lines += [
+        "",
+        "First moment of each quad device about the same centre, and the offset of its",
+        "centroid from it (um). Zero in every row means that M1, M2, M4 and M5 share one",
+        "centroid, which the pair differences above cannot show.",
+        "",
+        "| device | fingers | x | y | centroid dx | centroid dy |",
+        "|---|---|---|---|---|---|",
+    ]
+    try:
+        devices = measure.device_moments(fingers)
+    except measure.MeasureError as error:
+        devices = {}
+        lines.append(f"| not measured: {error} |" + " |" * (len(columns) + 1))
+    for name, row in devices.items():
+        values = " | ".join(f"{round(row[key], 3) + 0.0:g}" for key in columns)
+        lines.append(f"| {name} | {row['fingers']} | {values} |")
+
     box = top.dbbox()
     lines += [
         "",

@@ -265,15 +265,31 @@ def without_quad(keep_cell):
     return layout
 
 
-def nwell_space(gap):
-    """Quad Activ to N-well ring inner edge is `gap` on the right side and 1.5 um elsewhere."""
-    return core(nwell_inner=(-1.5, -1.5, QUAD_ACTIV[2] + gap, 3.5))
+def widen(reference, inner, side, gap):
+    """`inner` with the edge on `side` moved to `gap` outside the same edge of `reference`."""
+    left, bottom, right, top = inner
+    if side == "left":
+        left = reference[0] - gap
+    elif side == "bottom":
+        bottom = reference[1] - gap
+    elif side == "right":
+        right = reference[2] + gap
+    elif side == "top":
+        top = reference[3] + gap
+    else:
+        raise ValueError(f"no side {side}")
+    return (left, bottom, right, top)
 
 
-def substrate_space(gap):
-    """NWell to substrate ring inner edge is `gap` on the right side and 1.0 um elsewhere."""
+def nwell_space(gap, side="right"):
+    """Quad Activ to N-well ring inner edge is `gap` on one side and 1.5 um elsewhere."""
+    return core(nwell_inner=widen(QUAD_ACTIV, NWELL_INNER, side, gap))
+
+
+def substrate_space(gap, side="right"):
+    """NWell to substrate ring inner edge is `gap` on one side and 1.0 um elsewhere."""
     well = grow(NWELL_INNER, RING_WIDTH + 0.5)
-    return core(substrate_inner=(well[0] - 1.0, well[1] - 1.0, well[2] + gap, well[3] + 1.0))
+    return core(substrate_inner=widen(well, grow(well, 1.0), side, gap))
 
 
 INNER = {"inner": (-1.0, -1.0, 5.0, 3.0), "width": 0.3}  # 0.2 um inside the standard ring
@@ -312,6 +328,18 @@ CASES = {
     "ring_nwell_space_5100nm": lambda: nwell_space(5.1),
     "ring_substrate_space_4900nm": lambda: substrate_space(4.9),
     "ring_substrate_space_5100nm": lambda: substrate_space(5.1),
+    "ring_nwell_space_left_4900nm": lambda: nwell_space(4.9, "left"),
+    "ring_nwell_space_left_5100nm": lambda: nwell_space(5.1, "left"),
+    "ring_nwell_space_top_4900nm": lambda: nwell_space(4.9, "top"),
+    "ring_nwell_space_top_5100nm": lambda: nwell_space(5.1, "top"),
+    "ring_nwell_space_bottom_4900nm": lambda: nwell_space(4.9, "bottom"),
+    "ring_nwell_space_bottom_5100nm": lambda: nwell_space(5.1, "bottom"),
+    "ring_substrate_space_left_4900nm": lambda: substrate_space(4.9, "left"),
+    "ring_substrate_space_left_5100nm": lambda: substrate_space(5.1, "left"),
+    "ring_substrate_space_top_4900nm": lambda: substrate_space(4.9, "top"),
+    "ring_substrate_space_top_5100nm": lambda: substrate_space(5.1, "top"),
+    "ring_substrate_space_bottom_4900nm": lambda: substrate_space(4.9, "bottom"),
+    "ring_substrate_space_bottom_5100nm": lambda: substrate_space(5.1, "bottom"),
     "ring_nwell_extension_5900nm": lambda: core(nwell_rings=({"run": 11.8},), nwell_inner=WIDE_INNER),
     "ring_nwell_extension_6100nm": lambda: core(nwell_rings=({"run": 12.2},), nwell_inner=WIDE_INNER),
     "ring_substrate_extension_5900nm": lambda: core(substrate_inner=WIDE_SUBSTRATE_INNER, substrate_run=11.8),

@@ -36,4 +36,15 @@ the rest in um2). Zero means that a linear or quadratic gradient leaves no offse
 | M4 - M5 | 0 | 0 | 0 | 0 | 0 |
 | (M1 - M2) - (M4 - M5) | 0 | 0 | 0 | 0 | 0 |
 
+First moment of each quad device about the same centre, and the offset of its
+centroid from it (um). Zero in every row means that M1, M2, M4 and M5 share one
+centroid, which the pair differences above cannot show.
+
+| device | fingers | x | y | centroid dx | centroid dy |
+|---|---|---|---|---|---|
+| M1 | 32 | 0 | 0 | 0 | 0 |
+| M2 | 32 | 0 | 0 | 0 | 0 |
+| M4 | 32 | 0 | 0 | 0 | 0 |
+| M5 | 32 | 0 | 0 | 0 | 0 |
+
 Bounding box of swgm_core: 76.63 um x 22.50 um = 1724 um2.
