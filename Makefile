@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv netlist devices layout ringcheck balance tables tables-check kf-fit signoff test tran tran-extracted tran-step cg-model wiring-allowance tail-sweep review clean
+.PHONY: all venv schematic netlist devices layout extract ringcheck balance tables tables-check kf-fit signoff test tran tran-post-layout tran-extracted tran-step core-ac cg-model wiring-allowance tail-sweep review clean
 
 all: tables signoff
 
@@ -21,7 +21,7 @@ $(VENV)/.installed: pyproject.toml
 
 # DEVICE TABLES
 TABLES := build/tables/index.json
-TABLE_SOURCES := ilmos/spice.py ilmos/tables/sweep.py ilmos/templates/mos_sweep.sp.j2
+TABLE_SOURCES := ilmos/spice.py ilmos/diffusion.py ilmos/tables/sweep.py ilmos/templates/mos_sweep.sp.j2
 tables: $(TABLES) build/tables/sg13_lv_pmos_gm_id.png
 $(TABLES): $(TABLE_SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/ilmos tables --out build/tables
@@ -38,6 +38,9 @@ $(KF_FIT): $(KF_SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/ilmos kf-fit --out build/kf
 
 # SCHEMATIC
+schematic: venv
+	$(VENV)/bin/ilmos schematic
+
 netlist: build/xschem/swgm_core.spice
 build/xschem/%.spice: xschem/%.sch
 	mkdir -p $(HOME)/.xschem build/xschem
@@ -53,11 +56,13 @@ layout: devices netlist
 	$(PY) -m ilmos.layout.swgm_core --devices build/devices --out build/gds/swgm_core.gds \
 	    --schematic build/xschem/swgm_core.spice --report build/layout/swgm_core_layout.md
 
+extract: layout
+	signoff extract $(CONFIG) swgm_core
+
 ringcheck: venv
 	$(PY) -m ilmos.rules.guard_ring build/gds/swgm_core.gds
 
-balance: venv layout
-	signoff extract $(CONFIG) swgm_core
+balance: venv extract
 	$(PY) -m ilmos.layout.balance build/extracted/swgm_core.spice
 
 # SIGN-OFF
@@ -65,7 +70,7 @@ signoff: netlist layout
 	signoff run $(CONFIG)
 
 # TESTS
-test: venv netlist layout tables kf-fit
+test: venv netlist layout extract tables kf-fit
 	$(PY) -m pytest -q
 
 # BENCHES
@@ -75,11 +80,14 @@ tran: venv netlist
 tran-step: venv netlist
 	$(PY) benches/tran_step.py
 
+core-ac: venv netlist extract tables
+	$(PY) benches/core_ac.py --form schematic
+	$(PY) benches/core_ac.py --form extracted --netlist build/extracted/swgm_core.spice
+
 cg-model: venv tables
 	$(PY) benches/cg_model.py --tran build/tran --extracted build/tran_extracted
 
-wiring-allowance: venv layout
-	signoff extract $(CONFIG) swgm_core
+wiring-allowance: venv extract
 	$(PY) -m ilmos.wiring --netlist build/extracted/swgm_core.spice --out design/wiring_allowance.toml
 
 clean:
@@ -94,6 +102,10 @@ tail-sweep: netlist
 review: venv netlist
 	bash benches/review/run.sh all
 
-tran-extracted: venv netlist layout
-	signoff extract $(CONFIG) swgm_core
+# the schematic with every finger in the kit's post-layout form, as Magic writes it
+tran-post-layout: venv netlist
+	sed 's/ sg13_lv_pmos / sg13_lv_pmos pre_layout=0 /' build/xschem/swgm_core.spice > build/xschem/swgm_core_post_layout.spice
+	NETLIST=build/xschem/swgm_core_post_layout.spice RUN_DIR=build/tran_post_layout $(PY) benches/run_core_tran.py
+
+tran-extracted: venv netlist extract
 	NETLIST=build/extracted/swgm_core.spice RUN_DIR=build/tran_extracted $(PY) benches/run_core_tran.py

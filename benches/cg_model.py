@@ -6,7 +6,7 @@ from pathlib import Path
 
 from core_tran_post import PostError, operating_point
 
-from ilmos import design, equations, wiring
+from ilmos import design, diffusion, equations, wiring
 from ilmos.equations import Device, EquationError
 from ilmos.tables.lookup import OutsideGrid, Tables
 from ilmos.tables.sweep import TableError
@@ -18,6 +18,7 @@ SIMULATED = ("cg_db", "cg_low_db", "cg_drop_db")
 CORNER, TEMPERATURE = "tt", 27
 F_LO, F_LO_LOW = 1e9, 0.5e9
 GM_AGREEMENT = 0.02         # tables against the bench's own g_m1
+PROOF_GAP_DB = 1.5          # the proof's bound on the gain model against ngspice
 PARAM = re.compile(r"(\w+)=([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)(?=\s|$)", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -26,13 +27,13 @@ class ModelError(ValueError):
     pass
 
 
-def deck_parameters(text):
+def deck_parameters(text, needed=("vdd", "vlol", "tedge")):
     values = {}
     for line in text.splitlines():
         if line.lower().startswith(".param"):
             for name, number, suffix in PARAM.findall(line):
                 values[name.lower()] = float(number) * SCALE[suffix.lower()]
-    missing = [name for name in ("vdd", "vlol", "tedge") if name not in values]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise ModelError(f"bench deck lacks .param {', '.join(missing)}")
     return values
@@ -70,9 +71,10 @@ def devices(op, bench, sizes):
     return pair, tail
 
 
-def model(op, bench, sizes, tables, wiring_f=0.0, label=""):
+def model(op, bench, sizes, tables, wiring_f=0.0, label="", form="schematic"):
     """Equation (1) with r_o and the turn-off tail at the bench's operating point, from the tables."""
     pair, tail = devices(op, bench, sizes)
+    junctions = diffusion.core_junctions(sizes, diffusion.kit_widths())
     at_pair = equations.device_at(tables, CORNER, TEMPERATURE, pair)
     at_tail = equations.device_at(tables, CORNER, TEMPERATURE, tail)
     g_m0 = at_pair["gm"] * pair.w_um
@@ -82,7 +84,8 @@ def model(op, bench, sizes, tables, wiring_f=0.0, label=""):
                          f"{bench_g_m * 1e3:.3f} mS by more than {GM_AGREEMENT:.0%}")
     g_ds = at_pair["gds"] * pair.w_um
     r_l = op["op_v_ifp"] / (op["op_id1_ma"] * 1e-3)
-    c_p = equations.tail_capacitance(at_pair, at_tail, pair.w_um, tail.w_um, wiring_f)
+    c_p = equations.tail_capacitance(at_pair, at_tail, pair.w_um, tail.w_um, junctions["pair"]["source"],
+                                     junctions["tail"]["drain"], wiring_f, form)
     tau = equations.tail_time_constant(c_p, g_m0)
     swing = bench["vdd"] - bench["vlol"]
     t_1 = equations.switching_instant(at_tail["vth"], swing, swing / bench["tedge"])
@@ -105,11 +108,24 @@ def compare(figures, simulated, label):
             f"drop_gap{label}_db": simulated["cg_drop_db"] - figures[f"drop_model{label}_db"]}
 
 
+def proof_misses(figures, bound=PROOF_GAP_DB):
+    """The gain gaps past the proof's bound, as 'name = value' lines; a gap that is not a
+    finite number is a miss."""
+    gaps = {name: value for name, value in figures.items()
+            if name.startswith("cg_gap") and name.endswith("_db")}
+    if not gaps:
+        raise ModelError("no gain gap to judge")
+    return [f"{name} = {value:.2f}" for name, value in gaps.items()
+            if not (math.isfinite(value) and abs(value) <= bound)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Conversion-gain model of swgm_core against its transient.")
     parser.add_argument("--tran", type=Path, default=REPO / "build" / "tran")
     parser.add_argument("--extracted", type=Path, help="folder of make tran-extracted")
     parser.add_argument("--wiring", type=Path, default=REPO / "design" / "wiring_allowance.toml")
+    parser.add_argument("--netlist", type=Path, default=REPO / "build" / "extracted" / "swgm_core.spice",
+                        help="the extraction that the allowance must have been measured on")
     parser.add_argument("--tables", type=Path, default=REPO / "build" / "tables")
     parser.add_argument("--sizes", type=Path, default=design.DEFAULT)
     args = parser.parse_args(argv)
@@ -124,13 +140,13 @@ def main(argv=None):
         figures = model(op, bench, sizes, tables)
         figures.update(compare(figures, read_figures(args.tran / "figures.txt"), ""))
         if args.extracted:
-            allowance = wiring.load(args.wiring)
+            allowance = wiring.load(args.wiring, args.netlist)
             wiring_f = allowance.at(wiring.tail_node_width(sizes))
-            extracted = model(op, bench, sizes, tables, wiring_f, "_extracted")
+            extracted = model(op, bench, sizes, tables, wiring_f, "_extracted", "extracted")
             figures["wiring_ff"] = wiring_f * 1e15
             figures.update((name, value) for name, value in extracted.items() if "_extracted" in name)
             figures.update(compare(figures, read_figures(args.extracted / "figures.txt"), "_extracted"))
-    except (ModelError, EquationError, PostError, TableError, OutsideGrid,
+    except (ModelError, EquationError, PostError, TableError, OutsideGrid, diffusion.DiffusionError,
             wiring.WiringError, ValueError, OSError) as error:
         print(f"cg_model: {error}", file=sys.stderr)
         return 1
@@ -138,6 +154,8 @@ def main(argv=None):
         digits = 0 if name.endswith("_ohm") else 1 if name.endswith(("_ff", "_ps")) else 3 if name.endswith(
             "_ms") else 2
         print(f"{name} = {value:.{digits}f}")
+    misses = proof_misses(figures)
+    print(f"proof = {'miss: ' + ', '.join(misses) if misses else 'pass'} (bound {PROOF_GAP_DB} dB)")
     return 0
 
 

@@ -58,7 +58,7 @@ below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (
    * - R25 to R27
      - serious
      - open
-   * - F1
+   * - F1 and F2
      - serious
      - open
 
@@ -638,7 +638,10 @@ R24. Gate capacitance for the LO drive left out the overlaps
    125 C) within 2 % of the tables, and f_T within 10 %. It asserts that the pMOS total
    is near 7.0 fF and more than twice ``cgg``, so a table without the overlaps fails.
 :State: closed. ``pytest -s tests/test_tables_second_simulation.py`` gave 7.031 fF
-   against 7.031 fF in the table (the device tables note, Checks).
+   against 7.031 fF in the table (the device tables note, Checks). Until the repairs
+   before the optimiser, the assertion ran under pytest's default absolute tolerance of
+   1e-12, which passes any two figures in farads, so only the printed figures showed the
+   agreement. The comparison is now relative only, and the same run passes it.
 
 R25. Merged fingers are exact at nominal but not under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -724,6 +727,30 @@ F1. The first-cut tail is not a saturated current source
 :State: open, ``ilmos:review:F1``. Found by the operating point printed by
    ``make tran`` (see the swgm_core first-cut sizing note).
 
+F2. The extracted devices leave the gate fringe to an extraction that does not carry it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: Magic's netlist writes ``pre_layout=0`` on every finger. The kit then
+   shortens its overlap and charge lengths, because it expects the extraction to carry
+   the gate fringe. A 5 um by 0.13 um pMOS loses more than half of its intrinsic ``cgg``
+   (1.98 to 0.90 fF) and 28 % of its overlaps. On the first-cut tail node the devices
+   carry 100 fF less (355.6 against 255.6 fF), while the extraction adds 93.6 fF of
+   wiring, of which only 8.2 fF run to the RF gates. The extracted XA (349.1 fF with XB
+   at AC ground, ``make core-ac``) is therefore below the schematic's own devices
+   (355.5 fF). In the transients the post-layout form alone raises the gain from 8.89 to
+   9.03 dB (``make tran-post-layout``) and the wiring brings it to 8.80 dB
+   (``make tran-extracted``). How much of the gate fringe that the post-layout form leaves
+   out the extraction should give back is not known, so the signed-off extracted netlist
+   may understate C_P and every gate load.
+:Severity: serious, because signoff judges the rows on the extracted netlist
+:Fix: Not settled. The library predicts the extracted netlist as it is (post-layout
+   form plus wiring allowance) and the schematic as it is (pre-layout form). Until the
+   extraction's gate fringe is compared with what the kit's post-layout form leaves out,
+   the optimiser should hold the gain and drop rows on the larger C_P of the two forms.
+:Planned cover: a comparison of Magic's gate-to-diffusion coupling with the kit's
+   pre-layout overlap, and the optimiser's choice of form
+:State: open, ``ilmos:review:F2``. Found by ``make core-ac`` (``tests/test_core_ac.py``).
+
 Repairs of the first-cut core
 -----------------------------
 
@@ -795,3 +822,107 @@ cut. The layout figures come from ``make layout``, ``make balance`` and
      - ``ilmos.spice.run`` runs the tables, the benches and the studies, one thread
        and its own folder a run, with seed 1.
      - ``tests/test_spice_run.py``.
+
+Repairs before the optimiser
+----------------------------
+
+A read of the tables, the equation library and their tests after both had landed found
+the faults below, which the optimiser would have inherited. Each is repaired with the
+test or run named beside it. The runs are ``make tables``, ``make core-ac``,
+``make tran``, ``make tran-post-layout``, ``make tran-extracted`` and ``make cg-model``
+on the first-cut core at tt, and their figures are written out in the swgm_core note,
+the device tables note and the equations note.
+
+.. list-table:: Repairs before the optimiser
+   :header-rows: 1
+
+   * - fault
+     - repair
+     - test or run
+   * - The tables took the junctions of one lone 5 um finger (AS 1.7 pm2, PS 10.68 um),
+       and C_P read them for a device whose sources share their diffusions. The first
+       cut's pair source junction was 53.8 fF against 29.1 fF drawn, and C_P 417.4 fF
+       against 355.6 fF.
+     - The tables keep the junction in its bottom-area, isolation-edge and gate-edge
+       parts, from three junction fingers in each sweep. ``ilmos/diffusion.py`` gives
+       each node's diffusion from the finger count and the layout's strip rule, which the
+       layout generator calls too, and ``tail_capacitance`` adds the junction of that
+       diffusion.
+     - ``tests/test_diffusion.py`` compares the diffusions with the sums over the fingers
+       of Magic's netlist (``make extract``) and with hand values.
+       ``test_lone_finger_geometry_gives_the_totals`` and
+       ``test_shared_diffusions_lower_the_first_cut_c_p`` in ``tests/test_equations.py``.
+   * - No test simulated the source and drain columns, so swapping ``cjs`` and ``cjd``
+       in the sweep passed every test.
+     - The .ac test drives the source and the drain as well as the gate, at the lone
+       finger's and at a shared diffusion, and in both device forms.
+     - ``test_capacitance_and_ft_by_ac`` and ``test_swapped_junctions_are_caught`` in
+       ``tests/test_tables_second_simulation.py``. The second applies
+       ``tests/faults/tables/junctions_swapped.patch`` to a copy and fails the first.
+   * - Every capacitance assertion of the tests passed under pytest's default absolute
+       tolerance of 1e-12.
+     - ``tests/conftest.py`` drops the absolute default, so each comparison is relative.
+     - The whole test suite, which passed again without a change of figure.
+   * - Nothing simulated C_P itself.
+     - ``make core-ac`` measures the capacitance of XA at the operating point with XB at
+       AC ground and in antiphase, on the schematic and on Magic's netlist. The wiring
+       allowance counts the XA to XB capacitor twice, since the two nodes swing in
+       antiphase.
+     - ``tests/test_core_ac.py``: within 5 % of the library's C_P on both netlists
+       (measured 355.5 against 355.6 fF, and 361.3 against 361.9 fF), and the antiphase
+       drive adds the XA to XB capacitor once more. It found F2.
+   * - Nothing asserted the gap between the gain model and its transient.
+     - A test runs the schematic transient of the first cut and the model at its
+       operating point.
+     - ``tests/test_gain_proof.py``: the gap (0.78 dB) must stay within the 1.5 dB of
+       the proof, and C_P (355.60 fF), tau (29.70 ps), the model gain (8.11 dB) and the
+       model drop (0.48 dB) are pinned.
+   * - The interpolation test checked only that its errors were finite, so a coarsened
+       grid passed.
+     - Bounds of 1.5 % on I_D, 1.7 % on g_m and 0.7 % on C_gg, 1.5 times the worst
+       measured errors, in ``ilmos tables-check``.
+     - ``tests/test_tables_interpolation.py``, with cases just past and just inside each
+       bound and tables built on coarsened grids. A 50 mV V_GS grid fails only the C_gg
+       bound, so its I_D and g_m cases stay in as listed misses.
+   * - The schematic wrote each device as one device with ng fingers, whose overlaps the
+       kit's model gives as one wide finger.
+     - ``ilmos schematic`` writes the sizes into ``xschem/swgm_core.sch`` in the layout's
+       finger form (finger width, ng = 1, the finger count as m) with each finger's
+       share of the drawn diffusions.
+     - ``tests/test_schematic.py`` and ``test_schematic_carries_the_sizing_file``;
+       ``signoff run signoff/swgm_mixer.toml --only drc,lvs,pex`` passed. ``make tran``
+       gives 8.89 dB against 8.97 dB in the ng form, so 0.09 dB of the 0.17 dB gap to the
+       extracted core is left.
+   * - The wiring allowance was read without its netlist hash.
+     - ``wiring.load`` takes the current extraction and refuses a record of another.
+     - ``test_record_of_another_extraction_is_refused`` in ``tests/test_wiring.py`` and
+       ``test_extracted_form_needs_a_current_allowance`` in ``tests/test_core_ac.py``.
+   * - The guard-ring space bound was tested on the right side only.
+     - Cases at 4.9 and 5.1 um on every other side of both rings.
+     - The ``space`` cases of ``tests/test_guard_ring.py`` and
+       ``test_space_is_measured_on_the_moved_side``.
+   * - The common centroid of all four quad devices was not tested.
+     - ``measure.device_moments`` gives each device's own first moment, and the layout
+       report prints it.
+     - ``test_built_quad_devices_share_one_centroid`` and
+       ``test_a_pair_shifted_as_a_whole_passes_the_differences_but_not_the_centroid`` in
+       ``tests/test_layout.py``.
+   * - The noise functions took kelvin under the name ``temperature``, so 27 passed.
+     - ``temperature_k``, refused outside 200 to 450 K.
+     - ``test_celsius_temperature_fails`` and the range tests in
+       ``tests/test_equations.py``.
+   * - The edge functions were named with the nMOS words, and the equations note said
+       the paper had the edges the other way round.
+     - ``turn_on_time`` (22) and ``turn_off_time`` (20). The note says that the fast
+       edge is the turn-on edge in both polarities, and only the words charge and
+       discharge swap.
+     - ``test_edge_functions_named_by_edge`` and the swapped-edge patch of
+       ``tests/test_equation_faults.py``.
+   * - The library had no t_2 of (3).
+     - ``second_switching_instant``.
+     - ``test_second_switching_instant_hand_value`` and its range tests.
+   * - The swgm_core note said that extraction adds 60 % to C_P.
+     - The note gives the measured wiring (93.6 fF on XA, 26 % of the drawn C_P) and the
+       post-layout form that takes 100 fF back (F2).
+     - ``make core-ac`` and ``make wiring-allowance``.
+

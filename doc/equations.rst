@@ -18,14 +18,19 @@ Tail drive in (3)
       t_1 = (\|V_th3\| - V_swing/2) / S,
 
    counted from the LO midpoint. The tail must turn on (V_swing > \|V_th3\|) and the mixer
-   must stay in OFF overlap (V_swing <= 2 \|V_th3\|, so t_1 >= 0). Pair A then conducts
-   from t_1 after one LO midpoint to t_1 before the next, and c = cos(2 pi f_LO t_1).
+   must stay in OFF overlap (V_swing <= 2 \|V_th3\|, so t_1 >= 0). The second instant of
+   (3), t_2 = T_LO/2 - t_1, is where the tail crosses its threshold again as LOA rises.
+   Pair A conducts from t_1 to t_2, which needs t_1 below a quarter period, and
+   c = cos(2 pi f_LO t_1).
 
 Edges of the tail node in (20) and (22)
-   Turn-on is the fast edge. The tail's saturated current I_B moves XA to its on level,
-   t_on = V_OV C_P / I_B, equation (22). Turn-off is the slow edge. Only the pair's own
-   current discharges C_P, equation (20). The paper's nMOS analysis has them the other
-   way round, and its Section IV reports the same swap for its pMOS prototype.
+   In both polarities the fast edge is the turn-on edge (22) and the slow edge is the
+   turn-off edge (20). At turn-on the tail's saturated current I_B moves XA to its on
+   level, t_on = V_OV C_P / I_B. At turn-off only the pair's own current moves C_P. Only
+   the words charge and discharge swap. The paper's nMOS analysis (Section II.D)
+   discharges C_P at turn-on, while the pMOS port charges it, and Section IV observes
+   the fast charging and slow discharging on the pMOS prototype. The library names the
+   functions by edge, ``turn_on_time`` for (22) and ``turn_off_time`` for (20).
 
 Orientation in (23)
    g_m1 is the device that drains to IFP and g_m2 the one that drains to IFN. Pair A is
@@ -102,16 +107,48 @@ unswitched (R15). The thermal output of (18) gains the bleed's channel noise gam
 beside the load's 1/R_L. The flicker corner is the 1/f output of (16) at 1 Hz over
 4 k T times the thermal output. Without the bleed and the switch terms this is (19).
 
+The noise factor and the flicker corner take the temperature in kelvin
+(``temperature_k``). Values outside 200 K to 450 K are refused, so a Celsius value such
+as 27 cannot pass for a very cold kelvin one.
+
 Inputs
 ------
 
 C_P
-   Two pair sources and one tail drain from the tables' totals (intrinsic, overlap and
-   junction, design review R24), plus a wiring allowance. The tables' junction term is
-   that of one 5 um finger, which overstates a device with shared diffusions, so C_P
-   errs high. The allowance is 0.2355 fF per um of device width on the tail node. It is
-   the larger node of the extracted first-cut core (XB, 94.19 fF over 2 x 160 + 80 um,
-   XA 93.58 fF), written to ``design/wiring_allowance.toml`` by ``make wiring-allowance``.
+   Two pair sources and one tail drain (``tail_capacitance``). Each node takes the
+   device's intrinsic and overlap capacitance per um of width from the tables (design
+   review R24) and the junction of the diffusion that the layout draws for that node.
+   ``ilmos/diffusion.py`` gives the diffusion from the finger count and the layout's
+   strip rule (pair sources and tail drains on the shared inner strips), with the kit's
+   strip widths z1 = 0.34 um at a row end and z2 = 0.38 um between two gates. The
+   junction is then area x ``*_junc_area`` + (PS - W) x ``*_junc_sti`` + W x
+   ``*_junc_gate``, each part at the node's own voltage. For the first cut the pair's
+   source junction is 29.1 fF and the tail's drain junction 14.5 fF, against 53.8 and
+   26.9 fF for lone fingers, and C_P at the tt operating point of ``make tran`` is
+   355.6 fF rather than 417.4 fF (``make cg-model``).
+
+   The library has two forms. The schematic form uses the kit's pre-layout model. The
+   extracted form uses its post-layout model (``pre_layout=0``, the ``*_post`` columns),
+   because Magic's netlist sets that on every finger, and adds the wiring allowance. The
+   post-layout devices carry 255.6 fF of the first cut's C_P, 100 fF less, since the kit
+   leaves the gate fringe to the extraction.
+
+   The allowance is the larger tail node's wiring capacitance in the extracted first cut,
+   per um of device width on the node, written to ``design/wiring_allowance.toml`` by
+   ``make wiring-allowance``. XA and XB swing in antiphase, so the 12.15 fF between them
+   counts twice on each. XB then carries 106.34 fF over 2 x 160 + 80 um (XA 105.73 fF), or
+   0.2658 fF/um. The record holds the SHA-256 of the netlist that it was measured on, and
+   ``wiring.load`` refuses it for any other extraction.
+
+   ``make core-ac`` (``benches/core_ac.sp``) checks C_P by a second simulation. It drives
+   XA and XB of the core at its operating point with AC currents at 100 MHz, with the IF
+   nodes held at AC ground, and inverts the impedance matrix. On the schematic XA shows
+   355.5 fF against 355.6 fF from the library. On Magic's netlist XA shows 349.1 fF with
+   XB at AC ground and 361.3 fF with XB in antiphase, 12.15 fF more, which is the XA to XB
+   capacitor once more. The extracted form with the allowance gives 361.9 fF. The
+   schematic form with the allowance would give 461.9 fF, 22 % high, so only the
+   extracted form predicts the extracted core. ``tests/test_core_ac.py`` holds both
+   comparisons within 5 %.
 
 Kf
    Fitted by ``make kf-fit`` (``ilmos/kf.py``) from the kit's own .noise results at tt

@@ -11,20 +11,34 @@ be replaced by its sizing file.
 Circuit
 -------
 
-The schematic is ``xschem/swgm_core.sch``. Every pMOS bulk is tied to VDD.
+The schematic is ``xschem/swgm_core.sch``. Every pMOS bulk is tied to VDD. ``ilmos
+schematic`` (``make schematic``) writes the sizes of ``design/swgm_core.toml`` into its
+instances, and ``tests/test_schematic.py`` checks that the committed schematic is that
+output.
 
-====== ============ ========================================== ==========================
+====== ============ ========================================== ==============================
 device kind         connection                                 size
-====== ============ ========================================== ==========================
-M3     sg13_lv_pmos VDD to XA, gate LOA (on while LOA is low)  W 80 um, L 0.13 um, ng 16
-M6     sg13_lv_pmos VDD to XB, gate LOB                        W 80 um, L 0.13 um, ng 16
-M1     sg13_lv_pmos drain IFP, gate RFP, source XA             W 160 um, L 0.13 um, ng 32
-M2     sg13_lv_pmos drain IFN, gate RFN, source XA             W 160 um, L 0.13 um, ng 32
-M4     sg13_lv_pmos drain IFP, gate RFN, source XB             W 160 um, L 0.13 um, ng 32
-M5     sg13_lv_pmos drain IFN, gate RFP, source XB             W 160 um, L 0.13 um, ng 32
+====== ============ ========================================== ==============================
+M3     sg13_lv_pmos VDD to XA, gate LOA (on while LOA is low)  16 fingers of 5 um, L 0.13 um
+M6     sg13_lv_pmos VDD to XB, gate LOB                        16 fingers of 5 um, L 0.13 um
+M1     sg13_lv_pmos drain IFP, gate RFP, source XA             32 fingers of 5 um, L 0.13 um
+M2     sg13_lv_pmos drain IFN, gate RFN, source XA             32 fingers of 5 um, L 0.13 um
+M4     sg13_lv_pmos drain IFP, gate RFN, source XB             32 fingers of 5 um, L 0.13 um
+M5     sg13_lv_pmos drain IFN, gate RFP, source XB             32 fingers of 5 um, L 0.13 um
 RL1    rppd         IFP to VSS                                 w 2 um, l 3.97 um
 RL2    rppd         IFN to VSS                                 w 2 um, l 3.97 um
-====== ============ ========================================== ==========================
+====== ============ ========================================== ==============================
+
+Each MOS device is written in the layout's finger form: the finger width, ng = 1 and the
+finger count as m on the kit's device. The kit's model gives a device with ng fingers the
+overlaps of one wide finger, while Magic's netlist has a device for every finger, so the
+ng form would leave the schematic with less gate capacitance than the layout. Each
+instance also carries each finger's share of the diffusions that the layout draws (AS,
+AD, PS and PD from ``ilmos/diffusion.py``), so that the schematic has the layout's
+junctions. The kit's symbol passes only w, l, ng and m, so the instances give their own
+``format`` with the four diffusion parameters. For the pair that is AS 0.95 pm2 and PS
+5.38 um on the source (16 shared strips over 32 fingers) and AD 1.1375 pm2 and PD 6.705 um
+on the drain (12 shared strips and 8 row ends).
 
 ======== ========= ===============================================
 port     direction description
@@ -62,7 +76,8 @@ core. We set VLOL so that the on tail carries about 2 mA, and VB so that XA sits
 V. ``make tail-sweep`` (``benches/tail_op_sweep.sp``) sweeps both, and its point at VB =
 0.43 V and VLOL = 0.46 V gives 2.02 mA with XA at 0.999 V. Those two values are fixed in
 ``benches/core_tran.sp``, and the other figures in the table below are printed by the
-``op`` step of ``make tran`` (tt, 27 C, unextracted).
+``op`` step of ``make tran`` (tt, 27 C, unextracted, the schematic in its finger form).
+The finger form moved only the junctions of this table (C_js1 was 30.6 fF in the ng form).
 
 =============== =================== ==================================
 quantity        value               note
@@ -78,8 +93,8 @@ g_m1, g_m/I_D   11.97 mS, 11.87 S/A
 g_ds1           0.822 mS            r_o1 = 1.22 kohm
 V_th1, V_SG1    0.447 V, 0.569 V    V_OV1 = 0.122 V
 V_th3, g_ds3    0.427 V, 4.64 mS
-C_ss1, C_js1    35.1 fF, 30.6 fF
-C_dd3, C_jd3    6.0 fF, 14.5 fF
+C_ss1, C_js1    35.1 fF, 29.1 fF    PSP ``css`` and ``cjs``
+C_dd3, C_jd3    6.0 fF, 14.5 fF     PSP ``cdd`` and ``cjd``
 =============== =================== ==================================
 
 The headroom at tt is 0.20 + 0.45 + 0.55 V.
@@ -105,12 +120,25 @@ Switching instant
    0.01 dB at 1 GHz.
 
 Tail turn-off (design review R1)
-   From the tables' totals, C_P = 2 C_ss1 + C_dd3 = 417 fF on the schematic, of which
-   165 fF are the pair's gate-source overlaps. An operating-point sum without the overlaps
-   gives only 152 fF, the figure of the earlier hand estimate of this note.
-   tau = C_P / g_m0 = 34.9 ps, and the tail costs 1.30 dB at 1 GHz and 0.72 dB at 0.5 GHz.
-   On the extracted core the wiring allowance adds 94 fF, tau becomes 42.7 ps and the tail
-   costs 1.55 and 0.86 dB.
+   C_P = 2 C_ss1 + C_dd3 from the tables, with the overlaps and with the junctions of the
+   drawn diffusions (Equations of the pMOS switched-gm mixer, Inputs), is 355.6 fF on the
+   schematic. Of that, 2 x 117.8 fF are the pair's sources (35.1 fF intrinsic, 82.7 fF
+   overlap) and 2 x 29.1 fF their junctions, and 47.2 fF and 14.5 fF the tail's drain and
+   its junction. tau = C_P / g_m0 = 29.7 ps, and the tail costs 1.14 dB at 1 GHz and
+   0.62 dB at 0.5 GHz.
+
+   The earlier figure of 417 fF took the junctions of 32 lone fingers (53.8 fF a pair
+   device and 26.9 fF for the tail), 59 fF more than the drawn ones. The operating-point
+   sum of this note's first version, 152 fF, left out the 207 fF of overlaps
+   (2 x 82.7 + 41.3 fF) and held the ng form's junctions, so the step from 152 to 417 fF
+   was 207 fF of overlaps and 59 fF of lone-finger junctions.
+
+   Magic's netlist puts every finger in the kit's post-layout form, which carries 255.6 fF
+   of C_P, and adds its wiring. The wiring allowance (``make wiring-allowance``) is
+   106.3 fF on the larger tail node with the XA to XB capacitor counted twice, since the
+   two swing in antiphase, so the extracted C_P is 361.9 fF and tau 30.2 ps. The wiring
+   alone is 26 % of the drawn C_P, and the post-layout form takes back nearly all of it
+   (design review F2).
 
 Transient bench
 ---------------
@@ -194,38 +222,45 @@ Results
 -------
 
 All figures in the table come from one run of ``make tran`` on the netlist of
-``make netlist`` (tt, unextracted schematic, ideal LO and bias). The 0.5 GHz column is
-printed as cg_low_db, core_current_low_ma, xa_turn_off_low_ps and xa_turn_on_low_ps. The
-model column is printed by ``make cg-model`` from the same run.
+``make netlist`` (tt, unextracted schematic in its finger form, ideal LO and bias). The
+0.5 GHz column is printed as cg_low_db, core_current_low_ma, xa_turn_off_low_ps and
+xa_turn_on_low_ps. The model column is printed by ``make cg-model`` from the same run. The
+last column is the same run on the earlier schematic, whose devices had ng fingers.
 
-===================== ============ ======= ==============================================
-figure                1 GHz        0.5 GHz model
-===================== ============ ======= ==============================================
-cg_db                 8.97         9.10    7.95 at 1 GHz, 8.50 at 0.5 GHz
-cg_drop_db            0.13                 0.54
-core_current_ma       1.790        1.906   2.017 from the operating point
-lo_if_feedthrough_dbc below -194.2         no differential LO term in a symmetric netlist
-xa_turn_off_ps        50.3         50.0
-xa_turn_on_ps         54.5         56.6
-===================== ============ ======= ==============================================
+===================== ============ ======= ============================== ================
+figure                1 GHz        0.5 GHz model                          ng form, 1 GHz
+===================== ============ ======= ============================== ================
+cg_db                 8.89         9.06    8.11 at 1 GHz, 8.59 at 0.5 GHz 8.97
+cg_drop_db            0.17                 0.48                           0.13
+core_current_ma       1.794        1.908   2.017 from the operating point 1.790
+lo_if_feedthrough_dbc below -194.1                                        below -194.2
+xa_turn_off_ps        56.3         56.0                                   50.3
+xa_turn_on_ps         57.7         60.1                                   54.5
+===================== ============ ======= ============================== ================
 
-In the run quoted here ngspice took 10.7 s of wall time at 1 GHz and 9.4 s at 0.5 GHz on
-one core, and the whole of ``make tran`` took 21 s.
+In the run quoted here ngspice took 11.8 s of wall time at 1 GHz and 9.8 s at 0.5 GHz on
+one core. The finger form gives each pair device 31 fF more gate and source capacitance
+than the ng form (the overlaps of 32 fingers against one wide one), which costs 0.08 dB
+and slows the turn-off edge of XA by 6 ps.
 
 ``make tran-step`` (``benches/tran_step.py``) checks the maximum step. It runs the 1 GHz
 case at 2 ps and at 1 ps (``tran 1p 210n 9.9n 1p``, resampled on a 1 ps grid) and fails
 when cg_db moves by more than 0.01 dB, core_current_ma by more than 0.001 mA or an edge by
-more than 0.1 ps. In its run the 1 ps case gave the same cg_db (8.97 dB) and
-core_current_ma (1.790 mA), and both edges moved by less than 0.02 ps. The 1 ps case took
-19.6 s of wall time against 10.5 s at 2 ps.
+more than 0.1 ps. In its run on the finger form the 1 ps case moved cg_db by 0.0002 dB,
+core_current_ma by 0.0005 mA and the edges by 0.03 ps at most. The 1 ps case took 21.2 s of
+wall time against 11.4 s at 2 ps.
 
-The model sits 1.02 dB below the transient at 1 GHz and predicts a drop of 0.54 dB
-against 0.13 dB, so it errs on the safe side. With the wiring allowance it gives 7.72 and
-8.36 dB against the 8.80 and 9.01 dB of ``make tran-extracted`` run beside it, a gap of
-1.08 dB, with a drop of 0.64 dB against 0.20 dB. Both gaps lie inside the 1.5 dB that the proof allows, but the drop is
-overstated about three times. Two effects in the 1 GHz samples of ``make tran``
+The model sits 0.78 dB below the transient at 1 GHz and predicts a drop of 0.48 dB
+against 0.17 dB, so it errs on the safe side. ``tests/test_gain_proof.py`` runs the same
+transient and the model, fails when the gap passes the 1.5 dB of the proof, and pins
+C_P, tau, the model gain and the model drop, so that a change of the tables or of a
+formula shows. On the extracted core the model takes the post-layout form with the wiring
+allowance and gives 8.09 and 8.58 dB against the 8.80 and 9.01 dB of
+``make tran-extracted``, a gap of 0.71 dB, with a drop of 0.49 dB against 0.20 dB. The
+drop is overstated about 2.5 times. Two effects in the 1 GHz samples of ``make tran``
 (``build/tran/lo_1g/core_tran.txt``) account for it, read from XA around one turn-off
-edge:
+edge. The figures of the two items below were read on the ng-form schematic and have not
+been read again on the finger form.
 
 - The tail current ramps down over the first half of the 100 ps LO edge, so XA has
   already fallen from 0.997 V to 0.931 V when LOA crosses its midpoint. The pair starts
@@ -295,13 +330,47 @@ those of M4 and M5 by the same in the other sense. The test of the built GDS fai
 that layout, and ``test_first_cut_row_order_leaves_a_second_moment`` rebuilds it and
 checks the figure.
 
+The pair differences show only that M1 matches M2 and M4 matches M5, and a pair shifted
+as a whole would keep them. The report therefore also lists each quad device's own first
+moment about the centre of all 128 pair fingers, which is zero in x and y for M1, M2, M4
+and M5 on the built core, so the four share one centroid
+(``test_built_quad_devices_share_one_centroid``).
+``test_a_pair_shifted_as_a_whole_passes_the_differences_but_not_the_centroid`` shows that
+a shifted pair keeps every pair difference at zero and is caught by the first moments.
+
 ``make`` (``signoff run signoff/swgm_mixer.toml``) passes DRC, LVS and extraction of the
-core. In that run the bounding box is 76.6 um by 22.5 um (1724 um2, against the
-20000 um2 row). ``signoff extract`` gives 286 fF of wiring capacitance. XA carries 94 fF
-of it (28.5 fF to each IF net, 14 fF to VDD, 12 fF to XB and 8 fF to the RF gates).
-That is 60 % on top of the 152 fF of device capacitance above, so tau and the drop will
-grow after extraction. Most of it is the lateral coupling of the Metal1 source and drain
-strips inside the units.
+core, with the schematic in its finger form. In that run the bounding box is 76.6 um by
+22.5 um (1724 um2, against the 20000 um2 row). ``signoff extract`` gives 286 fF of wiring
+capacitance. XA carries 93.6 fF of it (28.5 fF to each IF net, 14.0 fF to VDD, 12.2 fF to
+XB, 8.2 fF to the RF gates and 2.2 fF to the LO and VSS), and with the XA to XB capacitor
+counted twice for the antiphase swing that is 105.7 fF, 30 % of the drawn C_P of the
+schematic (355.6 fF). Most of it is the lateral coupling of the Metal1 source and drain
+strips inside the units. The extracted devices themselves carry 100 fF less than the
+schematic's, because Magic writes them in the kit's post-layout form (design review F2).
+
+Tail-node capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+``make core-ac`` (``benches/core_ac.sp`` and ``benches/core_ac.py``) measures the
+capacitance of XA at the operating point of the transient, as a second simulation of the
+library's C_P. The runner adds XA and XB to the ports of a copy of the netlist. The deck
+holds the IF nodes at AC ground through 1 F capacitors (open at DC), drives XA and then XB
+with a 1 A AC current at 100 MHz, and the post script inverts the 2 x 2 impedance matrix.
+A voltage drive through a large capacitor was tried first and left the small imaginary
+part of the admittance to rounding, about 1 fF of scatter from run to run.
+
+=============================== ============ ============ ===============================
+netlist                         XB at ground XB antiphase library
+=============================== ============ ============ ===============================
+schematic                       355.5 fF     355.5 fF     355.6 fF (schematic form)
+schematic in post-layout form   255.5 fF     255.5 fF     255.6 fF (post-layout devices)
+Magic's netlist                 349.1 fF     361.3 fF     361.9 fF (extracted form)
+=============================== ============ ============ ===============================
+
+The antiphase drive adds 12.15 fF on Magic's netlist, the XA to XB capacitor once more.
+``tests/test_core_ac.py`` holds the antiphase figure within 5 % of the library on both
+netlists. The second row is a one-off run of the same deck on the netlist that
+``make tran-post-layout`` writes (``build/xschem/swgm_core_post_layout.spice``).
 
 Guard ring
 ~~~~~~~~~~
@@ -373,51 +442,70 @@ Extracted transient
 
 ``make tran-extracted`` runs the same two transients on the netlist that ``signoff
 extract`` writes from this layout (``build/extracted/swgm_core.spice``, with capacitance
-only). The first column is the schematic run quoted above. The second is the layout of
-commit c501139, whose IF straps lay in the same order in both rows and whose tail straps
-did not swap. The third is the first cut with the IF straps swapped (commit 41128c3), and
-the fourth the layout described here.
+only). The first three columns are schematic runs: the ng form of the first version of
+this note, the finger form of ``make tran``, and the finger form with every device in
+the kit's post-layout form (``make tran-post-layout``, ``pre_layout=0`` as Magic writes
+it, without wiring). The last three are extracted runs: the layout of commit c501139,
+whose IF straps lay in the same order in both rows and whose tail straps did not swap,
+the first cut with the IF straps swapped (commit 41128c3), and the layout described here,
+run again with the finger-form schematic beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - schematic
+     - schematic, ng form
+     - schematic, finger form
+     - finger form, post-layout
      - straps aligned
      - IF straps swapped
      - tail straps swapped
    * - cg_db
      - 8.97
+     - 8.89
+     - 9.03
      - 8.81
      - 8.80
      - 8.80
    * - cg_low_db
      - 9.10
+     - 9.06
+     - 9.13
      - 9.01
      - 9.01
      - 9.01
    * - cg_drop_db
      - 0.13
+     - 0.17
+     - 0.10
      - 0.20
      - 0.20
      - 0.20
    * - core_current_ma
      - 1.790
+     - 1.794
+     - 1.786
      - 1.791
      - 1.791
      - 1.791
    * - lo_if_feedthrough_dbc
      - below -194.2
+     - below -194.1
+     - below -194.3
      - -25.9
      - -69.5
      - -106.1
    * - xa_turn_off_ps
      - 50.3
+     - 56.3
+     - 40.5
      - 52.2
      - 52.2
      - 52.3
    * - xa_turn_on_ps
      - 54.5
+     - 57.7
+     - 51.5
      - 56.1
      - 56.1
      - 56.1
@@ -428,12 +516,21 @@ at -25.9 dBc. Either swap balances that coupling. With the IF straps swapped it 
 balanced within 0.1 fF and the matched feedthrough fell to -69.5 dBc. With the tail
 straps swapped it is balanced within 0.003 fF and the feedthrough reads -106.1 dBc.
 Mismatch still dominates (R22 of the design review gives -28.8 dBc for 1 mV between the
-pairs). Extraction costs 0.17 dB of gain and 0.07 dB of drop at tt.
+pairs).
 
-In this run each extracted transient of 210 ns took 223 s (1 GHz) and 187 s (0.5 GHz) of
-wall time on one core at the 2 ps maximum step, 0.9 to 1.1 s per simulated nanosecond,
+Of the 0.17 dB between the ng-form schematic and the extracted core, the finger form
+takes 0.08 dB, so 0.09 dB of gain and 0.03 dB of drop are left between the finger-form
+schematic and the extracted core. That remainder is two larger effects of opposite sign.
+The post-layout form alone raises the gain by 0.14 dB and cuts the drop to 0.10 dB,
+because it takes 100 fF off C_P, and the wiring (106 fF with the antiphase XA to XB
+capacitor) takes 0.23 dB back. Whether the extraction should carry more of the gate
+fringe that the post-layout form leaves out is open (design review F2).
+
+In this run each extracted transient of 210 ns took 246 s (1 GHz) and 228 s (0.5 GHz) of
+wall time on one core at the 2 ps maximum step, 1.1 to 1.2 s per simulated nanosecond,
 against about 0.05 s for the schematic. The extracted netlist carries every finger as its
-own device (168 sg13_lv_pmos against 6), which accounts for most of the difference.
+own device (168 sg13_lv_pmos against 6 instances with m), which accounts for most of the
+difference.
 
 Findings
 --------

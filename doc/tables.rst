@@ -13,12 +13,30 @@ Bench
 
 Each table is one ngspice run of ``ilmos/templates/mos_sweep.sp.j2``. The deck holds one
 finger for each L and V_SB on the grid, 50 devices, each W = 5 um with ng = 1, which is
-the form that Magic's extracted netlist simulates. The sources sit at ground, the gates
-share one swept source and the drains another, and each bulk has its own fixed source. A
-.dc sweep of V_GS inside V_DS solves all 50 devices at once. The drain current is read
-through a 0 V source in series with each drain, so it is the terminal current that the
-circuit sees. Every other quantity is an operating-point vector of the kit's PSP instance
-(for example ``@n.x0.nsg13_lv_pmos[cgsol]``).
+the form that Magic's extracted netlist simulates. Each finger carries the kit's own
+diffusions for ng = 1, written out on the instance (AS = W z1 = 1.7 pm2 and PS =
+2 (W + z1) = 10.68 um on each side, with z1 read from the kit's ``.subckt`` line). The
+sources sit at ground, the gates share one swept source and the drains another, and each
+bulk has its own fixed source. A .dc sweep of V_GS inside V_DS solves every device at
+once. The drain current is read through a 0 V source in series with each drain, so it is
+the terminal current that the circuit sees. Every other quantity is an operating-point
+vector of the kit's PSP instance (for example ``@n.x0.nsg13_lv_pmos[cgsol]``).
+
+Two more sets of fingers share the sweep:
+
+- A twin of each finger with ``pre_layout=0``, the form in which Magic's netlist writes
+  every device. The kit then shortens its overlap length and its charge length, because
+  it expects the extraction to carry the gate fringe. Its DC is unchanged, and only its
+  capacitances are kept (the ``*_post`` columns). At L = 0.13 um the post-layout pMOS
+  finger has less than half of the intrinsic ``cgg`` and about 28 % less overlap.
+- Three junction fingers at each V_SB (at the shortest L): one with the diffusions above,
+  one with their area doubled and one with their isolation edge doubled. The PSP junction
+  has a bottom-area part, an isolation-edge part on PS - W and a gate-edge part on W, and
+  the three differences give each of them per um2 or per um. The junction depends neither
+  on L nor on V_GS, so the build refuses a table where any swept finger's ``cjs`` or
+  ``cjd`` differs from the junction fingers' by more than 1e-6.
+
+A run therefore holds 115 devices.
 
 The run uses ``reltol=1e-6``. The figures of this paragraph come from one-off runs of the
 generated ``sg13_lv_pmos_sf_125C.sp`` deck at three tolerance settings, compared vector by
@@ -44,28 +62,35 @@ I_D is the current out of the drain.
 Columns
 -------
 
-Quantities that scale with width are given per um of drawn width. Junction capacitances
-use the kit's pre-layout default diffusion areas for ng = 1 (0.34 um by W on each side).
+Quantities that scale with width are given per um of drawn width. ``csb_junc``,
+``cdb_junc`` and the totals that hold them use the lone finger's diffusions above. A
+device with shared diffusions has much less (the first-cut pair's source junction is
+29.1 fF drawn against 53.8 fF for 32 lone fingers), so C_P and every other node
+capacitance is built from the parts (Equations of the pMOS switched-gm mixer, Inputs).
 
-================================== ===== ===============================================================
-column                             unit  meaning
-================================== ===== ===============================================================
-``id``, ``gm``, ``gds``, ``gmb``   A/um, drain current and small-signal conductances
-                                   S/um
-``vth``, ``vdsat``                 V     PSP ``vth`` (with body effect and DIBL) and ``vdss``
-``cgg_intr`` ... ``css_intr``      F/um  PSP intrinsic capacitances ``cgg``, ``cgs``, ``cgd``, ``cgb``, ``cdb``, ``csb``, ``cdd``, ``css``
-``cgs_ovl``, ``cgd_ovl``           F/um  overlaps as the model reports them (``cgsol``, ``cgdol``)
-``cgb_ovl``                        F/um  gate-bulk overlap, the instance parameter ``lp_cgbov`` (no bias dependence)
-``cdb_junc``, ``csb_junc``         F/um  junctions (``cjd``, ``cjs``)
-``cgg_total``                      F/um  cgg + cgsol + cgdol + cgbov, the gate capacitance the circuit sees
-``cgs_total``, ``cgd_total``       F/um  cgs + cgsol, cgd + cgdol
-``cgb_total``                      F/um  cgb + cgbov
-``cdb_total``, ``csb_total``       F/um  cdb + cjd, csb + cjs
-``cdd_total``, ``css_total``       F/um  cdd + cgdol + cjd, css + cgsol + cjs (drain and source node to AC ground)
-``gm_id``, ``gm_gds``              1/V,  g_m/I_D and intrinsic gain
-                                   1
-``ft``                             Hz    g_m/(2 pi C_gg,total)
-================================== ===== ===============================================================
+==================================== ===== =================================================================================================
+column                               unit  meaning
+==================================== ===== =================================================================================================
+``id``, ``gm``, ``gds``, ``gmb``     A/um, drain current and small-signal conductances
+                                     S/um
+``vth``, ``vdsat``                   V     PSP ``vth`` (with body effect and DIBL) and ``vdss``
+``cgg_intr`` ... ``css_intr``        F/um  PSP intrinsic capacitances ``cgg``, ``cgs``, ``cgd``, ``cgb``, ``cdb``, ``csb``, ``cdd``, ``css``
+``cgs_ovl``, ``cgd_ovl``             F/um  overlaps as the model reports them (``cgsol``, ``cgdol``)
+``cgb_ovl``                          F/um  gate-bulk overlap, the instance parameter ``lp_cgbov`` (no bias dependence)
+``cdb_junc``, ``csb_junc``           F/um  junctions of the lone finger (``cjd``, ``cjs``)
+``cgg_total``                        F/um  cgg + cgsol + cgdol + cgbov, the gate capacitance the circuit sees
+``cgs_total``, ``cgd_total``         F/um  cgs + cgsol, cgd + cgdol
+``cgb_total``                        F/um  cgb + cgbov
+``cdb_total``, ``csb_total``         F/um  cdb + cjd, csb + cjs
+``cdd_total``, ``css_total``         F/um  cdd + cgdol + cjd, css + cgsol + cjs (drain and source node to AC ground)
+``csb_junc_area``, ``cdb_junc_area`` F/um2 junction per um2 of diffusion, at V_SB and at V_SB + V_DS
+``csb_junc_sti``, ``cdb_junc_sti``   F/um  junction per um of diffusion edge against the isolation (PS - W)
+``csb_junc_gate``, ``cdb_junc_gate`` F/um  junction per um of diffusion edge under the gate (W)
+``*_intr_post``, ``*_ovl_post``      F/um  the intrinsic and overlap columns of the post-layout twin
+``gm_id``, ``gm_gds``                1/V,  g_m/I_D and intrinsic gain
+                                     1
+``ft``                               Hz    g_m/(2 pi C_gg,total)
+==================================== ===== =================================================================================================
 
 The PSP value ``cgg`` leaves out the overlaps, which are more than half of the gate
 capacitance at L = 0.13 um (design review R24). Everything that sizes a driver, a coupling
@@ -117,28 +142,43 @@ Checks
 ------
 
 The figures below come from
-``pytest -s tests/test_tables.py tests/test_tables_second_simulation.py`` and
-``make tables-check`` on tables built by ``make tables`` at the commit that added them.
-The tables were rebuilt after a later clean-up and came out with the same SHA-256 for all
-30 files.
+``pytest -s tests/test_tables.py tests/test_tables_second_simulation.py
+tests/test_tables_interpolation.py`` and ``make tables-check`` on the tables that
+``make tables`` built with the junction parts and the post-layout columns.
 
-The gate capacitances are checked by an .ac run of a plain deck, with the AC drive on the
-gate for C_gg (Im Y_gg / omega at 10 MHz) and on the drain for C_gd. f_T is taken from the
-same run as f \|h21\| at 100 MHz.
+Every capacitance that C_P and the gate drive read is checked by an .ac run of a plain
+deck at 10 MHz, each from its own drive: C_gg on the gate, C_gd and C_dd on the drain,
+C_ss on the source (Im Y / omega). Three more fingers carry an inner finger's shared
+diffusion (AS 0.95 pm2 and PS 5.38 um, as Magic writes one) with the drive on the
+source and on the drain, and in the post-layout form with the drive on the source and on
+the gate. Each is compared with the columns or with the library's ``node_capacitance``
+(Equations of the pMOS switched-gm mixer, Inputs). f_T is taken from the same run as
+f \|h21\| at 100 MHz.
 
-================================================== ============== ============== =============== ===========
-bias (grid point)                                  C_gg,total     C_gd,total     f_T             \|h21\| = 1
-================================================== ============== ============== =============== ===========
-pMOS 5 um x 0.13 um, V_SG 0.6, V_SD 0.5, tt, 27 C   7.031 fF       2.413 fF       12.84 GHz       14.38 GHz
-nMOS 5 um x 0.5 um, V_GS 0.7, V_DS 0.6, V_SB 0.3,  22.773 fF      3.197 fF       5.21 GHz        5.73 GHz
+================================================== ========= ========= ========= ========= =========== =========== ========= ===========
+bias (grid point)                                  C_gg      C_gd      C_dd      C_ss      C_ss shared C_dd shared C_gg post C_ss shared
+                                                                                                                             post
+================================================== ========= ========= ========= ========= =========== =========== ========= ===========
+pMOS 5 um x 0.13 um, V_SG 0.6, V_SD 0.5, tt, 27 C   7.031 fF  2.413 fF  3.981 fF  5.638 fF  4.800 fF    3.274 fF    4.530 fF  3.404 fF
+nMOS 5 um x 0.5 um, V_GS 0.7, V_DS 0.6, V_SB 0.3,  22.773 fF 3.197 fF  4.871 fF  15.159 fF 14.253 fF   4.109 fF    20.762 fF 13.153 fF
 ss, 125 C
-================================================== ============== ============== =============== ===========
+================================================== ========= ========= ========= ========= =========== =========== ========= ===========
 
-The .ac figures and the table's totals agree to better than 1e-5 (the test's bound is 2 %
-for the capacitances and 10 % for f_T). The pMOS intrinsic ``cgg`` is 1.98 fF of the 7.03
-fF, so a table without the overlaps fails. The unity crossing of \|h21\| lies about 10 %
-above g_m/(2 pi C_gg), because C_gd feeds the gate drive forward to the drain. The tables
-define f_T by g_m/(2 pi C_gg,total).
+The gate-driven figures agree with the tables to better than 1e-8, and the source- and
+drain-driven ones to 5e-4 (pMOS) and 5e-3 (nMOS). The test's bound is 2 % for each
+capacitance and 10 % for f_T (12.84 GHz for the pMOS, 5.21 GHz for the nMOS). At these
+biases the source junction (at V_SB) and the drain junction (at V_SB + V_DS) differ by
+more than 10 %, and ``test_swapped_junctions_are_caught`` builds a pMOS table with the two
+swapped (``tests/faults/tables/junctions_swapped.patch`` on a copy of the package) and
+sees the check fail on it. The pMOS intrinsic ``cgg`` is 1.98 fF of the 7.03 fF, so a
+table without the overlaps fails. The unity crossing of \|h21\| lies about 10 % above
+g_m/(2 pi C_gg) (14.38 and 5.73 GHz), because C_gd feeds the gate drive forward to the
+drain. The tables define f_T by g_m/(2 pi C_gg,total).
+
+Until this check was extended, every capacitance comparison of the tests ran under
+pytest's default absolute tolerance of 1e-12, which passes any two figures in farads.
+The printed figures had agreed, but the assertions could not fail. The tests now drop the
+absolute default (``tests/conftest.py``), and each comparison is relative.
 
 A direct operating point at one grid point of each device gives I_D through a series
 source and g_m by a central difference over +-1 mV.
@@ -156,7 +196,12 @@ Interpolation is checked at the 20 points of
 ``tests/cases/table_interpolation_points.csv`` (hand-written, each off every grid line,
 both devices, all five corners and three temperatures, four of them in weak inversion)
 against direct operating points (``make tables-check``, report in
-``build/tables/interpolation.txt``). No pass mark is set on this figure.
+``build/tables/interpolation.txt``). The bounds on \|table / direct - 1\| are 1.5 % for
+I_D, 1.7 % for g_m and 0.7 % for C_gg,total, each 1.5 times the worst error at these
+points rounded up to the next 0.1 %, which leaves room for small changes of the
+simulator, the models or scipy. ``ilmos tables-check`` exits 1 when an error passes its
+bound or is not finite, and ``tests/test_tables_interpolation.py`` runs the check on the
+committed points and on cases just past and just inside each bound.
 
 =========== ============ =================================================================
 quantity    worst error  point
@@ -177,6 +222,13 @@ plain values instead of the logarithms and ratios gave a worst error of 1.78 % i
 exponential dependence on V_SB), but within 0.52 % in moderate and strong inversion
 (``make tables-check`` before the transform was added).
 
+The same test builds one table (nMOS ff 125 C, the group of the worst point) on a
+coarsened grid and runs the check at its point. With 0.2 V steps in V_DS the errors are
+-2.10 % in I_D, -2.36 % in g_m and +0.92 % in C_gg, so every bound fails. With 50 mV steps
+in V_GS they are -1.01 %, -1.21 % and +0.72 %, so only the C_gg bound fails, and only just.
+The I_D and g_m cases of that grid stay in the test as listed misses (strict xfail): the
+committed points do not catch a coarse V_GS grid through I_D or g_m.
+
 In weak inversion (V_GS at least 100 mV below V_th and I_D above 1 pA/um) g_m/I_D stays
 below 1/U_T in every table. Its largest value is 0.894 of 1/U_T at -40 C, 0.861 at 27 C
 and 0.861 at 125 C. Every row has f_T equal to g_m/(2 pi C_gg,total) of the same row.
@@ -190,7 +242,8 @@ Build time
 The full build is 30 ngspice runs, one per device, corner and temperature, each on one
 thread in its own folder, started from a pool of as many workers as the process has cores.
 Timed as a whole process, ``ilmos tables --out <folder>`` over three runs after one
-warm-up, pinned to two cores of an 8-core AMD EPYC host, it took a median of 41.2 s of
-wall time (40.1 to 43.1 s) and 78.8 s of CPU time, with a peak of 294 MiB. The CI budget
-line for the tables is 5 minutes on 2 cores, so it holds. The tables take about 620 MB of
-``build/`` (``du`` of ``build/tables``).
+warm-up, pinned to two cores of an 8-core AMD EPYC host, it took a median of 78.3 s of
+wall time (74.3 to 80.0 s) and 148.8 s of CPU time, with a peak of 375 MiB. Before the
+post-layout twins and the junction fingers were added (50 devices a run instead of 115)
+the same timing gave 41.2 s. The CI budget line for the tables is 5 minutes on 2 cores,
+so it holds. The tables take about 930 MB of ``build/`` (``du`` of ``build/tables``).

@@ -1,6 +1,6 @@
 import sys
 
-from ilmos import kf
+from ilmos import kf, schematic
 from ilmos.layout import devices, swgm_core
 from ilmos.rules import guard_ring
 from ilmos.tables import check, plot, sweep
@@ -8,6 +8,7 @@ from ilmos.tables import check, plot, sweep
 COMMANDS = {
     "devices": devices.main,
     "layout": swgm_core.main,
+    "schematic": schematic.main,
     "guard-ring": guard_ring.main,
     "tables": sweep.main,
     "tables-plot": plot.main,

@@ -8,6 +8,7 @@ from scipy.special import sici
 BOLTZMANN = 1.380649e-23    # J/K
 ALPHA = 0.9                 # the paper's approach fraction in (20) and (21)
 QUAD_LIMIT = 200            # subintervals of the reset tail integral
+KELVIN_RANGE = (200.0, 450.0)   # K, -73 C to 177 C
 
 
 class EquationError(ValueError):
@@ -57,6 +58,13 @@ def check_instant(t_1, f_lo):
     return t_1, f_lo
 
 
+def second_switching_instant(t_1, f_lo):
+    """t_2 of (3), T_LO/2 - t_1: the tail crossing its threshold again as LOA rises,
+    counted from the same LO midpoint as t_1."""
+    t_1, f_lo = check_instant(t_1, f_lo)
+    return 1 / (2 * f_lo) - t_1
+
+
 def conversion_coefficient(t_1, f_lo):
     """c of (1)."""
     t_1, f_lo = check_instant(t_1, f_lo)
@@ -86,13 +94,13 @@ def check_alpha(alpha):
     return alpha
 
 
-def discharging_time(v_ov, c_p, i_b):
-    """(22)."""
+def turn_on_time(v_ov, c_p, i_b):
+    """(22), the fast edge."""
     return positive("V_OV", v_ov) * positive("C_P", c_p) / positive("I_B", i_b)
 
 
-def charging_time(v_ov, c_p, k, alpha=ALPHA):
-    """(20)."""
+def turn_off_time(v_ov, c_p, k, alpha=ALPHA):
+    """(20), the slow edge."""
     alpha = check_alpha(alpha)
     return alpha / (1 - alpha) / positive("V_OV", v_ov) * positive("C_P", c_p) / (2 * positive("K", k))
 
@@ -100,7 +108,7 @@ def charging_time(v_ov, c_p, k, alpha=ALPHA):
 def tail_edges(v_ov, c_p, i_b, alpha=ALPHA):
     """Both edges of the pMOS tail node without a reset."""
     k = square_law_k(positive("I_B", i_b) / 2, v_ov)
-    return Edges(turn_on=discharging_time(v_ov, c_p, i_b), turn_off=charging_time(v_ov, c_p, k, alpha))
+    return Edges(turn_on=turn_on_time(v_ov, c_p, i_b), turn_off=turn_off_time(v_ov, c_p, k, alpha))
 
 
 def tail_time_constant(c_p, g_m0):
@@ -179,9 +187,9 @@ def commutation_factor(f_lo, t_1=0.0, tau=0.0, t_dead=0.0, reset_ratio=0.0):
     reset_ratio = not_negative("I_RST/I_B", reset_ratio)
     period = 1 / f_lo
     omega = 2 * math.pi * f_lo
-    on, off = t_1 + t_dead, period / 2 - t_1
+    on, off = t_1 + t_dead, second_switching_instant(t_1, f_lo)
     if on >= off:
-        raise EquationError(f"the pair never conducts: t_1 + t_d = {on:g} s reaches T/2 - t_1 = {off:g} s")
+        raise EquationError(f"the pair never conducts: t_1 + t_d = {on:g} s reaches t_2 = {off:g} s")
     if reset_ratio > 0 and tau == 0:
         raise EquationError("a reset tail needs the pair's tau")
 
@@ -215,9 +223,16 @@ def conversion_gain(g_m0, r_l, f_lo, g_ds=0.0, g_if=0.0, t_1=0.0, tau=0.0, t_dea
 
 
 # TAIL CAPACITANCE
-# C_P = 2 C_ss1 + C_dd3 + wiring, from the tables' totals (intrinsic, overlap
-# and junction). The tables' junction term is that of one 5 um finger, which
-# overstates a multi-finger device with shared diffusions, so C_P errs high.
+# C_P = 2 C_ss1 + C_dd3 + wiring. Each node takes the device's own capacitance per um of
+# width (intrinsic and overlap) and the junction of the diffusion that the layout draws
+# for that node (ilmos.diffusion), in its bottom-area, isolation-edge and gate-edge parts.
+# The schematic form is the kit's pre-layout model. The extracted form is its post-layout
+# model (pre_layout=0, as Magic writes every finger), whose gate fringe the wiring
+# allowance must then carry.
+
+FORMS = ("schematic", "extracted")
+SIDES = {"source": ("css_intr", "cgs_ovl", "csb"), "drain": ("cdd_intr", "cgd_ovl", "cdb")}
+
 
 @dataclass(frozen=True)
 class Device:
@@ -236,11 +251,45 @@ def device_at(tables, corner, temperature, device):
                      v_sb=device.v_sb, v_gs=device.v_gs)
 
 
-def tail_capacitance(source, drain, pair_w_um, tail_w_um, wiring=0.0):
-    """C_P in F: two pair sources and one tail drain, each from device_at, plus wiring."""
+def check_side(side):
+    if side not in SIDES:
+        raise EquationError(f"side must be one of {', '.join(SIDES)}, got {side!r}")
+    return SIDES[side]
+
+
+def junction_capacitance(values, side, junction):
+    """Junction of one node in F, from the tables' parts at the node's own voltage."""
+    prefix = check_side(side)[2]
+    area = not_negative("junction area", junction.area_um2)
+    sti = not_negative("junction isolation edge", junction.sti_um)
+    gate = not_negative("junction gate edge", junction.gate_um)
+    return (area * values[f"{prefix}_junc_area"] + sti * values[f"{prefix}_junc_sti"]
+            + gate * values[f"{prefix}_junc_gate"])
+
+
+def node_capacitance(values, side, w_um, junction, form="schematic"):
+    """Source or drain node of one device to AC ground, in F."""
+    intrinsic, overlap, _ = check_side(side)
+    if form not in FORMS:
+        raise EquationError(f"form must be one of {', '.join(FORMS)}, got {form!r}")
+    w_um = positive("W", w_um)
+    # every finger has one gate edge on each of its nodes
+    if abs(junction.gate_um - w_um) > 1e-9 * w_um:
+        raise EquationError(f"the {side} diffusion has {junction.gate_um:g} um of gate edge "
+                            f"where the device is {w_um:g} um wide")
+    suffix = "" if form == "schematic" else "_post"
+    return (w_um * (values[intrinsic + suffix] + values[overlap + suffix])
+            + junction_capacitance(values, side, junction))
+
+
+def tail_capacitance(source, drain, pair_w_um, tail_w_um, pair_source, tail_drain, wiring=0.0,
+                     form="schematic"):
+    """C_P in F: two pair sources and one tail drain, each from device_at and its drawn
+    diffusion, plus wiring."""
     wiring = not_negative("wiring capacitance", wiring)
-    return (2 * source["css_total"] * positive("pair W", pair_w_um)
-            + drain["cdd_total"] * positive("tail W", tail_w_um) + wiring)
+    return (2 * node_capacitance(source, "source", positive("pair W", pair_w_um), pair_source, form)
+            + node_capacitance(drain, "drain", positive("tail W", tail_w_um), tail_drain, form)
+            + wiring)
 
 
 # MCMRR (23)
@@ -362,17 +411,27 @@ def thermal_output(g_m0, r_s, r_l, folding, gamma, r_g=0.0, bleed_g_m=0.0, bleed
             + 1 / r_l + not_negative("bleed gamma", bleed_gamma) * not_negative("bleed g_m", bleed_g_m))
 
 
-def noise_factor(c, g_m0, r_s, thermal, temperature, flicker=0.0):
+def four_kt(temperature_k):
+    """4kT in J. The range refuses a temperature given in Celsius, because 27 C
+    would otherwise pass as 27 K and make 4kT eleven times too small."""
+    temperature_k = finite("temperature_k", temperature_k)
+    low, high = KELVIN_RANGE
+    if not low <= temperature_k <= high:
+        raise EquationError(f"temperature_k {temperature_k:g} lies outside {low:g} K to {high:g} K. "
+                            f"Give it in kelvin (27 C is 300.15 K)")
+    return 4 * BOLTZMANN * temperature_k
+
+
+def noise_factor(c, g_m0, r_s, thermal, temperature_k, flicker=0.0):
     """(17), single sideband. thermal comes from thermal_output and flicker is (16) at
     the frequency of interest; without flicker it is (18)."""
     c, g_m0, r_s = positive("c", c), positive("g_m0", g_m0), positive("R_s", r_s)
-    four_kt = 4 * BOLTZMANN * positive("temperature", temperature)
-    return (positive("thermal output", thermal) + not_negative("flicker output", flicker) / four_kt) / (
-        c ** 2 * g_m0 ** 2 * r_s)
+    flicker = not_negative("flicker output", flicker) / four_kt(temperature_k)
+    return (positive("thermal output", thermal) + flicker) / (c ** 2 * g_m0 ** 2 * r_s)
 
 
-def flicker_corner(flicker_at_1hz, thermal, temperature):
+def flicker_corner(flicker_at_1hz, thermal, temperature_k):
     """(19), generalised to every 1/f term of (16): where the 1/f output meets the
     thermal output."""
-    four_kt = 4 * BOLTZMANN * positive("temperature", temperature)
-    return positive("1/f output at 1 Hz", flicker_at_1hz) / (four_kt * positive("thermal output", thermal))
+    return positive("1/f output at 1 Hz", flicker_at_1hz) / (
+        four_kt(temperature_k) * positive("thermal output", thermal))

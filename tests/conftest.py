@@ -20,3 +20,21 @@ def stand_in(tmp_path, monkeypatch):
         monkeypatch.setattr(spice.NGspiceSimulator, "spice_exe", [str(tool)])
 
     return install
+
+
+# ABSOLUTE TOLERANCE
+# pytest.approx also passes anything within 1e-12 of the expected value, which swallows
+# every comparison of capacitances in farads, times in seconds or Kf. The tests work in SI
+# units, so approx here keeps pytest's relative default and drops its absolute one.
+_approx = pytest.approx
+
+
+def approx(expected, rel=None, abs=None, nan_ok=False):
+    if abs is None:
+        abs = 0.0
+        if rel is None:
+            rel = 1e-6
+    return _approx(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = approx

@@ -10,10 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def schematic_devices():
+    """Instance properties of the core schematic, one per line as xschem writes them."""
     text = (ROOT / "xschem" / "swgm_core.sch").read_text()
     devices = {}
-    for match in re.finditer(r"^C \{[^}]*\} [^{]*\{(.*?)\}", text, re.M | re.S):
-        fields = dict(re.findall(r"(\w+)=([^\s]+)", match.group(1)))
+    for match in re.finditer(r"^C \{[^}]*\} [^{]*\{(.*?)\n\}", text, re.M | re.S):
+        fields = dict(line.split("=", 1) for line in match.group(1).splitlines() if "=" in line)
         if "name" in fields:
             devices[fields["name"]] = fields
     return devices
@@ -27,16 +28,15 @@ def microns(value):
 
 
 def test_schematic_carries_the_sizing_file():
+    # the layout's finger form: finger width, ng = 1 and the finger count as m
     sizes = load_sizes()
     devices = schematic_devices()
-    for name in ("M1", "M2", "M4", "M5"):
-        assert microns(devices[name]["w"]) == pytest.approx(sizes.pair.w_um)
-        assert microns(devices[name]["l"]) == pytest.approx(sizes.pair.l_um)
-        assert int(devices[name]["ng"]) == sizes.pair.fingers
-    for name in ("M3", "M6"):
-        assert microns(devices[name]["w"]) == pytest.approx(sizes.tail.w_um)
-        assert microns(devices[name]["l"]) == pytest.approx(sizes.tail.l_um)
-        assert int(devices[name]["ng"]) == sizes.tail.fingers
+    for names, mos in ((("M1", "M2", "M4", "M5"), sizes.pair), (("M3", "M6"), sizes.tail)):
+        for name in names:
+            assert microns(devices[name]["w"]) == pytest.approx(mos.w_finger_um)
+            assert microns(devices[name]["l"]) == pytest.approx(mos.l_um)
+            assert int(devices[name]["ng"]) == 1
+            assert int(devices[name]["m"]) == mos.fingers
     for name in ("RL1", "RL2"):
         assert microns(devices[name]["w"]) == pytest.approx(sizes.load_w_um)
         assert microns(devices[name]["l"]) == pytest.approx(sizes.load_l_um)

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from ilmos import equations
+from ilmos.diffusion import Junction
 from ilmos.equations import Bleed, Device, EquationError
 from ilmos.tables.lookup import OutsideGrid, Tables
 from ilmos.tables.sweep import TableError
@@ -67,9 +68,15 @@ def test_edges_of_section_three():
 
 
 @pytest.mark.parametrize("alpha", [0.5, 0.8, 0.9, 0.95])
-def test_charging_time_is_alpha_over_one_minus_alpha_times_discharging(alpha):
+def test_turn_off_time_is_alpha_over_one_minus_alpha_times_turn_on_time(alpha):
     edges = equations.tail_edges(V_OV, C_P, I_B, alpha)
     assert edges.turn_off == pytest.approx(alpha / (1 - alpha) * edges.turn_on, rel=1e-12)
+
+
+def test_edge_functions_named_by_edge():
+    k = equations.square_law_k(I_B / 2, V_OV)
+    assert equations.turn_on_time(V_OV, C_P, I_B) == pytest.approx(35.5e-12, rel=1e-9)
+    assert equations.turn_off_time(V_OV, C_P, k) == pytest.approx(319.5e-12, rel=1e-9)
 
 
 def test_turn_off_is_the_slow_edge():
@@ -178,6 +185,32 @@ def test_switching_instant_within_a_quarter_period(t_1, fails):
             equations.conversion_coefficient(t_1, 1e9)
     else:
         assert equations.conversion_coefficient(t_1, 1e9) > 0
+
+
+def test_second_switching_instant_hand_value():
+    # 1 GHz: t_2 = 500 ps - 7.7 ps = 492.3 ps
+    assert equations.second_switching_instant(7.7e-12, 1e9) == pytest.approx(492.3e-12)
+
+
+@pytest.mark.parametrize("t_1, f_lo, says", [
+    (0.25e-9, 1e9, "t_1"), (-1e-15, 1e9, "t_1"), ("7.7p", 1e9, "t_1"), (None, 1e9, "t_1"),
+    (7.7e-12, 0.0, "f_LO"), (7.7e-12, float("inf"), "f_LO"),
+])
+def test_second_switching_instant_outside_its_range_fails(t_1, f_lo, says):
+    with pytest.raises(EquationError, match=says):
+        equations.second_switching_instant(t_1, f_lo)
+
+
+def test_second_switching_instant_just_inside_a_quarter_period():
+    assert equations.second_switching_instant(0.2499999e-9, 1e9) == pytest.approx(0.2500001e-9)
+
+
+@pytest.mark.parametrize("t_1", [0.0, 7.7e-12, 30e-12, 0.2e-9])
+def test_pair_conducts_from_t_1_to_t_2(t_1):
+    # a pulse of width w and its negated copy half a period later give sin(pi f_LO w)
+    # of the square wave's fundamental
+    width = equations.second_switching_instant(t_1, 1e9) - t_1
+    assert equations.commutation_factor(1e9, t_1=t_1) == pytest.approx(math.sin(math.pi * 1e9 * width))
 
 
 # CONVERSION GAIN (1)
@@ -292,24 +325,63 @@ def tables():
 
 PAIR = Device(w_um=160.0, l_um=0.13, v_gs=0.5686, v_ds=0.4459, v_sb=0.2014)
 TAIL = Device(w_um=80.0, l_um=0.13, v_gs=0.74, v_ds=0.2014, v_sb=0.0)
+# the first cut's diffusions as the layout draws them: pair sources on 16 shared strips of
+# 5 um by 0.38 um, the tail drain on 8 (ilmos.diffusion)
+PAIR_SOURCE = Junction(area_um2=30.4, sti_um=12.16, gate_um=160.0)
+TAIL_DRAIN = Junction(area_um2=15.2, sti_um=6.08, gate_um=80.0)
+LONE = {"source": Junction(1.7, 5.68, 5.0), "drain": Junction(1.7, 5.68, 5.0)}
 
 
-def c_p(tables, corner="tt", pair=PAIR, tail=TAIL, wiring=0.0):
-    source = equations.device_at(tables, corner, 27, pair)
-    drain = equations.device_at(tables, corner, 27, tail)
-    return equations.tail_capacitance(source, drain, pair.w_um, tail.w_um, wiring)
+def c_p(tables, corner="tt", pair=PAIR, tail=TAIL, wiring=0.0, form="schematic",
+        source=PAIR_SOURCE, drain=TAIL_DRAIN):
+    at_pair = equations.device_at(tables, corner, 27, pair)
+    at_tail = equations.device_at(tables, corner, 27, tail)
+    return equations.tail_capacitance(at_pair, at_tail, pair.w_um, tail.w_um, source, drain, wiring, form)
 
 
-def test_tail_capacitance_sums_the_totals(tables):
+def test_tail_capacitance_sums_the_parts(tables):
     source = tables.at("sg13_lv_pmos", "tt", 27, l_um=0.13, v_ds=0.4459, v_sb=0.2014, v_gs=0.5686)
     drain = tables.at("sg13_lv_pmos", "tt", 27, l_um=0.13, v_ds=0.2014, v_sb=0.0, v_gs=0.74)
-    expected = 2 * 160 * (source["css_intr"] + source["cgs_ovl"] + source["csb_junc"]) + 80 * (
-        drain["cdd_intr"] + drain["cgd_ovl"] + drain["cdb_junc"]) + 94e-15
+    junction_s = 30.4 * source["csb_junc_area"] + 12.16 * source["csb_junc_sti"] + 160 * source["csb_junc_gate"]
+    junction_d = 15.2 * drain["cdb_junc_area"] + 6.08 * drain["cdb_junc_sti"] + 80 * drain["cdb_junc_gate"]
+    expected = (2 * (160 * (source["css_intr"] + source["cgs_ovl"]) + junction_s)
+                + 80 * (drain["cdd_intr"] + drain["cgd_ovl"]) + junction_d + 94e-15)
     assert c_p(tables, wiring=94e-15) == pytest.approx(expected)
 
 
+def test_lone_finger_geometry_gives_the_totals(tables):
+    # 32 lone fingers of 5 um carry the sweep's own diffusions, so the parts add up to the
+    # tables' totals
+    source = tables.at("sg13_lv_pmos", "tt", 27, l_um=0.13, v_ds=0.4459, v_sb=0.2014, v_gs=0.5686)
+    drain = tables.at("sg13_lv_pmos", "tt", 27, l_um=0.13, v_ds=0.2014, v_sb=0.0, v_gs=0.74)
+    lone = c_p(tables, source=LONE["source"] * 32, drain=LONE["drain"] * 16)
+    assert lone == pytest.approx(2 * 160 * source["css_total"] + 80 * drain["cdd_total"], rel=1e-6)
+
+
+def test_shared_diffusions_lower_the_first_cut_c_p(tables):
+    # the shared strips carry 30.4 pm2 of source against 54.4 pm2 for 32 lone fingers, so
+    # the drawn C_P sits some 50 to 70 fF below the lone-finger figure
+    lone = c_p(tables, source=LONE["source"] * 32, drain=LONE["drain"] * 16)
+    drawn = c_p(tables)
+    assert 50e-15 < lone - drawn < 70e-15
+
+
+def test_junction_sides_differ(tables):
+    # the source junction sits at V_SB and the drain junction at V_SB + V_DS, so reading one
+    # side's parts for the other moves C_P
+    at_tail = equations.device_at(tables, "tt", 27, TAIL)
+    drain = equations.junction_capacitance(at_tail, "drain", TAIL_DRAIN)
+    as_source = equations.junction_capacitance(at_tail, "source", TAIL_DRAIN)
+    assert abs(as_source / drain - 1) > 0.05
+
+
+def test_extracted_form_is_lower(tables):
+    # the kit's post-layout form leaves the gate fringe to the extraction
+    assert c_p(tables, form="extracted") < 0.85 * c_p(tables)
+
+
 def test_tail_capacitance_carries_the_overlaps(tables):
-    # design review R24: the overlaps are more than half of the pair's source capacitance
+    # design review R24: the overlaps are more than a quarter of C_P
     total = c_p(tables)
     source = tables.at("sg13_lv_pmos", "tt", 27, l_um=0.13, v_ds=0.4459, v_sb=0.2014, v_gs=0.5686)
     assert 2 * 160 * source["cgs_ovl"] > 0.25 * total
@@ -319,7 +391,25 @@ def test_tail_capacitance_carries_the_overlaps(tables):
 def test_bad_widths_fail(tables, pair_w, tail_w, says):
     source = equations.device_at(tables, "tt", 27, PAIR)
     with pytest.raises(EquationError, match=says):
-        equations.tail_capacitance(source, source, pair_w, tail_w)
+        equations.tail_capacitance(source, source, pair_w, tail_w, PAIR_SOURCE, TAIL_DRAIN)
+
+
+@pytest.mark.parametrize("source, drain, says", [
+    (TAIL_DRAIN, TAIL_DRAIN, "80 um of gate edge where the device is 160 um"),
+    (PAIR_SOURCE, PAIR_SOURCE, "160 um of gate edge where the device is 80 um"),
+    (Junction(-1.0, 12.16, 160.0), TAIL_DRAIN, "junction area"),
+])
+def test_wrong_diffusion_fails(tables, source, drain, says):
+    with pytest.raises(EquationError, match=says):
+        c_p(tables, source=source, drain=drain)
+
+
+def test_unknown_form_and_side_fail(tables):
+    with pytest.raises(EquationError, match="form must be"):
+        c_p(tables, form="layout")
+    at_pair = equations.device_at(tables, "tt", 27, PAIR)
+    with pytest.raises(EquationError, match="side must be"):
+        equations.node_capacitance(at_pair, "gate", 160.0, PAIR_SOURCE)
 
 
 def test_negative_wiring_fails(tables):
@@ -431,15 +521,15 @@ def test_duty_in_on_overlap_fails():
 
 def test_corner_without_bleed_is_equation_nineteen():
     kf, c_ox, w, l = 4.5e-25, 8.6e-3, 210e-6, 0.18e-6
-    g_m0, r_s, r_l, gamma, temperature = 11e-3, 50.0, 800.0, 1.9, 300.0
+    g_m0, r_s, r_l, gamma, temperature_k = 11e-3, 50.0, 800.0, 1.9, 300.0
     duty = equations.transconductor_duty(0.43, 0.7, 6e9, 1e9)
     folding = equations.noise_folding((0.43 - 0.35) / 6e9, 1e9)
     thermal = equations.thermal_output(g_m0, r_s, r_l, folding, gamma)
     at_1hz = equations.output_flicker(1.0, g_m0, duty, kf, c_ox, w, l)
     typed = (kf / (c_ox * w * l) * g_m0 ** 2 * duty ** 2
-             / (equations.BOLTZMANN * temperature
+             / (equations.BOLTZMANN * temperature_k
                 * (folding * g_m0 ** 2 * r_s + 2 * gamma * g_m0 * folding + 1 / r_l)))
-    assert equations.flicker_corner(at_1hz, thermal, temperature) == pytest.approx(typed, rel=1e-12)
+    assert equations.flicker_corner(at_1hz, thermal, temperature_k) == pytest.approx(typed, rel=1e-12)
 
 
 def test_bleed_adds_its_own_flicker():
@@ -524,6 +614,32 @@ def test_flicker_raises_the_noise_factor_by_its_share():
 def test_negative_temperature_fails():
     with pytest.raises(EquationError, match="temperature"):
         equations.flicker_corner(1e-17, 0.05, -1.0)
+
+
+NOISE_CALLS = {
+    "noise_factor": lambda temperature_k: equations.noise_factor(1.0, 11e-3, 50.0, 0.05, temperature_k),
+    "flicker_corner": lambda temperature_k: equations.flicker_corner(1e-17, 0.05, temperature_k),
+}
+
+
+@pytest.mark.parametrize("name", sorted(NOISE_CALLS))
+@pytest.mark.parametrize("temperature_k", [200.0, 300.15, 450.0])
+def test_temperature_inside_the_kelvin_range(name, temperature_k):
+    assert NOISE_CALLS[name](temperature_k) > 0
+
+
+@pytest.mark.parametrize("name", sorted(NOISE_CALLS))
+@pytest.mark.parametrize("temperature_k", [199.999, 450.001, float("nan"), "300.15", None])
+def test_temperature_outside_the_kelvin_range_fails(name, temperature_k):
+    with pytest.raises(EquationError, match="temperature_k"):
+        NOISE_CALLS[name](temperature_k)
+
+
+@pytest.mark.parametrize("name", sorted(NOISE_CALLS))
+@pytest.mark.parametrize("celsius", [27, -40, 125])
+def test_celsius_temperature_fails(name, celsius):
+    with pytest.raises(EquationError, match="kelvin"):
+        NOISE_CALLS[name](celsius)
 
 
 def test_noise_folding_within_a_quarter_period():

@@ -1,17 +1,22 @@
 import math
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ilmos import spice
+from ilmos import equations, spice
+from ilmos.diffusion import Junction
 from ilmos.tables import check, sweep
 from ilmos.tables.lookup import Tables
 from ilmos.tables.sweep import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "tables"
-POINTS = ROOT / "tests" / "cases" / "table_interpolation_points.csv"
+FAULTS = ROOT / "tests" / "faults" / "tables"
 W_UM = sweep.FINGER_W_UM
 HEADER = "device,corner,temperature,l_um,v_sb,v_ds,v_gs\n"
 
@@ -33,31 +38,54 @@ def tables():
     return Tables(BUILT)
 
 
-def device_lines(device, suffix, l_um, v_sb, v_ds, v_gs, gate_ac="", drain_ac=""):
-    """One finger biased as in the table sweep, drain current through Vid<suffix>."""
+def device_lines(device, suffix, l_um, v_sb, v_ds, v_gs, gate_ac="", drain_ac="", source_ac=None,
+                 instance=""):
+    """One finger biased as in the table sweep, drain current through Vid<suffix>.
+
+    With source_ac the source sits on its own 0 V source that carries the AC drive."""
     forward = sweep.DEVICES[device] > 0
     gate, drain, bulk = (f"{node}{suffix} 0" if forward != (node == "b") else f"0 {node}{suffix}"
                          for node in ("g", "d", "b"))
-    return (f"Vg{suffix} {gate} DC {v_gs:g} {gate_ac}\n"
-            f"Vd{suffix} {drain} DC {v_ds:g} {drain_ac}\n"
-            f"Vb{suffix} {bulk} DC {v_sb:g}\n"
-            f"Vid{suffix} d{suffix} x{suffix} DC 0\n"
-            f"X{suffix} x{suffix} g{suffix} 0 b{suffix} {device} w={W_UM:g}u l={l_um:g}u ng=1\n")
+    source = "0" if source_ac is None else f"s{suffix}"
+    lines = (f"Vg{suffix} {gate} DC {v_gs:g} {gate_ac}\n"
+             f"Vd{suffix} {drain} DC {v_ds:g} {drain_ac}\n"
+             f"Vb{suffix} {bulk} DC {v_sb:g}\n"
+             f"Vid{suffix} d{suffix} x{suffix} DC 0\n"
+             f"X{suffix} x{suffix} g{suffix} {source} b{suffix} {device} w={W_UM:g}u l={l_um:g}u ng=1 "
+             f"{instance}\n")
+    if source_ac is not None:
+        lines += f"Vs{suffix} s{suffix} 0 DC 0 {source_ac}\n"
+    return lines
 
 
 # CAPACITANCE AND F_T BY AC
+# a inner finger: 5 um by 0.38 um shared with its neighbour, half of it on this finger
+SHARED = Junction(area_um2=0.95, sti_um=0.38, gate_um=5.0)
+SHARED_INSTANCE = "as=0.95p ad=0.95p ps=5.38u pd=5.38u"
+POST = "pre_layout=0"
+UNITS = {  # suffix: drive, instance parameters
+    "a": ("gate", ""), "b": ("drain", ""), "c": ("source", ""),
+    "d": ("source", SHARED_INSTANCE), "e": ("drain", SHARED_INSTANCE),
+    "f": ("source", f"{SHARED_INSTANCE} {POST}"), "g": ("gate", POST),
+}
+CURRENTS = ("i(vga)", "i(vida)", "i(vgb)", "i(vidb)", "i(vsc)", "i(vsd)", "i(vide)", "i(vsf)", "i(vgg)")
+
 
 def ac_run(folder, device, corner, temperature, l_um, v_sb, v_ds, v_gs):
     bias = (l_um, v_sb, v_ds, v_gs)
+    lines = ""
+    for suffix, (drive, instance) in UNITS.items():
+        lines += device_lines(device, suffix, *bias, gate_ac="AC 1" if drive == "gate" else "",
+                              drain_ac="AC 1" if drive == "drain" else "",
+                              source_ac="AC 1" if drive == "source" else None, instance=instance)
     deck = (f"* {device} small-signal check of the tables, {corner}, {temperature} C\n"
             f".lib cornerMOSlv.lib mos_{corner}\n"
             f".temp {temperature}\n"
-            + device_lines(device, "a", *bias, gate_ac="AC 1")
-            + device_lines(device, "b", *bias, drain_ac="AC 1")
-            + ".control\nset num_threads=1\nsave i(vga) i(vida) i(vgb)\n"
+            + lines
+            + f".control\nset num_threads=1\nsave {' '.join(CURRENTS)}\n"
               "ac dec 10 1e6 1e12\nwrite ac.raw\nquit\n.endc\n.end\n")
     spice.run(deck, folder, "ac")
-    return spice.read_raw(folder / "ac.raw", 61, ("frequency", "i(vga)", "i(vida)", "i(vgb)"))
+    return spice.read_raw(folder / "ac.raw", 61, ("frequency",) + CURRENTS)
 
 
 def sample(waves, frequency):
@@ -66,24 +94,63 @@ def sample(waves, frequency):
     return index
 
 
-@pytest.mark.parametrize("case", AC_BIASES)
-def test_capacitance_and_ft_by_ac(tables, tmp_path, case):
+def node_capacitances(waves, device, frequency=10e6):
+    """C_gg, C_gd, C_dd and C_ss of every unit from its own drive, in F.
+
+    The pMOS gate and drain sources are reversed as in the sweep, which flips both the
+    drive and the current, so the admittance into the gate is -i(vg) for either device
+    and into the drain polarity x i(vid) with the drive's sign. The source drive is never
+    reversed, so the admittance into the source is -i(vs)."""
+    low = sample(waves, frequency)
+    omega = 2 * math.pi * waves["frequency"][low].real
+    polarity = sweep.DEVICES[device]
+
+    def imaginary(name, sign=1):
+        return sign * waves[name][low].imag / omega
+
+    return {
+        "c_gg": imaginary("i(vga)", -1), "c_gd": imaginary("i(vgb)"),
+        "c_dd": imaginary("i(vidb)", polarity), "c_ss": imaginary("i(vsc)", -1),
+        "c_ss_shared": imaginary("i(vsd)", -1), "c_dd_shared": imaginary("i(vide)", polarity),
+        "c_ss_shared_post": imaginary("i(vsf)", -1), "c_gg_post": imaginary("i(vgg)", -1),
+    }
+
+
+def check_node_capacitances(tables, folder, case, tolerance=0.02):
+    """Every capacitance column that C_P and the gate drive read, against one .ac run."""
     device, corner, temperature, l_um, v_sb, v_ds, v_gs = AC_BIASES[case]
     table = tables.at(device, corner, temperature, l_um=l_um, v_ds=v_ds, v_sb=v_sb, v_gs=v_gs)
-    waves = ac_run(tmp_path, *AC_BIASES[case])
-    frequency = waves["frequency"].real
+    waves = ac_run(folder, *AC_BIASES[case])
+    measured = node_capacitances(waves, device)
+    expected = {
+        "c_gg": table["cgg_total"] * W_UM,
+        "c_gd": table["cgd_total"] * W_UM,
+        "c_dd": table["cdd_total"] * W_UM,
+        "c_ss": table["css_total"] * W_UM,
+        "c_ss_shared": equations.node_capacitance(table, "source", W_UM, SHARED),
+        "c_dd_shared": equations.node_capacitance(table, "drain", W_UM, SHARED),
+        "c_ss_shared_post": equations.node_capacitance(table, "source", W_UM, SHARED, "extracted"),
+        "c_gg_post": (table["cgg_intr_post"] + table["cgs_ovl_post"] + table["cgd_ovl_post"]
+                      + table["cgb_ovl_post"]) * W_UM,
+    }
+    for name, value in expected.items():
+        assert measured[name] == pytest.approx(value, rel=tolerance), name
+    worst = max(abs(measured[name] / value - 1) for name, value in expected.items())
+    print(f"\n{device} {corner} {temperature} C: largest node-capacitance difference {worst:.1e}")
+    return waves, table, measured
 
-    # The pMOS sources are reversed as in the sweep. That flips both the drive and the
-    # source current, so the admittance into the gate is -i(vg) for either device.
-    low = sample(waves, 10e6)
-    omega = 2 * math.pi * frequency[low]
-    c_gg = -waves["i(vga)"][low].imag / omega
-    c_gd = waves["i(vgb)"][low].imag / omega
-    assert c_gg == pytest.approx(table["cgg_total"] * W_UM, rel=0.02)
-    assert c_gd == pytest.approx(table["cgd_total"] * W_UM, rel=0.02)
+
+@pytest.mark.parametrize("case", AC_BIASES)
+def test_capacitance_and_ft_by_ac(tables, tmp_path, case):
+    device = AC_BIASES[case][0]
+    waves, table, measured = check_node_capacitances(tables, tmp_path, case)
+    frequency = waves["frequency"].real
     if case == "pmos":
-        assert c_gg == pytest.approx(7.0e-15, rel=0.03)
-        assert c_gg > 2 * table["cgg_intr"] * W_UM
+        assert measured["c_gg"] == pytest.approx(7.0e-15, rel=0.03)
+        assert measured["c_gg"] > 2 * table["cgg_intr"] * W_UM
+    # the source junction sits at V_SB and the drain junction at V_SB + V_DS, so their
+    # columns differ by more than the tolerance and a swap of the two is seen
+    assert abs(table["csb_junc"] / table["cdb_junc"] - 1) > 0.1
 
     gain = np.abs(waves["i(vida)"] / waves["i(vga)"])
     mid = sample(waves, 100e6)
@@ -97,11 +164,30 @@ def test_capacitance_and_ft_by_ac(tables, tmp_path, case):
     assert below > mid and gain[below] < 1
     slope = np.log(gain[below] / gain[below - 1]) / np.log(frequency[below] / frequency[below - 1])
     crossing = frequency[below - 1] * math.exp(-np.log(gain[below - 1]) / slope)
-    print(f"\n{device} {corner} {temperature} C: C_gg {c_gg * 1e15:.3f} fF "
-          f"(table {table['cgg_total'] * W_UM * 1e15:.3f}), C_gd {c_gd * 1e15:.3f} fF "
-          f"(table {table['cgd_total'] * W_UM * 1e15:.3f}), f_T at 100 MHz "
-          f"{ft_ac / 1e9:.2f} GHz (table {table['ft'] / 1e9:.2f}), |h21| = 1 at "
-          f"{crossing / 1e9:.2f} GHz")
+    print(f"\n{device} {case}: " + ", ".join(f"{name} {value * 1e15:.3f} fF"
+                                             for name, value in measured.items())
+          + f", f_T at 100 MHz {ft_ac / 1e9:.2f} GHz (table {table['ft'] / 1e9:.2f}), "
+            f"|h21| = 1 at {crossing / 1e9:.2f} GHz")
+
+
+def patched_tables(name, folder):
+    """Tables of pMOS tt 27 C built by a copy of the package with one planted bug."""
+    shutil.copytree(ROOT / "ilmos", folder / "ilmos", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-F0", "-i", str(FAULTS / f"{name}.patch")], cwd=folder,
+                   check=True, capture_output=True)
+    out = folder / "tables"
+    build = (f"from ilmos.tables import sweep; "
+             f"sweep.build({str(out)!r}, ['sg13_lv_pmos'], ['tt'], [27], workers=1)")
+    subprocess.run([sys.executable, "-c", build], cwd=folder, check=True, capture_output=True,
+                   env=dict(os.environ, PYTHONPATH=str(folder)))
+    return Tables(out)
+
+
+def test_swapped_junctions_are_caught(tmp_path):
+    assert (FAULTS / "junctions_swapped.patch").read_text().startswith("Deliberate test bug")
+    swapped = patched_tables("junctions_swapped", tmp_path)
+    with pytest.raises(AssertionError, match="c_dd|c_ss"):
+        check_node_capacitances(swapped, tmp_path / "ac", "pmos")
 
 
 # CURRENT AND G_M BY OPERATING POINT
@@ -125,21 +211,6 @@ def test_current_and_gm_by_operating_point(tables, tmp_path, case):
           f"(table {table['gm'] * W_UM * 1e3:.4f})")
     assert current[1] == pytest.approx(table["id"] * W_UM, rel=0.01)
     assert gm == pytest.approx(table["gm"] * W_UM, rel=0.01)
-
-
-# INTERPOLATION OFF THE GRID
-
-def test_interpolation_report(tables, tmp_path):
-    points = check.read_points(POINTS)
-    assert len(points) == 20
-    results = check.compare(points, tables, tmp_path / "runs")
-    report = check.write_report(results, tmp_path / "interpolation.txt", BUILT, POINTS)
-    errors = results[[f"{quantity}_error" for quantity in check.QUANTITIES]].to_numpy()
-    assert np.all(np.isfinite(errors))
-    assert report.is_file()
-    print()
-    for quantity, (error, point) in check.worst(results).items():
-        print(f"worst {check.QUANTITIES[quantity]} error {error:+.2e} at {point.label()}")
 
 
 # POINTS FILE ERRORS

@@ -30,51 +30,81 @@ N 300 -70 300 -30 {lab=VSS}
 N 700 -70 700 -30 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M3
 l=0.13u
-w=80u
-ng=16
-m=1
+w=5u
+ng=1
+m=16
+as=1.04375p
+ad=0.95p
+ps=6.0425u
+pd=5.38u
 model=sg13_lv_pmos
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M6
 l=0.13u
-w=80u
-ng=16
-m=1
+w=5u
+ng=1
+m=16
+as=1.04375p
+ad=0.95p
+ps=6.0425u
+pd=5.38u
 model=sg13_lv_pmos
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1
 l=0.13u
-w=160u
-ng=32
-m=1
+w=5u
+ng=1
+m=32
+as=0.95p
+ad=1.1375p
+ps=5.38u
+pd=6.705u
 model=sg13_lv_pmos
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=M2
 l=0.13u
-w=160u
-ng=32
-m=1
+w=5u
+ng=1
+m=32
+as=0.95p
+ad=1.1375p
+ps=5.38u
+pd=6.705u
 model=sg13_lv_pmos
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M4
 l=0.13u
-w=160u
-ng=32
-m=1
+w=5u
+ng=1
+m=32
+as=0.95p
+ad=1.1375p
+ps=5.38u
+pd=6.705u
 model=sg13_lv_pmos
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=M5
 l=0.13u
-w=160u
-ng=32
-m=1
+w=5u
+ng=1
+m=32
+as=0.95p
+ad=1.1375p
+ps=5.38u
+pd=6.705u
 model=sg13_lv_pmos
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RL1
 w=2e-6

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ilmos import diffusion
 from ilmos.design import DEFAULT, load_sizes
 from ilmos.layers import ACTIV, CONT, LABEL, METAL, NWELL, PSD, VIA
 from ilmos.layout import measure, report
@@ -227,7 +228,7 @@ def draw_quad(layout, cells, sizes):
             quad.insert(db.DCellInstArray(cells["pair_unit"].cell_index(), db.DTrans(x, y)))
             gate, source, drain = NETS[name]
             for index, offset in enumerate(strips):
-                net = drain if index % 2 == 0 else source
+                net = source if diffusion.pair_role(index) == "source" else drain
                 centre = y + straps[net]
                 draw.strip_tap(x + offset, centre - STRAP_HALF, centre + STRAP_HALF)
             # gate link from the generator's bar to the bus of its net
@@ -294,7 +295,7 @@ def build(device_dir, sizes):
         vdd_straps.append(vdd)
         for index, offset in enumerate(tail_strips):
             x = TAIL_X + offset
-            if index % 2:
+            if diffusion.tail_role(index) == "drain":
                 draw.strip_tap(x, strap - STRAP_HALF, strap + STRAP_HALF)
             else:
                 draw.strip_tap(x, vdd[0], vdd[1])

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ilmos import spice
+from ilmos import diffusion, spice
 
 # GRID
 FINGER_W_UM = 5.0           # one finger, ng = 1, as Magic's extraction writes each device
@@ -58,11 +58,33 @@ UNITS = {
     "cdb_intr": "F/um", "csb_intr": "F/um", "cdd_intr": "F/um", "css_intr": "F/um",
     "cgs_ovl": "F/um", "cgd_ovl": "F/um", "cgb_ovl": "F/um",
     "cdb_junc": "F/um", "csb_junc": "F/um",
+    "cdb_junc_area": "F/um2", "cdb_junc_sti": "F/um", "cdb_junc_gate": "F/um",
+    "csb_junc_area": "F/um2", "csb_junc_sti": "F/um", "csb_junc_gate": "F/um",
     "cgg_total": "F/um", "cgs_total": "F/um", "cgd_total": "F/um", "cgb_total": "F/um",
     "cdb_total": "F/um", "csb_total": "F/um", "cdd_total": "F/um", "css_total": "F/um",
     "gm_id": "1/V", "gm_gds": "1", "ft": "Hz",
 }
+# POST-LAYOUT FORM
+# Magic's extracted netlist sets pre_layout=0 on every device. The kit then shortens its
+# overlap length and its charge length, because it leaves the gate fringe to the
+# extraction, so an extracted finger has less gate, source and drain capacitance. A second
+# finger in that form beside each swept finger gives these columns. Its DC is the same.
+POST = {"cgg": "cgg_intr_post", "cgs": "cgs_intr_post", "cgd": "cgd_intr_post",
+        "cgb": "cgb_intr_post", "cdb": "cdb_intr_post", "csb": "csb_intr_post",
+        "cdd": "cdd_intr_post", "css": "css_intr_post", "cgsol": "cgs_ovl_post",
+        "cgdol": "cgd_ovl_post", "lp_cgbov": "cgb_ovl_post"}
+UNITS |= {column: "F/um" for column in POST.values()}
 COLUMNS = tuple(UNITS)
+
+# JUNCTION DEVICES
+# Three more fingers at each V_SB split the junction into its bottom-area, isolation-edge
+# and gate-edge parts: one with the lone finger's diffusions, one with their area doubled
+# and one with their isolation edge doubled. The junction does not depend on L or V_GS,
+# so the set at the shortest L serves every row, and frame() refuses a table where a
+# swept finger's junction differs from the set's.
+JUNCTION_KINDS = ("reference", "area", "sti")
+JUNCTION_TOLERANCE = 1e-6   # relative, swept finger against the reference finger
+SAVES_PER_LINE = 12
 
 
 class TableError(RuntimeError):
@@ -122,18 +144,48 @@ class Job:
         return len(self.v_ds.values) * len(self.v_gs.values)
 
 
+def lone_finger(kit=spice.KIT):
+    """The swept finger's diffusion on each side: the kit's default for ng = 1."""
+    return diffusion.lone_finger(FINGER_W_UM, diffusion.kit_widths(kit=kit))
+
+
+def junction_geometry(kind, lone):
+    """AS and PS of one junction device, in um2 and um."""
+    if kind == "reference":
+        return lone.area_um2, lone.perimeter_um
+    if kind == "area":
+        return 2 * lone.area_um2, lone.perimeter_um
+    if kind == "sti":
+        return lone.area_um2, lone.perimeter_um + lone.sti_um
+    raise TableError(f"unknown junction device {kind!r}")
+
+
+def junction_devices(job):
+    """Name, bulk node and geometry of each junction device, the bulk of the shortest L's unit."""
+    lone = lone_finger()
+    devices = []
+    for index, (l_um, v_sb) in enumerate(job.units[:len(job.v_sb)]):
+        for kind in JUNCTION_KINDS:
+            area, perimeter = junction_geometry(kind, lone)
+            devices.append({"name": f"j{index}{kind[0]}", "kind": kind, "v_sb": v_sb,
+                            "bulk": f"b{index}", "l_um": f"{l_um:g}",
+                            "as": f"{area:.6g}", "ps": f"{perimeter:.6g}"})
+    return devices
+
+
 def deck(job):
     polarity = DEVICES[job.device]
+    lone = lone_finger()
     units = [{"index": index, "l_um": f"{l_um:g}", "v_sb": f"{v_sb:g}"}
              for index, (l_um, v_sb) in enumerate(job.units)]
     names = vector_names(job)
-    per_unit = 1 + len(OPVARS)
-    saves = [" ".join(names[:2])] + [" ".join(names[start:start + per_unit])
-                                     for start in range(2, len(names), per_unit)]
+    saves = [" ".join(names[start:start + SAVES_PER_LINE])
+             for start in range(0, len(names), SAVES_PER_LINE)]
     return spice.render(
         "mos_sweep.sp.j2", device=job.device, section=f"mos_{job.corner}",
         temperature=job.temperature, polarity=polarity, units=units, w_um=f"{FINGER_W_UM:g}",
-        saves=saves, raw=f"{job.name}.raw",
+        lone={"as": f"{lone.area_um2:.6g}", "ps": f"{lone.perimeter_um:.6g}"},
+        junctions=junction_devices(job), saves=saves, raw=f"{job.name}.raw",
         v_gs={"start": "0", "stop": f"{job.v_gs.stop:g}", "step": f"{job.v_gs.step:g}"},
         v_ds={"start": f"{job.v_ds.start:g}", "stop": f"{job.v_ds.stop:g}",
               "step": f"{job.v_ds.step:g}"},
@@ -145,7 +197,36 @@ def vector_names(job):
     for index in range(len(job.units)):
         names.append(f"i(vid{index})")
         names += [f"@n.x{index}.n{job.device}[{name}]" for name in OPVARS]
+    for index in range(len(job.units)):
+        names += [f"@n.xp{index}.n{job.device}[{name}]" for name in POST]
+    for device in junction_devices(job):
+        names += [f"@n.x{device['name']}.n{job.device}[{name}]" for name in ("cjs", "cjd")]
     return names
+
+
+def junction_parts(job, vectors):
+    """Bottom-area, isolation-edge and gate-edge parts of both junctions at every sweep point.
+
+    Returned per V_SB as {"csb_junc_area": array, ...} in F/um2 and F/um.
+    """
+    lone = lone_finger()
+    measured = {}
+    for device in junction_devices(job):
+        for side in ("cjs", "cjd"):
+            measured[(device["v_sb"], device["kind"], side)] = vectors[
+                f"@n.x{device['name']}.n{job.device}[{side}]"]
+    parts = {}
+    for v_sb in job.v_sb:
+        columns = {}
+        for side, prefix in (("cjs", "csb"), ("cjd", "cdb")):
+            reference = measured[(v_sb, "reference", side)]
+            area = (measured[(v_sb, "area", side)] - reference) / lone.area_um2
+            sti = (measured[(v_sb, "sti", side)] - reference) / lone.sti_um
+            gate = (reference - area * lone.area_um2 - sti * lone.sti_um) / lone.gate_um
+            columns |= {f"{prefix}_junc_area": area, f"{prefix}_junc_sti": sti,
+                        f"{prefix}_junc_gate": gate, f"{prefix}_junc_reference": reference}
+        parts[v_sb] = columns
+    return parts
 
 
 def derive(values):
@@ -169,9 +250,17 @@ def frame(job, vectors):
     if np.max(np.abs(polarity * vectors["v(d)"] - drain)) > 1e-9:
         raise TableError(f"{job.name}: the drain voltages are not the grid's")
 
+    junctions = junction_parts(job, vectors)
     parts = []
     for index, (l_um, v_sb) in enumerate(job.units):
         op = {name: vectors[f"@n.x{index}.n{job.device}[{name}]"] for name in OPVARS}
+        junction = junctions[v_sb]
+        for side, prefix in (("cjs", "csb"), ("cjd", "cdb")):
+            reference = junction[f"{prefix}_junc_reference"]
+            if np.max(np.abs(op[side] - reference) - JUNCTION_TOLERANCE * np.abs(reference)) > 0:
+                raise TableError(f"{job.name}: {side} at L {l_um} um, V_SB {v_sb} differs from the "
+                                 f"junction devices' by more than {JUNCTION_TOLERANCE:g}, so the "
+                                 f"junction depends on L or V_GS")
         per_um = {name: value / FINGER_W_UM for name, value in op.items()}
         cgb_ovl = per_um["lp_cgbov"]
         part = {
@@ -188,6 +277,9 @@ def frame(job, vectors):
             "cgs_ovl": per_um["cgsol"], "cgd_ovl": per_um["cgdol"], "cgb_ovl": cgb_ovl,
             "cdb_junc": per_um["cjd"], "csb_junc": per_um["cjs"],
         }
+        part |= {name: value for name, value in junction.items() if not name.endswith("_reference")}
+        part |= {column: vectors[f"@n.xp{index}.n{job.device}[{name}]"] / FINGER_W_UM
+                 for name, column in POST.items()}
         part["cgg_total"] = part["cgg_intr"] + part["cgs_ovl"] + part["cgd_ovl"] + cgb_ovl
         part["cgs_total"] = part["cgs_intr"] + part["cgs_ovl"]
         part["cgd_total"] = part["cgd_intr"] + part["cgd_ovl"]
@@ -259,6 +351,7 @@ def simulator_version():
 
 def index_record(jobs, results, kit=spice.KIT):
     folder = spice.models_folder(kit)
+    lone = lone_finger(kit)
     models = []
     for relative in MODEL_FILES:
         path = folder / relative
@@ -273,6 +366,7 @@ def index_record(jobs, results, kit=spice.KIT):
         "simulator": simulator_version(),
         "finger_w_um": FINGER_W_UM,
         "ng": 1,
+        "lone_finger": {"as_um2": lone.area_um2, "ps_um": lone.perimeter_um},
         "sign": "pMOS voltages and currents are magnitudes (V_SG, V_SD, V_BS, I_SD)",
         "grid": {
             "l_um": list(job.l_um),

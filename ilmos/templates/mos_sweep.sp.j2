@@ -20,7 +20,15 @@ Vsb{{ unit.index }} 0 b{{ unit.index }} DC {{ unit.v_sb }}
 Vsb{{ unit.index }} b{{ unit.index }} 0 DC {{ unit.v_sb }}
 {%- endif %}
 Vid{{ unit.index }} d d{{ unit.index }} DC 0
-X{{ unit.index }} d{{ unit.index }} g 0 b{{ unit.index }} {{ device }} w={{ w_um }}u l={{ unit.l_um }}u ng=1
+X{{ unit.index }} d{{ unit.index }} g 0 b{{ unit.index }} {{ device }} w={{ w_um }}u l={{ unit.l_um }}u ng=1 as={{ lone.as }}p ad={{ lone.as }}p ps={{ lone.ps }}u pd={{ lone.ps }}u
+{% endfor %}
+* THE SAME FINGERS IN THE POST-LAYOUT FORM
+{% for unit in units -%}
+Xp{{ unit.index }} d g 0 b{{ unit.index }} {{ device }} w={{ w_um }}u l={{ unit.l_um }}u ng=1 as={{ lone.as }}p ad={{ lone.as }}p ps={{ lone.ps }}u pd={{ lone.ps }}u pre_layout=0
+{% endfor %}
+* JUNCTION DEVICES, ONE SET PER SOURCE-BULK VOLTAGE
+{% for junction in junctions -%}
+X{{ junction.name }} d g 0 {{ junction.bulk }} {{ device }} w={{ w_um }}u l={{ junction.l_um }}u ng=1 as={{ junction.as }}p ad={{ junction.as }}p ps={{ junction.ps }}u pd={{ junction.ps }}u
 {% endfor %}
 .control
 set num_threads=1

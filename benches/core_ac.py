@@ -1,0 +1,173 @@
+import argparse
+import cmath
+import math
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from cg_model import ModelError, deck_parameters
+
+from ilmos import design, diffusion, equations, spice, wiring
+from ilmos.equations import Device, EquationError
+from ilmos.tables.lookup import OutsideGrid, Tables
+from ilmos.tables.sweep import TableError
+
+REPO = Path(__file__).resolve().parents[1]
+DECK = REPO / "benches" / "core_ac.sp"
+TRAN_DECK = REPO / "benches" / "core_tran.sp"
+SCHEMATIC = REPO / "build" / "xschem" / "swgm_core.spice"
+EXTRACTED = REPO / "build" / "extracted" / "swgm_core.spice"
+SUBCKT_LINE = re.compile(r"^(\.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN) *$",
+                         re.IGNORECASE | re.MULTILINE)
+FIGURE_LINE = re.compile(r"^((?:op|ac)_\w+) = (\S+)$", re.MULTILINE)
+OPERATING_POINT = ("op_v_xa", "op_v_xb", "op_v_ifp", "op_v_ifn", "op_i_b_ma")
+RESPONSES = tuple(f"ac_{node}_from_{drive}_{part}" for drive in ("xa", "xb") for node in ("xa", "xb")
+                  for part in ("re", "im"))
+CORNER, TEMPERATURE = "tt", 27
+BIAS = ("vdd", "vlol", "vb")
+TOLERANCE = 0.05            # measured C of XA in antiphase against the library's C_P
+
+
+class AcError(RuntimeError):
+    pass
+
+
+# NETLIST AND RUN
+
+def probe_netlist(path):
+    """The core netlist with XA and XB added to its ports."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise AcError(f"{path} not found")
+    text, count = SUBCKT_LINE.subn(r"\1 XA XB", path.read_text())
+    if count != 1:
+        raise AcError(f"{path} lacks the expected .subckt line")
+    return text
+
+
+def figures(log):
+    """Every op_ and ac_ figure the deck prints, each once and finite."""
+    found = {}
+    for name, value in FIGURE_LINE.findall(log):
+        if name in found:
+            raise AcError(f"{name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise AcError(f"unparsed line {name} = {value}") from None
+        if not math.isfinite(found[name]):
+            raise AcError(f"{name} = {value} is not finite")
+    missing = [name for name in OPERATING_POINT + RESPONSES + ("ac_frequency",) if name not in found]
+    if missing:
+        raise AcError(f"the run printed no {', '.join(missing)}")
+    return found
+
+
+def run(netlist, folder):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "core_netlist.spice").write_text(probe_netlist(netlist))
+    return figures(spice.run(DECK.read_text(), folder, "core_ac"))
+
+
+# TAIL-NODE ADMITTANCE
+
+def capacitances(found):
+    """C of XA with XB at AC ground and in antiphase, and the XA to XB coupling, in F.
+
+    The two runs give the impedance matrix of (XA, XB), whose inverse is the admittance
+    matrix."""
+    def response(node, drive):
+        return complex(found[f"ac_{node}_from_{drive}_re"], found[f"ac_{node}_from_{drive}_im"])
+
+    z_aa, z_ab = response("xa", "xa"), response("xa", "xb")
+    z_ba, z_bb = response("xb", "xa"), response("xb", "xb")
+    determinant = z_aa * z_bb - z_ab * z_ba
+    if determinant == 0 or not cmath.isfinite(determinant):
+        raise AcError("the impedance matrix of XA and XB is singular")
+    y_aa, y_ab = z_bb / determinant, -z_ab / determinant
+    omega = 2 * math.pi * found["ac_frequency"]
+    if not omega > 0:
+        raise AcError(f"probe frequency {found['ac_frequency']} Hz is not positive")
+    return {"ground": y_aa.imag / omega, "coupling": -y_ab.imag / omega,
+            "antiphase": (y_aa - y_ab).imag / omega}
+
+
+# LIBRARY C_P AT THE SAME POINT
+
+def library_c_p(found, bench, sizes, tables, form, wiring_f=0.0):
+    v_xa = found["op_v_xa"]
+    pair = Device(w_um=sizes.pair.w_um, l_um=sizes.pair.l_um, v_gs=v_xa - bench["vb"],
+                  v_ds=v_xa - found["op_v_ifp"], v_sb=bench["vdd"] - v_xa)
+    tail = Device(w_um=sizes.tail.w_um, l_um=sizes.tail.l_um, v_gs=bench["vdd"] - bench["vlol"],
+                  v_ds=bench["vdd"] - v_xa, v_sb=0.0)
+    junctions = diffusion.core_junctions(sizes, diffusion.kit_widths())
+    return equations.tail_capacitance(
+        equations.device_at(tables, CORNER, TEMPERATURE, pair),
+        equations.device_at(tables, CORNER, TEMPERATURE, tail), pair.w_um, tail.w_um,
+        junctions["pair"]["source"], junctions["tail"]["drain"], wiring_f, form)
+
+
+def bench_bias():
+    own = deck_parameters(DECK.read_text(), BIAS)
+    transient = deck_parameters(TRAN_DECK.read_text(), BIAS)
+    if any(own[name] != transient[name] for name in BIAS):
+        raise AcError(f"the .ac bench's bias {own} differs from the transient's {transient}")
+    return own
+
+
+def compare(netlist, folder, tables, sizes, form, allowance=None):
+    bench = bench_bias()
+    found = run(netlist, folder)
+    measured = capacitances(found)
+    wiring_f = allowance.at(wiring.tail_node_width(sizes)) if allowance else 0.0
+    model = library_c_p(found, bench, sizes, tables, form, wiring_f)
+    return {
+        "c_xa_antiphase_ff": measured["antiphase"] * 1e15,
+        "c_xa_ground_ff": measured["ground"] * 1e15,
+        "c_xa_xb_ff": measured["coupling"] * 1e15,
+        "c_p_model_ff": model * 1e15,
+        "wiring_ff": wiring_f * 1e15,
+        "c_p_error": measured["antiphase"] / model - 1,
+        "op_v_xa": found["op_v_xa"],
+        "op_i_b_ma": found["op_i_b_ma"],
+    }
+
+
+def judge(result, tolerance=TOLERANCE):
+    error = result["c_p_error"]
+    if not (math.isfinite(error) and abs(error) <= tolerance):
+        raise AcError(f"C of XA {result['c_xa_antiphase_ff']:.1f} fF is {error:+.1%} from the "
+                      f"library's C_P of {result['c_p_model_ff']:.1f} fF, past {tolerance:.0%}")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tail-node capacitance of swgm_core by .ac, "
+                                                 "against the library's C_P.")
+    parser.add_argument("--netlist", type=Path, default=SCHEMATIC)
+    parser.add_argument("--form", choices=equations.FORMS, default="schematic")
+    parser.add_argument("--run-dir", type=Path, default=REPO / "build" / "core_ac")
+    parser.add_argument("--wiring", type=Path, default=REPO / "design" / "wiring_allowance.toml")
+    parser.add_argument("--tables", type=Path, default=REPO / "build" / "tables")
+    parser.add_argument("--sizes", type=Path, default=design.DEFAULT)
+    args = parser.parse_args(argv)
+    try:
+        allowance = wiring.load(args.wiring, args.netlist) if args.form == "extracted" else None
+        result = compare(args.netlist, args.run_dir / args.form, Tables(args.tables),
+                         design.load_sizes(args.sizes), args.form, allowance)
+        for name, value in result.items():
+            print(f"{name} = {value:.4f}" if name == "c_p_error" else f"{name} = {round(value, 3) + 0.0:.3f}")
+        judge(result)
+    except (AcError, ModelError, EquationError, spice.SpiceError, TableError, OutsideGrid,
+            diffusion.DiffusionError, wiring.WiringError, ValueError, OSError) as error:
+        print(f"core_ac: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,8 +8,11 @@ transconductors at 1.2 V (`swgm_mixer`). Its core (`swgm_core`) is drawn at a
 first-cut sizing. The first two steps of the sizing tool are built: the gm/ID
 and capacitance tables of sg13_lv_nmos and sg13_lv_pmos, and the equation library
 of the mixer in its pMOS form (`ilmos/equations.py`), with Kf fitted from the kit's
-own .noise results. The optimiser, the bias and the LO driver are not built yet,
-and `signoff/pending` lists everything that is still open.
+own .noise results. The tables keep the junctions in parts, so that each node takes
+the junction of the diffusion that the layout draws (`ilmos/diffusion.py`), and
+`ilmos schematic` writes the sizes into the core schematic in the layout's finger
+form. The optimiser, the bias and the LO driver are not built yet, and
+`signoff/pending` lists everything that is still open.
 
 ## Use
 
@@ -18,8 +21,8 @@ On a fresh machine, from the repository root:
     make          # netlist, device cells, layout and sign-off of the default design
     make test     # the tests
 
-`make test` first builds the netlist, the layout, the device tables and the Kf fit,
-which the tests read.
+`make test` first builds the netlist, the layout and its extraction, the device
+tables and the Kf fit, which the tests read.
 
 `make` builds the device tables and the core from `design/swgm_core.toml` and runs
 `signoff run signoff/swgm_mixer.toml`. Only a last line of `SIGNOFF PASS` means
@@ -29,12 +32,17 @@ list, so the design is not signed off yet.
 Other targets are `make tables` (the gm/ID and capacitance tables under
 `build/tables/`, with their index and a plot of the pMOS), `make tables-check`
 (direct operating points at the interpolation points of `tests/cases/`),
-`make netlist`, `make devices`, `make layout` (the GDS and the layout report
-measured from it), `make ringcheck` (the guard-ring rule check on the built
+`make schematic` (the sizes of `design/swgm_core.toml` written into
+`xschem/swgm_core.sch`), `make netlist`, `make devices`, `make layout` (the GDS and
+the layout report measured from it), `make extract` (Magic's netlist of the core,
+through `signoff extract`), `make ringcheck` (the guard-ring rule check on the built
 layout), `make balance` (the wiring capacitance of the IF pair on the extracted
 core), `make tran` (the first-cut transient of the core schematic),
+`make tran-post-layout` (the same with every finger in the kit's post-layout form),
 `make tran-extracted` (the same on the extracted core), `make tran-step` (the
-1 ps step comparison), `make kf-fit` (the flicker-noise fit under `build/kf/`),
+1 ps step comparison), `make core-ac` (the tail-node capacitance by .ac on the
+schematic and the extracted core, against the library's C_P), `make kf-fit` (the
+flicker-noise fit under `build/kf/`),
 `make wiring-allowance` (the tail-node wiring of the extracted core, written to
 `design/wiring_allowance.toml`), `make cg-model` (the gain model of the equation
 library against `make tran` and `make tran-extracted`), `make tail-sweep` (an
@@ -71,7 +79,7 @@ the same runner (`ilmos.spice.run`), one thread and one folder a run, with seed 
 
 | folder | contents |
 |---|---|
-| `ilmos/` | the package: device tables, equation library, Kf fit, device generation, placement, layout report, rule checks |
+| `ilmos/` | the package: device tables, equation library, diffusion geometry, Kf fit, schematic writer, device generation, placement, layout report, rule checks |
 | `design/` | the sizing file and the measured wiring allowance of the tail nodes |
 | `xschem/` | schematics |
 | `benches/` | ngspice benches and their post scripts |
