@@ -732,10 +732,12 @@ F2. The extracted devices leave the gate fringe to an extraction that does not c
 
 :Failing case: Magic's netlist writes ``pre_layout=0`` on every finger. The kit then
    shortens its overlap and charge lengths, because it expects the extraction to carry
-   the gate fringe. A 5 um by 0.13 um pMOS loses more than half of its intrinsic ``cgg``
-   (1.98 to 0.90 fF) and 28 % of its overlaps. On the first-cut tail node the devices
-   carry 100 fF less (355.6 against 255.6 fF), while the extraction adds 93.6 fF of
-   wiring, of which only 8.2 fF run to the RF gates. The extracted XA (349.1 fF with XB
+   the gate fringe. In the tables of ``make tables`` a 5 um by 0.13 um pMOS at V_SG 0.6 V
+   and V_SD 0.5 V (tt, 27 C) loses more than half of its intrinsic ``cgg`` (1.98 to
+   0.90 fF) and 28 % of its source overlap. On the first-cut tail node the devices carry
+   100 fF less (355.6 against 255.6 fF, ``make cg-model`` and ``make core-ac``), while
+   Magic's netlist (``make extract``) adds 93.6 fF of wiring, of which only 8.2 fF run to
+   the RF gates. The extracted XA (349.1 fF with XB
    at AC ground, ``make core-ac``) is therefore below the schematic's own devices
    (355.5 fF). In the transients the post-layout form alone raises the gain from 8.89 to
    9.03 dB (``make tran-post-layout``) and the wiring brings it to 8.80 dB
