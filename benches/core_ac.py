@@ -1,12 +1,13 @@
 import argparse
 import cmath
 import math
-import re
 import shutil
 import sys
 from pathlib import Path
 
 from cg_model import ModelError, deck_parameters
+from core_tran_post import PostError, printed_figures
+from run_core_tran import SCHEMATIC, SUBCKT_LINE, BenchError, read_netlist
 
 from ilmos import design, diffusion, equations, spice, wiring
 from ilmos.equations import Device, EquationError
@@ -16,11 +17,7 @@ from ilmos.tables.sweep import TableError
 REPO = Path(__file__).resolve().parents[1]
 DECK = REPO / "benches" / "core_ac.sp"
 TRAN_DECK = REPO / "benches" / "core_tran.sp"
-SCHEMATIC = REPO / "build" / "xschem" / "swgm_core.spice"
 EXTRACTED = REPO / "build" / "extracted" / "swgm_core.spice"
-SUBCKT_LINE = re.compile(r"^(\.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN) *$",
-                         re.IGNORECASE | re.MULTILINE)
-FIGURE_LINE = re.compile(r"^((?:op|ac)_\w+) = (\S+)$", re.MULTILINE)
 OPERATING_POINT = ("op_v_xa", "op_v_xb", "op_v_ifp", "op_v_ifn", "op_i_b_ma")
 RESPONSES = tuple(f"ac_{node}_from_{drive}_{part}" for drive in ("xa", "xb") for node in ("xa", "xb")
                   for part in ("re", "im"))
@@ -37,26 +34,21 @@ class AcError(RuntimeError):
 
 def probe_netlist(path):
     """The core netlist with XA and XB added to its ports."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise AcError(f"{path} not found")
-    text, count = SUBCKT_LINE.subn(r"\1 XA XB", path.read_text())
-    if count != 1:
-        raise AcError(f"{path} lacks the expected .subckt line")
-    return text
+    try:
+        text = read_netlist(path)
+    except BenchError as error:
+        raise AcError(str(error)) from None
+    return SUBCKT_LINE.sub(lambda match: match.group(0).rstrip() + " XA XB", text, count=1)
 
 
 def figures(log):
     """Every op_ and ac_ figure the deck prints, each once and finite."""
-    found = {}
-    for name, value in FIGURE_LINE.findall(log):
-        if name in found:
-            raise AcError(f"{name} is printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise AcError(f"unparsed line {name} = {value}") from None
-        if not math.isfinite(found[name]):
+    try:
+        found = printed_figures(log, ("op", "ac"))
+    except PostError as error:
+        raise AcError(str(error)) from None
+    for name, value in found.items():
+        if not math.isfinite(value):
             raise AcError(f"{name} = {value} is not finite")
     missing = [name for name in OPERATING_POINT + RESPONSES + ("ac_frequency",) if name not in found]
     if missing:

@@ -9,7 +9,6 @@ import numpy as np
 
 REQUIRED = ("time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(loa)", "v(x1.xa)", "i(vdd)")
 MANTISSA = re.compile(r"^[-+]?\d\.(\d+)e[-+]\d+$", re.IGNORECASE)
-OP_LINE = re.compile(r"^(op_\w+) = (\S+)$", re.MULTILINE)
 
 
 class PostError(Exception):
@@ -225,16 +224,23 @@ def shown(value, digits):
     return str(value) if isinstance(value, BelowFloor) else f"{value:.{digits}f}"
 
 
-def operating_point(text, needed):
-    """The op_ figures that the bench prints, each once, with every needed one positive."""
+def printed_figures(text, prefixes=("op",)):
+    """Every 'prefix_name = value' line that a bench prints, each once, as a number."""
+    pattern = re.compile(rf"^((?:{'|'.join(prefixes)})_\w+) = (\S+)$", re.MULTILINE)
     figures = {}
-    for name, value in OP_LINE.findall(text):
+    for name, value in pattern.findall(text):
         if name in figures:
             raise PostError(f"{name} is printed twice")
         try:
             figures[name] = float(value)
         except ValueError:
-            raise PostError(f"unparsed operating-point line {name} = {value}") from None
+            raise PostError(f"unparsed line {name} = {value}") from None
+    return figures
+
+
+def operating_point(text, needed):
+    """The op_ figures that the bench prints, each once, with every needed one positive."""
+    figures = printed_figures(text)
     missing = [name for name in needed if name not in figures]
     if missing:
         raise PostError(f"operating point lacks {', '.join(missing)}")

@@ -26,12 +26,11 @@ def number(value):
     return f"{value:.6g}"
 
 
-def mos_properties(name, mos, junctions):
+def mos_properties(mos, junctions):
     """Finger width, ng = 1 and the finger count as m, with each finger's share of the diffusions."""
     area_s, perimeter_s = junctions["source"].per_finger(mos.fingers)
     area_d, perimeter_d = junctions["drain"].per_finger(mos.fingers)
     return [
-        ("name", name),
         ("l", f"{number(mos.l_um)}u"),
         ("w", f"{number(mos.w_finger_um)}u"),
         ("ng", "1"),
@@ -46,9 +45,8 @@ def mos_properties(name, mos, junctions):
     ]
 
 
-def load_properties(name, sizes):
+def load_properties(sizes):
     return [
-        ("name", name),
         ("w", f"{number(sizes.load_w_um)}e-6"),
         ("l", f"{number(sizes.load_l_um)}e-6"),
         ("model", "rppd"),
@@ -64,10 +62,10 @@ def properties(sizes, widths):
     table = {}
     for name, role in ROLES.items():
         if role == "load":
-            table[name] = load_properties(name, sizes)
+            table[name] = load_properties(sizes)
         else:
             mos = sizes.pair if role == "pair" else sizes.tail
-            table[name] = mos_properties(name, mos, junctions[role])
+            table[name] = mos_properties(mos, junctions[role])
     return table
 
 
@@ -86,7 +84,7 @@ def write_instances(text, table):
         if name in seen:
             raise SchematicError(f"instance {name} appears twice")
         seen.add(name)
-        body = "\n".join(f"{key}={value}" for key, value in table[name][1:])
+        body = "\n".join(f"{key}={value}" for key, value in table[name])
         return f"C {{sg13g2_pr/{symbol}.sym}} {place} {{name={name}\n{body}\n}}"
 
     text = INSTANCE.sub(replace, text)

@@ -93,7 +93,7 @@ def impedance_figures(y_aa, y_ab, y_bb, frequency=100e6):
 
 
 @pytest.mark.parametrize("c_a, c_b", [(350e-15, 200e-15), (200e-15, 350e-15)])
-def test_capacitances_by_hand(c_a, c_b):
+def test_capacitances_from_a_known_matrix(c_a, c_b):
     # XA: 33.6 mS and c_a to ground, XB: 1 uS and c_b, 12 fF between them
     omega = 2 * math.pi * 100e6
     c_m = 12e-15

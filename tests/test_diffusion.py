@@ -53,7 +53,7 @@ def test_model_file_without_the_device_fails(tmp_path, monkeypatch):
         diffusion.kit_widths()
 
 
-# STRIPS BY HAND
+# STRIP ARITHMETIC
 
 def test_lone_finger_is_the_kit_default():
     # AS = w z1 and PS = 2 (w + z1) for ng = 1
@@ -63,7 +63,7 @@ def test_lone_finger_is_the_kit_default():
     assert (lone.sti_um, lone.gate_um) == (pytest.approx(5.68), 5.0)
 
 
-def test_first_cut_unit_by_hand():
+def test_first_cut_unit_strips():
     # 8 fingers of 5 um: sources on the four inner odd strips, drains on three inner strips
     # and both ends
     unit = diffusion.row(8, 5.0, diffusion.pair_role, WIDTHS)

@@ -83,6 +83,7 @@ COLUMNS = tuple(UNITS)
 # so the set at the shortest L serves every row, and frame() refuses a table where a
 # swept finger's junction differs from the set's.
 JUNCTION_KINDS = ("reference", "area", "sti")
+JUNCTION_SIDES = (("cjs", "csb"), ("cjd", "cdb"))   # PSP vector, column prefix
 JUNCTION_TOLERANCE = 1e-6   # relative, swept finger against the reference finger
 SAVES_PER_LINE = 12
 
@@ -207,7 +208,8 @@ def vector_names(job):
 def junction_parts(job, vectors):
     """Bottom-area, isolation-edge and gate-edge parts of both junctions at every sweep point.
 
-    Returned per V_SB as {"csb_junc_area": array, ...} in F/um2 and F/um.
+    Returned per V_SB as {"csb_junc_area": array, ...} in F/um2 and F/um, with the
+    reference finger's own cjs and cjd beside them.
     """
     lone = lone_finger()
     measured = {}
@@ -215,18 +217,18 @@ def junction_parts(job, vectors):
         for side in ("cjs", "cjd"):
             measured[(device["v_sb"], device["kind"], side)] = vectors[
                 f"@n.x{device['name']}.n{job.device}[{side}]"]
-    parts = {}
+    parts, references = {}, {}
     for v_sb in job.v_sb:
-        columns = {}
-        for side, prefix in (("cjs", "csb"), ("cjd", "cdb")):
+        parts[v_sb], references[v_sb] = {}, {}
+        for side, prefix in JUNCTION_SIDES:
             reference = measured[(v_sb, "reference", side)]
             area = (measured[(v_sb, "area", side)] - reference) / lone.area_um2
             sti = (measured[(v_sb, "sti", side)] - reference) / lone.sti_um
             gate = (reference - area * lone.area_um2 - sti * lone.sti_um) / lone.gate_um
-            columns |= {f"{prefix}_junc_area": area, f"{prefix}_junc_sti": sti,
-                        f"{prefix}_junc_gate": gate, f"{prefix}_junc_reference": reference}
-        parts[v_sb] = columns
-    return parts
+            parts[v_sb] |= {f"{prefix}_junc_area": area, f"{prefix}_junc_sti": sti,
+                            f"{prefix}_junc_gate": gate}
+            references[v_sb][side] = reference
+    return parts, references
 
 
 def derive(values):
@@ -250,13 +252,11 @@ def frame(job, vectors):
     if np.max(np.abs(polarity * vectors["v(d)"] - drain)) > 1e-9:
         raise TableError(f"{job.name}: the drain voltages are not the grid's")
 
-    junctions = junction_parts(job, vectors)
+    junctions, references = junction_parts(job, vectors)
     parts = []
     for index, (l_um, v_sb) in enumerate(job.units):
         op = {name: vectors[f"@n.x{index}.n{job.device}[{name}]"] for name in OPVARS}
-        junction = junctions[v_sb]
-        for side, prefix in (("cjs", "csb"), ("cjd", "cdb")):
-            reference = junction[f"{prefix}_junc_reference"]
+        for side, reference in references[v_sb].items():
             if np.max(np.abs(op[side] - reference) - JUNCTION_TOLERANCE * np.abs(reference)) > 0:
                 raise TableError(f"{job.name}: {side} at L {l_um} um, V_SB {v_sb} differs from the "
                                  f"junction devices' by more than {JUNCTION_TOLERANCE:g}, so the "
@@ -275,9 +275,9 @@ def frame(job, vectors):
             "cgb_intr": per_um["cgb"], "cdb_intr": per_um["cdb"], "csb_intr": per_um["csb"],
             "cdd_intr": per_um["cdd"], "css_intr": per_um["css"],
             "cgs_ovl": per_um["cgsol"], "cgd_ovl": per_um["cgdol"], "cgb_ovl": cgb_ovl,
-            "cdb_junc": per_um["cjd"], "csb_junc": per_um["cjs"],
         }
-        part |= {name: value for name, value in junction.items() if not name.endswith("_reference")}
+        part |= {f"{prefix}_junc": per_um[side] for side, prefix in JUNCTION_SIDES}
+        part |= junctions[v_sb]
         part |= {column: vectors[f"@n.xp{index}.n{job.device}[{name}]"] / FINGER_W_UM
                  for name, column in POST.items()}
         part["cgg_total"] = part["cgg_intr"] + part["cgs_ovl"] + part["cgd_ovl"] + cgb_ovl
