@@ -239,9 +239,9 @@ xa_turn_on_ps         57.7         60.1                                   54.5
 ===================== ============ ======= ============================== ================
 
 In the run quoted here ngspice took 11.8 s of wall time at 1 GHz and 9.8 s at 0.5 GHz on
-one core. The finger form gives each pair device 31 fF more gate and source capacitance
-than the ng form (the overlaps of 32 fingers against one wide one), which costs 0.08 dB
-and slows the turn-off edge of XA by 6 ps.
+one core. The finger form gives each pair device the overlaps of 32 fingers where the ng
+form gave those of one wide finger, which in these two runs costs 0.08 dB and slows the
+turn-off edge of XA by 6 ps.
 
 ``make tran-step`` (``benches/tran_step.py``) checks the maximum step. It runs the 1 GHz
 case at 2 ps and at 1 ps (``tran 1p 210n 9.9n 1p``, resampled on a 1 ps grid) and fails

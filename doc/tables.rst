@@ -27,8 +27,9 @@ Two more sets of fingers share the sweep:
 - A twin of each finger with ``pre_layout=0``, the form in which Magic's netlist writes
   every device. The kit then shortens its overlap length and its charge length, because
   it expects the extraction to carry the gate fringe. Its DC is unchanged, and only its
-  capacitances are kept (the ``*_post`` columns). At L = 0.13 um the post-layout pMOS
-  finger has less than half of the intrinsic ``cgg`` and about 28 % less overlap.
+  capacitances are kept (the ``*_post`` columns). In the tables of ``make tables`` a
+  5 um by 0.13 um pMOS at V_SG 0.6 V and V_SD 0.5 V (tt, 27 C) has less than half of the
+  intrinsic ``cgg`` in that form (0.90 against 1.98 fF) and 28 % less source overlap.
 - Three junction fingers at each V_SB (at the shortest L): one with the diffusions above,
   one with their area doubled and one with their isolation edge doubled. The PSP junction
   has a bottom-area part, an isolation-edge part on PS - W and a gate-edge part on W, and
@@ -64,8 +65,9 @@ Columns
 
 Quantities that scale with width are given per um of drawn width. ``csb_junc``,
 ``cdb_junc`` and the totals that hold them use the lone finger's diffusions above. A
-device with shared diffusions has much less (the first-cut pair's source junction is
-29.1 fF drawn against 53.8 fF for 32 lone fingers), so C_P and every other node
+device with shared diffusions has much less (at the tt operating point of ``make tran``
+the first-cut pair's source junction is 29.1 fF drawn against 53.8 fF for 32 lone
+fingers, from the tables as ``make cg-model`` reads them), so C_P and every other node
 capacitance is built from the parts (Equations of the pMOS switched-gm mixer, Inputs).
 
 ==================================== ===== =================================================================================================
