@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv schematic netlist devices layout extract ringcheck balance tables tables-check kf-fit signoff test tran tran-post-layout tran-extracted tran-step core-ac cg-model wiring-allowance tail-sweep review clean
+.PHONY: all venv schematic netlist devices layout extract ringcheck balance tables tables-check kf-fit signoff test tran tran-post-layout tran-extracted tran-step core-ac iip3 iip3-extracted size size-check sizing-proof cg-model wiring-allowance tail-sweep review clean
 
 all: tables signoff
 
@@ -36,6 +36,21 @@ KF_SOURCES := ilmos/spice.py ilmos/kf.py ilmos/tables/sweep.py ilmos/templates/m
 kf-fit: $(KF_FIT)
 $(KF_FIT): $(KF_SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/ilmos kf-fit --out build/kf
+
+# SIZING
+# make size rewrites the committed sizing file, window report and schematic. The check
+# builds the same sizing under build/ for signoff to compare with the committed one.
+SIZE_SOURCES := ilmos/sizing.py ilmos/rppd.py ilmos/equations.py ilmos/diffusion.py \
+    ilmos/templates/rppd.sp.j2 signoff/swgm_mixer.limits.toml design/wiring_allowance_first_cut.toml
+size: venv tables
+	$(VENV)/bin/ilmos size
+
+size-check: build/size/swgm_core.toml
+build/size/swgm_core.toml: $(TABLES) $(SIZE_SOURCES) | $(VENV)/.installed
+	$(VENV)/bin/ilmos size --out $@ --report build/size/swgm_core_window.rst --schematic none
+
+sizing-proof: venv tables
+	$(PY) benches/sizing_proof.py
 
 # SCHEMATIC
 schematic: venv
@@ -66,7 +81,7 @@ balance: venv extract
 	$(PY) -m ilmos.layout.balance build/extracted/swgm_core.spice
 
 # SIGN-OFF
-signoff: netlist layout
+signoff: netlist layout size-check
 	signoff run $(CONFIG)
 
 # TESTS
@@ -74,6 +89,9 @@ test: venv netlist layout extract tables kf-fit
 	$(PY) -m pytest -q
 
 # BENCHES
+# corner of the IIP3 benches
+CORNER ?= ss_hot
+
 tran: venv netlist
 	$(PY) benches/run_core_tran.py
 
@@ -85,7 +103,7 @@ core-ac: venv netlist extract tables
 	$(PY) benches/core_ac.py --form extracted --netlist build/extracted/swgm_core.spice
 
 cg-model: venv tables
-	$(PY) benches/cg_model.py --tran build/tran --extracted build/tran_extracted
+	$(PY) benches/cg_model.py --corner tt --tran build/tran --extracted build/tran_extracted
 
 wiring-allowance: venv extract
 	$(PY) -m ilmos.wiring --netlist build/extracted/swgm_core.spice --out design/wiring_allowance.toml
@@ -104,8 +122,16 @@ review: venv netlist
 
 # the schematic with every finger in the kit's post-layout form, as Magic writes it
 tran-post-layout: venv netlist
-	sed 's/ sg13_lv_pmos / sg13_lv_pmos pre_layout=0 /' build/xschem/swgm_core.spice > build/xschem/swgm_core_post_layout.spice
+	sed -E 's/ (sg13_lv_[np]mos) / \1 pre_layout=0 /' build/xschem/swgm_core.spice > build/xschem/swgm_core_post_layout.spice
+	grep -q ' sg13_lv_pmos pre_layout=0 ' build/xschem/swgm_core_post_layout.spice
+	grep -q ' sg13_lv_nmos pre_layout=0 ' build/xschem/swgm_core_post_layout.spice
 	NETLIST=build/xschem/swgm_core_post_layout.spice RUN_DIR=build/tran_post_layout $(PY) benches/run_core_tran.py
 
 tran-extracted: venv netlist extract
 	NETLIST=build/extracted/swgm_core.spice RUN_DIR=build/tran_extracted $(PY) benches/run_core_tran.py
+
+iip3: venv netlist
+	$(PY) benches/run_core_iip3.py --corner $(CORNER)
+
+iip3-extracted: venv netlist extract
+	NETLIST=build/extracted/swgm_core.spice RUN_DIR=build/iip3_extracted $(PY) benches/run_core_iip3.py --corner $(CORNER)

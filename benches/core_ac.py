@@ -1,13 +1,14 @@
 import argparse
 import cmath
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
 
-from cg_model import ModelError, deck_parameters
+from cg_model import ModelError, deck_parameters, include_sections, table_temperature
 from core_tran_post import PostError, printed_figures
-from run_core_tran import SCHEMATIC, SUBCKT_LINE, BenchError, read_netlist
+from run_core_tran import INCLUDE, SCHEMATIC, SUBCKT_LINE, BenchError, corner_include, load_corner, read_netlist
 
 from ilmos import design, diffusion, equations, spice, wiring
 from ilmos.equations import Device, EquationError
@@ -16,13 +17,13 @@ from ilmos.tables.sweep import TableError
 
 REPO = Path(__file__).resolve().parents[1]
 DECK = REPO / "benches" / "core_ac.sp"
-TRAN_DECK = REPO / "benches" / "core_tran.sp"
 EXTRACTED = REPO / "build" / "extracted" / "swgm_core.spice"
 OPERATING_POINT = ("op_v_xa", "op_v_xb", "op_v_ifp", "op_v_ifn", "op_i_b_ma")
 RESPONSES = tuple(f"ac_{node}_from_{drive}_{part}" for drive in ("xa", "xb") for node in ("xa", "xb")
                   for part in ("re", "im"))
-CORNER, TEMPERATURE = "tt", 27
-BIAS = ("vdd", "vlol", "vb")
+CORNER = "tt"
+INCLUDE_LINE = re.compile(rf"^\.include\s+{re.escape(INCLUDE)}\s*$", re.IGNORECASE | re.MULTILINE)
+BIAS_MATCH = 1e-6           # V, .ac bias against the transient's
 TOLERANCE = 0.05            # measured C of XA in antiphase against the library's C_P
 
 
@@ -56,12 +57,13 @@ def figures(log):
     return found
 
 
-def run(netlist, folder):
+def run(netlist, folder, include):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "core_netlist.spice").write_text(probe_netlist(netlist))
+    (folder / INCLUDE).write_text(include)
     return figures(spice.run(DECK.read_text(), folder, "core_ac"))
 
 
@@ -90,7 +92,7 @@ def capacitances(found):
 
 # LIBRARY C_P AT THE SAME POINT
 
-def library_c_p(found, bench, sizes, tables, form, wiring_f=0.0):
+def library_c_p(found, bench, sizes, tables, form, wiring_f, process, temperature):
     v_xa = found["op_v_xa"]
     pair = Device(w_um=sizes.pair.w_um, l_um=sizes.pair.l_um, v_gs=v_xa - bench["vb"],
                   v_ds=v_xa - found["op_v_ifp"], v_sb=bench["vdd"] - v_xa)
@@ -98,25 +100,62 @@ def library_c_p(found, bench, sizes, tables, form, wiring_f=0.0):
                   v_ds=bench["vdd"] - v_xa, v_sb=0.0)
     junctions = diffusion.core_junctions(sizes, diffusion.kit_widths())
     return equations.tail_capacitance(
-        equations.device_at(tables, CORNER, TEMPERATURE, pair),
-        equations.device_at(tables, CORNER, TEMPERATURE, tail), pair.w_um, tail.w_um,
+        equations.device_at(tables, process, temperature, pair),
+        equations.device_at(tables, process, temperature, tail), pair.w_um, tail.w_um,
         junctions["pair"]["source"], junctions["tail"]["drain"], wiring_f, form)
 
 
-def bench_bias():
-    own = deck_parameters(DECK.read_text(), BIAS)
-    transient = deck_parameters(TRAN_DECK.read_text(), BIAS)
-    if any(own[name] != transient[name] for name in BIAS):
-        raise AcError(f"the .ac bench's bias {own} differs from the transient's {transient}")
-    return own
+# BIAS AGAINST THE TRANSIENT'S
+
+def transient_corner(sizes=design.DEFAULT):
+    try:
+        return load_corner(CORNER, sizes)
+    except BenchError as error:
+        raise AcError(str(error)) from None
 
 
-def compare(netlist, folder, tables, sizes, form, allowance=None):
-    bench = bench_bias()
-    found = run(netlist, folder)
+def bench_bias(sizes, include, deck=DECK):
+    """The levels that the .ac run took from its corner include, which must be the
+    transient's at tt: the same kit sections, temperature and levels."""
+    corner = transient_corner(sizes)
+    transient = corner.parameters()
+    text = Path(deck).read_text()
+    if not INCLUDE_LINE.search(text):
+        raise AcError(f"{deck} does not include {INCLUDE}")
+    own = [name for name in transient if name in deck_parameters(text, ())]
+    if own:
+        raise AcError(f"{deck} sets {', '.join(own)} itself, which the transient takes from [bias.{CORNER}]")
+
+    include = Path(include)
+    if not include.is_file():
+        raise AcError(f"{include} not found")
+    written = include.read_text()
+    try:
+        sections = include_sections(written, include)
+    except ModelError as error:
+        raise AcError(str(error)) from None
+    try:
+        levels = deck_parameters(written, tuple(transient))
+    except ModelError as error:
+        raise AcError(f"{include}: {error}") from None
+    expected = {"process": corner.process, "res": corner.res, "temp": corner.temp}
+    other = [f"{name} {sections[name]} against {value}" for name, value in expected.items() if sections[name] != value]
+    other += [f"{name} {levels[name]:g} V against {transient[name]:g} V" for name in transient
+              if not abs(levels[name] - transient[name]) <= BIAS_MATCH]
+    if other:
+        raise AcError(f"the .ac bench's corner differs from the transient's at {CORNER}: {', '.join(other)}")
+    return {name: levels[name] for name in transient}
+
+
+def compare(netlist, folder, tables, sizes_path, form, allowance=None):
+    sizes = design.load_sizes(sizes_path)
+    corner = transient_corner(sizes_path)
+    found = run(netlist, folder, corner_include(corner))
+    bench = bench_bias(sizes_path, Path(folder) / INCLUDE)
     measured = capacitances(found)
     wiring_f = allowance.at(wiring.tail_node_width(sizes)) if allowance else 0.0
-    model = library_c_p(found, bench, sizes, tables, form, wiring_f)
+    model = library_c_p(found, bench, sizes, tables, form, wiring_f, corner.process,
+                        table_temperature(corner.temp))
     return {
         "c_xa_antiphase_ff": measured["antiphase"] * 1e15,
         "c_xa_ground_ff": measured["ground"] * 1e15,
@@ -125,6 +164,7 @@ def compare(netlist, folder, tables, sizes, form, allowance=None):
         "wiring_ff": wiring_f * 1e15,
         "c_p_error": measured["antiphase"] / model - 1,
         "op_v_xa": found["op_v_xa"],
+        "op_v_ifp": found["op_v_ifp"],
         "op_i_b_ma": found["op_i_b_ma"],
     }
 
@@ -149,8 +189,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         allowance = wiring.load(args.wiring, args.netlist) if args.form == "extracted" else None
-        result = compare(args.netlist, args.run_dir / args.form, Tables(args.tables),
-                         design.load_sizes(args.sizes), args.form, allowance)
+        result = compare(args.netlist, args.run_dir / args.form, Tables(args.tables), args.sizes,
+                         args.form, allowance)
         for name, value in result.items():
             print(f"{name} = {value:.4f}" if name == "c_p_error" else f"{name} = {round(value, 3) + 0.0:.3f}")
         judge(result)

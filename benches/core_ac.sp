@@ -1,24 +1,23 @@
-swgm_core tail-node capacitance at the operating point, tt, 27 C
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
+swgm_core tail-node capacitance at the operating point of one corner
+.include corner.spice
 .include core_netlist.spice
-.temp 27
 
 * BIAS AS IN core_tran.sp
-* Pair A on (LOA at vlol) and pair B off, the state of the transient's operating point.
-.param vdd=1.2 vlol=0.46 vb=0.43
+* corner.spice sets vdd, vb, vlol and vbleed along with the kit sections and the temperature.
+* Pair A is on (LOA at vlol) and pair B off, the state of the transient's operating point.
 .param cbig=1
 
 * SOURCES
 VDD vdd 0 {vdd}
 VSS vss 0 0
+VBLEED vbleed 0 {vbleed}
 VLOA loa 0 {vlol}
 VLOB lob 0 {vdd}
 VRFP rfp 0 {vb}
 VRFN rfn 0 {vb}
 
 * CORE, WITH XA AND XB BROUGHT OUT BY THE RUNNER
-X1 vdd vss rfp rfn loa lob ifp ifn xa xb swgm_core
+X1 vdd vss rfp rfn loa lob ifp ifn vbleed xa xb swgm_core
 
 * AC GROUND AND DRIVE
 * The 1 F capacitors are open at DC, so the operating point is the core's own, and at the

@@ -1,13 +1,10 @@
-swgm_core first-cut transient, tt, 27 C
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
+swgm_core transient at one corner
+.include corner.spice
 .include core_netlist.spice
-.temp 27
 
-* BIAS AND STIMULUS
-* vlol and vb were set by operating-point runs of the core for I_B near 2 mA with XA near 1.0 V.
+* STIMULUS
+* corner.spice sets vdd, vb, vlol and vbleed along with the kit sections and the temperature.
 * The RF sources drive the pins directly, so the 100 ohm termination is left out.
-.param vdd=1.2 vlol=0.46 vb=0.43
 .param flo=1e9 fif=5e6 frf={flo+fif}
 .param prf_dbm=-30
 .param vrf={sqrt(2*100*1e-3*10**(prf_dbm/10))/2} ; peak per side
@@ -16,13 +13,14 @@ swgm_core first-cut transient, tt, 27 C
 * SOURCES
 VDD vdd 0 {vdd}
 VSS vss 0 0
+VBLEED vbleed 0 {vbleed}
 VLOA loa 0 PULSE({vlol} {vdd} {0.5/flo-tedge/2} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
 VLOB lob 0 PULSE({vdd} {vlol} {0.5/flo-tedge/2} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
 VRFP rfp 0 SIN({vb} {vrf} {frf} 0 0 0)
 VRFN rfn 0 SIN({vb} {vrf} {frf} 0 0 180)
 
 * CORE AND IF LOAD
-X1 vdd vss rfp rfn loa lob ifp ifn swgm_core
+X1 vdd vss rfp rfn loa lob ifp ifn vbleed swgm_core
 CIFP ifp 0 0.5p
 CIFN ifn 0 0.5p
 
@@ -43,7 +41,8 @@ let op_v_xb = v(x1.xb)
 let op_v_ifp = v(ifp)
 let op_v_sd3 = v(vdd) - v(x1.xa)
 let op_v_sd1 = v(x1.xa) - v(ifp)
-print op_i_b_ma op_v_xa op_v_xb op_v_ifp op_v_sd3 op_v_sd1
+let op_v_ds7 = v(ifp) - v(vss)
+print op_i_b_ma op_v_xa op_v_xb op_v_ifp op_v_sd3 op_v_sd1 op_v_ds7
 * Device probes need the schematic names, which an extracted netlist does not keep.
 if $?device_probes
   let op_vdsat3 = @n.x1.xm3.nsg13_lv_pmos[vdss]
@@ -62,8 +61,12 @@ if $?device_probes
   let op_cgg3_ff = @n.x1.xm3.nsg13_lv_pmos[cgg]*1e15
   let op_vth3 = @n.x1.xm3.nsg13_lv_pmos[vth]
   let op_gds3_ms = @n.x1.xm3.nsg13_lv_pmos[gds]*1e3
-  print op_vdsat3 op_vdsat1
+  let op_vdsat7 = @n.x1.xm7.nsg13_lv_nmos[vdss]
+  let op_id7_ma = @n.x1.xm7.nsg13_lv_nmos[ids]*1e3
+  let op_gds7_ms = @n.x1.xm7.nsg13_lv_nmos[gds]*1e3
+  print op_vdsat3 op_vdsat1 op_vdsat7
   print op_id1_ma op_gm1_ms op_gds1_ms op_gm_id1 op_vth1 op_vgs1 op_vth3 op_gds3_ms
+  print op_id7_ma op_gds7_ms
   print op_css1_ff op_cjs1_ff op_cgg1_ff op_cdd3_ff op_cjd3_ff op_cgg3_ff
 end
 

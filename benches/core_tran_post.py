@@ -30,11 +30,12 @@ class RunFigures:
     lo_if_feedthrough_dbc: float | BelowFloor
     xa_turn_off_ps: float
     xa_turn_on_ps: float
+    if_level_v: float
 
 
 # READING
 
-def read_samples(path):
+def read_samples(path, required=REQUIRED):
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path}: no such file")
@@ -42,7 +43,7 @@ def read_samples(path):
         header = stream.readline().split()
     if not header:
         raise PostError(f"{path}: empty file")
-    missing = [name for name in REQUIRED if name not in header]
+    missing = [name for name in required if name not in header]
     if missing:
         raise PostError(f"{path}: missing columns {', '.join(missing)}")
     if len(set(header)) != len(header):
@@ -201,6 +202,7 @@ def run_figures(path, f_lo, f_if, t_start, window, step, xa_drop):
         lo_if_feedthrough_dbc=feedthrough(tone_amplitude(grid, if_diff, f_lo), if_amplitude, floor),
         xa_turn_off_ps=1e12 * turn_off,
         xa_turn_on_ps=1e12 * turn_on,
+        if_level_v=float(np.mean(samples["v(ifp)"] + samples["v(ifn)"]) / 2),
     )
 
 
@@ -211,10 +213,12 @@ def report(main, low):
         ("lo_if_feedthrough_dbc", main.lo_if_feedthrough_dbc, 1),
         ("xa_turn_off_ps", main.xa_turn_off_ps, 1),
         ("xa_turn_on_ps", main.xa_turn_on_ps, 1),
+        ("if_level_v", main.if_level_v, 4),
         ("cg_low_db", low.cg_db, 2),
         ("core_current_low_ma", low.core_current_ma, 3),
         ("xa_turn_off_low_ps", low.xa_turn_off_ps, 1),
         ("xa_turn_on_low_ps", low.xa_turn_on_ps, 1),
+        ("if_level_low_v", low.if_level_v, 4),
         ("cg_drop_db", low.cg_db - main.cg_db, 2),
     ]
     return "\n".join(f"{name} = {shown(value, digits)}" for name, value, digits in lines)

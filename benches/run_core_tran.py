@@ -1,17 +1,22 @@
+import argparse
+import math
 import os
 import re
 import shutil
 import sys
 import time
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import core_tran_post
-from ilmos import spice
+from ilmos import design, spice
 
 REPO = Path(__file__).resolve().parents[1]
 SCHEMATIC = REPO / "build" / "xschem" / "swgm_core.spice"
 DECK = REPO / "benches" / "core_tran.sp"
-SUBCKT_LINE = re.compile(r"^\.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN *$",
+LIMITS = REPO / "signoff" / "swgm_mixer.limits.toml"
+SUBCKT_LINE = re.compile(r"^\.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN VBLEED *$",
                          re.IGNORECASE | re.MULTILINE)
 CASES = (("lo_1g", "1e9"), ("lo_500m", "0.5e9"))
 F_IF = 5e6
@@ -20,10 +25,44 @@ WINDOW = 200e-9
 STEP = 2e-12
 XA_DROP = 0.1
 
+# CORNERS
+INCLUDE = "corner.spice"
+MOS_SECTIONS = ("tt", "ss", "ff", "sf", "fs")     # mos_<process> in cornerMOSlv.lib
+RES_SECTIONS = ("typ", "bcs", "wcs")              # res_<res> in cornerRES.lib
+BIAS = ("vb", "vlol", "vbleed")
+PREDICTED = ("i_b_ma", "i_bleed_ma", "v_xa", "v_if")
+MEASURED = {"i_b_ma": "op_i_b_ma", "i_bleed_ma": "op_id7_ma", "v_xa": "op_v_xa", "v_if": "op_v_ifp"}
+
+# The device probes read these schematic instances, which an extracted netlist renames.
+PROBED = ("XM1", "XM3", "XM7")
+
 
 class BenchError(RuntimeError):
     pass
 
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str
+    vdd: float
+    temp: float
+    bias: dict
+    predicted: dict
+    sources: tuple
+
+    def parameters(self, low=False):
+        """The deck's levels; at the low LO frequency the bleed takes its own level, as
+        the common-mode loop sets it for the mean tail current there."""
+        levels = {"vdd": self.vdd, **self.bias}
+        low_bleed = levels.pop("vbleed_low", None)
+        if low and low_bleed is not None:
+            levels["vbleed"] = low_bleed
+        return levels
+
+
+# NETLIST
 
 def read_netlist(path):
     path = Path(path)
@@ -35,30 +74,138 @@ def read_netlist(path):
     return text
 
 
-def run_case(netlist, folder, lo_freq, probes, max_step=None):
-    """Return the log and the wall time in seconds."""
+def has_device_names(netlist):
+    names = {line.split()[0].upper() for line in netlist.splitlines() if line.strip()}
+    return all(name in names for name in PROBED)
+
+
+# CORNER AND BIAS
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: unparsed ({error})") from None
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{where} = {value!r} is not a number")
+    return float(value)
+
+
+def corner_names(limits=LIMITS):
+    table = read_toml(limits)
+    kit = table.get("kit")
+    if kit != spice.KIT:
+        raise BenchError(f"{limits} names kit {kit!r}, and the benches run on {spice.KIT}")
+    corners = table.get("corner")
+    if not isinstance(corners, list) or not corners or not all(isinstance(corner, dict) for corner in corners):
+        raise BenchError(f"{limits} has no [[corner]] table")
+    names = [corner.get("name") for corner in corners]
+    if len(set(names)) != len(names) or not all(isinstance(name, str) for name in names):
+        raise BenchError(f"{limits}: corner names {names} are not distinct names")
+    return table, names
+
+
+def load_corner(name, sizes=design.DEFAULT, limits=LIMITS):
+    table, names = corner_names(limits)
+    if name not in names:
+        raise BenchError(f"corner {name!r} is not in {limits} ({', '.join(names)})")
+    corner = table["corner"][names.index(name)]
+
+    process = corner.get("process")
+    if process not in MOS_SECTIONS:
+        raise BenchError(f"corner {name}: process {process!r} has no section in cornerMOSlv.lib")
+    res = corner.get("res", "typ")
+    if res not in RES_SECTIONS:
+        raise BenchError(f"corner {name}: res {res!r} has no section in cornerRES.lib")
+    vdd = number(corner.get("vdd"), f"corner {name} vdd")
+    if vdd <= 0:
+        raise BenchError(f"corner {name}: vdd = {vdd} V is not positive")
+    temp = number(corner.get("temp"), f"corner {name} temp")
+
+    bias = read_toml(sizes).get("bias")
+    bias = bias.get(name) if isinstance(bias, dict) else None
+    if not isinstance(bias, dict):
+        raise BenchError(f"{sizes} has no [bias.{name}]; run ilmos size or give another sizing file")
+    levels = {}
+    for key in BIAS:
+        if key not in bias:
+            raise BenchError(f"{sizes}: [bias.{name}] lacks {key}")
+        levels[key] = number(bias[key], f"bias.{name}.{key}")
+        if not 0 <= levels[key] <= vdd:
+            raise BenchError(f"bias.{name}.{key} = {levels[key]} V is outside 0 to vdd = {vdd} V")
+    if "vbleed_low" in bias:
+        levels["vbleed_low"] = number(bias["vbleed_low"], f"bias.{name}.vbleed_low")
+        if not 0 <= levels["vbleed_low"] <= vdd:
+            raise BenchError(f"bias.{name}.vbleed_low = {levels['vbleed_low']} V is outside 0 to vdd = {vdd} V")
+    predicted = {key: number(bias[key], f"bias.{name}.{key}") for key in PREDICTED if key in bias}
+    return Corner(name, process, res, vdd, temp, levels, predicted, (Path(limits), Path(sizes)))
+
+
+def shown_path(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
+
+
+def corner_include(corner, low=False):
+    sources = " and ".join(shown_path(path) for path in corner.sources)
+    parameters = " ".join(f"{key}={value!r}" for key, value in corner.parameters(low).items())
+    return "\n".join([
+        f"* Corner {corner.name}, generated by benches/run_core_tran.py from {sources}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".temp {corner.temp!r}",
+        f".param {parameters}",
+        "",
+    ])
+
+
+# RUNS
+
+def run_deck(deck, name, netlist, include, folder, defines):
+    """Run a deck in a fresh folder beside the core and its corner; return the log and the wall time in seconds."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "core_netlist.spice").write_text(netlist)
-    defines = {"lo_freq": lo_freq}
-    if probes:
-        defines["device_probes"] = 1
-    if max_step:
-        defines["max_step"] = max_step
+    (folder / INCLUDE).write_text(include)
 
     start = time.monotonic()
-    log = spice.run(DECK.read_text(), folder, "core_tran", defines=defines)
+    log = spice.run(deck.read_text(), folder, name, defines=defines)
     wall = time.monotonic() - start
 
     try:
         core_tran_post.operating_point(log, ("op_i_b_ma",))
     except core_tran_post.PostError as error:
-        raise BenchError(f"ngspice {folder.name}: {error}") from None
-    samples = folder / "core_tran.txt"
+        raise BenchError(f"ngspice {folder}: {error}") from None
+    samples = folder / f"{name}.txt"
     if not samples.is_file() or samples.stat().st_size == 0:
-        raise BenchError(f"ngspice {folder.name} wrote no samples")
+        raise BenchError(f"ngspice {folder} wrote no samples")
     return log, wall
+
+
+def run_case(netlist, include, folder, lo_freq, probes, max_step=None):
+    defines = {"lo_freq": lo_freq}
+    if probes:
+        defines["device_probes"] = 1
+    if max_step:
+        defines["max_step"] = max_step
+    return run_deck(DECK, "core_tran", netlist, include, folder, defines)
+
+
+def run_parallel(work, items, jobs):
+    """work(item) for every item, at most jobs at a time, in order; any failure fails them all."""
+    workers = max(1, min(jobs, len(items)))
+    results, failures = spice.run_all(work, items, lambda item: item[0], workers,
+                                      (BenchError, spice.SpiceError, OSError))
+    if failures:
+        raise BenchError("; ".join(failures))
+    return results
 
 
 def case_figures(folder, lo_freq, step=STEP):
@@ -66,28 +213,67 @@ def case_figures(folder, lo_freq, step=STEP):
                                       WINDOW, step, XA_DROP)
 
 
-def main():
-    run_dir = REPO / os.environ.get("RUN_DIR", "build/tran")
-    netlist_path = REPO / os.environ.get("NETLIST", "build/xschem/swgm_core.spice")
+def op_lines(log, corner):
+    lines = [f"{name} = {value:e}" for name, value in core_tran_post.operating_point(log, ()).items()]
+    lines += [f"predicted_{name} = {value:e}" for name, value in corner.predicted.items()]
+    return lines
 
-    # The device probes need the schematic names, which an extracted netlist does not keep.
-    probes = netlist_path.resolve() == SCHEMATIC.resolve()
+
+def comparison(log, corner):
+    """Predicted op figures of the sizing file next to the bench's own, where the bench prints them."""
+    found = core_tran_post.operating_point(log, ())
+    return [f"{name}: predicted {value:.4g}, bench {found[MEASURED[name]]:.4g}"
+            for name, value in corner.predicted.items() if MEASURED[name] in found]
+
+
+def add_options(parser):
+    parser.add_argument("--corner", action="append", help="corner of the limits file (repeatable, default every one)")
+    parser.add_argument("--sizes", type=Path, default=design.DEFAULT, help="sizing file with [bias.<corner>]")
+    parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at a time")
+
+
+def prepare(args):
+    """The corners asked for, the core netlist and whether its device names can be probed."""
+    if args.jobs < 1:
+        raise BenchError(f"--jobs {args.jobs} is not a positive count")
+    names = list(dict.fromkeys(args.corner or corner_names(args.limits)[1]))
+    corners = [load_corner(name, args.sizes, args.limits) for name in names]
+    netlist = read_netlist(REPO / os.environ.get("NETLIST", "build/xschem/swgm_core.spice"))
+    return corners, netlist, has_device_names(netlist)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="swgm_core transient at 1 and 0.5 GHz LO, per corner.")
+    add_options(parser)
+    args = parser.parse_args(argv)
+    run_dir = REPO / os.environ.get("RUN_DIR", "build/tran")
     try:
-        netlist = read_netlist(netlist_path)
-        logs = {}
-        for name, lo_freq in CASES:
-            logs[name], wall = run_case(netlist, run_dir / name, lo_freq, probes)
-            print(f"wall_s_{name} = {wall:.1f}")
-        for name, value in core_tran_post.operating_point(logs["lo_1g"], ()).items():
-            print(f"{name} = {value:e}")
+        corners, netlist, probes = prepare(args)
+        runs = [(f"{corner.name}/{case}", corner, case, lo_freq) for corner in corners for case, lo_freq in CASES]
+
+        def work(run):
+            _, corner, case, lo_freq = run
+            low = case == CASES[1][0]
+            return run_case(netlist, corner_include(corner, low), run_dir / corner.name / case, lo_freq, probes)
+
+        results = dict(zip((run[0] for run in runs), run_parallel(work, runs, args.jobs)))
+        for label, (_, wall) in results.items():
+            print(f"wall_s {label} = {wall:.1f}")
+
         (main_case, main_freq), (low_case, low_freq) = CASES
-        report = core_tran_post.report(case_figures(run_dir / main_case, main_freq),
-                                       case_figures(run_dir / low_case, low_freq))
+        for corner in corners:
+            folder = run_dir / corner.name
+            log = results[f"{corner.name}/{main_case}"][0]
+            report = core_tran_post.report(case_figures(folder / main_case, main_freq),
+                                           case_figures(folder / low_case, low_freq))
+            (folder / "figures.txt").write_text("\n".join([report] + op_lines(log, corner)) + "\n")
+            print(f"\n{corner.name}\n{report}")
+            for line in comparison(log, corner):
+                print(line)
     except (BenchError, spice.SpiceError, core_tran_post.PostError) as error:
         print(f"run_core_tran: {error}", file=sys.stderr)
         return 1
-    (run_dir / "figures.txt").write_text(report + "\n")
-    print(report)
     return 0
 
 

@@ -8,7 +8,9 @@ VLOA loa 0 {vlol}
 VLOB lob 0 1.2
 VRFP rfp 0 {vb}
 VRFN rfn 0 {vb}
-X1 vdd 0 rfp rfn loa lob ifp ifn swgm_core
+* Bleed off, so that the sweep keeps the first-cut tail figures of the sizing note.
+VBLEED vbleed 0 0
+X1 vdd 0 rfp rfn loa lob ifp ifn vbleed swgm_core
 .control
 set num_threads=1
 * XA follows VB, so the sweep trades V_SD3 against V_SD1 at each tail current

@@ -1,10 +1,11 @@
+import argparse
+import os
 import sys
 
 import core_tran_post
 import run_core_tran as bench
-from ilmos import spice
+from ilmos import design, spice
 
-RUN_DIR = bench.REPO / "build" / "tran_step"
 LO_FREQ = "1e9"
 STEPS = (("step_2p", "2p", 2e-12), ("step_1p", "1p", 1e-12))
 LIMITS = {  # largest change allowed from the 2 ps run to the 1 ps run
@@ -27,14 +28,21 @@ def compare(coarse, fine, limits=LIMITS):
     return lines, failed
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="swgm_core transient at 2 ps and 1 ps maximum step.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--sizes", default=design.DEFAULT)
+    args = parser.parse_args(argv)
+    run_dir = bench.REPO / os.environ.get("RUN_DIR", "build/tran_step")
     runs = {}
     try:
+        include = bench.corner_include(bench.load_corner(args.corner, args.sizes))
         netlist = bench.read_netlist(bench.SCHEMATIC)
+        probes = bench.has_device_names(netlist)
         for name, max_step, grid in STEPS:
-            _, wall = bench.run_case(netlist, RUN_DIR / name, LO_FREQ, True, max_step)
+            _, wall = bench.run_case(netlist, include, run_dir / name, LO_FREQ, probes, max_step)
             print(f"wall_s_{name} = {wall:.1f}")
-            runs[name] = bench.case_figures(RUN_DIR / name, LO_FREQ, step=grid)
+            runs[name] = bench.case_figures(run_dir / name, LO_FREQ, step=grid)
     except (bench.BenchError, spice.SpiceError, core_tran_post.PostError) as error:
         print(f"tran_step: {error}", file=sys.stderr)
         return 1

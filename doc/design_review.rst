@@ -11,10 +11,11 @@ wrote the bench rule of the other two into its item.
 Every item below names its failing case, its severity, the fix and its state. A test or
 run that exists and has passed is listed under Covered by. One that is not built yet is
 listed under Planned cover, and its item stays open in ``signoff/pending`` under
-``ilmos:review:<item>``. Today the project has the first-cut core schematic and layout
-with their DRC, LVS and extraction in signoff, the guard-ring rule check, a first-cut tt
-transient of the core schematic, the review studies under ``benches/review/``, the
-device tables and the equation library with its Kf fit. The tables' .ac test closes R24.
+``ilmos:review:<item>``. Today the project has the sized core (``ilmos size``, the
+sizing note) with its IF bleed, schematic and layout, their DRC, LVS and extraction in
+signoff, the guard-ring rule check, the core transients and two-tone runs at every
+corner on the schematic and the extracted core, the review studies under
+``benches/review/``, the device tables and the equation library with its Kf fit. The tables' .ac test closes R24.
 The equation tests cover the library's part of R1, R2, R3, R12 and R15, but each of those
 items also needs the optimiser, a bench or a fault entry, so they stay open with the rest.
 A later review read the architecture again once the IF bleed had become the lever for the
@@ -45,10 +46,10 @@ below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (
      - open
    * - R11 to R17
      - R11 to R14 serious, R15 to R17 minor
-     - open
+     - R16 closed by the sizing, the rest open
    * - R18 to R22
      - R18 to R21 serious, R22 minor
-     - open
+     - R20 closed by the sizing, the rest open
    * - R23
      - serious
      - open
@@ -58,9 +59,15 @@ below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (
    * - R25 to R27
      - serious
      - open
-   * - F1 and F2
+   * - F1
+     - serious
+     - closed by the sizing
+   * - F2 and F3
      - serious
      - open
+   * - F4
+     - serious
+     - closed for the benches
 
 
 First review
@@ -154,10 +161,16 @@ R6. No common window for gain and IIP3 under a fixed current
 :Fix: A constant-gm reference on rppd holds g_m R_L nearly flat, with its own start-up
    circuit and start-up bench. Each row is held at its own worst corner, and the
    optimiser's first output is the window check. Degeneration is the second lever.
-:Planned cover: the optimiser's window report, the startup bench, the cg, iip3 and
-   core_current rows
+:Covered by: the window report (``make size``, ``doc/swgm_core_window.rst``), which
+   holds every row at its own worst corner and compares the three bias laws, and the
+   proof runs at every corner (``make tran``, ``make tran-extracted`` and
+   ``make iip3 CORNER=tt``, ``ss_hot`` and ``ff_cold``, ``doc/swgm_core_proof.rst``). At
+   a fixed 1.38 mA the extracted gain is 12.05 dB at ss_hot and the schematic IIP3
+   -2.07 dBm there, +2.21 dBm at ff_cold, so the two rows share a window at every
+   corner without a constant-gm reference.
+:Planned cover: the startup bench, the cg, iip3 and core_current rows
 :State: open, ``ilmos:review:R6``. R20 shows that the IIP3 half of the failing case
-   does not hold for the first-cut pair.
+   does not hold for the first-cut pair, and the sized core confirms it.
 
 R7. LO driver pull-down without gate drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -194,7 +207,9 @@ R9. First IIP3 tones put second-order products on the IM3 bins
 :Fix: Tones at 1.006 and 1.008 GHz put IM3 at 4 and 10 MHz, clear of every second-order
    product, in the same 500 ns window.
 :Planned cover: the iip3 bench and its two-level slope check
-:State: open, ``ilmos:review:R9``
+:State: open, ``ilmos:review:R9``. The core's two-tone bench (``make iip3``) uses these
+   tones and prints the slope of IM3 between -35 and -25 dBm, 3.01 to 3.12 on the sized
+   schematic at the three corners, but nothing judges it yet.
 
 R10. Short noise-figure window wanders
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -261,7 +276,10 @@ R14. IF level moves with f_LO, and a bleed doubles the move
 :Fix: A slow common-mode loop sets the bleed while the LO runs, and the bleed's V_DS is
    checked at 1 GHz under the iip3 swing at ss_hot and ff_cold.
 :Planned cover: the iip3 and losweep rows, a bench figure for the bleed's V_DS margin
-:State: open, ``ilmos:review:R14``
+:State: open, ``ilmos:review:R14``. The bleed is drawn (M7, M8) and the loop is not.
+   The move holds without a reset too (F4). The sizing sets the bleed for the mean tail
+   current at each LO frequency, the benches apply that level, and ``make tran`` reads
+   the IF level at 0.400 and 0.392 V for 1 and 0.5 GHz at ss_hot against 0.380 V.
 
 R15. Bleed flicker noise outside the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -284,8 +302,12 @@ R16. Constant gm holds gain less flat once r_o matters
    gain alone, so the corner spread grows.
 :Severity: minor
 :Fix: The window check models both r_o terms at each corner.
-:Planned cover: the optimiser's window report, the cg row
-:State: open, ``ilmos:review:R16``
+:Covered by: the window report (``make size``), whose gain at each corner takes the
+   pair's and the bleed's g_ds across R_L from the tables at that corner, and the proof
+   runs (``make tran``, ``make tran-extracted``), which land 0.64 to 0.74 dB above it at
+   every corner. The R_out column of the report shows the two terms: 944 to 956 ohm
+   against R_L of 2392 to 2837 ohm.
+:State: closed
 
 R17. Dead-time charge raises core current at 1 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -294,8 +316,13 @@ R17. Dead-time charge raises core current at 1 GHz
    at 1 GHz.
 :Severity: minor
 :Fix: The core-current row is budgeted at 1 GHz and ss_hot.
-:Planned cover: the core_current_ma row
-:State: open, ``ilmos:review:R17``
+:Covered by: the sizing holds the row on the DC tail current with 0.35 mA left for the
+   bias branches. The mean core current while the LO runs is below the DC current
+   because the tails share the LO edges: at ss_hot ``make tran-extracted`` reads
+   1.210 mA at 1 GHz against 1.383 mA DC.
+:Planned cover: the core_current_ma row, with the reset's dead-time charge once a reset
+   is drawn
+:State: open, ``ilmos:review:R17``. The core has no reset yet.
 
 
 Second review
@@ -448,8 +475,13 @@ R20. Constant-gm bias worsens IIP3 at ff_cold
    curve at the current of each law. The 4.8/(g_m/I_D) rule is not used to rank corners.
 :Rule: The iip3 row is held at every corner with the current of the chosen law, and the
    window report prints the pair current and IIP3 of each law at ss_hot and ff_cold.
-:Planned cover: the optimiser's window report, the iip3 row at every corner
-:State: open, ``ilmos:review:R20``. The case holds. The optimiser is not built.
+:Covered by: the window report (``make size``), which searches each law on its own and
+   gives each law's current, gain, IIP3 and drop at every corner for the chosen sizing.
+   The fixed current scores best (0.32 against 0.14 for 1/R and -0.16 for constant g_m,
+   which meets no sizing). On the chosen sizing constant g_m cuts the current at
+   ff_cold to 0.97 mA and reads 1.35 dB less IIP3 there. The two-tone runs at every
+   corner (``make iip3 CORNER=...``) put the worst IIP3 at ss_hot, the worst gain corner.
+:State: closed. The iip3 row itself stays open under ``swgm_mixer:spec:iip3_dbm``.
 
 The study (``benches/review/run.sh pair_iip3``) takes one first-cut pair with rppd loads
 and an ideal tail current. The gate common mode is set so that the source sits 0.2 V
@@ -592,7 +624,7 @@ The architecture now makes an nMOS bleed at each IF node the main lever for the 
 (ILMOS architecture, Operating point at 1.2 V). It also signs off on our own extracted
 netlist, with identical parallel fingers merged into one device with m (ILMOS
 architecture, Budgets). The later review read the whole architecture against these two
-changes. Neither the bleed nor the merged netlist exists in the project yet.
+changes. The bleed is now drawn in the sized core. The merged netlist does not exist yet.
 
 R23. IIP3 depends on the whole IF node once a bleed is added
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -616,9 +648,16 @@ R23. IIP3 depends on the whole IF node once a bleed is added
    two-tone swing at the gain that the sizing reaches. The headroom sum carries the
    tail's saturation margin, every V_DSsat and the peak swing, and the sized design is
    simulated with its tail in saturation.
-:Planned cover: the optimiser's second IIP3 simulation, the iip3 row
-:State: open, ``ilmos:review:R23``. There is no bleed and no optimiser yet, and the
-   two-tone runs quoted above are not part of this project.
+:Covered by: the sizing's IIP3 model (``ilmos/sizing.py``), which takes the pair's
+   transfer and the g_ds of the pair and the bleed along the two-tone swing at each
+   corner, and the two-tone runs of the sized core with its bleed and a saturated tail
+   (``make iip3 CORNER=tt``, ``ss_hot`` and ``ff_cold``, and the same with
+   ``make iip3-extracted``). At ss_hot the model reads -1.65 dBm and the runs -2.07 dBm
+   (schematic) and -1.82 dBm (extracted). ``tests/test_sizing_second_simulation.py`` checks
+   both halves of the model against ngspice sweeps.
+:Planned cover: the iip3 row
+:State: open, ``ilmos:review:R23``. The iip3 row is not in signoff yet, and the model
+   reads up to 2.9 and 4.0 dB low at tt and ff_cold (F3).
 
 R24. Gate capacitance for the LO drive left out the overlaps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -685,8 +724,8 @@ R26. A slow bleed loop breaks the drift rule in samples, fault copies and LO ste
 :Rule: The loop must settle within the 20 ns lead-in of each bench, and its phase margin
    is checked at every corner against the IF common-mode pole.
 :Planned cover: the drift figures of the Monte Carlo and fault runs, the startup bench
-:State: open, ``ilmos:review:R26``. Neither the bleed nor its common-mode loop exists
-   yet.
+:State: open, ``ilmos:review:R26``. The bleed is drawn, and its common-mode loop does
+   not exist yet.
 
 R27. Simulation budget measured on the core alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -723,9 +762,13 @@ F1. The first-cut tail is not a saturated current source
 :Severity: serious
 :Fix: The optimiser sizes the tail (width and length) with a saturation margin of the
    tail as a constraint at each corner, against its added C_P and gate charge.
-:Planned cover: the optimiser's window report, the mcmrr row
-:State: open, ``ilmos:review:F1``. Found by the operating point printed by
-   ``make tran`` (see the swgm_core first-cut sizing note).
+:Covered by: the sizing holds V_SD3 50 mV above V_DSsat3 at every corner (window
+   report, ``make size``), and the operating points of ``make tran`` read V_SD3 of 0.293,
+   0.292 and 0.294 V against V_DSsat3 of 0.207, 0.240 and 0.184 V at tt, ss_hot and
+   ff_cold, with g_ds3 of 1.27 to 1.36 mS. The tail's share of the MCMRR row is for the
+   mismatch step.
+:State: closed. Found by the operating point printed by ``make tran`` (see the
+   swgm_core first-cut sizing note).
 
 F2. The extracted devices leave the gate fringe to an extraction that does not carry it
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -748,10 +791,56 @@ F2. The extracted devices leave the gate fringe to an extraction that does not c
 :Fix: Not settled. The library predicts the extracted netlist as it is (post-layout
    form plus wiring allowance) and the schematic as it is (pre-layout form). Until the
    extraction's gate fringe is compared with what the kit's post-layout form leaves out,
-   the optimiser should hold the gain and drop rows on the larger C_P of the two forms.
+   the sizing holds the gain and drop rows on the worse of the two forms. On the sized
+   core the extracted form is the worse one (C_P 428.3 against 407.0 fF at ss_hot).
 :Planned cover: a comparison of Magic's gate-to-diffusion coupling with the kit's
-   pre-layout overlap, and the optimiser's choice of form
+   pre-layout overlap
 :State: open, ``ilmos:review:F2``. Found by ``make core-ac`` (``tests/test_core_ac.py``).
+
+Findings of the sizing
+----------------------
+
+F3. The static IIP3 model does not see the switching
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The sizing predicts IIP3 from the pair's DC transfer and the IF node's
+   g_ds along the swing. Against the two-tone runs of the sized core (``make iip3
+   CORNER=...`` and ``make iip3-extracted CORNER=...``, ``doc/swgm_core_proof.rst``) it
+   reads 0.42 dB high at ss_hot, and 2.63 and 3.59 dB low at tt and ff_cold, on the
+   schematic. On the extracted core the gaps are -0.17, +2.93 and +3.95 dB. The two halves of the model agree with ngspice DC
+   sweeps (``tests/test_sizing_second_simulation.py``: a3/a1 within 5 % and the g_ds
+   curvature within 30 %), so the gap lies in what the DC model leaves out: the turn-off
+   tail, the RF swing on C_P and the LO-rate ripple on the IF node. A first model that
+   took g_ds as the slope of the tables' I_D gave the curvature the wrong sign, because
+   the tables' V_DS grid is 0.1 V, and predicted +5.4 dBm at ss_hot for a sizing that the
+   two-tone run put at -4.1 dBm.
+:Severity: serious, because the iip3 row is 2.9 dB from its limit at ss_hot
+   (-2.07 dBm on the schematic, -1.82 dBm extracted)
+:Fix: The model integrates the tables' own g_ds column. The IIP3 margin of the sizing is
+   3 dB, which covers the 1.6 dB by which the first sizing's model read high at ss_hot.
+   A model of the switched pair is not built.
+:Planned cover: an IIP3 model that lands within 3 dB of the two-tone runs at every corner
+:State: open, ``ilmos:proof:iip3_ff_cold``
+
+F4. The IF level falls with the LO even without a reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: Both tails are off around each LO crossing, so the mean tail current is
+   below I_B and falls as f_LO rises (85 to 86 % at 1 GHz with the benches' 100 ps edges).
+   With one bleed level for both LO frequencies the IF level follows. On the first cut
+   with a 12-finger bleed added to its netlist at ss_hot (``benches/run_core_tran.py
+   --corner ss_hot`` and ``benches/run_core_iip3.py --corner ss_hot``, bias of
+   ``tests/cases/swgm_core_bias.toml``) the IF level sat 42 mV below its DC value while
+   the LO ran, the bleed left saturation and the drop was 0.86 dB.
+:Severity: serious
+:Fix: The sizing takes the mean tail current from the tables along the LO edge and sets
+   the bleed so that the IF level is V_IF at each LO frequency, as the common-mode loop
+   will. The sizing file gives VBLEED for 1 and 0.5 GHz, and the transient bench applies
+   each at its own frequency.
+:Covered by: ``make tran`` and ``make tran-extracted`` on the sized core, whose IF level
+   lies 8 to 20 mV above V_IF at both frequencies and every corner, with a drop of 0.20
+   to 0.41 dB.
+:State: closed for the benches. The loop itself is R14.
 
 Repairs of the first-cut core
 -----------------------------

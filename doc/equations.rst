@@ -133,22 +133,30 @@ C_P
    post-layout devices carry 255.6 fF of the first cut's C_P, 100 fF less, since the kit
    leaves the gate fringe to the extraction.
 
-   The allowance is the larger tail node's wiring capacitance in the extracted first cut,
-   per um of device width on the node, written to ``design/wiring_allowance.toml`` by
-   ``make wiring-allowance``. XA and XB swing in antiphase, so the 12.15 fF between them
-   counts twice on each. XB then carries 106.34 fF over 2 x 160 + 80 um (XA 105.73 fF), or
-   0.2658 fF/um. The record holds the SHA-256 of the netlist that it was measured on, and
-   ``wiring.load`` refuses it for any other extraction.
+   The allowance is the larger tail node's wiring capacitance in an extracted core, per um
+   of device width on the node. XA and XB swing in antiphase, so the capacitor between
+   them counts twice on each. ``make wiring-allowance`` measures it on the current
+   extraction and writes ``design/wiring_allowance.toml``. The record holds the SHA-256 of
+   the netlist that it was measured on, and ``wiring.load`` refuses it for any other
+   extraction, so ``make cg-model`` and ``make core-ac`` never take the wiring of another
+   layout. On the sized core XB carries 112.85 fF over 2 x 160 + 130 um
+   (XA 111.85 fF, 12.47 fF between them), or 0.2508 fF/um.
+
+   The sizing cannot measure a layout that does not exist yet, so ``ilmos size`` reads the
+   first cut's record, ``design/wiring_allowance_first_cut.toml``, through ``wiring.read``,
+   which does not compare the hash. There XB carries 106.34 fF over 2 x 160 + 80 um
+   (XA 105.73 fF, 12.15 fF between them), or 0.2658 fF/um, which puts 6 % more wiring on
+   the sized tail node than its own extraction gives.
 
    ``make core-ac`` (``benches/core_ac.sp``) checks C_P by a second simulation. It drives
    XA and XB of the core at its operating point with AC currents at 100 MHz, with the IF
-   nodes held at AC ground, and inverts the impedance matrix. On the schematic XA shows
-   355.5 fF against 355.6 fF from the library. On Magic's netlist XA shows 349.1 fF with
-   XB at AC ground and 361.3 fF with XB in antiphase, 12.15 fF more, which is the XA to XB
-   capacitor once more. The extracted form with the allowance gives 361.9 fF. The
-   schematic form with the allowance would give 461.9 fF, 22 % high, so only the
-   extracted form predicts the extracted core. ``tests/test_core_ac.py`` holds both
-   comparisons within 5 %.
+   nodes held at AC ground, and inverts the impedance matrix. On the first cut's
+   schematic XA shows 355.5 fF against 355.6 fF from the library. On its extracted
+   netlist XA shows 349.1 fF with XB at AC ground and 361.3 fF with XB in antiphase,
+   12.15 fF more, which is the XA to XB capacitor once more. The extracted form with the
+   allowance gives 361.9 fF. The schematic form with the allowance would give 461.9 fF,
+   22 % high, so only the extracted form predicts the extracted core.
+   ``tests/test_core_ac.py`` holds both comparisons within 5 %.
 
 Kf
    Fitted by ``make kf-fit`` (``ilmos/kf.py``) from the kit's own .noise results at tt

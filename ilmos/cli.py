@@ -1,6 +1,6 @@
 import sys
 
-from ilmos import kf, schematic
+from ilmos import kf, schematic, sizing
 from ilmos.layout import devices, swgm_core
 from ilmos.rules import guard_ring
 from ilmos.tables import check, plot, sweep
@@ -9,6 +9,7 @@ COMMANDS = {
     "devices": devices.main,
     "layout": swgm_core.main,
     "schematic": schematic.main,
+    "size": sizing.main,
     "guard-ring": guard_ring.main,
     "tables": sweep.main,
     "tables-plot": plot.main,

@@ -109,15 +109,20 @@ def node(fingers, w_um, strips, widths):
 
 
 # ARRANGEMENT OF THE CORE
-# The layout and the capacitance of the tail node both follow these two rules. A pair
-# unit puts its sources on the odd strips, which are all shared, and a tail puts its
-# drain (the tail node) on the odd strips for the same reason.
+# The layout and the capacitance of the tail node both follow these rules. A pair unit
+# puts its sources on the odd strips, which are all shared, and a tail puts its drain
+# (the tail node) on the odd strips for the same reason. A bleed unit has an even finger
+# count and puts its drain (an IF node) on the odd strips, so its row ends are sources.
 
 def pair_role(index):
     return "source" if index % 2 else "drain"
 
 
 def tail_role(index):
+    return "drain" if index % 2 else "source"
+
+
+def bleed_role(index):
     return "drain" if index % 2 else "source"
 
 
@@ -135,3 +140,9 @@ def core_junctions(sizes, widths):
     tail = row(sizes.tail.fingers, sizes.tail.w_finger_um, tail_role, widths)
     pair = {name: junction * sizes.pair_units for name, junction in unit.items()}
     return {"pair": pair, "tail": tail}
+
+
+def bleed_junctions(sizes, widths):
+    """Source and drain diffusions of one bleed device, over all of its units."""
+    unit = row(sizes.bleed_unit_fingers, sizes.bleed.w_finger_um, bleed_role, widths)
+    return {name: junction * sizes.bleed_units for name, junction in unit.items()}

@@ -9,10 +9,10 @@ from ilmos import design, diffusion, spice
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "xschem" / "swgm_core.sch"
 ROLES = {"M1": "pair", "M2": "pair", "M4": "pair", "M5": "pair", "M3": "tail", "M6": "tail",
-         "RL1": "load", "RL2": "load"}
+         "RL1": "load", "RL2": "load", "M7": "bleed", "M8": "bleed"}
 INSTANCE = re.compile(r"^C \{sg13g2_pr/(\w+)\.sym\} ([^{}\n]*) \{name=(\w+)\n(.*?)\n\}$",
                       re.MULTILINE | re.DOTALL)
-SYMBOLS = {"pair": "sg13_lv_pmos", "tail": "sg13_lv_pmos", "load": "rppd"}
+SYMBOLS = {"pair": "sg13_lv_pmos", "tail": "sg13_lv_pmos", "load": "rppd", "bleed": "sg13_lv_nmos"}
 # The kit's symbol passes w, l, ng and m only. The instance's own format adds the
 # diffusions, so that the schematic carries the junctions that the layout draws.
 MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -26,7 +26,7 @@ def number(value):
     return f"{value:.6g}"
 
 
-def mos_properties(mos, junctions):
+def mos_properties(mos, junctions, model):
     """Finger width, ng = 1 and the finger count as m, with each finger's share of the diffusions."""
     area_s, perimeter_s = junctions["source"].per_finger(mos.fingers)
     area_d, perimeter_d = junctions["drain"].per_finger(mos.fingers)
@@ -39,7 +39,7 @@ def mos_properties(mos, junctions):
         ("ad", f"{number(area_d)}p"),
         ("ps", f"{number(perimeter_s)}u"),
         ("pd", f"{number(perimeter_d)}u"),
-        ("model", "sg13_lv_pmos"),
+        ("model", model),
         ("spiceprefix", "X"),
         ("format", f'"{MOS_FORMAT}"'),
     ]
@@ -58,14 +58,16 @@ def load_properties(sizes):
 
 
 def properties(sizes, widths):
-    junctions = diffusion.core_junctions(sizes, widths)
+    """Instance properties by name; widths holds the kit's diffusion widths of each model."""
+    junctions = diffusion.core_junctions(sizes, widths[SYMBOLS["pair"]])
+    junctions["bleed"] = diffusion.bleed_junctions(sizes, widths[SYMBOLS["bleed"]])
+    devices = {"pair": sizes.pair, "tail": sizes.tail, "bleed": sizes.bleed}
     table = {}
     for name, role in ROLES.items():
         if role == "load":
             table[name] = load_properties(sizes)
         else:
-            mos = sizes.pair if role == "pair" else sizes.tail
-            table[name] = mos_properties(mos, junctions[role])
+            table[name] = mos_properties(devices[role], junctions[role], SYMBOLS[role])
     return table
 
 
@@ -99,7 +101,8 @@ def render(schematic=SCHEMATIC, sizes_path=design.DEFAULT, kit=spice.KIT):
     if not path.is_file():
         raise SchematicError(f"{path}: no such schematic")
     sizes = design.load_sizes(sizes_path)
-    return write_instances(path.read_text(), properties(sizes, diffusion.kit_widths(kit=kit)))
+    widths = {device: diffusion.kit_widths(device, kit=kit) for device in diffusion.DEVICES}
+    return write_instances(path.read_text(), properties(sizes, widths))
 
 
 def main(argv=None):

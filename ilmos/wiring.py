@@ -110,14 +110,11 @@ def write(netlist, sizes_path, out):
     return per_um
 
 
-def load(path, netlist):
-    """The allowance, refused unless it was measured on this extracted netlist."""
+def read(path):
+    """The allowance record as (F per um, node, netlist SHA-256), whatever it was measured on."""
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"{path}: no wiring allowance; run make wiring-allowance")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise WiringError(f"{netlist}: no such netlist; run make extract first")
     try:
         record = tomllib.loads(path.read_text())
         per_um = float(record["per_um_ff"]) * 1e-15
@@ -127,6 +124,16 @@ def load(path, netlist):
         raise WiringError(f"{path}: unreadable wiring allowance ({error})") from None
     if not (math.isfinite(per_um) and per_um > 0) or node not in NODES:
         raise WiringError(f"{path}: allowance {per_um!r} F/um on {node!r} is not usable")
+    return per_um, node, digest
+
+
+def load(path, netlist):
+    """The allowance, refused unless it was measured on this extracted netlist."""
+    path = Path(path)
+    per_um, node, digest = read(path)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise WiringError(f"{netlist}: no such netlist; run make extract first")
     if digest != sweep.sha256(netlist):
         raise WiringError(f"{path} was measured on another extraction than {netlist}; "
                           f"run make wiring-allowance")

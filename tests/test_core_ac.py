@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import core_ac  # noqa: E402
+import run_core_tran  # noqa: E402
 from core_ac import AcError  # noqa: E402
 
 from ilmos import design, wiring  # noqa: E402
@@ -34,37 +35,40 @@ def netlist(path):
 # SECOND SIMULATION OF C_P
 
 def test_schematic_c_p(tables, tmp_path):
-    result = core_ac.compare(netlist(core_ac.SCHEMATIC), tmp_path, tables, design.load_sizes(),
-                             "schematic")
+    result = core_ac.compare(netlist(core_ac.SCHEMATIC), tmp_path, tables, design.DEFAULT, "schematic")
     print(f"\nschematic: {result}")
     core_ac.judge(result)
+    # the run took the include that the transient writes at tt
+    tt = run_core_tran.load_corner("tt", design.DEFAULT)
+    assert (tmp_path / run_core_tran.INCLUDE).read_text() == run_core_tran.corner_include(tt)
     # no wiring joins XA to XB in the schematic
     assert abs(result["c_xa_xb_ff"]) < 0.01
-    # first cut, tt: 355.6 fF from the tables with the drawn diffusions
-    assert result["c_p_model_ff"] == pytest.approx(355.6, abs=0.5)
+    # sizing of ilmos size, tt: 411.4 fF from the tables with the drawn diffusions
+    assert result["c_p_model_ff"] == pytest.approx(411.4, abs=0.5)
 
 
 def test_extracted_c_p_with_the_allowance(tables, tmp_path):
     extracted = netlist(core_ac.EXTRACTED)
-    sizes = design.load_sizes()
     allowance = wiring.load(RECORD, extracted)
-    result = core_ac.compare(extracted, tmp_path, tables, sizes, "extracted", allowance)
+    result = core_ac.compare(extracted, tmp_path, tables, design.DEFAULT, "extracted", allowance)
     print(f"\nextracted: {result}")
     core_ac.judge(result)
     # XB in antiphase adds the XA to XB capacitor once more to the load of XA
     coupling = wiring.coupling(extracted) * 1e15
     assert result["c_xa_xb_ff"] == pytest.approx(coupling, rel=0.01)
     assert result["c_xa_antiphase_ff"] - result["c_xa_ground_ff"] == pytest.approx(coupling, rel=0.01)
+    # sizing of ilmos size, tt: 420.0 fF, of which 112.8 fF is the wiring allowance
+    assert result["c_p_model_ff"] == pytest.approx(420.0, abs=0.5)
+    assert result["wiring_ff"] == pytest.approx(112.8, abs=0.5)
 
 
 def test_pre_layout_devices_with_the_allowance_miss_the_extraction(tables, tmp_path):
-    # Magic writes pre_layout=0 on every finger, which drops about 100 fF of gate fringe
-    # from the devices on XA, while the extraction adds back only its wiring. The
-    # schematic form plus the allowance therefore overstates the extracted C_P.
+    # Magic writes pre_layout=0 on every finger, which drops the gate fringe of the
+    # devices on XA, while the extraction adds back only its wiring. The schematic form
+    # plus the allowance therefore overstates the extracted C_P.
     extracted = netlist(core_ac.EXTRACTED)
-    sizes = design.load_sizes()
     allowance = wiring.load(RECORD, extracted)
-    result = core_ac.compare(extracted, tmp_path, tables, sizes, "schematic", allowance)
+    result = core_ac.compare(extracted, tmp_path, tables, design.DEFAULT, "schematic", allowance)
     assert result["c_p_error"] < -0.15
 
 
@@ -130,22 +134,106 @@ def test_garbled_log_fails(text, says):
 
 def test_netlist_gets_the_tail_ports(tmp_path):
     path = tmp_path / "core.spice"
-    path.write_text(".subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN\nR1 xa xb 1\n.ends\n")
+    path.write_text(".subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN VBLEED\nR1 xa xb 1\n.ends\n")
     assert core_ac.probe_netlist(path).startswith(
-        ".subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN XA XB\n")
-    path.write_text(".subckt swgm_core VDD VSS RFP RFN LOA LOB IFN IFP\n.ends\n")
+        ".subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN VBLEED XA XB\n")
+    path.write_text(".subckt swgm_core VDD VSS RFP RFN LOA LOB IFN IFP VBLEED\n.ends\n")
     with pytest.raises(AcError, match="expected .subckt"):
         core_ac.probe_netlist(path)
     with pytest.raises(AcError, match="not found"):
         core_ac.probe_netlist(tmp_path / "none.spice")
 
 
-def test_bias_must_be_the_transient_bias(tmp_path, monkeypatch):
-    deck = tmp_path / "core_tran.sp"
-    deck.write_text(core_ac.TRAN_DECK.read_text().replace("vb=0.43", "vb=0.44"))
-    monkeypatch.setattr(core_ac, "TRAN_DECK", deck)
-    with pytest.raises(AcError, match="differs from the transient"):
-        core_ac.bench_bias()
+# BIAS AGAINST THE TRANSIENT'S
+
+SIZES = ROOT / "tests" / "cases" / "swgm_core_bias.toml"
+TT_BIAS = {"vdd": 1.2, "vb": 0.3303, "vlol": 0.4882, "vbleed": 0.4658}    # [bias.tt] of SIZES
+
+
+def include(tmp_path, text=None):
+    """corner.spice as the transient writes it at tt for SIZES, or the text given."""
+    path = tmp_path / "corner.spice"
+    if text is None:
+        text = run_core_tran.corner_include(run_core_tran.load_corner("tt", SIZES))
+    path.write_text(text)
+    return path
+
+
+def with_levels(bias):
+    return ("* corner for this test\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27.0\n"
+            ".param " + " ".join(f"{name}={value!r}" for name, value in bias.items()) + "\n")
+
+
+def test_include_of_the_transient_passes(tmp_path):
+    assert core_ac.bench_bias(SIZES, include(tmp_path)) == TT_BIAS
+    assert core_ac.bench_bias(SIZES, include(tmp_path, with_levels(TT_BIAS))) == TT_BIAS
+
+
+@pytest.mark.parametrize("name", sorted(TT_BIAS))
+@pytest.mark.parametrize("offset, passes", [(0.9e-6, True), (-0.9e-6, True),
+                                             (1.1e-6, False), (-1.1e-6, False)])
+def test_levels_must_be_the_transient_levels(tmp_path, name, offset, passes):
+    path = include(tmp_path, with_levels(dict(TT_BIAS, **{name: TT_BIAS[name] + offset})))
+    if passes:
+        core_ac.bench_bias(SIZES, path)
+    else:
+        with pytest.raises(AcError, match=f"differs from the transient's at tt: {name} "):
+            core_ac.bench_bias(SIZES, path)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("mos_tt", "mos_ss", "process ss against tt"),
+    ("res_typ", "res_bcs", "res bcs against typ"),
+    (".temp 27.0", ".temp 27.5", "temp 27.5 against 27.0"),
+])
+def test_sections_must_be_the_transient_sections(tmp_path, old, new, says):
+    path = include(tmp_path, with_levels(TT_BIAS).replace(old, new))
+    with pytest.raises(AcError, match=says):
+        core_ac.bench_bias(SIZES, path)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (" vbleed=0.4658", "", "lacks .param vbleed"),
+    ("vb=0.3303", "vb=fast", "lacks .param vb"),
+    (".temp 27.0", ".temp hot", "unparsed .temp hot"),
+    (".temp 27.0", ".temp 27.0\n.temp 27.0", "2 .temp lines"),
+    (".lib cornerRES.lib res_typ\n", "", "no res_<section> of cornerres.lib"),
+    (".lib cornerMOSlv.lib mos_tt\n", ".lib cornerMOSlv.lib mos_tt\n" * 2, "loaded twice"),
+])
+def test_garbled_include_fails(tmp_path, old, new, says):
+    text = with_levels(TT_BIAS)
+    assert old in text
+    with pytest.raises(AcError, match=says):
+        core_ac.bench_bias(SIZES, include(tmp_path, text.replace(old, new)))
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(AcError, match="not found"):
+        core_ac.bench_bias(SIZES, tmp_path / "corner.spice")
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (".include corner.spice\n", "", "does not include corner.spice"),
+    (".param cbig=1", ".param cbig=1 vb=0.3303", "sets vb itself"),
+    (".param cbig=1", ".param vdd=1.2 vlol=0.4882", "sets vdd, vlol itself"),
+])
+def test_deck_must_take_its_bias_from_the_include(tmp_path, old, new, says):
+    text = core_ac.DECK.read_text()
+    assert old in text
+    deck = tmp_path / "core_ac.sp"
+    deck.write_text(text.replace(old, new))
+    with pytest.raises(AcError, match=says):
+        core_ac.bench_bias(SIZES, include(tmp_path), deck)
+
+
+def test_sizes_without_a_tt_bias_fail(tmp_path):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(SIZES.read_text().split("[bias]")[0])
+    path = include(tmp_path)
+    with pytest.raises(AcError, match=r"no \[bias.tt\]"):
+        core_ac.bench_bias(sizes, path)
+    with pytest.raises(AcError, match="not found"):
+        core_ac.bench_bias(tmp_path / "none.toml", path)
 
 
 def test_extracted_form_needs_a_current_allowance(tmp_path, capsys):

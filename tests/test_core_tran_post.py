@@ -327,8 +327,10 @@ def test_main_prints_every_figure_and_the_drop(tmp_path, capsys):
     assert post.main(command_line(main_file, low_file)) == 0
     printed = printed_figures(capsys.readouterr().out)
     assert set(printed) == {"cg_db", "core_current_ma", "lo_if_feedthrough_dbc", "xa_turn_off_ps", "xa_turn_on_ps",
-                            "cg_low_db", "core_current_low_ma", "xa_turn_off_low_ps", "xa_turn_on_low_ps",
-                            "cg_drop_db"}
+                            "if_level_v", "cg_low_db", "core_current_low_ma", "xa_turn_off_low_ps",
+                            "xa_turn_on_low_ps", "if_level_low_v", "cg_drop_db"}
+    # both IF nodes sit at 0.5 V under a ripple of whole periods
+    assert printed["if_level_v"] == pytest.approx(0.5, abs=1e-4)
     assert printed["cg_drop_db"] == pytest.approx(20 * math.log10(0.025 / 0.02), abs=0.02)
     assert printed["lo_if_feedthrough_dbc"] == pytest.approx(-40.0, abs=0.05)
 

@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from ilmos.design import load_sizes
+from ilmos.layers import ACTIV, GATPOLY, NWELL
 from ilmos.layout import devices
 
 
@@ -27,8 +28,10 @@ def test_extblock_needs_a_resistor_implant(tmp_path):
 
 
 def test_generated_cells(tmp_path):
-    table = devices.generate(tmp_path, load_sizes())
-    assert [name for name, _, _ in table] == ["pair_unit", "pair_dummy", "tail", "load"]
+    sizes = load_sizes()
+    table = devices.generate(tmp_path, sizes)
+    assert [name for name, _, _ in table] == ["pair_unit", "pair_dummy", "tail", "load",
+                                              "bleed_unit", "bleed_dummy"]
     layout = db.Layout()
     layout.read(str(tmp_path / "load.gds"))
     cell = layout.top_cell()
@@ -36,11 +39,23 @@ def test_generated_cells(tmp_path):
     psd = db.Region(cell.begin_shapes_rec(layout.layer(*devices.PSD)))
     assert not extblock.is_empty() and (psd - extblock).is_empty()
 
-    # eight fingers of 5 um in a pair unit, with Activ 5 um tall
-    layout = db.Layout()
-    layout.read(str(tmp_path / "pair_unit.gds"))
-    cell = layout.top_cell()
-    gate = (db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
-            & db.Region(cell.begin_shapes_rec(layout.layer(1, 0))))
-    assert gate.count() == 8
-    assert gate.area() * layout.dbu ** 2 == pytest.approx(8 * 5.0 * 0.13, rel=1e-6)
+    # MOS CELLS
+    # The optimiser resizes every device, so the finger counts and sizes come from the sizing
+    # file. The pMOS cells carry N-well and pSD, the nMOS bleed cells neither.
+    for name, fingers, mos, pmos in (
+            ("pair_unit", sizes.unit_fingers, sizes.pair, True),
+            ("pair_dummy", sizes.dummy_fingers, sizes.pair, True),
+            ("tail", sizes.tail.fingers, sizes.tail, True),
+            ("bleed_unit", sizes.bleed_unit_fingers, sizes.bleed, False),
+            ("bleed_dummy", devices.BLEED_DUMMY_FINGERS, sizes.bleed, False)):
+        layout = db.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        cell = layout.top_cell()
+        gate = (db.Region(cell.begin_shapes_rec(layout.layer(*GATPOLY)))
+                & db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))))
+        assert gate.count() == fingers, name
+        assert gate.area() * layout.dbu ** 2 == pytest.approx(
+            fingers * mos.w_finger_um * mos.l_um, rel=1e-6), name
+        for layer in (NWELL, devices.PSD):
+            drawn = not db.Region(cell.begin_shapes_rec(layout.layer(*layer))).is_empty()
+            assert drawn == pmos, (name, layer)

@@ -8,6 +8,7 @@ from ilmos.diffusion import DiffusionError, Junction, Widths
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "swgm_core.spice"
+FIRST_CUT = ROOT / "tests" / "cases" / "swgm_core_bias.toml"
 WIDTHS = Widths(end_um=0.34, inner_um=0.38)
 SCALE = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "m": 1e-3}
 
@@ -73,9 +74,45 @@ def test_first_cut_unit_strips():
     assert unit["drain"].gate_um == pytest.approx(40.0)
 
 
+def test_placeholder_bleed_unit_strips():
+    # 6 fingers of 5 um: sources on both row ends and strips 2 and 4, drains on the three
+    # odd strips, all shared
+    unit = diffusion.row(6, 5.0, diffusion.bleed_role, WIDTHS)
+    assert unit["drain"] == Junction(pytest.approx(3 * 1.9), pytest.approx(3 * 0.76),
+                                     pytest.approx(30.0))
+    assert unit["source"].area_um2 == pytest.approx(2 * 1.9 + 2 * 1.7)
+    assert unit["source"].sti_um == pytest.approx(2 * 0.76 + 2 * 5.68)
+    assert unit["source"].gate_um == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 12])
+def test_bleed_drain_takes_only_shared_strips(fingers):
+    unit = diffusion.row(fingers, 5.0, diffusion.bleed_role, WIDTHS)
+    assert unit["drain"].sti_um == pytest.approx(fingers / 2 * 2 * WIDTHS.inner_um)
+    assert unit["source"].sti_um == pytest.approx((fingers / 2 - 1) * 2 * WIDTHS.inner_um
+                                                  + 2 * (5.0 + 2 * WIDTHS.end_um))
+
+
+def test_bleed_junctions_cover_every_unit(tmp_path):
+    sizes = design.load_sizes()
+    bleed = diffusion.bleed_junctions(sizes, WIDTHS)
+    assert bleed["source"].area_um2 == pytest.approx(14.4)
+    assert bleed["source"].perimeter_um == pytest.approx(85.76)
+    assert bleed["drain"].area_um2 == pytest.approx(11.4)
+    assert bleed["drain"].perimeter_um == pytest.approx(64.56)
+    # the same 12 fingers in three units of 4 add two row ends
+    path = tmp_path / "sizes.toml"
+    text = design.DEFAULT.read_text()
+    start = text.index("[bleed]")
+    path.write_text(text[:start] + text[start:].replace("units = 2", "units = 3"))
+    three = diffusion.bleed_junctions(design.load_sizes(path), WIDTHS)
+    assert three["source"].area_um2 == pytest.approx(3 * (2 * 1.7 + 1.9))
+    assert three["drain"].area_um2 == pytest.approx(11.4)
+
+
 def test_every_finger_has_one_gate_edge_on_each_node():
     for fingers in (1, 2, 7, 16):
-        for role in (diffusion.pair_role, diffusion.tail_role):
+        for role in (diffusion.pair_role, diffusion.tail_role, diffusion.bleed_role):
             nodes = diffusion.row(fingers, 2.5, role, WIDTHS)
             assert nodes["source"].gate_um == pytest.approx(fingers * 2.5)
             assert nodes["drain"].gate_um == pytest.approx(fingers * 2.5)
@@ -112,7 +149,7 @@ def extracted_sums(path):
     sums = defaultdict(lambda: [0.0, 0.0, 0])
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) < 6 or words[5] != "sg13_lv_pmos":
+        if len(words) < 6 or words[5] not in diffusion.DEVICES:
             continue
         drain, gate, source = words[1:4]
         values = dict(word.split("=") for word in words[6:])
@@ -127,20 +164,48 @@ def extracted_sums(path):
 def test_core_junctions_match_magic_extraction():
     sizes = design.load_sizes()
     core = diffusion.core_junctions(sizes, diffusion.kit_widths())
+    bleed = diffusion.bleed_junctions(sizes, diffusion.kit_widths("sg13_lv_nmos"))
     sums = extracted_sums(EXTRACTED)
     cases = {
         ("XA", "RFP"): core["pair"]["source"], ("IFP", "RFP"): core["pair"]["drain"],
         ("XB", "RFN"): core["pair"]["source"], ("IFN", "RFN"): core["pair"]["drain"],
         ("XA", "LOA"): core["tail"]["drain"], ("VDD", "LOA"): core["tail"]["source"],
         ("XB", "LOB"): core["tail"]["drain"], ("VDD", "LOB"): core["tail"]["source"],
+        ("IFP", "VBLEED"): bleed["drain"], ("IFN", "VBLEED"): bleed["drain"],
+        ("VSS", "VBLEED"): bleed["source"] * 2,
     }
     for key, junction in cases.items():
         area, perimeter, sides = sums[key]
         assert area == pytest.approx(junction.area_um2, abs=1e-3), key
         assert perimeter == pytest.approx(junction.perimeter_um, abs=1e-3), key
-    # hand values of the first cut (32 pair fingers, 16 tail fingers, 5 um each)
+
+    # hand values of the sized core
+    # A shared strip of a 5 um finger is 5 x 0.38 = 1.9 um2 with 2 x 0.38 + 2 x 5 = 10.76 um
+    # of edge. The pair's 4 units of 8 fingers hold their sources on 4 shared strips each,
+    # 16 x 1.9 = 30.4 um2 and 16 x 10.76 = 172.16 um. The tail's 26 fingers hold its drain on
+    # the 13 odd strips, 13 x 1.9 = 24.7 um2 and 13 x 10.76 = 139.88 um, and its sources on
+    # 12 shared strips and both row ends (5 x 0.34 = 1.7 um2 and 5 + 2 x 0.34 + 5 = 10.68 um
+    # each), 26.2 um2 and 150.48 um.
+    assert (sizes.pair_units, sizes.unit_fingers, sizes.tail.fingers) == (4, 8, 26), (
+        "the hand values below are worked for 4 pair units of 8 fingers and 26 tail fingers")
+    assert (sizes.pair.w_finger_um, sizes.tail.w_finger_um) == (5.0, 5.0)
+    assert core["pair"]["source"].area_um2 == pytest.approx(30.4)
+    assert core["pair"]["source"].perimeter_um == pytest.approx(172.16)
+    assert core["tail"]["drain"].area_um2 == pytest.approx(24.7)
+    assert core["tail"]["drain"].perimeter_um == pytest.approx(139.88)
+    assert core["tail"]["source"].area_um2 == pytest.approx(26.2)
+    assert core["tail"]["source"].perimeter_um == pytest.approx(150.48)
+
+
+def test_first_cut_core_junctions():
+    # 16 tail fingers of 5 um hold the drain on 8 shared strips, 8 x 1.9 = 15.2 um2 and
+    # 8 x 10.76 = 86.08 um, and the sources on 7 shared strips and both row ends,
+    # 7 x 1.9 + 2 x 1.7 = 16.7 um2 and 7 x 10.76 + 2 x 10.68 = 96.68 um
+    core = diffusion.core_junctions(design.load_sizes(FIRST_CUT), WIDTHS)
     assert core["pair"]["source"].area_um2 == pytest.approx(30.4)
     assert core["pair"]["source"].perimeter_um == pytest.approx(172.16)
     assert core["tail"]["drain"].area_um2 == pytest.approx(15.2)
     assert core["tail"]["drain"].perimeter_um == pytest.approx(86.08)
+    assert core["tail"]["source"].area_um2 == pytest.approx(16.7)
+    assert core["tail"]["source"].perimeter_um == pytest.approx(96.68)
 

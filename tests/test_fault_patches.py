@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from ilmos.design import load_sizes
+
 ROOT = Path(__file__).resolve().parent.parent
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
@@ -45,8 +47,13 @@ def test_faulted_layout_still_builds(patch, tmp_path):
     if patch.stem == "guard_ring_removed":
         # every finger keeps its schematic nets, so VDD reaches the tails and the
         # dummies without the ring
-        assert (tmp_path / "fault.md").read_text() == (
-            ROOT / "doc" / "swgm_core_layout.md").read_text()
+        # the copy's report names the absolute paths it was given, so only its header differs
+        built = (tmp_path / "fault.md").read_text().split("\n\n")
+        committed = (ROOT / "doc" / "swgm_core_layout.md").read_text().split("\n\n")
+        assert built[0] == committed[0] and built[2:] == committed[2:]
+        assert str(ROOT / "design" / "swgm_core.toml") in built[1]
     if patch.stem == "switch_source_short":
-        assert "| unmatched | ? | 0 | 16 | 5 | 0.13 | 80 | LOA | VDD,XA, VDD,XA |" in (
-            tmp_path / "fault.md").read_text()
+        # M3 has VDD and XA on both ends, so no schematic device matches its fingers
+        tail = load_sizes().tail
+        assert (f"| unmatched | ? | 0 | {tail.fingers} | {tail.w_finger_um:g} | {tail.l_um:g} "
+                f"| {tail.w_um:g} | LOA | VDD,XA, VDD,XA |") in (tmp_path / "fault.md").read_text()

@@ -9,51 +9,50 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import cg_model  # noqa: E402
 import core_tran_post  # noqa: E402
 import run_core_tran  # noqa: E402
+import sizing_proof  # noqa: E402
 from cg_model import ModelError  # noqa: E402
 
-from ilmos import design  # noqa: E402
-from ilmos.tables.lookup import Tables  # noqa: E402
+from ilmos import sizing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
 
 
-@pytest.fixture(scope="module")
-def tables():
+def test_sized_gain_model_against_its_transient(tmp_path):
+    # the schematic transient of make tran at tt, both LO frequencies, against the
+    # sizing's own prediction at that corner
     if not (TABLES / "index.json").is_file():
         pytest.fail("build/tables/index.json is missing; run 'make tables' first")
-    return Tables(TABLES)
-
-
-def test_first_cut_gain_model_against_its_transient(tables, tmp_path):
-    # the schematic transient of make tran, both LO frequencies, then the model at its
-    # operating point
     if not run_core_tran.SCHEMATIC.is_file():
         pytest.fail("build/xschem/swgm_core.spice is missing: run make netlist first")
     netlist = run_core_tran.read_netlist(run_core_tran.SCHEMATIC)
-    logs = {}
-    for name, lo_freq in run_core_tran.CASES:
-        logs[name], _ = run_core_tran.run_case(netlist, tmp_path / name, lo_freq, probes=True)
+    corner = run_core_tran.load_corner("tt")
     (main, main_freq), (low, low_freq) = run_core_tran.CASES
-    report = core_tran_post.report(run_core_tran.case_figures(tmp_path / main, main_freq),
-                                   run_core_tran.case_figures(tmp_path / low, low_freq))
-    (tmp_path / "figures.txt").write_text(report + "\n")
-    simulated = cg_model.read_figures(tmp_path / "figures.txt")
 
-    op = core_tran_post.operating_point(logs[main], cg_model.NEEDED)
-    bench = cg_model.deck_parameters(cg_model.DECK.read_text())
-    figures = cg_model.model(op, bench, design.load_sizes(), tables)
-    figures.update(cg_model.compare(figures, simulated, ""))
-    print(f"\nsimulated {simulated}, model {figures['cg_model_db']:.3f} dB, "
-          f"C_P {figures['c_p_ff']:.2f} fF, tau {figures['tau_ps']:.2f} ps")
-    assert cg_model.proof_misses(figures) == []
+    def work(case):
+        name, lo_freq = case
+        include = run_core_tran.corner_include(corner, low=name == low)
+        return run_core_tran.run_case(netlist, include, tmp_path / "tt" / name, lo_freq, probes=True)
 
-    # pinned at the first cut, tt: a table or formula change shows here
-    assert figures["c_p_ff"] == pytest.approx(355.60, abs=0.05)
-    assert figures["tau_ps"] == pytest.approx(29.70, abs=0.01)
-    assert figures["cg_model_db"] == pytest.approx(8.11, abs=0.005)
-    assert figures["drop_model_db"] == pytest.approx(0.48, abs=0.005)
-    assert simulated["cg_db"] == pytest.approx(8.89, abs=0.005)
+    run_core_tran.run_parallel(work, list(run_core_tran.CASES), 2)
+    report = core_tran_post.report(run_core_tran.case_figures(tmp_path / "tt" / main, main_freq),
+                                   run_core_tran.case_figures(tmp_path / "tt" / low, low_freq))
+    (tmp_path / "tt" / "figures.txt").write_text(report + "\n")
+
+    candidate, law, _ = sizing.read_sizing(ROOT / "design" / "swgm_core.toml")
+    model = sizing.load_model(sizing.read_limits(), TABLES, tmp_path / "size")
+    point = model.evaluate(candidate, law).points["tt"]
+    rows = sizing_proof.gain_rows({"tt": point}, {"schematic": tmp_path})
+    print(f"\n{rows[0]}")
+    assert sizing_proof.misses(rows, []) == []
+
+    # pinned at the committed sizing, tt: a table, formula or bench change shows here
+    assert point.c_p_schematic_ff == pytest.approx(409.4, abs=0.05)
+    assert point.tau_ps == pytest.approx(48.4, abs=0.05)
+    assert point.cg_schematic_db == pytest.approx(13.07, abs=0.005)
+    assert rows[0]["drop_predicted"] == pytest.approx(0.49, abs=0.005)
+    assert rows[0]["cg_simulated"] == pytest.approx(13.81, abs=0.005)
+    assert rows[0]["drop_simulated"] == pytest.approx(0.27, abs=0.005)
 
 
 @pytest.mark.parametrize("gap, misses", [(1.49, False), (1.51, True), (-1.49, False), (-1.51, True),

@@ -4,8 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ilmos.design import load_sizes
-from ilmos.layout import measure, swgm_core
+from ilmos.design import DEFAULT, load_sizes
+from ilmos.layout import devices, measure, report, swgm_core
 from ilmos.rules import guard_ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,7 +13,9 @@ DEVICES = ROOT / "build" / "devices"
 SCHEMATIC = ROOT / "build" / "xschem" / "swgm_core.spice"
 FIRST_CUT_ROWS = (("M1", "M2", "M4", "M5", "M5", "M4", "M2", "M1"),
                   ("M5", "M4", "M2", "M1", "M1", "M2", "M4", "M5"))
-PORTS = {"VDD", "VSS", "RFP", "RFN", "LOA", "LOB", "IFP", "IFN", "XA", "XB"}
+PORTS = {"VDD", "VSS", "RFP", "RFN", "LOA", "LOB", "IFP", "IFN", "VBLEED", "XA", "XB"}
+SMALL = ROOT / "tests" / "cases" / "swgm_core_small.toml"
+FIRST_CUT = ROOT / "tests" / "cases" / "swgm_core_bias.toml"
 SIDE_BY_SIDE_ROWS = (("M1", "M2", "M2", "M1", "M4", "M5", "M5", "M4"),
                      ("M2", "M1", "M1", "M2", "M5", "M4", "M4", "M5"))
 
@@ -25,6 +27,33 @@ QUAD_NETS = {"M1": ("RFP", "XA", "IFP"), "M2": ("RFN", "XA", "IFN"),
              "M4": ("RFN", "XB", "IFP"), "M5": ("RFP", "XB", "IFN")}
 PAIR_A = ("M1", "M2")
 PAIR_B = ("M4", "M5")
+
+
+def unit_pitch(device_dir=DEVICES, name="pair_unit"):
+    layout = db.Layout()
+    layout.read(str(device_dir / f"{name}.gds"))
+    return swgm_core.unit_pitch(layout, layout.top_cell())
+
+
+def build_core(out, name, device_dir=DEVICES, sizes=DEFAULT):
+    """Build the core from the cells in device_dir; returns its GDS and report."""
+    gds, text = out / f"{name}.gds", out / f"{name}.md"
+    assert swgm_core.main(["--sizes", str(sizes), "--devices", str(device_dir),
+                           "--schematic", str(SCHEMATIC), "--out", str(gds),
+                           "--report", str(text)]) == 0
+    return gds, text
+
+
+def synthetic_bleed(order=("M7", "M8", "M8", "M7"), pitch=9.0, fingers=(-2.5, 2.5)):
+    # fingers 5 um apart in each unit, units `pitch` apart on one row at y = -4 um
+    found = []
+    for index, name in enumerate(order):
+        drain = "IFP" if name == "M7" else "IFN"
+        for offset in fingers:
+            found.append(measure.Finger(name, "VBLEED", "VSS", drain,
+                                        (index - (len(order) - 1) / 2) * pitch + offset, -4.0,
+                                        5.0, 1.0))
+    return found
 
 
 def synthetic_quad(shifted=(), dx=0.0, dy=0.0, leave_out=()):
@@ -93,6 +122,17 @@ def built(tmp_path_factory):
     return out
 
 
+@pytest.fixture(scope="module")
+def first_cut(tmp_path_factory):
+    # The hand values of the tests below are worked for the first-cut cells (pair unit pitch
+    # 4.8 um, strip pitch 0.51 um at L 0.13 um, bleed unit pitch 9 um), so they are
+    # generated here whatever the sizing file holds.
+    out = tmp_path_factory.mktemp("first_cut")
+    devices.generate(out / "devices", load_sizes(FIRST_CUT))
+    build_core(out, "core", out / "devices", FIRST_CUT)
+    return out
+
+
 def test_every_port_and_tail_is_labelled_in_the_top_cell(built):
     layout = db.Layout()
     layout.read(str(built / "swgm_core.gds"))
@@ -105,9 +145,15 @@ def test_every_port_and_tail_is_labelled_in_the_top_cell(built):
 
 
 def test_built_quad_cancels_first_and_second_moments(built):
+    sizes = load_sizes()
     found = measure.fingers(built / "swgm_core.gds", SCHEMATIC)
-    assert Counter(finger.device for finger in found) == {
-        "M1": 32, "M2": 32, "M4": 32, "M5": 32, "M3": 16, "M6": 16, "dummy": 8}
+    # a dummy at each end of every quad row and of the bleed row
+    expected = {name: sizes.pair.fingers for name in measure.QUAD}
+    expected.update({"M3": sizes.tail.fingers, "M6": sizes.tail.fingers,
+                     "dummy": 2 * len(swgm_core.ROWS) * sizes.dummy_fingers,
+                     "M7": sizes.bleed.fingers, "M8": sizes.bleed.fingers,
+                     "bleed_dummy": 2 * devices.BLEED_DUMMY_FINGERS})
+    assert Counter(finger.device for finger in found) == expected
     for label, row in measure.pair_moments(found).items():
         for key, value in row.items():
             assert value == pytest.approx(0, abs=1e-6), (label, key)
@@ -154,22 +200,21 @@ def test_a_pair_shifted_as_a_whole_passes_the_differences_but_not_the_centroid(m
         (name, axis) for name in measure.QUAD for axis in ("x", "y")}
 
 
-def test_pairs_placed_side_by_side_are_caught_on_the_built_gds(tmp_path, monkeypatch):
+def test_pairs_placed_side_by_side_are_caught_on_the_built_gds(first_cut, tmp_path,
+                                                               monkeypatch):
     # Pair A takes the left four units of each row and pair B the right four, so every pair
     # difference still cancels. M1 sits in units -3.5, -0.5, -2.5 and -1.5 pitches from the
-    # centre, so with 8 fingers a unit its x moment is 8 (-8) 4.8 = -307.2 um.
+    # centre, so with 8 fingers a unit its x moment is 8 (-8) 4.8 = -307.2 um on the
+    # first-cut cells.
     monkeypatch.setattr(swgm_core, "ROWS", SIDE_BY_SIDE_ROWS)
-    assert swgm_core.main(["--devices", str(DEVICES), "--schematic", str(SCHEMATIC),
-                           "--out", str(tmp_path / "side.gds"),
-                           "--report", str(tmp_path / "side.md")]) == 0
-    found = measure.fingers(tmp_path / "side.gds", SCHEMATIC)
+    gds, text = build_core(tmp_path, "side", first_cut / "devices", FIRST_CUT)
+    found = measure.fingers(gds, SCHEMATIC)
     assert_pair_differences_vanish(found)
     rows = measure.device_moments(found)
-    expected = 8 * (-3.5 - 0.5 - 2.5 - 1.5) * swgm_core.UNIT_PITCH
     for name, sign in (("M1", 1), ("M2", 1), ("M4", -1), ("M5", -1)):
-        assert rows[name]["x"] == pytest.approx(sign * expected, abs=1e-6), name
+        assert rows[name]["x"] == pytest.approx(sign * -307.2, abs=1e-6), name
         assert rows[name]["y"] == pytest.approx(0, abs=1e-6), name
-    assert "| M4 | 32 | 307.2 | 0 | 9.6 | 0 |" in (tmp_path / "side.md").read_text()
+    assert "| M4 | 32 | 307.2 | 0 | 9.6 | 0 |" in text.read_text()
 
 
 def test_a_missing_quad_device_fails():
@@ -191,7 +236,7 @@ def test_first_cut_row_order_leaves_a_second_moment(tmp_path, monkeypatch):
                            "--out", str(tmp_path / "old.gds"),
                            "--report", str(tmp_path / "old.md")]) == 0
     rows = measure.pair_moments(measure.fingers(tmp_path / "old.gds", SCHEMATIC))
-    expected = 8 * (25 - 17) * swgm_core.UNIT_PITCH ** 2
+    expected = 8 * (25 - 17) * unit_pitch() ** 2
     assert rows["M1 - M2"]["xx"] == pytest.approx(expected, abs=1e-6)
     assert rows["M4 - M5"]["xx"] == pytest.approx(-expected, abs=1e-6)
     assert rows["(M1 - M2) - (M4 - M5)"]["xx"] == pytest.approx(2 * expected, abs=1e-6)
@@ -206,17 +251,25 @@ def test_report_sizes_agree_with_the_sizing_file(built):
     tail = (f"| M3 | tail | 1 | {sizes.tail.fingers} | {sizes.tail.w_finger_um:g} | "
             f"{sizes.tail.l_um:g} | {sizes.tail.w_um:g} | LOA | VDD, XA |")
     load = f"| RL1 | load | 1 | {sizes.load_w_um:g} | {sizes.load_l_um:g} |"
-    for line in (pair, tail, load):
+    bleed = (f"| M8 | bleed_unit | {sizes.bleed_units} | {sizes.bleed.fingers} | "
+             f"{sizes.bleed.w_finger_um:g} | {sizes.bleed.l_um:g} | {sizes.bleed.w_um:g} | "
+             f"VBLEED | VSS, IFN |")
+    dummy = (f"| bleed_dummy | bleed_dummy | 2 | {2 * devices.BLEED_DUMMY_FINGERS} | "
+             f"{sizes.bleed.w_finger_um:g} | {sizes.bleed.l_um:g} | "
+             f"{2 * devices.BLEED_DUMMY_FINGERS * sizes.bleed.w_finger_um:g} | VSS | VSS, VSS |")
+    for line in (pair, tail, load, bleed, dummy):
         assert line in text
 
 
-def test_a_changed_layout_changes_the_report(tmp_path, monkeypatch):
+def test_a_changed_layout_changes_the_report(first_cut, tmp_path, monkeypatch):
+    # The same first-cut cells in the first-cut row order, against the report of the
+    # present order. M1 - M2 is 8 (25 - 17) 4.8^2 = 1474.56 um2 in xx.
+    same = (first_cut / "core.md").read_text()
+    assert "| M1 - M2 | 0 | 0 | 0 | 0 | 0 |" in same
     monkeypatch.setattr(swgm_core, "ROWS", FIRST_CUT_ROWS)
-    assert swgm_core.main(["--devices", str(DEVICES), "--schematic", str(SCHEMATIC),
-                           "--out", str(tmp_path / "old.gds"),
-                           "--report", str(tmp_path / "old.md")]) == 0
-    assert (tmp_path / "old.md").read_text() != (ROOT / "doc" / "swgm_core_layout.md").read_text()
-    assert "| M1 - M2 | 0 | 0 | 1474.56 | 0 | 0 |" in (tmp_path / "old.md").read_text()
+    _, text = build_core(tmp_path, "old", first_cut / "devices", FIRST_CUT)
+    assert text.read_text() != same
+    assert "| M1 - M2 | 0 | 0 | 1474.56 | 0 | 0 |" in text.read_text()
 
 
 def test_measure_refuses_missing_and_garbled_input(tmp_path):
@@ -250,13 +303,86 @@ def test_guard_ring_check_passes_on_the_built_core(built):
     assert ok, lines
 
 
-def test_strip_pitch_mismatch_is_refused():
+def test_strip_pitch_mismatch_is_refused(first_cut):
+    # a first-cut pair unit, 8 fingers at L 0.13 um
     layout = db.Layout()
-    layout.read(str(DEVICES / "pair_unit.gds"))
+    layout.read(str(first_cut / "devices" / "pair_unit.gds"))
     cell = layout.top_cell()
-    swgm_core.check_strips(layout, cell, 8)
-    with pytest.raises(ValueError, match="wiring expects"):
-        swgm_core.check_strips(layout, cell, 6)
+    assert swgm_core.strip_offsets(layout, cell, 8) == pytest.approx(
+        [(k - 4) * 0.51 for k in range(9)], abs=1e-9)
+    with pytest.raises(ValueError, match="wiring expects 7 at one pitch"):
+        swgm_core.strip_offsets(layout, cell, 6)
+
+
+def strip_cell(shift):
+    # three strips of 0.26 um x 4.86 um at 0.51 um pitch, the last one moved by `shift`
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("strips")
+    for x in (-0.51, 0.0, 0.51 + shift):
+        cell.shapes(layout.layer(*swgm_core.METAL[1])).insert(
+            db.DBox(x - 0.13, -2.43, x + 0.13, 2.43))
+    return layout, cell
+
+
+@pytest.mark.parametrize("shift", [0.001, -0.001, 0.002])
+def test_strip_within_the_tolerance_passes(shift):
+    layout, cell = strip_cell(shift)
+    assert len(swgm_core.strip_offsets(layout, cell, 2)) == 3
+
+
+@pytest.mark.parametrize("shift", [0.003, -0.003])
+def test_strip_past_the_tolerance_is_refused(shift):
+    layout, cell = strip_cell(shift)
+    with pytest.raises(ValueError, match="wiring expects 3 at one pitch"):
+        swgm_core.strip_offsets(layout, cell, 2)
+
+
+def test_cell_without_strips_is_refused():
+    layout = db.Layout()
+    cell = layout.create_cell("empty")
+    with pytest.raises(ValueError, match="wiring expects 3"):
+        swgm_core.strip_offsets(layout, cell, 2)
+
+
+def bar_cell(inner, half):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("bars")
+    for sign in (1, -1):
+        low, high = sorted((sign * inner, sign * (inner + swgm_core.BAR_WIDTH)))
+        cell.shapes(layout.layer(*swgm_core.METAL[2])).insert(db.DBox(-half, low, half, high))
+    return layout, cell
+
+
+def test_gate_bars_of_the_generated_cells_pass():
+    sizes = load_sizes()
+    for name, fingers in (("pair_unit", sizes.unit_fingers), ("tail", sizes.tail.fingers),
+                          ("bleed_unit", sizes.bleed_unit_fingers)):
+        layout = db.Layout()
+        layout.read(str(DEVICES / f"{name}.gds"))
+        cell = layout.top_cell()
+        strips = swgm_core.strip_offsets(layout, cell, fingers)
+        swgm_core.check_gate_bars(layout, cell, strips[-1])
+
+
+@pytest.mark.parametrize("inner, half", [(2.621, 2.0), (2.619, 2.0), (2.62, 1.999)])
+def test_gate_bar_short_of_the_expected_one_is_refused(inner, half):
+    layout, cell = bar_cell(inner, half)
+    with pytest.raises(ValueError, match="no Metal2 gate bar"):
+        swgm_core.check_gate_bars(layout, cell, 2.0)
+
+
+def test_gate_bar_as_expected_passes():
+    layout, cell = bar_cell(2.62, 2.0)
+    swgm_core.check_gate_bars(layout, cell, 2.0)
+
+
+def test_load_cell_has_no_gate_bars():
+    layout = db.Layout()
+    layout.read(str(DEVICES / "load.gds"))
+    with pytest.raises(ValueError, match="no Metal2 gate bar"):
+        swgm_core.check_gate_bars(layout, layout.top_cell(), 0.5)
 
 
 def test_resistor_needs_two_pads():
@@ -269,3 +395,108 @@ def test_resistor_needs_two_pads():
     cell.shapes(layout.layer(*swgm_core.METAL[2])).insert(db.DBox(0, 3, 1, 3.4))
     bottom, top = swgm_core.terminal_pads(layout, cell)
     assert bottom.bottom == pytest.approx(0) and top.bottom == pytest.approx(3)
+
+
+# BLEED
+
+def test_built_bleed_pair_shares_one_centroid(built):
+    sizes = load_sizes()
+    found = measure.fingers(built / "swgm_core.gds", SCHEMATIC)
+    rows = measure.device_moments(found, measure.BLEED, "bleed")
+    assert list(rows) == ["M7", "M8"]
+    for name, row in rows.items():
+        assert row["fingers"] == sizes.bleed.fingers, name
+        for key in ("x", "y", "dx", "dy"):
+            assert row[key] == pytest.approx(0, abs=1e-6), (name, key)
+    # M7 units at +-1.5 unit pitches and M8 at +-0.5, so the finger offsets inside a unit
+    # cancel and M7 - M8 is 2 n (1.5^2 - 0.5^2) p^2 = 4 n p^2 in xx, for n fingers a unit
+    assert swgm_core.BLEED_ROW == ("M7", "M8", "M8", "M7")
+    expected = 4 * sizes.bleed_unit_fingers * unit_pitch(name="bleed_unit") ** 2
+    difference = measure.bleed_moments(found)["M7 - M8"]
+    assert difference["xx"] == pytest.approx(expected, abs=1e-6)
+    assert (f"| M7 - M8 | 0 | 0 | {round(expected, 3):g} | 0 | 0 |"
+            in (built / "report.md").read_text())
+
+
+def test_first_cut_bleed_row_leaves_its_second_moment(first_cut):
+    # units 8.58 + 0.42 um apart: 12 (13.5^2 - 4.5^2) um2 between M7 and M8
+    found = measure.fingers(first_cut / "core.gds", SCHEMATIC)
+    difference = measure.bleed_moments(found)["M7 - M8"]
+    assert difference["xx"] == pytest.approx(1944, abs=1e-6)
+    assert "| M7 - M8 | 0 | 0 | 1944 | 0 | 0 |" in (first_cut / "core.md").read_text()
+
+
+def test_built_bleed_fingers_are_nmos_on_their_nets(built):
+    bleed = load_sizes().bleed
+    found = measure.fingers(built / "swgm_core.gds", SCHEMATIC)
+    for name, drain in (("M7", "IFP"), ("M8", "IFN")):
+        fingers = [finger for finger in found if finger.device == name]
+        assert {(finger.gate, finger.source, finger.drain) for finger in fingers} == {
+            ("VBLEED", "VSS", drain)}
+        assert {(finger.w, finger.l) for finger in fingers} == {
+            (bleed.w_finger_um, bleed.l_um)}
+
+
+def test_synthetic_bleed_row_is_centred():
+    rows = measure.device_moments(synthetic_bleed(), measure.BLEED, "bleed")
+    assert [rows[name]["x"] for name in measure.BLEED] == pytest.approx([0, 0], abs=1e-9)
+    # M7 units at +-13.5 um and M8 at +-4.5 um, two fingers each 2.5 um either side
+    difference = measure.bleed_moments(synthetic_bleed())["M7 - M8"]
+    assert difference["xx"] == pytest.approx(2 * 2 * (13.5 ** 2 - 4.5 ** 2), abs=1e-9)
+    assert difference["x"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order, sign", [(("M7", "M7", "M8", "M8"), -1),
+                                         (("M8", "M8", "M7", "M7"), 1)])
+def test_bleed_units_side_by_side_leave_the_centroids_apart(order, sign):
+    # each device sits 9 um off the centre, with four fingers
+    rows = measure.device_moments(synthetic_bleed(order), measure.BLEED, "bleed")
+    assert rows["M7"]["dx"] == pytest.approx(sign * 9.0, abs=1e-9)
+    assert rows["M8"]["dx"] == pytest.approx(-sign * 9.0, abs=1e-9)
+    assert measure.bleed_moments(synthetic_bleed(order))["M7 - M8"]["x"] == pytest.approx(
+        sign * 72.0, abs=1e-9)
+
+
+def test_a_missing_bleed_device_fails():
+    with pytest.raises(measure.MeasureError, match="no finger of M8 in the layout"):
+        measure.bleed_moments(synthetic_bleed(order=("M7", "M7")))
+    with pytest.raises(measure.MeasureError, match="no bleed finger in the layout"):
+        measure.bleed_moments(synthetic_quad())
+    lines = report.difference_table(measure.bleed_moments, synthetic_quad())
+    assert lines[-1].startswith("| not measured: no bleed finger in the layout |")
+
+
+@pytest.fixture(scope="module")
+def small(tmp_path_factory):
+    # the small end of the optimiser's range, with Magic's cells of its own
+    out = tmp_path_factory.mktemp("small")
+    sizes = load_sizes(SMALL)
+    devices.generate(out / "devices", sizes)
+    assert swgm_core.main(["--sizes", str(SMALL), "--devices", str(out / "devices"),
+                           "--schematic", str(SCHEMATIC), "--out", str(out / "swgm_core.gds"),
+                           "--report", str(out / "report.md")]) == 0
+    return out, sizes
+
+
+def test_small_sizing_has_the_bleed_pair_on_one_centroid(small):
+    out, sizes = small
+    found = measure.fingers(out / "swgm_core.gds", SCHEMATIC)
+    counts = Counter(finger.device for finger in found)
+    assert counts["M7"] == counts["M8"] == sizes.bleed.fingers == 4
+    rows = measure.device_moments(found, measure.BLEED, "bleed")
+    for name, row in rows.items():
+        for key in ("x", "y", "dx", "dy"):
+            assert row[key] == pytest.approx(0, abs=1e-6), (name, key)
+    assert {finger.l for finger in found if finger.device in measure.BLEED} == {0.5}
+
+
+def test_small_sizing_keeps_the_quad_and_the_rings(small):
+    out, sizes = small
+    found = measure.fingers(out / "swgm_core.gds", SCHEMATIC)
+    counts = Counter(finger.device for finger in found)
+    assert [counts[name] for name in measure.QUAD] == [sizes.pair.fingers] * 4
+    assert counts["M3"] == counts["M6"] == sizes.tail.fingers
+    assert off_centre(found) == []
+    assert_pair_differences_vanish(found)
+    ok, lines = guard_ring.check(out / "swgm_core.gds")
+    assert ok, lines

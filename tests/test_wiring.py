@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "design" / "wiring_allowance.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "swgm_core.spice"
 NETLIST = """* extracted core, cut down to its capacitors
-.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN
+.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN VBLEED
 XM1 IFP RFP xa VDD sg13_lv_pmos w=5u l=0.13u
 Cw7 IFN xa 2.84997e-14
 Cw15 IFP xa 2.85023e-14
@@ -43,7 +43,8 @@ def test_larger_node_sets_the_allowance_in_both_orders(tmp_path, first, second):
     text = NETLIST.replace("Cw50 VDD xb 30f", "Cw50 VDD xb 1f").replace("Cw51 IFN xb 0.05p", "Cw51 IFN xb 1f")
     text = text.replace("Cw7 IFN xa 2.84997e-14", f"Cw7 IFN xa {first}").replace(
         "Cw15 IFP xa 2.85023e-14", f"Cw15 IFP xa {second}")
-    sizes = design.load_sizes()
+    # the first cut's widths, with the placeholder bleed
+    sizes = design.load_sizes(ROOT / "tests" / "cases" / "swgm_core_bias.toml")
     totals, node, per_um = wiring.measure(write(tmp_path, text), sizes)
     assert node == "XA"
     assert per_um == pytest.approx(totals["XA"] / (2 * 160 + 80))
@@ -100,12 +101,21 @@ def test_record_of_another_extraction_is_refused(tmp_path):
 
 
 def test_committed_record_is_the_current_extraction():
-    # the first cut's extracted XB: 94.19 fF with XA to XB (12.15 fF) once more, over
-    # 2 x 160 + 80 um
+    # the sized core's extracted XB: 100.38 fF with XA to XB (12.47 fF) once more, over
+    # 2 x 160 + 130 um
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing: run make extract before the tests")
     loaded = wiring.load(RECORD, EXTRACTED)
-    assert loaded.per_um == pytest.approx((94.19e-15 + 12.15e-15) / 400, rel=1e-4)
+    assert loaded.per_um == pytest.approx((100.38e-15 + 12.47e-15) / 450, rel=1e-4)
+
+
+def test_first_cut_record_keeps_the_first_cut():
+    # the sizing's allowance: the first cut's XB, 94.19 fF with XA to XB (12.15 fF) once
+    # more, over 2 x 160 + 80 um
+    per_um, node, digest = wiring.read(ROOT / "design" / "wiring_allowance_first_cut.toml")
+    assert per_um == pytest.approx((94.19e-15 + 12.15e-15) / 400, rel=1e-4)
+    assert node == "XB"
+    assert digest != wiring.sweep.sha256(EXTRACTED)
 
 
 @pytest.mark.parametrize("text, says", [

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Switched-gm mixer core, first cut (sizes are placeholders until the optimiser exists)} -60 -560 0 0 0.4 0.4 {}
+T {Switched-gm mixer core with IF bleed (sizes written by ilmos size)} -60 -560 0 0 0.4 0.4 {}
 T {pair A} 60 -330 0 0 0.3 0.3 {}
 T {pair B} 460 -330 0 0 0.3 0.3 {}
+T {IF bleed} 420 -10 0 0 0.3 0.3 {}
 N 120 -470 120 -430 {lab=VDD}
 N 520 -470 520 -430 {lab=VDD}
 N 120 -370 120 -320 {lab=XA}
@@ -28,14 +29,20 @@ N 700 -150 700 -130 {lab=IFN}
 N 620 -150 700 -150 {lab=IFN}
 N 300 -70 300 -30 {lab=VSS}
 N 700 -70 700 -30 {lab=VSS}
+N 420 -170 460 -170 {lab=IFP}
+N 460 -170 460 -130 {lab=IFP}
+N 460 -70 460 -30 {lab=VSS}
+N 700 -150 860 -150 {lab=IFN}
+N 860 -150 860 -130 {lab=IFN}
+N 860 -70 860 -30 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M3
 l=0.13u
 w=5u
 ng=1
-m=16
-as=1.04375p
+m=26
+as=1.00769p
 ad=0.95p
-ps=6.0425u
+ps=5.78769u
 pd=5.38u
 model=sg13_lv_pmos
 spiceprefix=X
@@ -45,17 +52,17 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M6
 l=0.13u
 w=5u
 ng=1
-m=16
-as=1.04375p
+m=26
+as=1.00769p
 ad=0.95p
-ps=6.0425u
+ps=5.78769u
 pd=5.38u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1
-l=0.13u
+l=0.15u
 w=5u
 ng=1
 m=32
@@ -68,7 +75,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=M2
-l=0.13u
+l=0.15u
 w=5u
 ng=1
 m=32
@@ -81,7 +88,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M4
-l=0.13u
+l=0.15u
 w=5u
 ng=1
 m=32
@@ -94,7 +101,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=M5
-l=0.13u
+l=0.15u
 w=5u
 ng=1
 m=32
@@ -108,7 +115,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RL1
 w=2e-6
-l=3.97e-6
+l=19.89e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -117,12 +124,38 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RL2
 w=2e-6
-l=3.97e-6
+l=19.89e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M7
+l=0.5u
+w=5u
+ng=1
+m=12
+as=1.2p
+ad=0.95p
+ps=7.14667u
+pd=5.38u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -100 0 0 {name=M8
+l=0.5u
+w=5u
+ng=1
+m=12
+as=1.2p
+ad=0.95p
+ps=7.14667u
+pd=5.38u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 80 -400 0 0 {name=l1 sig_type=std_logic lab=LOA}
 C {lab_pin.sym} 480 -400 0 0 {name=l2 sig_type=std_logic lab=LOB}
@@ -152,3 +185,10 @@ C {opin.sym} 760 -520 0 0 {name=p7 lab=IFP}
 C {opin.sym} 760 -490 0 0 {name=p8 lab=IFN}
 C {lab_pin.sym} 300 -170 0 0 {name=l19 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 700 -150 2 0 {name=l20 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 420 -100 0 0 {name=l21 sig_type=std_logic lab=VBLEED}
+C {lab_pin.sym} 820 -100 0 0 {name=l22 sig_type=std_logic lab=VBLEED}
+C {lab_pin.sym} 460 -100 2 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 -100 2 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 -30 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 -30 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {ipin.sym} -40 -340 0 0 {name=p9 lab=VBLEED}

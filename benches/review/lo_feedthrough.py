@@ -1,13 +1,19 @@
+import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 import review_sim
 
 sys.path.insert(0, str(review_sim.REPO / "benches"))
 import core_tran_post  # noqa: E402
+import run_core_tran  # noqa: E402
+
+from ilmos import design  # noqa: E402
 
 CASE = "lo_feedthrough"
+CORNER = "tt"
 C_IF = 0.5e-12
 R_LOAD = 550.0
 F_LO = 1e9
@@ -19,8 +25,8 @@ STEP = 2e-12
 XA_DROP = 0.1
 NETLIST = review_sim.REPO / "build" / "xschem" / "swgm_core.spice"
 DECK = review_sim.REPO / "benches" / "core_tran.sp"
-OP_NEEDED = ("op_i_b_ma", "op_v_ifp", "op_gm1_ms", "op_gds1_ms")
-SUBCKT_PORTS = ["VDD", "VSS", "RFP", "RFN", "LOA", "LOB", "IFP", "IFN"]
+OP_NEEDED = ("op_i_b_ma", "op_v_xa", "op_v_ifp", "op_gm1_ms", "op_gds1_ms", "op_id7_ma", "op_gds7_ms")
+SUBCKT_PORTS = ["VDD", "VSS", "RFP", "RFN", "LOA", "LOB", "IFP", "IFN", "VBLEED"]
 
 # Offsets in volts in series with a gate, positive raises that gate. M1 and M4 both
 # drive IFP, so +3 mV on M1 and +2 mV on M4 leave the pairs' own offsets 1 mV apart.
@@ -100,6 +106,23 @@ def read_netlist(path=NETLIST):
     return text
 
 
+def corner_include(sizes=design.DEFAULT):
+    """The corner include of the transient bench at tt, with the bias of the sizing file."""
+    try:
+        return run_core_tran.corner_include(run_core_tran.load_corner(CORNER, sizes))
+    except run_core_tran.BenchError as error:
+        raise review_sim.ReviewError(str(error)) from None
+
+
+def load_resistance(v_if, i_b_ma, i_bleed_ma):
+    """R_L from the op, where half the tail current less one bleed flows in each load."""
+    current = (i_b_ma / 2 - i_bleed_ma) * 1e-3
+    if not current > 0:
+        raise review_sim.ReviewError(f"the bleed takes {i_bleed_ma:.4g} mA of the "
+                                     f"{i_b_ma / 2:.4g} mA in each side, leaving none for the load")
+    return v_if / current
+
+
 def checked_feedthrough(variant, offsets, value):
     # Only the matched core may leave its LO tone under the FFT floor.
     if offsets and isinstance(value, core_tran_post.BelowFloor):
@@ -107,19 +130,25 @@ def checked_feedthrough(variant, offsets, value):
     return value
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="LO feedthrough of swgm_core with gate offsets, tt.")
+    parser.add_argument("--sizes", type=Path, default=design.DEFAULT,
+                        help=f"sizing file with [bias.{CORNER}]")
+    args = parser.parse_args(argv)
+    include = corner_include(args.sizes)
     folder = review_sim.run_dir(CASE)
     matched = read_netlist()
     deck = DECK.read_text()
     amplitude = rf_amplitude(RF_DBM)
     figures = {}
 
-    # The variants run the first-cut transient bench itself, with offsets in the netlist.
+    # The variants run the core transient bench itself, with offsets in the netlist.
     for variant, offsets in VARIANTS.items():
         run_folder = folder / variant
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "core_tran.txt").unlink(missing_ok=True)
         (run_folder / "core_netlist.spice").write_text(add_gate_offsets(matched, offsets))
+        (run_folder / run_core_tran.INCLUDE).write_text(include)
         log, elapsed = review_sim.simulate(deck, run_folder, CASE,
                                            defines={"lo_freq": F_LO, "device_probes": 1})
         try:
@@ -130,16 +159,16 @@ def main():
             raise review_sim.ReviewError(f"{variant}: {error}") from None
         if point:
             figures.update({f"bias.{name[3:]}": value for name, value in point.items()
-                            if name in ("op_i_b_ma", "op_v_xa", "op_v_ifp", "op_gm1_ms", "op_gds1_ms")})
+                            if name in OP_NEEDED})
         figures[f"{variant}.lo_if_feedthrough_dbc"] = checked_feedthrough(variant, offsets,
                                                                           run.lo_if_feedthrough_dbc)
         figures[f"{variant}.cg_db"] = run.cg_db
         figures[f"{variant}.run_s"] = elapsed
 
     figures["hand.pair_a_1mv_dbc"] = hand_estimate_dbc(1e-3, amplitude)
-    load = figures["bias.v_ifp"] / (figures["bias.i_b_ma"] * 1e-3 / 2)
+    load = load_resistance(figures["bias.v_ifp"], figures["bias.i_b_ma"], figures["bias.id7_ma"])
     figures["hand.cg_db"] = hand_gain_db(figures["bias.gm1_ms"] * 1e-3,
-                                         figures["bias.gds1_ms"] * 1e-3, load)
+                                         (figures["bias.gds1_ms"] + figures["bias.gds7_ms"]) * 1e-3, load)
     for measured, estimate in (("pair_a_1mv.lo_if_feedthrough_dbc", "hand.pair_a_1mv_dbc"),
                                ("matched.cg_db", "hand.cg_db")):
         review_sim.require_close(measured, figures[measured], figures[estimate], 3.0)

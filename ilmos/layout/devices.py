@@ -13,6 +13,7 @@ from ilmos.design import DEFAULT, load_sizes
 from ilmos.layers import EXTBLOCK, PSD
 
 HERE = Path(__file__).resolve().parent
+BLEED_DUMMY_FINGERS = 1              # one at each end of each bleed row
 
 
 def magicrc():
@@ -27,7 +28,7 @@ def magicrc():
 
 def device_table(sizes):
     """Cell name, generator and parameters of every device cell."""
-    pair, tail = sizes.pair, sizes.tail
+    pair, tail, bleed = sizes.pair, sizes.tail, sizes.bleed
     # Source and drain strips are left in Metal1 and tapped only under their own
     # strap, so the full-height Metal2 strips do not add to the tail capacitance.
     mos = "guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0"
@@ -41,6 +42,10 @@ def device_table(sizes):
         # bar 0 because the generator's contact bar fails CntB.h1
         ("load", "rppd",
          f"w {sizes.load_w_um} l {sizes.load_l_um} bar 0 guard 0 doports 0"),
+        ("bleed_unit", "sg13_lv_nmos",
+         f"w {bleed.w_finger_um} l {bleed.l_um} nf {sizes.bleed_unit_fingers} {mos}"),
+        ("bleed_dummy", "sg13_lv_nmos",
+         f"w {bleed.w_finger_um} l {bleed.l_um} nf {BLEED_DUMMY_FINGERS} {mos}"),
     ]
 
 

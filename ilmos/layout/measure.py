@@ -16,7 +16,7 @@ class MeasureError(Exception):
 
 @dataclass(frozen=True)
 class Finger:
-    device: str          # schematic name, or "dummy" for a finger with every terminal on VDD
+    device: str          # schematic name, or a dummy name from DUMMIES
     gate: str
     source: str
     drain: str
@@ -37,6 +37,7 @@ class SchematicDevice:
 
 
 UNMATCHED = "unmatched"          # a finger whose nets fit no schematic device
+DUMMIES = {("PMOS", "VDD"): "dummy", ("NMOS", "VSS"): "bleed_dummy"}  # every terminal on the supply
 
 
 # SCHEMATIC
@@ -112,20 +113,25 @@ def extract(path, top_name="swgm_core"):
     # DERIVED LAYERS
     pgate = activ & gatpoly & psd & nwell
     pdiff = (activ & psd & nwell) - gatpoly
+    ngate = (activ & gatpoly) - psd - nwell
+    ndiff = activ - psd - nwell - gatpoly
     ntap = (activ & nwell) - psd - gatpoly
     ptap = (activ & psd) - nwell - gatpoly
     poly = gatpoly - polyres
-    for region, name in ((pgate, "pgate"), (pdiff, "pdiff"), (ntap, "ntap"),
-                         (ptap, "ptap"), (poly, "poly")):
+    for region, name in ((pgate, "pgate"), (pdiff, "pdiff"), (ngate, "ngate"), (ndiff, "ndiff"),
+                         (ntap, "ntap"), (ptap, "ptap"), (poly, "poly")):
         l2n.register(region, name)
 
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
                         {"SD": pdiff, "G": pgate, "P": poly, "W": nwell})
+    # the substrate is not a layer here, so the nMOS fingers have no bulk terminal
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"),
+                        {"SD": ndiff, "G": ngate, "P": poly})
 
     # CONNECTIVITY
-    for layer in (poly, pdiff, ntap, ptap, nwell, cont) + tuple(metal.values()):
+    for layer in (poly, pdiff, ndiff, ntap, ptap, nwell, cont) + tuple(metal.values()):
         l2n.connect(layer)
-    for lower in (poly, pdiff, ntap, ptap):
+    for lower in (poly, pdiff, ndiff, ntap, ptap):
         l2n.connect(lower, cont)
     l2n.connect(ntap, nwell)
     l2n.connect(cont, metal[1])
@@ -146,7 +152,7 @@ def extract(path, top_name="swgm_core"):
 
 
 def fingers(gds, schematic, top_name="swgm_core"):
-    """Every extracted pMOS finger, named after the schematic device whose nets it has."""
+    """Every extracted MOS finger, named after the schematic device whose nets it has."""
     devices = schematic_devices(schematic)
     l2n, circuit = extract(gds, top_name)
     found = []
@@ -157,8 +163,10 @@ def fingers(gds, schematic, top_name="swgm_core"):
         gate = nets["G"].expanded_name()
         ends = {nets["S"].expanded_name(), nets["D"].expanded_name()}
         centre = device.trans.disp
-        if gate == "VDD" and ends == {"VDD"}:
-            name, source, drain = "dummy", "VDD", "VDD"
+        supply = gate if ends == {gate} else None
+        dummy = DUMMIES.get((device.device_class().name, supply))
+        if dummy:
+            name, source, drain = dummy, supply, supply
         else:
             matches = [item for item in devices.values()
                        if item.gate == gate and {item.source, item.drain} == ends]
@@ -171,12 +179,13 @@ def fingers(gds, schematic, top_name="swgm_core"):
         found.append(Finger(name, gate, source, drain, centre.x, centre.y,
                             device.parameter("W"), device.parameter("L")))
     if not found:
-        raise MeasureError(f"no pMOS finger extracted from {gds}")
+        raise MeasureError(f"no MOS finger extracted from {gds}")
     return found
 
 
 # COMMON CENTROID
 PAIRS = (("M1", "M2"), ("M4", "M5"))
+BLEED = ("M7", "M8")
 MOMENTS = ("x", "y", "xx", "xy", "yy")
 
 
@@ -198,24 +207,24 @@ def moments(found, device, centre):
 QUAD = tuple(name for pair in PAIRS for name in pair)
 
 
-def pair_centre(found):
-    """Mean position of all pair fingers, in um."""
-    points = [(finger.x, finger.y) for finger in found if finger.device in QUAD]
+def pair_centre(found, devices=QUAD, what="pair"):
+    """Mean position of all fingers of the devices, in um."""
+    points = [(finger.x, finger.y) for finger in found if finger.device in devices]
     if not points:
-        raise MeasureError("no pair finger in the layout")
+        raise MeasureError(f"no {what} finger in the layout")
     return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
 
 
-def device_moments(found):
-    """Finger count, first moment (um) and centroid offset (um) of each quad device
-    about the centre of all pair fingers.
+def device_moments(found, devices=QUAD, what="pair"):
+    """Finger count, first moment (um) and centroid offset (um) of each device about the
+    centre of all their fingers.
 
-    Zero for every device means that the four devices share one centroid. The pair
+    Zero for every device means that the devices share one centroid. The pair
     differences alone would miss a pair that is shifted as a whole.
     """
-    centre = pair_centre(found)
+    centre = pair_centre(found, devices, what)
     rows = {}
-    for name in QUAD:
+    for name in devices:
         first = moments(found, name, centre)
         count = sum(1 for finger in found if finger.device == name)
         rows[name] = {"fingers": count, "x": first["x"], "y": first["y"],
@@ -239,3 +248,10 @@ def pair_moments(found):
     rows[f"({a} - {b}) - ({c} - {d})"] = {
         key: each[a][key] - each[b][key] - each[c][key] + each[d][key] for key in MOMENTS}
     return rows
+
+
+def bleed_moments(found):
+    """Moment differences of M7 and M8 about the centre of their fingers."""
+    centre = pair_centre(found, BLEED, "bleed")
+    first, second = (moments(found, name, centre) for name in BLEED)
+    return {f"{BLEED[0]} - {BLEED[1]}": {key: first[key] - second[key] for key in MOMENTS}}

@@ -22,13 +22,13 @@ LABEL_INSET = 0.3                    # pin label inside the end of its stub
 STRIP_TOLERANCE = 0.002              # generator strip position against the expected one
 
 # GENERATED CELLS
-STRIP_PITCH = 0.51
 STRIP_HALF = 0.13                    # half width of the generator's Metal1 strip
-BAR_INNER = 2.62                     # inner edge of the generator's gate bar
+BAR_INNER = 2.62                     # inner edge of the generator's gate bar, for 5 um fingers
+BAR_WIDTH = 0.2                      # of the gate bar that every MOS cell must have
+CELLS = ("pair_unit", "pair_dummy", "tail", "load", "bleed_unit", "bleed_dummy")
 
 # QUAD (um)
-UNIT_PITCH = 4.8
-DUMMY_GAP = 0.42                     # Activ to Activ, as between units
+UNIT_GAP = 0.42                      # Activ to Activ, between units and to the dummies
 ROW_Y = (0.0, -8.0)
 # The tail straps swap between the rows, so that each couples equally to IFP and IFN and
 # its LO-rate swing cancels in the differential output. The IF straps keep their order,
@@ -40,13 +40,19 @@ STRAP_OVERHANG = 0.3                 # Metal3 past the outer strip, for the via2
 BUS = (3.2, 3.7)                     # gate bus, above the row for RFP, mirrored for RFN
 
 # TAILS AND COLUMNS (um)
+# The tails stay at TAIL_X, and the columns, the quad and the IF side are placed to their
+# right from the sizes of the generated cells.
 TAIL_X = -35.0
 TAIL_Y = {"A": 1.6, "B": -7.6}
 TAIL_VDD = (0.6, 1.8)                # VDD strap of a tail, on its side away from the spine
 STUB_END = {"LOA": 8.0, "LOB": -14.5}
-STUB_HALF = 0.665                    # covers the gate-contact pads of three strips
-COLUMN_X = {"XA": -29.5, "XB": -28.0, "RFP": -26.5, "RFN": -25.0, "IFP": 25.0, "IFN": 26.5}
+STUB_HALF = 0.665                    # LO stub, on the filled gate bar
+LEFT_COLUMNS = ("XA", "XB", "RFP", "RFN")   # from the tails towards the quad
+IF_COLUMNS = ("IFP", "IFN")
+COLUMN_PITCH = 1.5
 COLUMN_HALF = 0.5
+COLUMN_GAP = 0.77                    # tail Activ or ring to the nearest column
+RING_COLUMN_GAP = 2.27               # last RF column to the N-well ring
 
 # WELL TIES AND RINGS (um)
 TAP_WIDTH = 0.5
@@ -58,10 +64,15 @@ NWELL_MARGIN = 0.4
 PTAP_GAP = 0.6
 PSD_MARGIN = 0.2
 
-# LOADS (um)
-LOAD_X = {"IFP": 30.0, "IFN": 33.0}
-LOAD_LINK_Y = {"IFP": (-3.2, -2.6), "IFN": (-4.6, -4.0)}
+# LOADS AND BLEED (um)
+LOAD_PITCH = 3.0
+LOAD_GAP = 1.0                       # loads and bleed row to the bleed ring and to each other
 LOAD_STRAP_HALF = 0.5
+BLEED_Y = SPINE_Y                    # bleed row centre, level with the middle of the quad
+# The IF straps of the bleed row run on as the links to the loads and the IF columns,
+# where they must pass between the quad's own IF straps.
+BLEED_STRAP_Y = {"IFP": 1.1, "VSS": 0.0, "IFN": -1.1}
+VBLEED_STUB = 1.0                    # gate bus past the bleed ring
 
 # Row order of M1, M2, M4 and M5. Each pair (M1 and M2, M4 and M5) has equal first and
 # second moments of position, so a linear or quadratic gradient leaves no pair offset,
@@ -73,7 +84,11 @@ NETS = {  # gate, source, drain
     "M2": ("RFN", "XA", "IFN"),
     "M4": ("RFN", "XB", "IFP"),
     "M5": ("RFP", "XB", "IFN"),
+    "M7": ("VBLEED", "VSS", "IFP"),
+    "M8": ("VBLEED", "VSS", "IFN"),
 }
+# M7 and M8 share one centroid in this order
+BLEED_ROW = ("M7", "M8", "M8", "M7")
 
 
 class Drawer:
@@ -153,6 +168,18 @@ class Drawer:
                              side[3] - RING_CORNER_CLEAR)
         return outer
 
+    def implant_ring(self, inner, outer):
+        """pSD over a substrate tie ring, PSD_MARGIN past both of its edges."""
+        region = (db.Region(db.DBox(*grow(outer, PSD_MARGIN)).to_itype(self.layout.dbu))
+                  - db.Region(db.DBox(*grow(inner, -PSD_MARGIN)).to_itype(self.layout.dbu)))
+        self.cell.shapes(self.layout.layer(*PSD)).insert(region)
+
+    def tap_strips(self, x, y, strips, role, nets, straps):
+        """Tap every source and drain strip of a unit under the strap of its own net."""
+        for index, offset in enumerate(strips):
+            centre = y + straps[nets[role(index)]]
+            self.strip_tap(x + offset, centre - STRAP_HALF, centre + STRAP_HALF)
+
 
 def grow(box, amount):
     left, bottom, right, top = box
@@ -161,7 +188,7 @@ def grow(box, amount):
 
 def read_devices(layout, device_dir):
     cells = {}
-    for name in ("pair_unit", "pair_dummy", "tail", "load"):
+    for name in CELLS:
         path = Path(device_dir) / f"{name}.gds"
         if not path.is_file():
             raise FileNotFoundError(f"device cell {path} is missing (run make devices)")
@@ -190,47 +217,68 @@ def terminal_pads(layout, cell):
     return sorted(pads, key=lambda box: box.bottom)
 
 
-def check_strips(layout, cell, fingers):
-    """The wiring assumes the generator's strip pitch, so refuse a cell that differs."""
+def strip_offsets(layout, cell, fingers):
+    """Centres of the source and drain strips of a generated device, left to right.
+
+    The wiring taps every strip, so a cell whose strips are not fingers + 1 at one pitch
+    about its centre is refused.
+    """
     strips = sorted(box.center().x for box in
                     (polygon.bbox().to_dtype(layout.dbu) for polygon in
                      db.Region(cell.begin_shapes_rec(layout.layer(*METAL[1]))).merged().each())
                     if box.height() > 2 * box.width())
-    expected = strip_offsets(fingers)
-    if len(strips) != len(expected) or any(abs(a - b) > STRIP_TOLERANCE
-                                               for a, b in zip(strips, expected)):
-        raise ValueError(f"{cell.name}: source and drain strips at {strips}, "
-                         f"the wiring expects {expected}")
+    if fingers > 0 and len(strips) == fingers + 1:
+        pitch = round((strips[-1] - strips[0]) / fingers, 3)
+        expected = [round((k - fingers / 2) * pitch, 3) for k in range(fingers + 1)]
+        if all(abs(a - b) <= STRIP_TOLERANCE for a, b in zip(strips, expected)):
+            return expected
+    raise ValueError(f"{cell.name}: source and drain strips at {strips}, the wiring expects "
+                     f"{fingers + 1} at one pitch about the centre")
 
 
-def strip_offsets(fingers):
-    """Centres of the source/drain strips of a generated device, left to right."""
-    return [(k - fingers / 2) * STRIP_PITCH for k in range(fingers + 1)]
+def check_gate_bars(layout, cell, half_bar):
+    """The gate links and stubs assume a Metal2 bar at BAR_INNER above and below the fingers."""
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL[2]))).merged()
+    for low, high in ((BAR_INNER, BAR_INNER + BAR_WIDTH), (-BAR_INNER - BAR_WIDTH, -BAR_INNER)):
+        bar = db.Region(db.DBox(-half_bar, low, half_bar, high).to_itype(layout.dbu))
+        if not (bar - metal).is_empty():
+            raise ValueError(f"{cell.name}: no Metal2 gate bar from {low:g} to {high:g} um "
+                             f"across {-half_bar:g} to {half_bar:g} um")
 
 
-def draw_quad(layout, cells, sizes):
+def unit_pitch(layout, cell):
+    """Centre to centre distance of two units in a row."""
+    return round(layer_box(layout, cell, ACTIV).width() + UNIT_GAP, 3)
+
+
+def dummy_offset(layout, unit, dummy):
+    """Centre of an end unit to the centre of the dummy beside it."""
+    return round(layer_box(layout, unit, ACTIV).right + UNIT_GAP
+                 - layer_box(layout, dummy, ACTIV).left, 3)
+
+
+def draw_quad(layout, cells, strips):
+    """The quad in its own cell, centred on x = 0.
+
+    Returns the cell, its devices and the left and right ends of its straps.
+    """
     quad = layout.create_cell("swgm_core_quad")
     draw = Drawer(layout, quad)
-    fingers = sizes.unit_fingers
-    strips = strip_offsets(fingers)
     half_bar = strips[-1]
     units = len(ROWS[0])
-    unit_activ = layer_box(layout, cells["pair_unit"], ACTIV)
-    dummy_activ = layer_box(layout, cells["pair_dummy"], ACTIV)
+    pitch = unit_pitch(layout, cells["pair_unit"])
+    offset = dummy_offset(layout, cells["pair_unit"], cells["pair_dummy"])
     dummy_metal = layer_box(layout, cells["pair_dummy"], METAL[1])
     dummy_psd = layer_box(layout, cells["pair_dummy"], PSD)
-    dummy_offset = unit_activ.right + DUMMY_GAP - dummy_activ.left
+    xs = [round((k - (units - 1) / 2) * pitch, 3) for k in range(units)]
     placed = []
 
     for row, y, straps in zip(ROWS, ROW_Y, STRAP_Y):
-        xs = [(k - (units - 1) / 2) * UNIT_PITCH for k in range(units)]
         for name, x in zip(row, xs):
             quad.insert(db.DCellInstArray(cells["pair_unit"].cell_index(), db.DTrans(x, y)))
             gate, source, drain = NETS[name]
-            for index, offset in enumerate(strips):
-                net = source if diffusion.pair_role(index) == "source" else drain
-                centre = y + straps[net]
-                draw.strip_tap(x + offset, centre - STRAP_HALF, centre + STRAP_HALF)
+            draw.tap_strips(x, y, strips, diffusion.pair_role,
+                            {"source": source, "drain": drain}, straps)
             # gate link from the generator's bar to the bus of its net
             if gate == "RFP":
                 draw.metal(2, x - half_bar, y + BAR_INNER, x + half_bar, y + BUS[0])
@@ -238,8 +286,8 @@ def draw_quad(layout, cells, sizes):
                 draw.metal(2, x - half_bar, y - BUS[0], x + half_bar, y - BAR_INNER)
             placed.append((name, x, y))
 
-        left_dummy = xs[0] - dummy_offset
-        right_dummy = xs[-1] + dummy_offset
+        left_dummy = xs[0] - offset
+        right_dummy = xs[-1] + offset
         for x in (left_dummy, right_dummy):
             quad.insert(db.DCellInstArray(cells["pair_dummy"].cell_index(), db.DTrans(x, y)))
             # every terminal of the dummy on one Metal1 plate, run on to the N-well tie
@@ -257,30 +305,88 @@ def draw_quad(layout, cells, sizes):
         draw.metal(2, span[0], y - BUS[1], span[1], y - BUS[0])
         for net, centre in straps.items():
             draw.metal(3, span[0], y + centre - STRAP_HALF, span[1], y + centre + STRAP_HALF)
-    return quad, placed
+    return quad, placed, (xs[0] - half_bar, xs[-1] + half_bar)
+
+
+def draw_bleed(layout, cells, strips):
+    """The bleed row in its own cell, centred on (0, 0).
+
+    Returns the cell, its devices, the ends of its IF straps and the right end of its VSS
+    strap.
+    """
+    bleed = layout.create_cell("swgm_core_bleed")
+    draw = Drawer(layout, bleed)
+    half_bar = strips[-1]
+    pitch = unit_pitch(layout, cells["bleed_unit"])
+    offset = dummy_offset(layout, cells["bleed_unit"], cells["bleed_dummy"])
+    dummy_metal = layer_box(layout, cells["bleed_dummy"], METAL[1])
+    xs = [round((k - (len(BLEED_ROW) - 1) / 2) * pitch, 3) for k in range(len(BLEED_ROW))]
+    placed = []
+
+    for name, x in zip(BLEED_ROW, xs):
+        bleed.insert(db.DCellInstArray(cells["bleed_unit"].cell_index(), db.DTrans(x, 0)))
+        _, source, drain = NETS[name]
+        draw.tap_strips(x, 0, strips, diffusion.bleed_role, {"source": source, "drain": drain},
+                        BLEED_STRAP_Y)
+        draw.metal(2, x - half_bar, BAR_INNER, x + half_bar, BUS[0])
+        placed.append((name, x, 0.0))
+
+    # DUMMIES
+    # Every terminal of a dummy is on one Metal1 plate, tapped to the VSS strap.
+    vss = BLEED_STRAP_Y["VSS"]
+    ends = (xs[0] - offset, xs[-1] + offset)
+    for x in ends:
+        bleed.insert(db.DCellInstArray(cells["bleed_dummy"].cell_index(), db.DTrans(x, 0)))
+        draw.metal(1, x + dummy_metal.left, dummy_metal.bottom, x + dummy_metal.right,
+                   dummy_metal.top)
+        draw.via_stack(1, 3, x + dummy_metal.left, vss - STRAP_HALF, x + dummy_metal.right,
+                       vss + STRAP_HALF)
+        placed.append(("bleed_dummy", x, 0.0))
+
+    # STRAPS AND GATE BUS
+    span = (xs[0] - half_bar - STRAP_OVERHANG, xs[-1] + half_bar + STRAP_OVERHANG)
+    draw.metal(2, span[0], BUS[0], span[1], BUS[1])
+    for net in ("IFP", "IFN"):
+        centre = BLEED_STRAP_Y[net]
+        draw.metal(3, span[0], centre - STRAP_HALF, span[1], centre + STRAP_HALF)
+    vss_right = ends[1] + dummy_metal.right
+    draw.metal(3, ends[0] + dummy_metal.left, vss - STRAP_HALF, vss_right, vss + STRAP_HALF)
+    return bleed, placed, span, vss_right
 
 
 def build(device_dir, sizes):
     layout = db.Layout()
     layout.dbu = 0.001
     cells = read_devices(layout, device_dir)
-    check_strips(layout, cells["pair_unit"], sizes.unit_fingers)
-    check_strips(layout, cells["tail"], sizes.tail.fingers)
-    quad, placed = draw_quad(layout, cells, sizes)
+    unit_strips = strip_offsets(layout, cells["pair_unit"], sizes.unit_fingers)
+    tail_strips = strip_offsets(layout, cells["tail"], sizes.tail.fingers)
+    bleed_strips = strip_offsets(layout, cells["bleed_unit"], sizes.bleed_unit_fingers)
+    for name, strips in (("pair_unit", unit_strips), ("tail", tail_strips),
+                         ("bleed_unit", bleed_strips)):
+        check_gate_bars(layout, cells[name], strips[-1])
+    quad, quad_placed, quad_ends = draw_quad(layout, cells, unit_strips)
+
+    # COLUMNS AND QUAD PLACEMENT
+    tail_activ = layer_box(layout, cells["tail"], ACTIV)
+    column_x = {}
+    for index, net in enumerate(LEFT_COLUMNS):
+        column_x[net] = round(TAIL_X + tail_activ.right + COLUMN_GAP + COLUMN_HALF
+                              + index * COLUMN_PITCH, 3)
+    local_activ = layer_box(layout, quad, ACTIV)
+    quad_x = round(column_x[LEFT_COLUMNS[-1]] + COLUMN_HALF + RING_COLUMN_GAP + TAP_WIDTH
+                   + RING_GAP - local_activ.left, 3)
 
     top = layout.create_cell("swgm_core")
     draw = Drawer(layout, top)
-    top.insert(db.DCellInstArray(quad.cell_index(), db.DTrans()))
-    half_bar = strip_offsets(sizes.unit_fingers)[-1]
-    quad_left = -((len(ROWS[0]) - 1) / 2 * UNIT_PITCH + half_bar)
-    quad_right = -quad_left
-    quad_activ = layer_box(layout, quad, ACTIV)
+    top.insert(db.DCellInstArray(quad.cell_index(), db.DTrans(quad_x, 0)))
+    placed = [(name, x + quad_x, y) for name, x, y in quad_placed]
+    quad_left, quad_right = quad_x + quad_ends[0], quad_x + quad_ends[1]
+    quad_activ = local_activ.moved(quad_x, 0)
     quad_activ = (quad_activ.left, quad_activ.bottom, quad_activ.right, quad_activ.top)
 
     # TAILS
-    tail_strips = strip_offsets(sizes.tail.fingers)
     tail_half = tail_strips[-1]
-    tail_activ = layer_box(layout, cells["tail"], ACTIV)
+    bar_top = layer_box(layout, cells["tail"], METAL[2]).top
     tail_tie = TAIL_X + tail_activ.left - TAIL_TIE_GAP - TAP_WIDTH / 2
     tail_net = {"A": "XA", "B": "XB"}
     tail_row = {"A": 0, "B": 1}
@@ -299,6 +405,12 @@ def build(device_dir, sizes):
                 draw.strip_tap(x, strap - STRAP_HALF, strap + STRAP_HALF)
             else:
                 draw.strip_tap(x, vdd[0], vdd[1])
+        # The LO stub lands on the gate bar, so the bar is filled flat over its width to
+        # avoid Metal2 notches beside the via pads at any finger pitch.
+        if side == "A":
+            draw.metal(2, TAIL_X - tail_half, y + BAR_INNER, TAIL_X + tail_half, y + bar_top)
+        else:
+            draw.metal(2, TAIL_X - tail_half, y - bar_top, TAIL_X + tail_half, y - BAR_INNER)
         # the tail strap runs on into the quad row that it feeds
         draw.metal(3, TAIL_X - tail_half - STRAP_OVERHANG, strap - STRAP_HALF, quad_left,
                    strap + STRAP_HALF)
@@ -324,23 +436,35 @@ def build(device_dir, sizes):
     draw.tie_strip(quad_activ[0], SPINE_Y - TAP_WIDTH / 2, quad_activ[2], SPINE_Y + TAP_WIDTH / 2)
     draw.metal(1, strip[0], SPINE_Y - TAP_WIDTH / 2, quad_activ[2], SPINE_Y + TAP_WIDTH / 2)
 
+    # RINGS
+    # The N-well ring guards the quad alone and meets VDD only where the spine crosses it.
+    ntap_outer = draw.tap_ring(grow(quad_activ, RING_GAP), TAP_WIDTH)
+    well = grow((strip[0], min(ntap_outer[1], tail_bottom), ntap_outer[2],
+                 max(ntap_outer[3], tail_top)), NWELL_MARGIN)
+    draw.box(NWELL, *well)
+    ptap_inner = grow(well, PTAP_GAP)
+    ptap_outer = draw.tap_ring(ptap_inner, TAP_WIDTH)
+    draw.implant_ring(ptap_inner, ptap_outer)
+    for index, net in enumerate(IF_COLUMNS):
+        column_x[net] = round(ptap_outer[2] + COLUMN_GAP + COLUMN_HALF + index * COLUMN_PITCH, 3)
+
     # QUAD STRAPS OUT TO THE COLUMNS
     for y, straps in zip(ROW_Y, STRAP_Y):
         for net in ("XA", "XB"):
             centre = y + straps[net]
-            draw.metal(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF, quad_left,
+            draw.metal(3, column_x[net] - COLUMN_HALF, centre - STRAP_HALF, quad_left,
                        centre + STRAP_HALF)
-            draw.via_array(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF,
-                           COLUMN_X[net] + COLUMN_HALF, centre + STRAP_HALF)
-        for net in ("IFP", "IFN"):
+            draw.via_array(3, column_x[net] - COLUMN_HALF, centre - STRAP_HALF,
+                           column_x[net] + COLUMN_HALF, centre + STRAP_HALF)
+        for net in IF_COLUMNS:
             centre = y + straps[net]
-            draw.metal(3, quad_right, centre - STRAP_HALF, COLUMN_X[net] + COLUMN_HALF,
+            draw.metal(3, quad_right, centre - STRAP_HALF, column_x[net] + COLUMN_HALF,
                        centre + STRAP_HALF)
-            draw.via_array(3, COLUMN_X[net] - COLUMN_HALF, centre - STRAP_HALF,
-                           COLUMN_X[net] + COLUMN_HALF, centre + STRAP_HALF)
+            draw.via_array(3, column_x[net] - COLUMN_HALF, centre - STRAP_HALF,
+                           column_x[net] + COLUMN_HALF, centre + STRAP_HALF)
         for net, (low, high) in (("RFP", (y + BUS[0], y + BUS[1])),
                                  ("RFN", (y - BUS[1], y - BUS[0]))):
-            column = COLUMN_X[net]
+            column = column_x[net]
             draw.metal(2, column - COLUMN_HALF, low, quad_left, high)
             draw.metal(3, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
             draw.via_array(2, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
@@ -350,48 +474,98 @@ def build(device_dir, sizes):
              for net in ("XA", "XB", "IFP", "IFN")}
     spans["RFP"] = (ROW_Y[1] + BUS[0], ROW_Y[0] + BUS[1])
     spans["RFN"] = (ROW_Y[1] - BUS[1], ROW_Y[0] - BUS[0])
+    for net in IF_COLUMNS:
+        link = BLEED_Y + BLEED_STRAP_Y[net]
+        spans[net] = (min(spans[net][0], link), max(spans[net][1], link))
     for net, (low, high) in spans.items():
-        x = COLUMN_X[net]
+        x = column_x[net]
         draw.metal(4, x - COLUMN_HALF, low - STRAP_HALF, x + COLUMN_HALF, high + STRAP_HALF)
 
-    # RINGS
-    # The N-well ring guards the quad alone and meets VDD only where the spine crosses it.
-    ntap_outer = draw.tap_ring(grow(quad_activ, RING_GAP), TAP_WIDTH)
-    well = grow((strip[0], min(ntap_outer[1], tail_bottom), ntap_outer[2],
-                 max(ntap_outer[3], tail_top)), NWELL_MARGIN)
-    draw.box(NWELL, *well)
-    ptap_inner = grow(well, PTAP_GAP)
-    ptap_outer = draw.tap_ring(ptap_inner, TAP_WIDTH)
-    psd_in = grow(ptap_inner, -PSD_MARGIN)
-    psd_out = grow(ptap_outer, PSD_MARGIN)
-    ring = db.Region(db.DBox(*psd_out).to_itype(layout.dbu)) - db.Region(
-        db.DBox(*psd_in).to_itype(layout.dbu))
-    top.shapes(layout.layer(*PSD)).insert(ring)
-
-    # LOADS
+    # LOADS AND BLEED
+    # The loads and the bleed row share a substrate tie ring beside the IF columns. The
+    # bleed's IF straps run on to the columns, so the loads hang from them.
+    load_box = cells["load"].dbbox()
     bottom_pad, top_pad = terminal_pads(layout, cells["load"])
-    for net, x in LOAD_X.items():
-        low, high = LOAD_LINK_Y[net]
-        y = (low + high) / 2 - top_pad.center().y
+    bleed_inner_left = column_x[IF_COLUMNS[-1]] + COLUMN_HALF + COLUMN_GAP + TAP_WIDTH
+    loads = {}
+    for index, (name, net) in enumerate((("RL1", "IFP"), ("RL2", "IFN"))):
+        x = round(bleed_inner_left + LOAD_GAP - load_box.left + index * LOAD_PITCH, 3)
+        y = round(BLEED_Y + BLEED_STRAP_Y[net] - top_pad.center().y, 3)
         top.insert(db.DCellInstArray(cells["load"].cell_index(), db.DTrans(x, y)))
-        placed.append(("RL1" if net == "IFP" else "RL2", x, y))
-        column = COLUMN_X[net]
+        placed.append((name, x, y))
+        loads[net] = (x, y)
+
+    bleed, bleed_placed, bleed_span, vss_right = draw_bleed(layout, cells, bleed_strips)
+    bleed_activ = layer_box(layout, bleed, ACTIV)
+    bleed_x = round(max(x for x, _ in loads.values()) + load_box.right + LOAD_GAP
+                    - bleed_activ.left, 3)
+    top.insert(db.DCellInstArray(bleed.cell_index(), db.DTrans(bleed_x, BLEED_Y)))
+    placed += [(name, x + bleed_x, y + BLEED_Y) for name, x, y in bleed_placed]
+
+    # The ring spans at least the height of the quad's substrate ring, so that their
+    # bottom sides meet one Metal2 bar.
+    bleed_inner = (
+        bleed_inner_left,
+        min(BLEED_Y + bleed_activ.bottom - RING_GAP, ptap_outer[1] + TAP_WIDTH,
+            *(y + load_box.bottom - LOAD_GAP for _, y in loads.values())),
+        bleed_x + bleed_activ.right + RING_GAP,
+        max(BLEED_Y + bleed_activ.top + RING_GAP, ptap_outer[3] - TAP_WIDTH,
+            *(y + load_box.top + LOAD_GAP for _, y in loads.values())),
+    )
+    bleed_outer = draw.tap_ring(bleed_inner, TAP_WIDTH)
+    draw.implant_ring(bleed_inner, bleed_outer)
+
+    # IF links from the columns over the load pads into the bleed straps
+    for net in IF_COLUMNS:
+        centre = BLEED_Y + BLEED_STRAP_Y[net]
+        column = column_x[net]
+        draw.metal(3, column - COLUMN_HALF, centre - STRAP_HALF, bleed_x + bleed_span[0],
+                   centre + STRAP_HALF)
+        draw.via_array(3, column - COLUMN_HALF, centre - STRAP_HALF, column + COLUMN_HALF,
+                       centre + STRAP_HALF)
+        x, y = loads[net]
         pad = top_pad.moved(x, y)
-        draw.metal(3, column - COLUMN_HALF, low, pad.right, high)
-        draw.via_array(3, column - COLUMN_HALF, low, column + COLUMN_HALF, high)
         draw.via_array(2, pad.left, pad.bottom, pad.right, pad.top)
-        draw.metal(2, x - LOAD_STRAP_HALF, ptap_outer[1], x + LOAD_STRAP_HALF, y + bottom_pad.top)
-    draw.metal(2, ptap_inner[2], ptap_outer[1], LOAD_X["IFN"] + LOAD_STRAP_HALF, ptap_inner[1])
+
+    # VSS
+    # Each load drops to the bottom of the bleed ring, the bleed's VSS strap lands on its
+    # right side, and a Metal2 bar joins the two substrate rings.
+    for x, y in loads.values():
+        draw.metal(2, x - LOAD_STRAP_HALF, bleed_outer[1], x + LOAD_STRAP_HALF,
+                   y + bottom_pad.top)
+        draw.via_array(1, x - LOAD_STRAP_HALF, bleed_outer[1], x + LOAD_STRAP_HALF,
+                       bleed_inner[1])
+    vss = BLEED_Y + BLEED_STRAP_Y["VSS"]
+    draw.metal(3, bleed_x + vss_right, vss - STRAP_HALF, bleed_outer[2], vss + STRAP_HALF)
+    draw.via_stack(1, 3, bleed_inner[2], vss - STRAP_HALF, bleed_outer[2], vss + STRAP_HALF)
+    draw.metal(2, ptap_inner[2], ptap_outer[1], bleed_inner[0], ptap_inner[1])
     draw.via_array(1, ptap_inner[2], ptap_outer[1], ptap_outer[2], ptap_inner[1])
+    draw.via_array(1, bleed_outer[0], ptap_outer[1], bleed_inner[0], ptap_inner[1])
+
+    # gate bus out as the VBLEED pin
+    stub_end = bleed_outer[2] + VBLEED_STUB
+    draw.metal(2, bleed_x + bleed_span[1], BLEED_Y + BUS[0], stub_end, BLEED_Y + BUS[1])
 
     # PORT LABELS
     for net in ("XA", "XB", "RFP", "RFN", "IFP", "IFN"):
-        draw.label(4, net, COLUMN_X[net], spans[net][0])
+        draw.label(4, net, column_x[net], spans[net][0])
     draw.label(2, "LOA", TAIL_X, STUB_END["LOA"] - LABEL_INSET)
     draw.label(2, "LOB", TAIL_X, STUB_END["LOB"] + LABEL_INSET)
+    draw.label(2, "VBLEED", stub_end - LABEL_INSET, BLEED_Y + (BUS[0] + BUS[1]) / 2)
     draw.label(3, "VDD", tail_tie, (bar[1] + bar[3]) / 2)
     draw.label(1, "VSS", ptap_inner[0] - TAP_WIDTH / 2, (ROW_Y[0] + ROW_Y[1]) / 2)
     return layout, top, placed
+
+
+def shown(path):
+    """A path as the report names it: relative to the folder that make runs in, or the
+    package's own sizing file by its name in the repository."""
+    path = Path(path).resolve()
+    if path.is_relative_to(Path.cwd()):
+        return str(path.relative_to(Path.cwd()))
+    if path == Path(DEFAULT).resolve():
+        return "design/swgm_core.toml"
+    return str(path)
 
 
 def main(argv=None):
@@ -410,7 +584,7 @@ def main(argv=None):
         layout.write(args.out)
         # the report reads the written GDS back, so that it shows what was built
         found = measure.fingers(args.out, args.schematic)
-        text = report.render(layout, top, placed, found)
+        text = report.render(layout, top, placed, found, shown(args.sizes), shown(args.devices))
     except (OSError, ValueError, measure.MeasureError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1

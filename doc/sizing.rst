@@ -1,0 +1,164 @@
+Sizing the core
+===============
+
+``ilmos size`` (``make size``) sizes the mixer core against the locked limits
+(``signoff/swgm_mixer.limits.toml``) and writes three files: the sizing file
+``design/swgm_core.toml``, the window report ``doc/swgm_core_window.rst`` and the sized
+instances of ``xschem/swgm_core.sch``. The layout generator and the benches read the
+sizing file, so the schematic, the layout and the benches always carry the same sizes.
+``make size-check`` builds the same sizing under ``build/size/``, and signoff compares it
+with the committed files (``[[rebuilt]]``), so CI proves that the committed sizing is what
+the tool gives.
+
+The core now carries an nMOS bleed at each IF node (M7 on IFP, M8 on IFN). The bleed
+carries part of the pair current past the load, so the load can be longer for the same
+IF level. Its gate is the port VBLEED, which the bench drives until the common-mode loop
+is drawn.
+
+Variables
+---------
+
+Every finger is 5 um wide. Lengths are taken on the tables' L grid, and the two bias
+levels that shape the operating point are held in 10 mV steps, so that the search reuses
+the interpolated device curves.
+
+==================== =================================== ===============================
+variable             range                               note
+==================== =================================== ===============================
+pair fingers         16 to 64, in 4 units of even count  M1, M2, M4, M5
+pair L               0.13, 0.15, 0.18 um
+tail fingers         8 to 32, even                       M3, M6
+tail L               0.13, 0.15 um
+I_B at tt            1.0 to 2.3 mA                       other corners follow the law
+load length          3 to 20 um, 2 um wide               rppd, RL1 and RL2
+V_SD3                0.15 to 0.45 V                      tail V_SD, held by the replica
+V_IF                 0.15 to 0.60 V                      IF level, held by the loop
+bleed fingers        4 to 24, in 2 units                 M7, M8
+bleed L              0.5, 0.7, 1.0, 1.5, 2.0 um
+==================== =================================== ===============================
+
+Model at each corner
+--------------------
+
+The corner's process, supply and temperature come from the limits file, and the device
+figures from the tables at that process and temperature. The rppd load is measured once
+per corner by an operating point of the kit's own model at two lengths (``ilmos/rppd.py``),
+which gives R_L as a line in the length. At tt a 2 um by 3.97 um load reads 548.0 ohm
+against a hand value of 549.6 ohm from the kit's sheet and head resistance.
+
+* The bias law sets I_B at the corner from its tt value. A replica holds XA at VDD - V_SD3,
+  so V_SD1 = VDD - V_SD3 - V_IF and V_SB1 = V_SD3. VB, VLOL and VBLEED follow from the
+  tables as the gate voltages that carry I_B/2 in a pair device, I_B in a tail and the
+  bleed current in a bleed.
+* While the LO runs, the two tails share the LO edges, so the mean tail current is below
+  I_B (85 to 86 % at 1 GHz with the benches' 100 ps edges). The mean is taken along the
+  tables' tail current over the trapezoid edge. The common-mode loop holds V_IF, so each
+  bleed sinks half the mean current less V_IF/R_L, and VBLEED differs between 0.5 and
+  1 GHz. With one VBLEED for both, the first cut with a 12-finger bleed added to its
+  netlist (``benches/run_core_tran.py --corner ss_hot`` at the bias of
+  ``tests/cases/swgm_core_bias.toml``) lost 42 mV of IF level to the LO, its bleed left
+  saturation at ss_hot, and the drop reached 0.86 dB.
+* The gain is equation (1) with the pair's and the bleed's g_ds across R_L, the turn-off
+  tail with tau = C_P/g_m0 and t_1 from the bench's LO edge. C_P is built from the drawn
+  diffusions in both device forms, with the first cut's wiring allowance
+  (``design/wiring_allowance_first_cut.toml``, 0.266 fF per um of device width on the
+  node) added to the extracted form. The gain and drop rows are held on the worse of the
+  two forms (design review F2).
+* IIP3 is that of the pair's differential transfer and of the IF node together. The
+  input side comes from the pair's I_D(V_GS) with the tail current fixed and the common
+  source free. The output side comes from the g_ds of the pair and of the bleed along the
+  two-tone swing, with the load, and with the common mode set by the tail, which holds
+  the sum of the two load currents. The two third-order terms add with their signs.
+* The headroom constraints hold the tail's V_SD3, the pair's V_SD1 less the peak two-tone
+  swing, and the bleed's V_DS less the same swing, each 50 mV above its V_DSsat at every
+  corner. The bleed must sink at least 0.1 mA at every corner, so that the loop keeps
+  control, and VB must stay above 0.1 V.
+* The core area is the bounding box of the tails, quad and bleed row side by side under
+  the taller of the quad and the loads. Its pitches were fitted to three layouts that the
+  generator built (1640, 2709 and 8967 um2), with a factor of 1.1 so that the model stays
+  above each of them.
+
+Margins
+-------
+
+Each binding row is held at its own worst corner with the margin below. A sizing is taken
+only if every row meets its limit with its margin and every constraint holds.
+
+==================== ======== ==============================================================
+row                  margin   reason
+==================== ======== ==============================================================
+conversion gain      1 dB     extraction and the real bleed bias must not take the row
+core current         0.35 mA  the reference, replicas, bleed bias branch and VLOL restore
+IIP3                 3 dB     1.5 dB of model error plus 1.6 dB by which the model read
+                              high at ss_hot against the two-tone run of a first sizing
+gain drop            0.3 dB   the real LO driver's edges
+core area            15000    the bias, the LO driver and the MIM capacitors
+                     um2
+==================== ======== ==============================================================
+
+Search
+------
+
+scipy's differential evolution searches the variables above, with the integer ones marked
+as such, from seed 1 for 30 generations of 8 times the variable count (2481 evaluations
+for each law). The cost is the smallest slack of every row and constraint, each divided
+by a scale (1 dB, 0.1 mA, 1000 um2, 20 mV, 0.05 mA), so the search raises the tightest
+margin first. Each bias law is searched on its own, and the sizing takes the law with the
+best score.
+
+========= ========== ===================================
+law       best score binding constraint of its own best
+========= ========== ===================================
+fixed     0.32       core area
+1/R       0.14       IIP3 at ff_cold
+const g_m -0.16      bleed headroom at ss_hot
+========= ========== ===================================
+
+The fixed current wins, as design review R20 expected. Constant g_m cannot meet every
+row. On the chosen sizing it needs 2.05 mA at ss_hot, which costs headroom, and it cuts
+the current to 0.97 mA at ff_cold, which costs 1.35 dB of IIP3 there (window report). The
+1/R law lies between the two.
+
+Benchmark
+---------
+
+A whole ``ilmos size`` (three laws, 7443 model evaluations) was timed as a process over
+three runs on one AMD EPYC core of this 8-core machine, with the process pinned to that
+core. The median wall time was 462 s (456.9 to 484.0 s), nearly all of it the search,
+about 62 ms per evaluation, and the peak memory 532 MiB. Each run wrote the committed
+sizing file byte for byte. The search runs in one process, so a second core does not
+shorten it.
+
+Proof
+-----
+
+``make tran`` and ``make tran-extracted`` run the sized core at every corner with the
+bias of the sizing file, and ``make sizing-proof`` compares them with the sizing's own
+predictions in ``doc/swgm_core_proof.rst``. The gain model reads 0.64 to 0.74 dB low at
+every corner and in both netlists, and the drop model 0.18 to 0.23 dB high, so both are
+on the safe side and inside the proof's 1.5 dB. The extracted gain at ss_hot is 12.05 dB
+against the 10 dB row. The two-tone runs (``make iip3`` and ``make iip3-extracted`` at
+each corner) put the worst IIP3 at ss_hot, -2.07 dBm on the schematic and -1.82 dBm
+extracted, where the model reads -1.65 dBm. At tt and ff_cold the model reads 2.6 to
+4.0 dB low. The ff_cold gaps are past the proof's 3 dB bound and are listed in
+``signoff/pending``. One extracted two-tone run of 520 ns took about 970 s of wall time
+on one core, against about 38 s for the schematic.
+
+``tests/test_gain_proof.py`` reruns the tt schematic transient and checks the gap, and
+``tests/test_sizing_second_simulation.py`` checks the two halves of the IIP3 model
+against ngspice DC sweeps: the pair's a3/a1 at every corner and the pair's g_ds and its
+first two derivatives at ss_hot.
+
+Findings
+--------
+
+* The tables' V_DS grid is 0.1 V. The cubic interpolant of I_D along it gives the right
+  g_ds but gives the curvature of g_ds near V_DSsat with the wrong sign (at ss_hot the
+  third-order coefficient of the pair's drain current read -1.35e-3 A/V3 against
+  +1.57e-3 A/V3 from a 5 mV ngspice sweep). The IF-node model therefore takes the tables'
+  own g_ds column and integrates it, which agrees with ngspice within 10 to 20 % in the
+  curvature. A first sizing on the slope of I_D predicted +5.4 dBm at ss_hot, where the
+  two-tone run gave -4.1 dBm.
+* The static model of the IIP3 does not see the switching: the turn-off tail, the RF
+  swing on C_P and the LO-rate ripple on the IF node. That is the likely cause of the
+  2.6 to 3.6 dB by which it reads low at tt and ff_cold, and it is not settled.

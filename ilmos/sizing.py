@@ -1,0 +1,940 @@
+"""Size the mixer core against the locked limits, from the tables and the equation library."""
+
+import argparse
+import math
+import sys
+import time
+import tomllib
+from collections import OrderedDict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq, differential_evolution
+
+from ilmos import diffusion, equations, rppd, schematic, spice, wiring
+from ilmos.equations import EquationError
+from ilmos.tables import sweep
+from ilmos.tables.lookup import INTERPOLATED, OutsideGrid, Tables, along
+from ilmos.tables.sweep import TableError, derive
+
+REPO = Path(__file__).resolve().parent.parent
+LIMITS = REPO / "signoff" / "swgm_mixer.limits.toml"
+ALLOWANCE = REPO / "design" / "wiring_allowance_first_cut.toml"
+
+# ROWS THAT THE CORE ALONE DECIDES
+# Each is held at its own worst corner with the margin below. The core-current margin
+# leaves room for the reference, the replicas, the bleed's bias branch and the VLOL
+# restore, none of which is drawn yet. The IIP3 margin also covers the 1.6 dB by which
+# the model read high at ss_hot against the two-tone run of a first sizing. The area
+# margin leaves the rest of the block's area to the bias, the LO driver and the MIM
+# capacitors.
+BINDING = ("cg_db", "core_current_ma", "iip3_dbm", "cg_drop_db", "core_area_um2")
+MARGINS = {"cg_db": 1.0, "core_current_ma": 0.35, "iip3_dbm": 3.0, "cg_drop_db": 0.3,
+           "core_area_um2": 15000.0}
+# one unit of slack on each row weighs the same in the search
+SCALES = {"cg_db": 1.0, "core_current_ma": 0.1, "iip3_dbm": 1.0, "cg_drop_db": 0.1,
+          "core_area_um2": 1000.0, "headroom": 0.02, "bleed": 0.05, "vb": 0.05}
+
+# HEADROOM
+SATURATION_MARGIN = 0.05    # V of V_DS above V_DSsat, under the peak IF swing
+BLEED_MIN_MA = 0.1          # the common-mode loop must keep the bleed on at every corner
+VB_MIN = 0.1                # V, lowest RF gate level that a replica can make
+
+# BENCH CONDITIONS
+F_LO, F_LO_LOW = 1e9, 0.5e9
+LO_EDGE = 100e-12           # s, the ideal LO edges of the core benches until the driver is drawn
+TONE_DBM = -25.0            # each of the two iip3 tones
+Z_IN = 100.0                # ohm, differential input reference
+OUTPUT_STEP = 0.03          # V, spacing of the IF-node points that the output fit uses
+
+# FIXED GEOMETRY
+FINGER_W_UM = 5.0
+PAIR_UNITS = 4
+DUMMY_FINGERS = 2
+BLEED_UNITS = 2
+LOAD_W_UM = 2.0
+PMOS, NMOS = "sg13_lv_pmos", "sg13_lv_nmos"
+LAWS = ("fixed", "resistor", "gm")
+
+
+class SizingError(ValueError):
+    pass
+
+
+# SPECIFICATION
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: int
+    res: str | None
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bound: float
+    sense: str              # "min" or "max"
+    unit: str
+
+    def slack(self, figure, margin=0.0):
+        """How far the figure lies inside the bound and its margin; negative outside."""
+        if not math.isfinite(figure):
+            return -math.inf
+        if self.sense == "min":
+            return figure - (self.bound + margin)
+        return (self.bound - margin) - figure
+
+    def meets(self, figure, margin=0.0):
+        return self.slack(figure, margin) >= 0
+
+
+@dataclass(frozen=True)
+class Specification:
+    corners: tuple
+    rows: dict
+    kit: str
+
+
+def read_limits(path=LIMITS, kit=spice.KIT):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no limits file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: unreadable limits file ({error})") from None
+    if table.get("kit") != kit:
+        raise SizingError(f"{path}: kit {table.get('kit')!r}; ILMOS sizes on {kit}")
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
+                                  int(entry["temp"]), entry.get("res")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: corner entry {entry} is unreadable ({error})") from None
+    if not corners:
+        raise SizingError(f"{path}: no corners")
+    if "tt" not in {corner.name for corner in corners}:
+        raise SizingError(f"{path}: no tt corner, which the bias laws are referred to")
+    rows = {}
+    for entry in table.get("spec", []):
+        name = entry.get("name")
+        if name not in BINDING:
+            continue
+        if entry.get("stretch"):
+            raise SizingError(f"{path}: row {name} is marked stretch")
+        bounds = [(sense, entry[sense]) for sense in ("min", "max") if sense in entry]
+        if len(bounds) != 1 or not isinstance(bounds[0][1], (int, float)):
+            raise SizingError(f"{path}: row {name} needs exactly one numeric min or max")
+        rows[name] = Row(name, float(bounds[0][1]), bounds[0][0], str(entry.get("unit", "")))
+    missing = [name for name in BINDING if name not in rows]
+    if missing:
+        raise SizingError(f"{path}: no binding row {', '.join(missing)}")
+    return Specification(tuple(corners), rows, kit)
+
+
+def worst(figures, row):
+    """The corner and figure that sit closest to a row's bound, from {corner: figure}."""
+    if not figures:
+        raise SizingError(f"no corner figures for {row.name}")
+    return min(figures.items(), key=lambda item: (row.slack(item[1]), item[0]))
+
+
+# DESIGN VARIABLES
+
+PAIR_L = (0.13, 0.15, 0.18)
+TAIL_L = (0.13, 0.15)
+BLEED_L = (0.5, 0.7, 1.0, 1.5, 2.0)
+# (low, high) of each variable; integers are counts or indexes, volts are in 10 mV steps
+BOUNDS = {
+    "pair_half_unit": (2, 8),       # fingers per pair unit / 2
+    "pair_l": (0, len(PAIR_L) - 1),
+    "tail_half": (4, 16),           # tail fingers / 2
+    "tail_l": (0, len(TAIL_L) - 1),
+    "i_b_ma": (1.0, 2.3),           # tail current at tt
+    "load_l_um": (3.0, 20.0),
+    "v_sd3_cv": (15, 45),           # tail V_SD held by the replica, in 10 mV
+    "v_if_cv": (15, 60),            # IF level held by the common-mode loop, in 10 mV
+    "bleed_quarter": (1, 6),        # bleed fingers / 4
+    "bleed_l": (0, len(BLEED_L) - 1),
+}
+CONTINUOUS = ("i_b_ma", "load_l_um")
+
+
+@dataclass(frozen=True)
+class Candidate:
+    pair_fingers: int
+    pair_l_um: float
+    tail_fingers: int
+    tail_l_um: float
+    i_b_ma: float
+    load_l_um: float
+    v_sd3: float
+    v_if: float
+    bleed_fingers: int
+    bleed_l_um: float
+
+    @classmethod
+    def from_vector(cls, x):
+        values = dict(zip(BOUNDS, x))
+        index = {name: int(round(values[name])) for name in BOUNDS if name not in CONTINUOUS}
+        return cls(
+            pair_fingers=2 * index["pair_half_unit"] * PAIR_UNITS,
+            pair_l_um=PAIR_L[index["pair_l"]],
+            tail_fingers=2 * index["tail_half"],
+            tail_l_um=TAIL_L[index["tail_l"]],
+            i_b_ma=round(float(values["i_b_ma"]), 3),
+            load_l_um=round(float(values["load_l_um"]), 2),
+            v_sd3=index["v_sd3_cv"] / 100,
+            v_if=index["v_if_cv"] / 100,
+            bleed_fingers=4 * index["bleed_quarter"],
+            bleed_l_um=BLEED_L[index["bleed_l"]],
+        )
+
+    @property
+    def pair_w_um(self):
+        return self.pair_fingers * FINGER_W_UM
+
+    @property
+    def tail_w_um(self):
+        return self.tail_fingers * FINGER_W_UM
+
+    @property
+    def bleed_w_um(self):
+        return self.bleed_fingers * FINGER_W_UM
+
+    @property
+    def unit_fingers(self):
+        return self.pair_fingers // PAIR_UNITS
+
+
+# DEVICE LOOKUP
+# The search asks for a few thousand operating points, so each interpolated V_GS curve
+# is kept. The bias voltages move in 10 mV steps, which keeps the keys few.
+
+class Lookup:
+    CACHED = 3000
+
+    def __init__(self, tables):
+        self.tables = tables
+        self.curves = OrderedDict()
+
+    def curve(self, model, process, temperature, l_um, v_sb, v_ds):
+        key = (model, process, temperature, l_um, round(v_sb, 4), round(v_ds, 4))
+        if key in self.curves:
+            self.curves.move_to_end(key)
+            return self.curves[key]
+        cube = self.tables.cube(model, process, temperature)
+        interpolated = cube.curve(l_um, v_sb, v_ds)
+        log_id = interpolated[:, cube.column["id"]]
+        self.curves[key] = (cube, interpolated, CubicSpline(cube.v_gs, log_id))
+        if len(self.curves) > self.CACHED:
+            self.curves.popitem(last=False)
+        return self.curves[key]
+
+    def conductance(self, model, process, temperature, l_um, v_sb, v_ds, v_gs):
+        """g_ds per um at one point, interpolated on the log g_ds column alone. The tables'
+        V_DS grid is too coarse to take g_ds as the slope of I_D, whose interpolant then
+        gives its curvature the wrong sign near V_DSsat."""
+        cube = self.tables.cube(model, process, temperature)
+        exact = np.flatnonzero(np.abs(cube.l_um - l_um) <= 1e-9)
+        if not exact.size:
+            raise OutsideGrid(f"L = {l_um:g} um is not on the tables' grid")
+        block = cube.data[exact[0], ..., cube.column["gds"]]
+        block = along(cube.v_sb, block, v_sb, 0, "V_SB")
+        block = along(cube.v_ds, block, v_ds, 0, "V_DS")
+        return math.exp(float(along(cube.v_gs, block, v_gs, 0, "V_GS")))
+
+    def values(self, curve, v_gs):
+        cube, interpolated, _ = curve
+        values = dict(zip(INTERPOLATED, cube.along_gate(interpolated, v_gs)))
+        values["v_gs"] = v_gs
+        return derive(values)
+
+    def current(self, curve, v_gs):
+        """Drain current per um along the curve, from the spline of log I_D."""
+        return np.exp(curve[2](v_gs))
+
+    def gate_for_current(self, curve, i_per_um):
+        """V_GS that carries i_per_um, refined on the tables' own interpolation."""
+        cube, _, spline = curve
+        if not i_per_um > 0:
+            raise OutsideGrid(f"drain current {i_per_um:g} A/um is not positive")
+        target = math.log(i_per_um)
+        grid = spline(cube.v_gs)
+        if not grid[0] < target < grid[-1]:
+            raise OutsideGrid(f"{i_per_um:g} A/um lies outside the V_GS grid at this point")
+        above = int(np.argmax(grid > target))
+        low, high = cube.v_gs[above - 1], cube.v_gs[above]
+        v_gs = low + (target - grid[above - 1]) / (grid[above] - grid[above - 1]) * (high - low)
+        for _ in range(3):
+            values = self.values(curve, v_gs)
+            v_gs += (i_per_um - values["id"]) / values["gm"]
+        values = self.values(curve, v_gs)
+        if abs(values["id"] / i_per_um - 1) > 1e-6:
+            raise OutsideGrid(f"no V_GS carries {i_per_um:g} A/um to within 1e-6")
+        return values
+
+
+# BIAS LAWS
+# The law sets the tail current at each corner from the tt current. A fixed current is
+# the same everywhere. A 1/R current keeps I_B R_L flat. Constant g_m keeps g_m R_L flat.
+
+def corner_current(law, i_b_tt, r_tt, r_corner, pair_gm, g_m_tt):
+    if law == "fixed":
+        return i_b_tt
+    if law == "resistor":
+        return i_b_tt * r_tt / r_corner
+    if law == "gm":
+        return pair_gm(g_m_tt * r_tt / r_corner)
+    raise SizingError(f"unknown bias law {law!r}; the laws are {', '.join(LAWS)}")
+
+
+# ONE CORNER
+
+@dataclass
+class Point:
+    corner: str
+    i_b_ma: float
+    r_l_ohm: float
+    v_xa: float
+    v_if: float
+    vb: float
+    vlol: float
+    vbleed: float           # while the LO runs at 1 GHz
+    vbleed_low: float       # at 0.5 GHz
+    i_bleed_ma: float
+    i_bleed_low_ma: float
+    duty: float             # mean tail current over I_B at 1 GHz
+    duty_low: float
+    g_m_ms: float
+    r_out_ohm: float
+    c_p_ff: float
+    c_p_schematic_ff: float
+    tau_ps: float
+    t_1_ps: float
+    cg_db: float
+    cg_low_db: float
+    cg_schematic_db: float
+    cg_schematic_low_db: float
+    cg_drop_db: float
+    iip3_dbm: float
+    iip3_input_dbm: float
+    swing_v: float
+    headroom: dict = field(default_factory=dict)   # device: V_DS - V_DSsat - swing - margin
+
+    @property
+    def core_current_ma(self):
+        return self.i_b_ma
+
+    # The gain rows are held on the worse of the two device forms, because the extracted
+    # netlist's gate fringe is not settled (design review F2).
+    @property
+    def cg_held_db(self):
+        return min(self.cg_db, self.cg_schematic_db)
+
+    @property
+    def drop_held_db(self):
+        return max(self.cg_drop_db, self.cg_schematic_low_db - self.cg_schematic_db)
+
+
+def input_cubic(lookup, curve, v_sg, half_current):
+    """a1 and a3 of the pair's differential current against its differential gate
+    voltage, with the tail current fixed and the common source free to move."""
+    amplitudes = np.linspace(-0.08, 0.08, 17)
+    outputs = []
+    for v in amplitudes:
+        low, high = v_sg - 0.3, v_sg + 0.3
+
+        def excess(shift):
+            return (lookup.current(curve, shift - v / 2) + lookup.current(curve, shift + v / 2)
+                    - 2 * half_current)
+
+        shift = brentq(excess, low, high, xtol=1e-12)
+        outputs.append(lookup.current(curve, shift - v / 2) - lookup.current(curve, shift + v / 2))
+    coefficients = np.polyfit(amplitudes, np.array(outputs), 5)
+    return coefficients[-2], coefficients[-4]
+
+
+def output_cubic(load, pair, step):
+    """B1 and B3 of the differential IF voltage against the differential current that the
+    RF gates drive into the two IF nodes, v_d = B1 i + B3 i^3.
+
+    load holds the conductance of one node's load and bleed, and pair that of its pair
+    device, at evenly spaced node voltages around the quiescent level. The tail holds the
+    pair's total current, so the two loads together always sink I_B. That sets the common
+    mode, and the pair's g_ds acts on the difference alone."""
+    offsets = step * (np.arange(len(load)) - len(load) // 2)
+    sink = np.polynomial.Polynomial.fit(offsets, load, 2).convert().integ()
+    lost = np.polynomial.Polynomial.fit(offsets, pair, 2).convert().integ()
+    slope = sink.deriv()
+    spans = np.linspace(-2 * step, 2 * step, 9)
+    drives = []
+    for d in spans:
+        common = 0.0
+        for _ in range(20):
+            excess = sink(common + d / 2) + sink(common - d / 2)
+            common -= excess / (slope(common + d / 2) + slope(common - d / 2))
+        drives.append(sink(common + d / 2) - sink(common - d / 2)
+                      + lost(common + d / 2) - lost(common - d / 2))
+    _, g1, _, g3 = np.polynomial.Polynomial.fit(spans, drives, 3).convert().coef
+    return 1 / g1, -g3 / g1 ** 4
+
+
+def iip3_dbm(a1, a3, b1, b3, k):
+    """IIP3 of the input pair and the IF node together. The pair drives i = a1 v + a3 v^3
+    at RF, k = (2/pi) c of it reaches the IF, and the IF node answers v_d = b1 i + b3 i^3."""
+    total = a3 / a1 + b3 / b1 * k ** 2 * a1 ** 2
+    if total == 0:
+        return math.inf
+    amplitude = math.sqrt(4 / 3 / abs(total))
+    return 10 * math.log10(amplitude ** 2 / (2 * Z_IN) / 1e-3)
+
+
+def tail_duty(lookup, curve, v_swing, i_b_per_um, f_lo):
+    """Mean current of the two tails over I_B, for the benches' trapezoid LO: each tail
+    gate ramps over LO_EDGE between full V_SG and none, and sits at each level for half
+    a period less one edge. The saturated tail current is taken along the ramp."""
+    if not 0 < LO_EDGE < 0.5 / f_lo:
+        raise EquationError(f"LO edge {LO_EDGE:g} s does not fit half a period at {f_lo:g} Hz")
+    ramp = np.linspace(0.0, v_swing, 241)
+    mean_on_ramp = np.trapezoid(lookup.current(curve, ramp), ramp) / v_swing / i_b_per_um
+    return 1 - 2 * LO_EDGE * f_lo + 4 * LO_EDGE * f_lo * mean_on_ramp
+
+
+def evaluate_corner(lookup, candidate, corner, i_b, load, widths, wiring_per_um):
+    vdd, process, temperature = corner.vdd, corner.process, corner.temperature
+    r_l = load.resistance(candidate.load_l_um)
+    v_xa = vdd - candidate.v_sd3
+    v_sd1 = v_xa - candidate.v_if
+    if v_sd1 <= 0.1:
+        raise OutsideGrid(f"{corner.name}: the pair has {v_sd1:.2f} V of V_SD")
+
+    pair_curve = lookup.curve(PMOS, process, temperature, candidate.pair_l_um, candidate.v_sd3, v_sd1)
+    pair = lookup.gate_for_current(pair_curve, i_b / 2 / candidate.pair_w_um)
+    tail_curve = lookup.curve(PMOS, process, temperature, candidate.tail_l_um, 0.0, candidate.v_sd3)
+    tail = lookup.gate_for_current(tail_curve, i_b / candidate.tail_w_um)
+    v_sg3 = tail["v_gs"]
+
+    # BLEED WHILE THE LO RUNS
+    # The common-mode loop holds the IF level, so each bleed sinks what the load does not
+    # take of half the mean tail current at that LO frequency.
+    bleed_curve = lookup.curve(NMOS, process, temperature, candidate.bleed_l_um, 0.0, candidate.v_if)
+    duty, bleed = {}, {}
+    for label, f_lo in (("main", F_LO), ("low", F_LO_LOW)):
+        duty[label] = tail_duty(lookup, tail_curve, v_sg3, i_b / candidate.tail_w_um, f_lo)
+        i_bleed = i_b * duty[label] / 2 - candidate.v_if / r_l
+        if i_bleed <= 0:
+            raise OutsideGrid(f"{corner.name}: the load alone carries the pair's mean current")
+        bleed[label] = lookup.gate_for_current(bleed_curve, i_bleed / candidate.bleed_w_um)
+
+    # GAIN
+    junction_pair = diffusion.row(candidate.unit_fingers, FINGER_W_UM, diffusion.pair_role, widths)
+    junction_tail = diffusion.row(candidate.tail_fingers, FINGER_W_UM, diffusion.tail_role, widths)
+    pair_source = junction_pair["source"] * PAIR_UNITS
+    wiring = wiring_per_um * (2 * candidate.pair_w_um + candidate.tail_w_um)
+    # the schematic has no wiring, and its devices carry their own gate fringe
+    c_p = {form: equations.tail_capacitance(pair, tail, candidate.pair_w_um, candidate.tail_w_um,
+                                            pair_source, junction_tail["drain"],
+                                            wiring if form == "extracted" else 0.0, form)
+           for form in equations.FORMS}
+    g_m0 = pair["gm"] * candidate.pair_w_um
+    g_ds = pair["gds"] * candidate.pair_w_um
+    t_1 = equations.switching_instant(tail["vth"], v_sg3, v_sg3 / LO_EDGE)
+    gains = {}
+    for label, form, frequency in (("main", "extracted", "main"), ("low", "extracted", "low"),
+                                   ("schematic", "schematic", "main"),
+                                   ("schematic_low", "schematic", "low")):
+        tau = equations.tail_time_constant(c_p[form], g_m0)
+        g_bleed = bleed[frequency]["gds"] * candidate.bleed_w_um
+        f_lo = F_LO if frequency == "main" else F_LO_LOW
+        gains[label] = equations.conversion_gain(g_m0, r_l, f_lo, g_ds=g_ds, g_if=g_bleed,
+                                                 t_1=t_1, tau=tau)
+    gain = gains["main"].linear
+
+    # IIP3 OF THE WHOLE IF NODE
+    a1, a3 = input_cubic(lookup, pair_curve, pair["v_gs"], i_b / 2 / candidate.pair_w_um)
+    points = range(-3, 4)
+    load_conductance, pair_conductance = [], []
+    for k in points:
+        v_node = candidate.v_if + k * OUTPUT_STEP
+        g_pair = lookup.conductance(PMOS, process, temperature, candidate.pair_l_um, candidate.v_sd3,
+                                    v_sd1 - k * OUTPUT_STEP, pair["v_gs"])
+        g_bleed_at = lookup.conductance(NMOS, process, temperature, candidate.bleed_l_um, 0.0, v_node,
+                                        bleed["main"]["v_gs"])
+        load_conductance.append(1 / r_l + g_bleed_at * candidate.bleed_w_um)
+        pair_conductance.append(g_pair * candidate.pair_w_um)
+    b1, b3 = output_cubic(load_conductance, pair_conductance, OUTPUT_STEP)
+    k_factor = 2 / math.pi * gains["main"].commutation
+    a1_w, a3_w = a1 * candidate.pair_w_um, a3 * candidate.pair_w_um
+    iip3 = iip3_dbm(a1_w, a3_w, b1, b3, k_factor)
+    iip3_input = iip3_dbm(a1_w, a3_w, b1, 0.0, k_factor)
+
+    # HEADROOM UNDER THE PEAK TWO-TONE SWING
+    tone = math.sqrt(2 * Z_IN * 1e-3 * 10 ** (TONE_DBM / 10))
+    swing = gain * tone
+    headroom = {
+        "tail": candidate.v_sd3 - tail["vdsat"] - SATURATION_MARGIN,
+        "pair": v_sd1 - swing - pair["vdsat"] - SATURATION_MARGIN,
+        "bleed": candidate.v_if - swing - bleed["main"]["vdsat"] - SATURATION_MARGIN,
+    }
+    cg = {label: 20 * math.log10(value.linear) for label, value in gains.items()}
+    return Point(
+        corner=corner.name, i_b_ma=i_b * 1e3, r_l_ohm=r_l, v_xa=v_xa, v_if=candidate.v_if,
+        vb=v_xa - pair["v_gs"], vlol=vdd - v_sg3, vbleed=bleed["main"]["v_gs"],
+        vbleed_low=bleed["low"]["v_gs"], i_bleed_ma=bleed["main"]["id"] * candidate.bleed_w_um * 1e3,
+        i_bleed_low_ma=bleed["low"]["id"] * candidate.bleed_w_um * 1e3, duty=duty["main"],
+        duty_low=duty["low"],
+        g_m_ms=g_m0 * 1e3, r_out_ohm=r_l * gains["main"].load, c_p_ff=c_p["extracted"] * 1e15,
+        c_p_schematic_ff=c_p["schematic"] * 1e15,
+        tau_ps=c_p["extracted"] / g_m0 * 1e12, t_1_ps=t_1 * 1e12, cg_db=cg["main"],
+        cg_low_db=cg["low"], cg_schematic_db=cg["schematic"], cg_schematic_low_db=cg["schematic_low"],
+        cg_drop_db=cg["low"] - cg["main"],
+        iip3_dbm=iip3, iip3_input_dbm=iip3_input, swing_v=swing, headroom=headroom)
+
+
+# AREA
+# Bounding box of the core as the layout generator places it: the tails, the quad and the
+# bleed row side by side, under the taller of the quad and the loads. The pitches and
+# offsets were fitted to three layouts that the generator built and signoff passed: the
+# first cut with a 12-finger bleed (2709 um2), a small sizing (1640 um2) and a large one
+# (8967 um2). AREA_FIT puts every fitted point at or above its layout.
+PMOS_PITCH_UM = 0.38        # strip pitch less L
+BLEED_PITCH_UM = 2.0        # bleed finger pitch less L, unit gaps included
+BLEED_DUMMIES = 2
+WIDTH_UM = 37.58
+HEIGHT_UM = 22.5
+LOAD_HEIGHT_UM = 15.65      # core height less load length, for a long load
+AREA_FIT = 1.1
+
+
+def core_area_um2(candidate):
+    width = (WIDTH_UM + 2 * PAIR_UNITS * candidate.unit_fingers * (candidate.pair_l_um + PMOS_PITCH_UM)
+             + candidate.tail_fingers * (candidate.tail_l_um + PMOS_PITCH_UM)
+             + (candidate.bleed_fingers + BLEED_DUMMIES) * (candidate.bleed_l_um + BLEED_PITCH_UM))
+    height = max(HEIGHT_UM, candidate.load_l_um + LOAD_HEIGHT_UM)
+    return AREA_FIT * width * height
+
+
+# WHOLE SIZING
+
+@dataclass
+class Evaluation:
+    candidate: Candidate
+    law: str
+    points: dict            # corner name: Point
+    figures: dict           # row: {corner: figure}
+    slacks: dict            # constraint name: (normalised slack, corner, figure)
+
+    @property
+    def score(self):
+        return min(item[0] for item in self.slacks.values())
+
+    @property
+    def binding(self):
+        return min(self.slacks.items(), key=lambda item: (item[1][0], item[0]))
+
+
+class Model:
+    def __init__(self, spec, lookup, loads, widths, wiring_per_um, margins=None):
+        self.spec = spec
+        self.lookup = lookup
+        self.loads = loads
+        self.widths = widths
+        self.wiring_per_um = wiring_per_um
+        self.margins = dict(MARGINS if margins is None else margins)
+        self.evaluations = 0
+
+    def pair_gm_current(self, candidate, corner):
+        """I_B at which the pair's g_m0 reaches a target, for the constant-g_m law."""
+        v_sd1 = corner.vdd - candidate.v_sd3 - candidate.v_if
+        curve = self.lookup.curve(PMOS, corner.process, corner.temperature, candidate.pair_l_um,
+                                  candidate.v_sd3, v_sd1)
+
+        def solve(g_m_target):
+    
+            def excess(v_gs):
+                return self.lookup.values(curve, v_gs)["gm"] * candidate.pair_w_um - g_m_target
+
+            v_gs = brentq(excess, 0.3, 1.2, xtol=1e-6)
+            return 2 * self.lookup.values(curve, v_gs)["id"] * candidate.pair_w_um
+        return solve
+
+    def evaluate(self, candidate, law):
+        self.evaluations += 1
+        corners = {corner.name: corner for corner in self.spec.corners}
+        tt = corners["tt"]
+        r_tt = self.loads["tt"].resistance(candidate.load_l_um)
+        points = {"tt": evaluate_corner(self.lookup, candidate, tt, candidate.i_b_ma * 1e-3,
+                                        self.loads["tt"], self.widths, self.wiring_per_um)}
+        g_m_tt = points["tt"].g_m_ms * 1e-3
+        for name, corner in corners.items():
+            if name == "tt":
+                continue
+            r_corner = self.loads[name].resistance(candidate.load_l_um)
+            i_b = corner_current(law, candidate.i_b_ma * 1e-3, r_tt, r_corner,
+                                 lambda target, c=corner: self.pair_gm_current(candidate, c)(target),
+                                 g_m_tt)
+            points[name] = evaluate_corner(self.lookup, candidate, corner, i_b, self.loads[name],
+                                           self.widths, self.wiring_per_um)
+        return self.judge(candidate, law, points, core_area_um2(candidate))
+
+    def judge(self, candidate, law, points, area):
+        figures = {
+            "cg_db": {name: point.cg_held_db for name, point in points.items()},
+            "core_current_ma": {name: point.core_current_ma for name, point in points.items()},
+            "iip3_dbm": {name: point.iip3_dbm for name, point in points.items()},
+            "cg_drop_db": {name: point.drop_held_db for name, point in points.items()},
+            "core_area_um2": {name: area for name in points},
+        }
+        slacks = {}
+        for name, row in self.spec.rows.items():
+            corner, figure = worst(figures[name], row)
+            slacks[name] = (row.slack(figure, self.margins[name]) / SCALES[name], corner, figure)
+        for device in ("tail", "pair", "bleed"):
+            corner, value = min(((name, point.headroom[device]) for name, point in points.items()),
+                                key=lambda item: (item[1], item[0]))
+            slacks[f"headroom_{device}"] = (value / SCALES["headroom"], corner, value)
+        corner, value = min(((name, point.i_bleed_ma) for name, point in points.items()),
+                            key=lambda item: (item[1], item[0]))
+        slacks["bleed_ma"] = ((value - BLEED_MIN_MA) / SCALES["bleed"], corner, value)
+        corner, value = min(((name, point.vb) for name, point in points.items()),
+                            key=lambda item: (item[1], item[0]))
+        slacks["vb"] = ((value - VB_MIN) / SCALES["vb"], corner, value)
+        return Evaluation(candidate, law, points, figures, slacks)
+
+
+def load_model(spec, tables, run_folder, allowance=ALLOWANCE, margins=None):
+    loads = {corner.name: rppd.measure(corner.name, corner.res, corner.temperature, LOAD_W_UM,
+                                       Path(run_folder) / "rppd", kit=spec.kit)
+             for corner in spec.corners}
+    per_um, _, _ = wiring.read(allowance)
+    widths = diffusion.kit_widths(PMOS, kit=spec.kit)
+    return Model(spec, Lookup(Tables(tables)), loads, widths, per_um, margins)
+
+
+UNUSABLE = (OutsideGrid, EquationError, TableError, rppd.ResistorError, ValueError, ArithmeticError)
+
+
+# SEARCH
+
+PENALTY = 1e3               # cost of a sizing that the tables or equations cannot place
+
+
+@dataclass
+class Search:
+    law: str
+    best: Evaluation | None
+    evaluations: int
+    generations: int
+
+
+def search(model, law, seed, generations, population):
+    """Differential evolution over BOUNDS, a fixed number of generations from a fixed seed."""
+    names = list(BOUNDS)
+    integrality = [name not in CONTINUOUS for name in names]
+    start = model.evaluations
+
+    def cost(vector):
+        try:
+            return -model.evaluate(Candidate.from_vector(vector), law).score
+        except UNUSABLE:
+            return PENALTY
+
+    result = differential_evolution(cost, [BOUNDS[name] for name in names], integrality=integrality,
+                                    seed=seed, maxiter=generations, popsize=population, tol=0,
+                                    polish=False, updating="immediate", workers=1)
+    best = None
+    if result.fun < PENALTY:
+        best = model.evaluate(Candidate.from_vector(result.x), law)
+    return Search(law, best, model.evaluations - start, result.nit)
+
+
+# SIZING OF EVERY LAW
+
+@dataclass
+class Result:
+    searches: dict          # law: Search
+    chosen: Evaluation | None
+    compared: dict          # law: Evaluation of the chosen sizing under that law
+    seed: int
+    generations: int
+    population: int
+
+    @property
+    def evaluations(self):
+        return sum(search.evaluations for search in self.searches.values())
+
+    @property
+    def met(self):
+        return self.chosen is not None and self.chosen.score >= 0
+
+
+def size(model, seed=1, generations=30, population=8, laws=LAWS):
+    searches = {law: search(model, law, seed, generations, population) for law in laws}
+    found = [item.best for item in searches.values() if item.best is not None]
+    chosen = max(found, key=lambda evaluation: evaluation.score) if found else None
+    compared = {}
+    if chosen is not None:
+        for law in laws:
+            try:
+                compared[law] = model.evaluate(chosen.candidate, law)
+            except UNUSABLE:
+                compared[law] = None
+    return Result(searches, chosen, compared, seed, generations, population)
+
+
+def scale_of(name):
+    if name.startswith("headroom"):
+        return SCALES["headroom"]
+    if name == "bleed_ma":
+        return SCALES["bleed"]
+    return SCALES[name]
+
+
+def failures(evaluation, margins):
+    """Rows and constraints outside their bound and margin, with their figures."""
+    return [(name, corner, figure, slack) for name, (slack, corner, figure) in
+            sorted(evaluation.slacks.items(), key=lambda item: (item[1][0], item[0])) if slack < 0]
+
+
+# SIZING FILE
+
+HEADER = """\
+# Generated by ilmos/sizing.py ('ilmos size', make size) from signoff/swgm_mixer.limits.toml,
+# the device tables and design/wiring_allowance_first_cut.toml. Do not edit. The window
+# report is doc/swgm_core_window.rst, and the benches read the bias of each corner below.
+# vbleed holds the IF level while the LO runs at 1 GHz and vbleed_low at 0.5 GHz, as the
+# common-mode loop will once it is drawn. i_lo_ma is the mean tail current at 1 GHz.
+"""
+
+
+def sizing_text(result):
+    chosen = result.chosen
+    candidate = chosen.candidate
+    lines = [HEADER, "[search]", f"seed = {result.seed}", f"generations = {result.generations}",
+             f"population = {result.population}", f"evaluations = {result.evaluations}", "",
+             "[pair]                 # M1, M2, M4, M5", f"w_finger_um = {FINGER_W_UM:.1f}",
+             f"l_um = {candidate.pair_l_um:g}", f"fingers = {candidate.pair_fingers}",
+             f"units = {PAIR_UNITS}              # generator cells per transistor in the quad", "",
+             "[dummy]                # one at each end of each quad row",
+             f"fingers = {DUMMY_FINGERS}", "",
+             "[tail]                 # M3, M6", f"w_finger_um = {FINGER_W_UM:.1f}",
+             f"l_um = {candidate.tail_l_um:g}", f"fingers = {candidate.tail_fingers}", "",
+             "[load]                 # RL1, RL2", f"w_um = {LOAD_W_UM:.1f}",
+             f"l_um = {candidate.load_l_um:.2f}", "",
+             "[bleed]                # M7, M8, nMOS sinks at IFP and IFN",
+             f"w_finger_um = {FINGER_W_UM:.1f}", f"l_um = {candidate.bleed_l_um:g}",
+             f"fingers = {candidate.bleed_fingers}", f"units = {BLEED_UNITS}", "",
+             "[bias]", f'law = "{chosen.law}"',
+             f"v_sd3 = {candidate.v_sd3:.2f}          # V, tail V_SD held by the replica",
+             f"v_if = {candidate.v_if:.2f}           # V, IF level held by the common-mode loop"]
+    for name, point in chosen.points.items():
+        lines += ["", f"[bias.{name}]", f"vb = {point.vb:.4f}", f"vlol = {point.vlol:.4f}",
+                  f"vbleed = {point.vbleed:.4f}", f"vbleed_low = {point.vbleed_low:.4f}",
+                  f"i_b_ma = {point.i_b_ma:.4f}", f"i_lo_ma = {point.i_b_ma * point.duty:.4f}",
+                  f"i_bleed_ma = {point.i_bleed_ma:.4f}", f"v_xa = {point.v_xa:.4f}",
+                  f"v_if = {point.v_if:.4f}"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sizing(path):
+    """The candidate, bias law and per-corner bias of a sizing file that sizing_text wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no sizing file")
+    try:
+        table = tomllib.loads(path.read_text())
+        bias = table["bias"]
+        candidate = Candidate(
+            pair_fingers=int(table["pair"]["fingers"]), pair_l_um=float(table["pair"]["l_um"]),
+            tail_fingers=int(table["tail"]["fingers"]), tail_l_um=float(table["tail"]["l_um"]),
+            i_b_ma=round(float(bias["tt"]["i_b_ma"]), 3), load_l_um=float(table["load"]["l_um"]),
+            v_sd3=float(bias["v_sd3"]), v_if=float(bias["v_if"]),
+            bleed_fingers=int(table["bleed"]["fingers"]), bleed_l_um=float(table["bleed"]["l_um"]))
+        law = str(bias["law"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: not a sizing that ilmos size wrote ({error})") from None
+    if law not in LAWS:
+        raise SizingError(f"{path}: unknown bias law {law!r}")
+    return candidate, law, bias
+
+
+# WINDOW REPORT
+
+ROW_TITLES = {"cg_db": "conversion gain (dB)", "core_current_ma": "core current (mA)",
+              "iip3_dbm": "IIP3 (dBm)", "cg_drop_db": "gain drop, 0.5 to 1 GHz (dB)",
+              "core_area_um2": "core area (um2)"}
+CONSTRAINT_TITLES = {"headroom_tail": "tail V_SD above V_DSsat and margin (V)",
+                     "headroom_pair": "pair V_SD above swing, V_DSsat and margin (V)",
+                     "headroom_bleed": "bleed V_DS above swing, V_DSsat and margin (V)",
+                     "bleed_ma": "bleed current (mA)", "vb": "RF gate level VB (V)"}
+
+
+def table(header, rows):
+    """An RST simple table."""
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+              for row in cells[1:]]
+    return lines + [rule, ""]
+
+
+def number(value, digits=2):
+    return "n/a" if value is None else f"{value:.{digits}f}"
+
+
+def report_text(result, spec, margins, command):
+    lines = [".. Generated by ilmos/sizing.py ('ilmos size', make size). Do not edit.", "",
+             "Sizing window of swgm_core", "==========================", "",
+             f"Written by ``{command}`` with seed {result.seed}, {result.generations} generations "
+             f"of {result.population} times the variable count for each bias law, "
+             f"{result.evaluations} model evaluations in all.", ""]
+    chosen = result.chosen
+    if chosen is None:
+        return lines + ["No law gave a sizing that the tables and equations could place.", ""]
+    corners = [corner.name for corner in spec.corners]
+
+    lines += ["Bias laws", "---------", ""]
+    rows = []
+    for law, item in result.searches.items():
+        best = item.best
+        rows.append([law, number(best.score if best else None),
+                     f"{best.binding[0]} at {best.binding[1][1]}" if best else "n/a"])
+    lines += ["Each law was searched on its own. The score is the smallest slack of every row "
+              "and constraint, each divided by its scale, so a sizing with a score of zero or "
+              f"more meets every row with its margin. The sizing uses the ``{chosen.law}`` law.", ""]
+    lines += table(["law", "best score", "binding constraint"], rows)
+    rows = []
+    for law, evaluation in result.compared.items():
+        for name in corners:
+            point = evaluation.points[name] if evaluation else None
+            rows.append([law, name, number(point.i_b_ma if point else None),
+                         number(point.cg_db if point else None),
+                         number(point.iip3_dbm if point else None),
+                         number(point.cg_drop_db if point else None)])
+    lines += ["The chosen sizing under each law:", ""]
+    lines += table(["law", "corner", "I_B (mA)", "gain (dB)", "IIP3 (dBm)", "drop (dB)"], rows)
+
+    lines += ["Rows", "----", ""]
+    rows = []
+    for name, row in spec.rows.items():
+        worst_corner, _ = worst(chosen.figures[name], row)
+        for corner in corners:
+            figure = chosen.figures[name][corner]
+            rows.append([ROW_TITLES[name], corner, number(figure), f"{row.sense} {row.bound:g}",
+                         f"{margins[name]:g}", number(row.slack(figure, margins[name])),
+                         "worst" if corner == worst_corner else ""])
+    lines += table(["row", "corner", "predicted", "limit", "margin", "slack", ""], rows)
+    binding, (slack, corner, figure) = chosen.binding
+    lines += [f"The binding constraint is {binding} at {corner} ({number(figure, 3)}, "
+              f"{number(slack)} scale units of slack).", ""]
+
+    lines += ["Constraints", "-----------", ""]
+    rows = [[CONSTRAINT_TITLES[name], corner, number(figure, 3), number(slack)]
+            for name, (slack, corner, figure) in chosen.slacks.items() if name in CONSTRAINT_TITLES]
+    lines += table(["constraint (worst corner)", "corner", "figure", "scaled slack"], rows)
+
+    lines += ["Operating points", "----------------", ""]
+    rows = [[name, number(point.i_b_ma, 3), number(point.i_b_ma * point.duty, 3), number(point.r_l_ohm, 0),
+             number(point.v_xa, 3), number(point.vb, 3), number(point.vlol, 3), number(point.vbleed, 3),
+             number(point.vbleed_low, 3), number(point.i_bleed_ma, 3), number(point.g_m_ms),
+             number(point.r_out_ohm, 0)]
+            for name, point in chosen.points.items()]
+    lines += ["The core-current row is held on the DC tail current I_B. While the LO runs the tails "
+              "share the edges, so the mean current (I at 1 GHz) is lower, and the common-mode loop "
+              "sets the bleed for it (VBLEED at 1 GHz, VBLEED 0.5 at 0.5 GHz).", ""]
+    lines += table(["corner", "I_B (mA)", "I at 1 GHz", "R_L", "V_XA", "VB", "VLOL", "VBLEED",
+                    "VBLEED 0.5", "I_bleed (mA)", "g_m (mS)", "R_out"], rows)
+    rows = [[name, number(point.c_p_ff, 1), number(point.c_p_schematic_ff, 1), number(point.tau_ps, 1),
+             number(point.t_1_ps, 1), number(point.cg_schematic_db), number(point.cg_db),
+             number(point.cg_low_db), number(point.iip3_input_dbm), number(point.iip3_dbm),
+             number(point.swing_v, 3)]
+            for name, point in chosen.points.items()]
+    lines += table(["corner", "C_P (fF)", "C_P sch.", "tau (ps)", "t_1 (ps)", "gain sch.", "gain",
+                    "gain 0.5 GHz", "IIP3 input", "IIP3", "swing (V)"], rows)
+    return lines
+
+
+def failure_lines(result, margins):
+    chosen = result.chosen
+    if chosen is None:
+        return ["no sizing: no law gave a sizing that the tables and equations could place"]
+    lines = []
+    for name, corner, figure, slack in failures(chosen, margins):
+        scale = scale_of(name)
+        lines.append(f"{name} fails at {corner}: best figure {figure:.3f}, "
+                     f"{-slack * scale:.3f} short of its bound and margin")
+    binding, (slack, corner, figure) = chosen.binding
+    lines.append(f"limited by {binding} at {corner} ({figure:.3f})")
+    return lines
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ilmos size", description=__doc__)
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--tables", default=str(REPO / "build" / "tables"))
+    parser.add_argument("--allowance", default=str(ALLOWANCE))
+    parser.add_argument("--run", default=str(REPO / "build" / "size"), help="folder of the rppd runs")
+    parser.add_argument("--out", default=str(REPO / "design" / "swgm_core.toml"))
+    parser.add_argument("--report", default=str(REPO / "doc" / "swgm_core_window.rst"))
+    parser.add_argument("--schematic", default=str(schematic.SCHEMATIC),
+                        help="schematic whose instances take the sizes ('none' to leave it)")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--generations", type=int, default=30)
+    parser.add_argument("--population", type=int, default=8)
+    parser.add_argument("--laws", default=",".join(LAWS))
+    args = parser.parse_args(argv)
+    laws = tuple(args.laws.split(","))
+    command = "ilmos size" + "".join(f" {word}" for word in (argv or sys.argv[2:])
+                                     if not word.startswith("/"))
+
+    start = time.monotonic()
+    try:
+        unknown = [law for law in laws if law not in LAWS]
+        if unknown:
+            raise SizingError(f"unknown bias law {', '.join(unknown)}; the laws are {', '.join(LAWS)}")
+        if args.generations < 1 or args.population < 1:
+            raise SizingError("generations and population must be at least 1")
+        spec = read_limits(args.limits)
+        model = load_model(spec, args.tables, args.run, args.allowance)
+        result = size(model, args.seed, args.generations, args.population, laws)
+    except (SizingError, TableError, OutsideGrid, spice.SpiceError, rppd.ResistorError,
+            diffusion.DiffusionError, wiring.WiringError, OSError) as error:
+        print(f"ilmos size: {error}", file=sys.stderr)
+        return 1
+    wall = time.monotonic() - start
+
+    report = report_text(result, spec, model.margins, "make size")
+    print(f"evaluations = {result.evaluations}")
+    print(f"wall_s = {wall:.1f}")
+    if not result.met:
+        lines = failure_lines(result, model.margins)
+        report += ["Failing rows", "------------", ""] + [f"- {line}" for line in lines] + [""]
+        sweep.write_text(args.report, "\n".join(report))
+        for line in lines:
+            print(f"ilmos size: {line}", file=sys.stderr)
+        return 1
+
+    sweep.write_text(args.out, sizing_text(result))
+    sweep.write_text(args.report, "\n".join(report))
+    if args.schematic != "none":
+        try:
+            sweep.write_text(args.schematic, schematic.render(args.schematic, args.out))
+        except (schematic.SchematicError, diffusion.DiffusionError, ValueError, OSError) as error:
+            print(f"ilmos size: {error}", file=sys.stderr)
+            return 1
+    binding, (slack, corner, figure) = result.chosen.binding
+    print(f"law = {result.chosen.law}")
+    print(f"score = {result.chosen.score:.3f}")
+    print(f"binding = {binding} at {corner} ({figure:.3f})")
+    return 0

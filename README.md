@@ -4,15 +4,17 @@ ILMOS designs analog and RF blocks on IHP SG13G2 and contains the Python sizing
 tool that designs them. It turns a specification table into device sizes, xschem
 schematics and klayout.db layouts, and hands the result to `signoff`. The first
 block is a current-source-switched, switched-gm down-conversion mixer with pMOS
-transconductors at 1.2 V (`swgm_mixer`). Its core (`swgm_core`) is drawn at a
-first-cut sizing. The first two steps of the sizing tool are built: the gm/ID
-and capacitance tables of sg13_lv_nmos and sg13_lv_pmos, and the equation library
-of the mixer in its pMOS form (`ilmos/equations.py`), with Kf fitted from the kit's
-own .noise results. The tables keep the junctions in parts, so that each node takes
-the junction of the diffusion that the layout draws (`ilmos/diffusion.py`), and
-`ilmos schematic` writes the sizes into the core schematic in the layout's finger
-form. The optimiser, the bias and the LO driver are not built yet, and
-`signoff/pending` lists everything that is still open.
+transconductors at 1.2 V (`swgm_mixer`). Its core (`swgm_core`) is sized by the
+tool and drawn at that sizing. The first two steps of the sizing tool are built:
+the gm/ID and capacitance tables of sg13_lv_nmos and sg13_lv_pmos, and the equation
+library of the mixer in its pMOS form (`ilmos/equations.py`), with Kf fitted from
+the kit's own .noise results. The tables keep the junctions in parts, so that each
+node takes the junction of the diffusion that the layout draws (`ilmos/diffusion.py`),
+and the schematic is written in the layout's finger form. The third step, the
+optimiser (`ilmos size`), is built except for its mismatch part. It sizes the core
+with an nMOS bleed at each IF node against the locked limits at every corner
+(`doc/sizing.rst`). The bias, the LO driver and the common-mode loop are not built
+yet, and `signoff/pending` lists everything that is still open.
 
 ## Use
 
@@ -24,7 +26,8 @@ On a fresh machine, from the repository root:
 `make test` first builds the netlist, the layout and its extraction, the device
 tables and the Kf fit, which the tests read.
 
-`make` builds the device tables and the core from `design/swgm_core.toml` and runs
+`make` builds the device tables, the core from `design/swgm_core.toml` and the
+same sizing again under `build/size/`, and runs
 `signoff run signoff/swgm_mixer.toml`. Only a last line of `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, so the design is not signed off yet.
@@ -32,22 +35,30 @@ list, so the design is not signed off yet.
 Other targets are `make tables` (the gm/ID and capacitance tables under
 `build/tables/`, with their index and a plot of the pMOS), `make tables-check`
 (direct operating points at the interpolation points of `tests/cases/`),
+`make size` (the optimiser, which rewrites the sizing file
+`design/swgm_core.toml`, the window report `doc/swgm_core_window.rst` and the
+sizes in `xschem/swgm_core.sch`), `make size-check` (the same sizing under
+`build/size/`, which signoff compares with the committed files),
 `make schematic` (the sizes of `design/swgm_core.toml` written into
 `xschem/swgm_core.sch`), `make netlist`, `make devices`, `make layout` (the GDS and
 the layout report measured from it), `make extract` (Magic's netlist of the core,
 through `signoff extract`), `make ringcheck` (the guard-ring rule check on the built
 layout), `make balance` (the wiring capacitance of the IF pair on the extracted
-core), `make tran` (the first-cut transient of the core schematic),
-`make tran-post-layout` (the same with every finger in the kit's post-layout form),
-`make tran-extracted` (the same on the extracted core), `make tran-step` (the
-1 ps step comparison), `make core-ac` (the tail-node capacitance by .ac on the
-schematic and the extracted core, against the library's C_P), `make kf-fit` (the
-flicker-noise fit under `build/kf/`),
-`make wiring-allowance` (the tail-node wiring of the extracted core, written to
-`design/wiring_allowance.toml`), `make cg-model` (the gain model of the equation
-library against `make tran` and `make tran-extracted`), `make tail-sweep` (an
-operating-point sweep of the tail) and `make review` (the studies of the
-design-review cases). Everything else is written under `build/`.
+core), `make tran` (the transient of the core schematic at every corner of the
+limits file, with the bias of the sizing file), `make tran-extracted` (the same on
+the extracted core), `make tran-post-layout` (the same with every finger in the
+kit's post-layout form), `make tran-step` (the 1 ps step comparison),
+`make iip3` (the two-tone run of the core schematic at one corner, set by
+`CORNER=tt`, `ss_hot` or `ff_cold` and `ss_hot` by default), `make iip3-extracted`
+(the same on the extracted core), `make sizing-proof` (the transient and two-tone
+runs against the sizing's predictions, written to `doc/swgm_core_proof.rst`),
+`make core-ac` (the tail-node capacitance by .ac on the schematic and the extracted
+core, against the library's C_P), `make kf-fit` (the flicker-noise fit under
+`build/kf/`), `make wiring-allowance` (the tail-node wiring of the current
+extraction, written to `design/wiring_allowance.toml`), `make cg-model` (the gain
+model of the equation library against `make tran` and `make tran-extracted` at tt),
+`make tail-sweep` (an operating-point sweep of the tail) and `make review` (the
+studies of the design-review cases). Everything else is written under `build/`.
 
 ## Tools
 
@@ -79,10 +90,10 @@ the same runner (`ilmos.spice.run`), one thread and one folder a run, with seed 
 
 | folder | contents |
 |---|---|
-| `ilmos/` | the package: device tables, equation library, diffusion geometry, Kf fit, schematic writer, device generation, placement, layout report, rule checks |
-| `design/` | the sizing file and the measured wiring allowance of the tail nodes |
+| `ilmos/` | the package: device tables, equation library, diffusion geometry, Kf fit, optimiser, schematic writer, device generation, placement, layout report, rule checks |
+| `design/` | the sizing file that `ilmos size` generates, and two wiring allowances of the tail nodes, the first cut's that the sizing reads and the current extraction's that `make wiring-allowance` writes |
 | `xschem/` | schematics |
 | `benches/` | ngspice benches and their post scripts |
 | `signoff/` | sign-off configuration, the specification's limits, the pending list |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted faults |
-| `doc/` | design notes, the review table and the generated layout report |
+| `doc/` | design notes, the review table and the generated layout, window and proof reports |
