@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from core_tran_post import PostError, operating_point
-from run_core_tran import INCLUDE, LIMITS, BenchError, corner_names
+from run_core_tran import INCLUDE, LIMITS, BenchError, limits_corners
 
 from ilmos import design, diffusion, equations, wiring
 from ilmos.equations import Device, EquationError
@@ -80,12 +80,12 @@ def table_temperature(temperature):
 
 def limits_corner(name, limits=LIMITS):
     try:
-        table, names = corner_names(limits)
+        corners = {corner.name: corner for corner in limits_corners(limits)}
     except BenchError as error:
         raise ModelError(str(error)) from None
-    if name not in names:
-        raise ModelError(f"corner {name!r} is not in {limits} ({', '.join(names)})")
-    return table["corner"][names.index(name)]
+    if name not in corners:
+        raise ModelError(f"corner {name!r} is not in {limits} ({', '.join(corners)})")
+    return corners[name]
 
 
 def bench_point(folder, corner, limits=LIMITS, deck=DECK):
@@ -97,9 +97,9 @@ def bench_point(folder, corner, limits=LIMITS, deck=DECK):
     text = include.read_text()
     found = include_sections(text, include)
     expected = limits_corner(corner, limits)
-    if (found["process"], found["temp"]) != (expected.get("process"), expected.get("temp")):
+    if (found["process"], found["temp"]) != (expected.process, expected.temperature):
         raise ModelError(f"{include} sets mos_{found['process']} at {found['temp']:g} C, and corner "
-                         f"{corner} of {limits} is mos_{expected.get('process')} at {expected.get('temp')} C")
+                         f"{corner} of {limits} is mos_{expected.process} at {expected.temperature:g} C")
     try:
         levels = deck_parameters(Path(deck).read_text() + "\n" + text, LEVELS)
     except ModelError as error:

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import core_tran_post
-from ilmos import design, spice
+from ilmos import design, limits, spice
 
 REPO = Path(__file__).resolve().parents[1]
 SCHEMATIC = REPO / "build" / "xschem" / "swgm_core.spice"
@@ -27,8 +27,6 @@ XA_DROP = 0.1
 
 # CORNERS
 INCLUDE = "corner.spice"
-MOS_SECTIONS = ("tt", "ss", "ff", "sf", "fs")     # mos_<process> in cornerMOSlv.lib
-RES_SECTIONS = ("typ", "bcs", "wcs")              # res_<res> in cornerRES.lib
 BIAS = ("vb", "vlol", "vbleed")
 PREDICTED = ("i_b_ma", "i_bleed_ma", "v_xa", "v_if")
 MEASURED = {"i_b_ma": "op_i_b_ma", "i_bleed_ma": "op_id7_ma", "v_xa": "op_v_xa", "v_if": "op_v_ifp"}
@@ -82,51 +80,34 @@ def has_device_names(netlist):
 # CORNER AND BIAS
 
 def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} not found")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: unparsed ({error})") from None
+        return limits.read_table(path)
+    except limits.LimitsError as error:
+        raise BenchError(str(error)) from None
 
 
 def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"{where} = {value!r} is not a number")
-    return float(value)
+    try:
+        return limits.number(value, where)
+    except limits.LimitsError as error:
+        raise BenchError(str(error)) from None
 
 
-def corner_names(limits=LIMITS):
-    table = read_toml(limits)
-    kit = table.get("kit")
-    if kit != spice.KIT:
-        raise BenchError(f"{limits} names kit {kit!r}, and the benches run on {spice.KIT}")
-    corners = table.get("corner")
-    if not isinstance(corners, list) or not corners or not all(isinstance(corner, dict) for corner in corners):
-        raise BenchError(f"{limits} has no [[corner]] table")
-    names = [corner.get("name") for corner in corners]
-    if len(set(names)) != len(names) or not all(isinstance(name, str) for name in names):
-        raise BenchError(f"{limits}: corner names {names} are not distinct names")
-    return table, names
+def limits_corners(path=LIMITS):
+    """Every corner of the limits file, in its order."""
+    try:
+        corners, _ = limits.read_corners(path)
+    except limits.LimitsError as error:
+        raise BenchError(str(error)) from None
+    return corners
 
 
-def load_corner(name, sizes=design.DEFAULT, limits=LIMITS):
-    table, names = corner_names(limits)
-    if name not in names:
-        raise BenchError(f"corner {name!r} is not in {limits} ({', '.join(names)})")
-    corner = table["corner"][names.index(name)]
-
-    process = corner.get("process")
-    if process not in MOS_SECTIONS:
-        raise BenchError(f"corner {name}: process {process!r} has no section in cornerMOSlv.lib")
-    res = corner.get("res", "typ")
-    if res not in RES_SECTIONS:
-        raise BenchError(f"corner {name}: res {res!r} has no section in cornerRES.lib")
-    vdd = number(corner.get("vdd"), f"corner {name} vdd")
-    if vdd <= 0:
-        raise BenchError(f"corner {name}: vdd = {vdd} V is not positive")
-    temp = number(corner.get("temp"), f"corner {name} temp")
+def load_corner(name, sizes=design.DEFAULT, limits_path=LIMITS):
+    corners = {corner.name: corner for corner in limits_corners(limits_path)}
+    if name not in corners:
+        raise BenchError(f"corner {name!r} is not in {limits_path} ({', '.join(corners)})")
+    corner = corners[name]
+    vdd = corner.vdd
 
     bias = read_toml(sizes).get("bias")
     bias = bias.get(name) if isinstance(bias, dict) else None
@@ -144,7 +125,8 @@ def load_corner(name, sizes=design.DEFAULT, limits=LIMITS):
         if not 0 <= levels["vbleed_low"] <= vdd:
             raise BenchError(f"bias.{name}.vbleed_low = {levels['vbleed_low']} V is outside 0 to vdd = {vdd} V")
     predicted = {key: number(bias[key], f"bias.{name}.{key}") for key in PREDICTED if key in bias}
-    return Corner(name, process, res, vdd, temp, levels, predicted, (Path(limits), Path(sizes)))
+    return Corner(name, corner.process, corner.res, vdd, corner.temperature, levels, predicted,
+                  (Path(limits_path), Path(sizes)))
 
 
 def shown_path(path):
@@ -237,7 +219,7 @@ def prepare(args):
     """The corners asked for, the core netlist and whether its device names can be probed."""
     if args.jobs < 1:
         raise BenchError(f"--jobs {args.jobs} is not a positive count")
-    names = list(dict.fromkeys(args.corner or corner_names(args.limits)[1]))
+    names = list(dict.fromkeys(args.corner or [corner.name for corner in limits_corners(args.limits)]))
     corners = [load_corner(name, args.sizes, args.limits) for name in names]
     netlist = read_netlist(REPO / os.environ.get("NETLIST", "build/xschem/swgm_core.spice"))
     return corners, netlist, has_device_names(netlist)

@@ -807,13 +807,15 @@ F3. The static IIP3 model does not see the switching
    g_ds along the swing. Against the two-tone runs of the sized core (``make iip3
    CORNER=...`` and ``make iip3-extracted CORNER=...``, ``doc/swgm_core_proof.rst``) it
    reads 0.42 dB high at ss_hot, and 2.63 and 3.59 dB low at tt and ff_cold, on the
-   schematic. On the extracted core the gaps are -0.17, +2.93 and +3.95 dB. The two halves of the model agree with ngspice DC
-   sweeps (``tests/test_sizing_second_simulation.py``: a3/a1 within 5 % and the g_ds
-   curvature within 30 %), so the gap lies in what the DC model leaves out: the turn-off
+   schematic. On the extracted core the gaps are -0.17, +2.93 and +3.95 dB. The two
+   halves of the model agree with ngspice DC sweeps
+   (``tests/test_sizing_second_simulation.py``: a3/a1 within 5 % and the g_ds curvature
+   within 30 %), so the gap lies in what the DC model leaves out: the turn-off
    tail, the RF swing on C_P and the LO-rate ripple on the IF node. A first model that
    took g_ds as the slope of the tables' I_D gave the curvature the wrong sign, because
-   the tables' V_DS grid is 0.1 V, and predicted +5.4 dBm at ss_hot for a sizing that the
-   two-tone run put at -4.1 dBm.
+   the tables' V_DS grid is 0.1 V, and predicted +5.44 dBm at ss_hot for a first sizing
+   that its two-tone run (``make iip3 CORNER=ss_hot``) put at -4.08 dBm (the sizing
+   note, Findings).
 :Severity: serious, because the iip3 row is 2.9 dB from its limit at ss_hot
    (-2.07 dBm on the schematic, -1.82 dBm extracted)
 :Fix: The model integrates the tables' own g_ds column. The IIP3 margin of the sizing is

@@ -44,7 +44,8 @@ The corner's process, supply and temperature come from the limits file, and the 
 figures from the tables at that process and temperature. The rppd load is measured once
 per corner by an operating point of the kit's own model at two lengths (``ilmos/rppd.py``),
 which gives R_L as a line in the length. At tt a 2 um by 3.97 um load reads 548.0 ohm
-against a hand value of 549.6 ohm from the kit's sheet and head resistance.
+against a hand value of 549.6 ohm from the kit's sheet and head resistance
+(``tests/test_sizing.py``, the rppd hand-value test).
 
 * The bias law sets I_B at the corner from its tt value. A replica holds XA at VDD - V_SD3,
   so V_SD1 = VDD - V_SD3 - V_IF and V_SB1 = V_SD3. VB, VLOL and VBLEED follow from the
@@ -75,8 +76,10 @@ against a hand value of 549.6 ohm from the kit's sheet and head resistance.
   control, and VB must stay above 0.1 V.
 * The core area is the bounding box of the tails, quad and bleed row side by side under
   the taller of the quad and the loads. Its pitches were fitted to three layouts that the
-  generator built (1640, 2709 and 8967 um2), with a factor of 1.1 so that the model stays
-  above each of them.
+  generator built with ``make layout`` and signoff passed in drc, lvs and pex (1640, 2709
+  and 8967 um2: a small trial sizing, the first cut with a 12-finger bleed and a large
+  trial sizing), with a factor of 1.1 so that the model stays above each of them. On the
+  sized core it predicts 4682 um2 against 4046 um2 built (``make layout``).
 
 Margins
 -------
@@ -91,6 +94,7 @@ conversion gain      1 dB     extraction and the real bleed bias must not take t
 core current         0.35 mA  the reference, replicas, bleed bias branch and VLOL restore
 IIP3                 3 dB     1.5 dB of model error plus 1.6 dB by which the model read
                               high at ss_hot against the two-tone run of a first sizing
+                              (see Findings)
 gain drop            0.3 dB   the real LO driver's edges
 core area            15000    the bias, the LO driver and the MIM capacitors
                      um2
@@ -153,12 +157,15 @@ Findings
 --------
 
 * The tables' V_DS grid is 0.1 V. The cubic interpolant of I_D along it gives the right
-  g_ds but gives the curvature of g_ds near V_DSsat with the wrong sign (at ss_hot the
-  third-order coefficient of the pair's drain current read -1.35e-3 A/V3 against
-  +1.57e-3 A/V3 from a 5 mV ngspice sweep). The IF-node model therefore takes the tables'
-  own g_ds column and integrates it, which agrees with ngspice within 10 to 20 % in the
-  curvature. A first sizing on the slope of I_D predicted +5.4 dBm at ss_hot, where the
-  two-tone run gave -4.1 dBm.
+  g_ds but gives the curvature of g_ds near V_DSsat with the wrong sign. A first sizing
+  (``ilmos size`` with a 1.5 dB IIP3 margin: pairs of 48 fingers at L 0.15 um, tails of
+  24, loads of 12.29 um) showed it. At ss_hot the third-order coefficient of its pair's
+  drain current read -1.35e-3 A/V3 from the tables against +1.57e-3 A/V3 from an ngspice
+  drain sweep of the same device in 5 mV steps, and the model predicted +5.44 dBm where
+  ``make iip3 CORNER=ss_hot`` on that sizing gave -4.08 dBm. The IF-node model therefore
+  takes the tables' own g_ds column and integrates it, which agrees with ngspice within
+  10 to 20 % in the curvature (``tests/test_sizing_second_simulation.py``). With it the
+  same sizing read -2.47 dBm, still 1.6 dB above its two-tone run.
 * The static model of the IIP3 does not see the switching: the turn-off tail, the RF
   swing on C_P and the LO-rate ripple on the IF node. That is the likely cause of the
   2.6 to 3.6 dB by which it reads low at tt and ff_cold, and it is not settled.

@@ -526,7 +526,7 @@ inside its bound.
 First cut
 ---------
 
-The first cut was sized by hand before the optimiser existed. It had pairs of 32 fingers
+The first cut was sized from equation (1) and the tables before the optimiser existed. It had pairs of 32 fingers
 of 5 um at L 0.13 um, tails of 16 fingers of 5 um at L 0.13 um and rppd loads of 2 um by
 3.97 um, and no bleed. It ran at tt only, with VB and VLOL fixed in the bench. Every
 figure in this section is of the first cut and names the run that made it on the tree of

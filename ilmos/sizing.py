@@ -13,7 +13,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, differential_evolution
 
-from ilmos import diffusion, equations, rppd, schematic, spice, wiring
+from ilmos import diffusion, equations, limits, rppd, schematic, spice, wiring
 from ilmos.equations import EquationError
 from ilmos.tables import sweep
 from ilmos.tables.lookup import INTERPOLATED, OutsideGrid, Tables, along
@@ -35,7 +35,8 @@ MARGINS = {"cg_db": 1.0, "core_current_ma": 0.35, "iip3_dbm": 3.0, "cg_drop_db":
            "core_area_um2": 15000.0}
 # one unit of slack on each row weighs the same in the search
 SCALES = {"cg_db": 1.0, "core_current_ma": 0.1, "iip3_dbm": 1.0, "cg_drop_db": 0.1,
-          "core_area_um2": 1000.0, "headroom": 0.02, "bleed": 0.05, "vb": 0.05}
+          "core_area_um2": 1000.0, "headroom_tail": 0.02, "headroom_pair": 0.02,
+          "headroom_bleed": 0.02, "bleed_ma": 0.05, "vb": 0.05}
 
 # HEADROOM
 SATURATION_MARGIN = 0.05    # V of V_DS above V_DSsat, under the peak IF swing
@@ -66,15 +67,6 @@ class SizingError(ValueError):
 # SPECIFICATION
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temperature: int
-    res: str | None
-
-
-@dataclass(frozen=True)
 class Row:
     name: str
     bound: float
@@ -89,9 +81,6 @@ class Row:
             return figure - (self.bound + margin)
         return (self.bound - margin) - figure
 
-    def meets(self, figure, margin=0.0):
-        return self.slack(figure, margin) >= 0
-
 
 @dataclass(frozen=True)
 class Specification:
@@ -101,24 +90,10 @@ class Specification:
 
 
 def read_limits(path=LIMITS, kit=spice.KIT):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: no limits file")
     try:
-        table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: unreadable limits file ({error})") from None
-    if table.get("kit") != kit:
-        raise SizingError(f"{path}: kit {table.get('kit')!r}; ILMOS sizes on {kit}")
-    corners = []
-    for entry in table.get("corner", []):
-        try:
-            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
-                                  int(entry["temp"]), entry.get("res")))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: corner entry {entry} is unreadable ({error})") from None
-    if not corners:
-        raise SizingError(f"{path}: no corners")
+        corners, table = limits.read_corners(path, kit)
+    except limits.LimitsError as error:
+        raise SizingError(str(error)) from None
     if "tt" not in {corner.name for corner in corners}:
         raise SizingError(f"{path}: no tt corner, which the bias laws are referred to")
     rows = {}
@@ -129,9 +104,13 @@ def read_limits(path=LIMITS, kit=spice.KIT):
         if entry.get("stretch"):
             raise SizingError(f"{path}: row {name} is marked stretch")
         bounds = [(sense, entry[sense]) for sense in ("min", "max") if sense in entry]
-        if len(bounds) != 1 or not isinstance(bounds[0][1], (int, float)):
-            raise SizingError(f"{path}: row {name} needs exactly one numeric min or max")
-        rows[name] = Row(name, float(bounds[0][1]), bounds[0][0], str(entry.get("unit", "")))
+        if len(bounds) != 1:
+            raise SizingError(f"{path}: row {name} needs exactly one min or max")
+        try:
+            bound = limits.number(bounds[0][1], f"row {name} {bounds[0][0]}")
+        except limits.LimitsError as error:
+            raise SizingError(f"{path}: {error}") from None
+        rows[name] = Row(name, bound, bounds[0][0], str(entry.get("unit", "")))
     missing = [name for name in BINDING if name not in rows]
     if missing:
         raise SizingError(f"{path}: no binding row {', '.join(missing)}")
@@ -550,20 +529,17 @@ class Model:
         self.margins = dict(MARGINS if margins is None else margins)
         self.evaluations = 0
 
-    def pair_gm_current(self, candidate, corner):
+    def pair_gm_current(self, candidate, corner, g_m_target):
         """I_B at which the pair's g_m0 reaches a target, for the constant-g_m law."""
         v_sd1 = corner.vdd - candidate.v_sd3 - candidate.v_if
         curve = self.lookup.curve(PMOS, corner.process, corner.temperature, candidate.pair_l_um,
                                   candidate.v_sd3, v_sd1)
 
-        def solve(g_m_target):
-    
-            def excess(v_gs):
-                return self.lookup.values(curve, v_gs)["gm"] * candidate.pair_w_um - g_m_target
+        def excess(v_gs):
+            return self.lookup.values(curve, v_gs)["gm"] * candidate.pair_w_um - g_m_target
 
-            v_gs = brentq(excess, 0.3, 1.2, xtol=1e-6)
-            return 2 * self.lookup.values(curve, v_gs)["id"] * candidate.pair_w_um
-        return solve
+        v_gs = brentq(excess, 0.3, 1.2, xtol=1e-6)
+        return 2 * self.lookup.values(curve, v_gs)["id"] * candidate.pair_w_um
 
     def evaluate(self, candidate, law):
         self.evaluations += 1
@@ -578,7 +554,7 @@ class Model:
                 continue
             r_corner = self.loads[name].resistance(candidate.load_l_um)
             i_b = corner_current(law, candidate.i_b_ma * 1e-3, r_tt, r_corner,
-                                 lambda target, c=corner: self.pair_gm_current(candidate, c)(target),
+                                 lambda target, c=corner: self.pair_gm_current(candidate, c, target),
                                  g_m_tt)
             points[name] = evaluate_corner(self.lookup, candidate, corner, i_b, self.loads[name],
                                            self.widths, self.wiring_per_um)
@@ -599,10 +575,10 @@ class Model:
         for device in ("tail", "pair", "bleed"):
             corner, value = min(((name, point.headroom[device]) for name, point in points.items()),
                                 key=lambda item: (item[1], item[0]))
-            slacks[f"headroom_{device}"] = (value / SCALES["headroom"], corner, value)
+            slacks[f"headroom_{device}"] = (value / SCALES[f"headroom_{device}"], corner, value)
         corner, value = min(((name, point.i_bleed_ma) for name, point in points.items()),
                             key=lambda item: (item[1], item[0]))
-        slacks["bleed_ma"] = ((value - BLEED_MIN_MA) / SCALES["bleed"], corner, value)
+        slacks["bleed_ma"] = ((value - BLEED_MIN_MA) / SCALES["bleed_ma"], corner, value)
         corner, value = min(((name, point.vb) for name, point in points.items()),
                             key=lambda item: (item[1], item[0]))
         slacks["vb"] = ((value - VB_MIN) / SCALES["vb"], corner, value)
@@ -689,15 +665,7 @@ def size(model, seed=1, generations=30, population=8, laws=LAWS):
     return Result(searches, chosen, compared, seed, generations, population)
 
 
-def scale_of(name):
-    if name.startswith("headroom"):
-        return SCALES["headroom"]
-    if name == "bleed_ma":
-        return SCALES["bleed"]
-    return SCALES[name]
-
-
-def failures(evaluation, margins):
+def failures(evaluation):
     """Rows and constraints outside their bound and margin, with their figures."""
     return [(name, corner, figure, slack) for name, (slack, corner, figure) in
             sorted(evaluation.slacks.items(), key=lambda item: (item[1][0], item[0])) if slack < 0]
@@ -863,15 +831,14 @@ def report_text(result, spec, margins, command):
     return lines
 
 
-def failure_lines(result, margins):
+def failure_lines(result):
     chosen = result.chosen
     if chosen is None:
         return ["no sizing: no law gave a sizing that the tables and equations could place"]
     lines = []
-    for name, corner, figure, slack in failures(chosen, margins):
-        scale = scale_of(name)
+    for name, corner, figure, slack in failures(chosen):
         lines.append(f"{name} fails at {corner}: best figure {figure:.3f}, "
-                     f"{-slack * scale:.3f} short of its bound and margin")
+                     f"{-slack * SCALES[name]:.3f} short of its bound and margin")
     binding, (slack, corner, figure) = chosen.binding
     lines.append(f"limited by {binding} at {corner} ({figure:.3f})")
     return lines
@@ -895,8 +862,6 @@ def main(argv=None):
     parser.add_argument("--laws", default=",".join(LAWS))
     args = parser.parse_args(argv)
     laws = tuple(args.laws.split(","))
-    command = "ilmos size" + "".join(f" {word}" for word in (argv or sys.argv[2:])
-                                     if not word.startswith("/"))
 
     start = time.monotonic()
     try:
@@ -918,7 +883,7 @@ def main(argv=None):
     print(f"evaluations = {result.evaluations}")
     print(f"wall_s = {wall:.1f}")
     if not result.met:
-        lines = failure_lines(result, model.margins)
+        lines = failure_lines(result)
         report += ["Failing rows", "------------", ""] + [f"- {line}" for line in lines] + [""]
         sweep.write_text(args.report, "\n".join(report))
         for line in lines:

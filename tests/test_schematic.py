@@ -35,12 +35,13 @@ def test_committed_schematic_is_the_writer_output():
 
 
 def test_netlist_carries_the_finger_form_and_the_diffusions():
-    # The diffusions are worked by hand for the sized core. A shared strip of a 5 um finger
-    # is 1.9 pm2 with 10.76 um of edge, a row end 1.7 pm2 with 10.68 um. Pair units of
-    # 8 fingers hold the sources on 4 shared strips, 0.95 pm2 and 5.38 um a finger, and the
-    # drains on 3 shared strips and both ends, (3 x 1.9 + 2 x 1.7) / 8 = 1.1375 pm2 and
-    # (3 x 10.76 + 2 x 10.68) / 8 = 6.705 um. The 26 tail fingers hold the drain on 13 shared
-    # strips, 0.95 pm2 and 5.38 um, and the sources on 12 shared strips and both ends,
+    # The diffusions are worked out from the strip rule for the sized core. A shared
+    # strip of a 5 um finger is 1.9 pm2 with 10.76 um of edge, a row end 1.7 pm2 with
+    # 10.68 um. Pair units of 8 fingers hold the sources on 4 shared strips, 0.95 pm2 and
+    # 5.38 um a finger, and the drains on 3 shared strips and both ends,
+    # (3 x 1.9 + 2 x 1.7) / 8 = 1.1375 pm2 and (3 x 10.76 + 2 x 10.68) / 8 = 6.705 um.
+    # The 26 tail fingers hold the drain on 13 shared strips, 0.95 pm2 and 5.38 um, and
+    # the sources on 12 shared strips and both ends,
     # (12 x 1.9 + 2 x 1.7) / 26 = 1.00769 pm2 and (12 x 10.76 + 2 x 10.68) / 26 = 5.78769 um.
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing: run make netlist before the tests")

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ilmos import rppd, sizing
+from ilmos import limits, rppd, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -31,18 +31,18 @@ def test_locked_limits_give_every_binding_row():
     assert SPEC.rows["cg_db"] == sizing.Row("cg_db", 10.0, "min", "dB")
     assert SPEC.rows["core_current_ma"].sense == "max"
     assert [corner.name for corner in SPEC.corners] == ["tt", "ss_hot", "ff_cold"]
-    assert SPEC.corners[1] == sizing.Corner("ss_hot", "ss", 1.08, 125, "bcs")
+    assert SPEC.corners[1] == limits.Corner("ss_hot", "ss", 1.08, 125.0, "bcs")
 
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(sizing.SizingError, match="no limits file"):
+    with pytest.raises(sizing.SizingError, match="not found"):
         sizing.read_limits(tmp_path / "absent.toml")
 
 
 def test_garbled_limits_file_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(sizing.LIMITS.read_text()[:400] + "\n[[spec\nname = ")
-    with pytest.raises(sizing.SizingError, match="unreadable"):
+    with pytest.raises(sizing.SizingError, match="unparsed"):
         sizing.read_limits(path)
 
 
@@ -109,7 +109,7 @@ def test_figure_just_past_its_margin_is_refused(row_name):
     step = 1e-3 * sizing.SCALES[row_name]
     evaluation = judged(row_name, held - step if sense == "min" else held + step)
     assert evaluation.score < 0
-    assert sizing.failures(evaluation, sizing.MARGINS)[0][0] == row_name
+    assert sizing.failures(evaluation)[0][0] == row_name
 
 
 @pytest.mark.parametrize("row_name", ["cg_db", "iip3_dbm", "core_current_ma"])
