@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv schematic netlist devices layout extract ringcheck balance tables tables-check kf-fit signoff test tran tran-post-layout tran-extracted tran-step core-ac iip3 iip3-extracted size size-check sizing-proof cg-model wiring-allowance tail-sweep review clean
+.PHONY: all venv schematic netlist devices layout extract ringcheck balance tables tables-check kf-fit mismatch-fit signoff test tran tran-post-layout tran-extracted tran-step core-ac iip3 iip3-extracted mcmrr mismatch-compare size size-check sizing-proof cg-model wiring-allowance tail-sweep review clean
 
 all: tables signoff
 
@@ -37,19 +37,26 @@ kf-fit: $(KF_FIT)
 $(KF_FIT): $(KF_SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/ilmos kf-fit --out build/kf
 
+# MISMATCH FIT
+MISMATCH_FIT := build/mismatch/mismatch_fit.json
+MISMATCH_SOURCES := ilmos/spice.py ilmos/mismatch.py ilmos/templates/mos_mismatch.sp.j2
+mismatch-fit: $(MISMATCH_FIT)
+$(MISMATCH_FIT): $(MISMATCH_SOURCES) | $(VENV)/.installed
+	$(VENV)/bin/ilmos mismatch-fit --out build/mismatch
+
 # SIZING
 # make size rewrites the committed sizing file, window report and schematic. The check
 # builds the same sizing under build/ for signoff to compare with the committed one.
-SIZE_SOURCES := ilmos/sizing.py ilmos/rppd.py ilmos/equations.py ilmos/diffusion.py \
+SIZE_SOURCES := ilmos/sizing.py ilmos/rppd.py ilmos/equations.py ilmos/diffusion.py ilmos/mismatch.py \
     ilmos/templates/rppd.sp.j2 signoff/swgm_mixer.limits.toml design/wiring_allowance_first_cut.toml
-size: venv tables
+size: venv tables mismatch-fit
 	$(VENV)/bin/ilmos size
 
 size-check: build/size/swgm_core.toml
-build/size/swgm_core.toml: $(TABLES) $(SIZE_SOURCES) | $(VENV)/.installed
+build/size/swgm_core.toml: $(TABLES) $(MISMATCH_FIT) $(SIZE_SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/ilmos size --out $@ --report build/size/swgm_core_window.rst --schematic none
 
-sizing-proof: venv tables
+sizing-proof: venv tables mismatch-fit
 	$(PY) benches/sizing_proof.py
 
 # SCHEMATIC
@@ -85,15 +92,23 @@ signoff: netlist layout size-check
 	signoff run $(CONFIG)
 
 # TESTS
-test: venv netlist layout extract tables kf-fit
+test: venv netlist layout extract tables kf-fit mismatch-fit
 	$(PY) -m pytest -q
 
 # BENCHES
 # corner of the IIP3 benches
 CORNER ?= ss_hot
+# the MCMRR bench runs at tt and compares the netlist as drawn with the narrow transconductor,
+# unless CORNER or VARIANT is given
+MCMRR_CORNER := $(if $(filter file,$(origin CORNER)),tt,$(CORNER))
+VARIANT ?= none
+MCMRR_VARIANT := $(if $(filter file,$(origin VARIANT)),none narrow_transconductor,$(VARIANT))
+# ngspice runs at a time; when empty each runner takes its own default
+JOBS ?=
+JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 
 tran: venv netlist
-	$(PY) benches/run_core_tran.py
+	$(PY) benches/run_core_tran.py $(foreach variant,$(VARIANT),--variant $(variant)) $(JOBS_OPTION)
 
 tran-step: venv netlist
 	$(PY) benches/tran_step.py
@@ -133,5 +148,12 @@ tran-extracted: venv netlist extract
 iip3: venv netlist
 	$(PY) benches/run_core_iip3.py --corner $(CORNER)
 
+mcmrr: venv netlist
+	$(PY) benches/run_core_mcmrr.py --corner $(MCMRR_CORNER) $(foreach variant,$(MCMRR_VARIANT),--variant $(variant)) $(JOBS_OPTION)
+
 iip3-extracted: venv netlist extract
 	NETLIST=build/extracted/swgm_core.spice RUN_DIR=build/iip3_extracted $(PY) benches/run_core_iip3.py --corner $(CORNER)
+
+# 200 mismatch seeds of the schematic and of the extracted core, four ngspice runs at a time unless JOBS is given
+mismatch-compare: venv netlist extract
+	$(PY) benches/run_mismatch_compare.py $(JOBS_OPTION)

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import core_tran_post
+import variants
 from ilmos import design, limits, spice
 
 REPO = Path(__file__).resolve().parents[1]
@@ -225,35 +226,45 @@ def prepare(args):
     return corners, netlist, has_device_names(netlist)
 
 
+def variant_label(variant, *parts):
+    """Runs of the netlist as drawn keep their folders, so the runs of a variant go one level down."""
+    return "/".join(([] if variant == "none" else [variant]) + list(parts))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="swgm_core transient at 1 and 0.5 GHz LO, per corner.")
     add_options(parser)
+    variants.add_option(parser)
     args = parser.parse_args(argv)
     run_dir = REPO / os.environ.get("RUN_DIR", "build/tran")
     try:
         corners, netlist, probes = prepare(args)
-        runs = [(f"{corner.name}/{case}", corner, case, lo_freq) for corner in corners for case, lo_freq in CASES]
+        netlists = {name: variants.named_variant(netlist, name) for name in variants.chosen(args)}
+        runs = [(variant_label(variant, corner.name, case), corner, case, lo_freq, variant)
+                for variant in netlists for corner in corners for case, lo_freq in CASES]
 
         def work(run):
-            _, corner, case, lo_freq = run
+            label, corner, case, lo_freq, variant = run
             low = case == CASES[1][0]
-            return run_case(netlist, corner_include(corner, low), run_dir / corner.name / case, lo_freq, probes)
+            return run_case(netlists[variant], corner_include(corner, low), run_dir / label, lo_freq, probes)
 
         results = dict(zip((run[0] for run in runs), run_parallel(work, runs, args.jobs)))
         for label, (_, wall) in results.items():
             print(f"wall_s {label} = {wall:.1f}")
 
         (main_case, main_freq), (low_case, low_freq) = CASES
-        for corner in corners:
-            folder = run_dir / corner.name
-            log = results[f"{corner.name}/{main_case}"][0]
-            report = core_tran_post.report(case_figures(folder / main_case, main_freq),
-                                           case_figures(folder / low_case, low_freq))
-            (folder / "figures.txt").write_text("\n".join([report] + op_lines(log, corner)) + "\n")
-            print(f"\n{corner.name}\n{report}")
-            for line in comparison(log, corner):
-                print(line)
-    except (BenchError, spice.SpiceError, core_tran_post.PostError) as error:
+        for variant in netlists:
+            for corner in corners:
+                label = variant_label(variant, corner.name)
+                folder = run_dir / label
+                log = results[f"{label}/{main_case}"][0]
+                report = core_tran_post.report(case_figures(folder / main_case, main_freq),
+                                               case_figures(folder / low_case, low_freq))
+                (folder / "figures.txt").write_text("\n".join([report] + op_lines(log, corner)) + "\n")
+                print(f"\n{label}\n{report}")
+                for line in comparison(log, corner):
+                    print(line)
+    except (BenchError, spice.SpiceError, core_tran_post.PostError, variants.VariantError) as error:
         print(f"run_core_tran: {error}", file=sys.stderr)
         return 1
     return 0

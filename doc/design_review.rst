@@ -14,10 +14,14 @@ listed under Planned cover, and its item stays open in ``signoff/pending`` under
 ``ilmos:review:<item>``. Today the project has the sized core (``ilmos size``, the
 sizing note) with its IF bleed, schematic and layout, their DRC, LVS and extraction in
 signoff, the guard-ring rule check, the core transients and two-tone runs at every
-corner on the schematic and the extracted core, the review studies under
-``benches/review/``, the device tables and the equation library with its Kf fit. The tables' .ac test closes R24.
-The equation tests cover the library's part of R1, R2, R3, R12 and R15, but each of those
-items also needs the optimiser, a bench or a fault entry, so they stay open with the rest.
+corner on the schematic and the extracted core, the core's MCMRR bench, a 200-seed Monte
+Carlo of the schematic and of Magic's netlist, the review studies under
+``benches/review/``, the device tables and the equation library with its Kf fit and its
+Pelgrom fit. The tables' .ac test closes R24.
+The sizing now also holds the MCMRR row from sampled mismatch and predicts the two
+sizing faults, which closes R2. The equation tests cover the library's part of R1, R3,
+R12 and R15, but each of those items also needs a bench or a fault entry, so they stay
+open with the rest.
 A later review read the architecture again once the IF bleed had become the lever for the
 gain row and sign-off had moved to a merged extracted netlist, and it added R23 to R27
 (ILMOS design review).
@@ -43,7 +47,7 @@ below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (
      - state
    * - R1 to R10
      - R1 to R8 serious, R9 and R10 minor
-     - open
+     - R2 closed by the sizing, the rest open
    * - R11 to R17
      - R11 to R14 serious, R15 to R17 minor
      - R16 closed by the sizing, the rest open
@@ -62,12 +66,21 @@ below come from ``benches/review/run.sh all`` on the first-cut schematic sizes (
    * - F1
      - serious
      - closed by the sizing
-   * - F2 and F3
+   * - F2
      - serious
      - open
+   * - F3
+     - serious
+     - closed at this sizing
    * - F4
      - serious
      - closed for the benches
+   * - F5
+     - serious
+     - closed by the sampled model
+   * - F6
+     - minor
+     - recorded, on the safe side
 
 
 First review
@@ -102,10 +115,18 @@ R2. MCMRR statistic harsher than (23)
 :Fix: The optimiser draws mismatch samples for both pairs and takes mean minus 3 sigma
    of the dB figure, as signoff does. Its seed margin is checked with several seeds
    outside CI.
-:Covered by: the signed (23) and its mixer-level form in ``tests/test_equations.py``,
-   which the statistic will call
-:Planned cover: an optimiser test with a case just past 30 dB, the mcmrr row
-:State: open, ``ilmos:review:R2``
+:Covered by: ``tests/test_mismatch.py``, whose fixed sample sets in ``tests/cases/``
+   read 30.05 and 29.95 dB as the row's statistic, worked out in the test, in any order,
+   and are taken and refused by the row. The sizing (``make size``) draws 100 sets of
+   40 samples from the Pelgrom fit of the kit's mismatch models (``make mismatch-fit``),
+   takes each set's statistic and holds the row on the 5th lowest set, so the seed
+   spread is inside the constraint. On the sized core the sets spread with a sigma of
+   3.6 dB, and the 5th lowest reads 31.33 dB against a median of 38.25 dB (window report,
+   merged grouping, extracted form). ``tests/test_mismatch_netlists.py`` runs 200
+   samples of each netlist (``make mismatch-compare``) and holds the model's mean
+   sample figure within 3 dB of them.
+:State: closed by the sizing's MCMRR constraint. The mcmrr row itself is
+   ``swgm_mixer:spec:mcmrr_db``.
 
 R3. Narrow-transconductor fault unlikely to be caught
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -119,8 +140,16 @@ R3. Narrow-transconductor fault unlikely to be caught
 :Covered by: the mixer-level factors in ``tests/test_equations.py``
    (``test_mixer_level_factors``, ``test_independent_mismatch_in_both_pairs_gives_root_two``)
    and the dropped-factor patch of ``tests/test_equation_faults.py``
-:Planned cover: the narrow-transconductor ``[[fault]]`` entry and its recorded margin
-:State: open, ``ilmos:review:R3``
+:Predicted margin: ``make size`` on the sized core (window report, Predicted faults)
+   puts M1 made 30 % narrower at 34.63 dB without mismatch, in the merged grouping and
+   the worse device form. With mismatch the statistic has a median of 33.34 dB over the
+   100 sample sets, 33.04 dB at the 5th lowest and 33.62 dB at the 5th highest, so the
+   row is predicted to miss the fault by 3.3 dB. The MCMRR bench
+   (``make mcmrr``, ``benches/core_mcmrr.sp``) on the faulted schematic at tt, without
+   mismatch, gives 38.30 dB against 36.90 dB predicted for that form
+   (``tests/test_fault_predictions.py``), so the miss is if anything wider.
+:Planned cover: the narrow-transconductor ``[[fault]]`` entry, listed as a miss
+:State: open, ``ilmos:review:R3``. The fault entry is not written.
 
 R4. Doubled switch length unlikely to be caught
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -132,8 +161,25 @@ R4. Doubled switch length unlikely to be caught
 :Fix: The tool predicts the faulted drop at each corner with the replica wired as built,
    before the entry is written. A miss is listed, and a second entry may name the row
    that does catch it.
-:Planned cover: the long-switch ``[[fault]]`` entries and their recorded margins
-:State: open, ``ilmos:review:R4``
+:Predicted margin: with the replicas unfaulted, VB and VLOL stay put, so the longer
+   tail carries less current until the pair leaves it its V_SD. ``make size`` (window
+   report, Predicted faults) puts I_B at 0.879, 0.923 and 0.866 mA at tt, ss_hot and
+   ff_cold, and, with the common-mode loop holding the IF level, the drop at 0.79, 0.96
+   and 0.67 dB against 0.58, 0.70 and 0.49 dB sized. The drop row misses the fault at
+   every corner. The gain reads 11.89, 9.91 and 13.44 dB, so the gain row would catch it
+   at ss_hot by 0.09 dB, which is inside the model's own error. The transient bench on
+   the faulted schematic at tt with the loop's bleed level
+   (``tests/test_fault_predictions.py``) gives 0.877 mA against 0.879 mA, 13.11 dB of
+   gain against 11.95 dB and a drop of 0.38 dB against 0.77 dB, so both rows miss it
+   there by more than the model says. The drop model reads twice the transient's drop
+   on this fault (``ilmos:proof:long_switch_drop``). With the bleed held at the sized
+   level instead, as the benches have it until the loop is drawn, the IF level falls to
+   0.09 to 0.14 V and the gain row catches the fault at every corner: 5.16, 4.92 and
+   5.88 dB on the schematic at tt, ss_hot and ff_cold (``make tran VARIANT=long_switch``),
+   with I_B at 0.880, 0.924 and 0.868 mA.
+:Planned cover: the long-switch ``[[fault]]`` entries, listed as misses, and a second
+   entry on the row that catches the fault once the loop is drawn
+:State: open, ``ilmos:review:R4``. The fault entries are not written.
 
 R5. CI time did not close
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -165,8 +211,8 @@ R6. No common window for gain and IIP3 under a fixed current
    holds every row at its own worst corner and compares the three bias laws, and the
    proof runs at every corner (``make tran``, ``make tran-extracted`` and
    ``make iip3 CORNER=tt``, ``ss_hot`` and ``ff_cold``, ``doc/swgm_core_proof.rst``). At
-   a fixed 1.38 mA the extracted gain is 12.05 dB at ss_hot and the schematic IIP3
-   -2.07 dBm there, +2.21 dBm at ff_cold, so the two rows share a window at every
+   a fixed 1.40 mA the extracted gain is 12.00 dB at ss_hot and the schematic IIP3
+   -2.92 dBm there, +1.82 dBm at ff_cold, so the two rows share a window at every
    corner without a constant-gm reference.
 :Planned cover: the startup bench, the cg, iip3 and core_current rows
 :State: open, ``ilmos:review:R6``. R20 shows that the IIP3 half of the failing case
@@ -279,7 +325,7 @@ R14. IF level moves with f_LO, and a bleed doubles the move
 :State: open, ``ilmos:review:R14``. The bleed is drawn (M7, M8) and the loop is not.
    The move holds without a reset too (F4). The sizing sets the bleed for the mean tail
    current at each LO frequency, the benches apply that level, and ``make tran`` reads
-   the IF level at 0.400 and 0.392 V for 1 and 0.5 GHz at ss_hot against 0.380 V.
+   the IF level at 0.390 and 0.381 V for 1 and 0.5 GHz at ss_hot against 0.370 V.
 
 R15. Bleed flicker noise outside the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -319,7 +365,7 @@ R17. Dead-time charge raises core current at 1 GHz
 :Covered by: the sizing holds the row on the DC tail current with 0.35 mA left for the
    bias branches. The mean core current while the LO runs is below the DC current
    because the tails share the LO edges: at ss_hot ``make tran-extracted`` reads
-   1.210 mA at 1 GHz against 1.383 mA DC.
+   1.226 mA at 1 GHz against 1.399 mA DC.
 :Planned cover: the core_current_ma row, with the reset's dead-time charge once a reset
    is drawn
 :State: open, ``ilmos:review:R17``. The core has no reset yet.
@@ -578,6 +624,14 @@ R22. LO-to-IF feedthrough judged on a matched circuit
 :Fix: The feedthrough row is judged on mismatched samples.
 :Rule: ``lo_if_feedthrough_dbc`` must hold over the 40-run Monte Carlo, not on the
    matched circuit.
+:Predicted figure: the sizing's samples give each sample's feedthrough from the
+   two pairs' current imbalances (window report, Mismatch). In the merged grouping the
+   median is -37.2 dBc, the 95th percentile -28.0 dBc, and 2497 of 4000 samples lie
+   above -40 dBc. Magic's per-finger grouping reads -42.6 and -33.3 dBc. The sigma of
+   the imbalance agrees with 200 samples of each netlist (``make mismatch-compare``):
+   12.89 against 12.71 uA merged and 6.94 against 7.39 uA per finger
+   (``tests/test_mismatch_netlists.py``). The stretch row is therefore predicted to fail
+   on most samples.
 :Planned cover: the 40-run Monte Carlo of the cg bench
 :State: open, ``ilmos:review:R22``. The case holds. The cg bench and its Monte Carlo
    are not built.
@@ -652,12 +706,12 @@ R23. IIP3 depends on the whole IF node once a bleed is added
    transfer and the g_ds of the pair and the bleed along the two-tone swing at each
    corner, and the two-tone runs of the sized core with its bleed and a saturated tail
    (``make iip3 CORNER=tt``, ``ss_hot`` and ``ff_cold``, and the same with
-   ``make iip3-extracted``). At ss_hot the model reads -1.65 dBm and the runs -2.07 dBm
-   (schematic) and -1.82 dBm (extracted). ``tests/test_sizing_second_simulation.py`` checks
+   ``make iip3-extracted``). At ss_hot the model reads -1.89 dBm and the runs -2.92 dBm
+   (schematic) and -2.70 dBm (extracted). ``tests/test_sizing_second_simulation.py`` checks
    both halves of the model against ngspice sweeps.
 :Planned cover: the iip3 row
-:State: open, ``ilmos:review:R23``. The iip3 row is not in signoff yet, and the model
-   reads up to 2.9 and 4.0 dB low at tt and ff_cold (F3).
+:State: open, ``ilmos:review:R23``. The iip3 row is not in signoff yet. The model lands
+   within the proof's 3 dB of every two-tone run (F3).
 
 R24. Gate capacitance for the LO drive left out the overlaps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -702,9 +756,23 @@ R25. Merged fingers are exact at nominal but not under mismatch
    fewest groups that bring the statistic within 1 dB of Magic's netlist. If that is
    not enough, we sign off on Magic's netlist at a coarser step that is proved again.
    The row is not eased (ILMOS architecture, Budgets).
-:Planned cover: the optimiser's mismatch model, the 200-sample comparison run
-:State: open, ``ilmos:review:R25``. The project does not merge fingers yet, and the
-   extracted core of ``make tran-extracted`` carries every finger as its own device.
+:Covered by: the Pelgrom fit (``make mismatch-fit``, ``ilmos/mismatch.py``) splits
+   each device's variance into an area part (A_vth 2.159 mV um and A_beta 0.345 % um
+   for sg13_lv_pmos) and a per-instance part, which at L 0.18 um is 1.12 % of current
+   factor. The model takes the grouping as an input, and the window report gives the
+   MCMRR statistic for both groupings: a median of 38.25 dB merged against 47.47 dB per
+   finger (extracted form), so the merge costs 9.2 dB of the statistic on the sized
+   core. ``tests/test_mismatch_second_simulation.py`` holds the fit's pair current
+   mismatch within a factor of 1.5 of a 40-sample Monte Carlo for one-finger instances
+   (0.740 % predicted, 0.615 % simulated) and for an m = 32 instance (1.723 % against
+   2.040 %), and a model that ignored the per-instance draw would read 0.740 % for the
+   latter. ``make mismatch-compare`` runs 200 seeds of each netlist at tt: the mean
+   sample MCMRR is 70.56 dB on the schematic (merged) and 76.98 dB on Magic's netlist,
+   against 68.58 and 75.60 dB from the model. The optimiser holds the row on the merged
+   grouping.
+:Planned cover: the merged extracted netlist and the test that expands its m against
+   Magic's netlist
+:State: open, ``ilmos:review:R25``. The project does not merge fingers yet.
 
 R26. A slow bleed loop breaks the drift rule in samples, fault copies and LO steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -806,8 +874,10 @@ F3. The static IIP3 model does not see the switching
 :Failing case: The sizing predicts IIP3 from the pair's DC transfer and the IF node's
    g_ds along the swing. Against the two-tone runs of the sized core (``make iip3
    CORNER=...`` and ``make iip3-extracted CORNER=...``, ``doc/swgm_core_proof.rst``) it
-   reads 0.42 dB high at ss_hot, and 2.63 and 3.59 dB low at tt and ff_cold, on the
-   schematic. On the extracted core the gaps are -0.17, +2.93 and +3.95 dB. The two
+   read the previous sizing (pair L 0.15 um) 0.42 dB high at ss_hot, and 2.63 and
+   3.59 dB low at tt and ff_cold, on the schematic, and -0.17, +2.93 and +3.95 dB off
+   on the extracted core. On the sized core (pair L 0.18 um) the gaps are -1.03, +1.47
+   and +2.11 dB on the schematic and -0.81, +1.71 and +2.45 dB extracted. The two
    halves of the model agree with ngspice DC sweeps
    (``tests/test_sizing_second_simulation.py``: a3/a1 within 5 % and the g_ds curvature
    within 30 %), so the gap lies in what the DC model leaves out: the turn-off
@@ -816,13 +886,15 @@ F3. The static IIP3 model does not see the switching
    the tables' V_DS grid is 0.1 V, and predicted +5.44 dBm at ss_hot for a first sizing
    that its two-tone run (``make iip3 CORNER=ss_hot``) put at -4.08 dBm (the sizing
    note, Findings).
-:Severity: serious, because the iip3 row is 2.9 dB from its limit at ss_hot
-   (-2.07 dBm on the schematic, -1.82 dBm extracted)
+:Severity: serious, because the model reads high at the row's worst corner, where the
+   iip3 row is 2.1 dB from its limit (-2.92 dBm on the schematic, -2.70 dBm extracted)
 :Fix: The model integrates the tables' own g_ds column. The IIP3 margin of the sizing is
    3 dB, which covers the 1.6 dB by which the first sizing's model read high at ss_hot.
    A model of the switched pair is not built.
-:Planned cover: an IIP3 model that lands within 3 dB of the two-tone runs at every corner
-:State: open, ``ilmos:proof:iip3_ff_cold``
+:Covered by: ``make sizing-proof``, in which every gap of the sized core lies within
+   3 dB, and ``tests/test_iip3_proof.py``, which reruns ss_hot
+:State: closed at this sizing. The cause of the gaps is not settled, and the 1 dB by which
+   the model reads high at ss_hot is covered by the sizing's 3 dB IIP3 margin.
 
 F4. The IF level falls with the LO even without a reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -840,9 +912,44 @@ F4. The IF level falls with the LO even without a reset
    will. The sizing file gives VBLEED for 1 and 0.5 GHz, and the transient bench applies
    each at its own frequency.
 :Covered by: ``make tran`` and ``make tran-extracted`` on the sized core, whose IF level
-   lies 8 to 20 mV above V_IF at both frequencies and every corner, with a drop of 0.20
-   to 0.41 dB.
+   lies 8 to 20 mV above V_IF at both frequencies and every corner, with a drop of 0.27
+   to 0.49 dB.
 :State: closed for the benches. The loop itself is R14.
+
+F5. The tail node to ground is not all of C_P
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The common-mode input drives the pair's gates, so the current through
+   each pair device's gate-to-source capacitance is driven by the input rather than
+   lost to ground. With all of C_P in Z_s, (23) read the previous sizing with M1 30 %
+   narrower at 30.3 dB, where the MCMRR bench (``make mcmrr``, tt, schematic) gave
+   38.67 dB.
+:Severity: serious, because the MCMRR constraint would have sized the core against a
+   figure 8 dB too harsh
+:Fix: Each device enters (23) as g_m + j omega C_gs, and Z_s keeps the tail's output
+   conductance and the rest of C_P (the equations note, MCMRR at mixer level). The same
+   case then reads 36.8 dB, and on the sized core 36.90 dB against 38.30 dB simulated.
+:Covered by: ``tests/test_fault_predictions.py``, which holds the prediction within
+   3 dB of the bench
+:State: closed by the sampled model
+
+F6. The w and l draw adds a second phase to the common-mode leak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The review's half-normal argument takes the leak as one Gaussian of
+   fixed phase, so each sample's dB figure has a sigma of 9.6 dB. The 200-sample runs
+   of ``make mismatch-compare`` give 7.9 dB on the schematic and 7.7 dB on Magic's
+   netlist, because the per-instance w and l draw moves the leak at another phase than
+   the threshold and current-factor draws. With the w and l draws set to zero in a
+   scratch copy of the runs the sigma came back to 9.6 and 9.0 dB.
+:Severity: minor. The model keeps the single-phase leak, so its sample sigma is 9.3 to
+   9.6 dB and its statistic sits on the safe side: its median set reads 40.61 dB merged
+   (schematic form), where the five sets of 40 of the 200-sample run read 43.8 to
+   50.8 dB.
+:Fix: not made. The model's leak would need the capacitance and output-conductance
+   shifts that a w or l draw brings along with its current factor.
+:State: recorded. The model is not changed, and nothing is unmet, because the error
+   lies on the safe side.
 
 Repairs of the first-cut core
 -----------------------------

@@ -96,6 +96,26 @@ A mismatch in one pair gives twice (23). Equal and opposite mismatches give (23)
 and independent mismatches of equal sigma give the square root of two times (23) at one
 sigma.
 
+The common-mode input drives the pair's gates, so each device's gate-to-source
+capacitance carries its own part of the common-mode current. In the sampled form each
+device therefore enters (23) as the admittance y = g_m + j omega C_gs, and Z_s holds only
+the tail's output conductance and the part of C_P that ties XA to ground. With all of C_P
+in Z_s the model read the narrow-transconductor fault 8 dB below its transient (design
+review F5).
+
+Sampled MCMRR
+-------------
+
+The MCMRR row takes mean minus 3 sigma of the per-sample dB figure over 40 samples. Each
+sample draws a threshold shift and a current-factor shift for M1, M2, M4, M5 and the two
+tails from the Pelgrom fit of the kit's mismatch models, in the grouping of the netlist
+(one draw of w and l per instance). At the pair's bias a device's current moves by
+d_beta - (g_m/I_D) d_vth and its g_m by d_beta - (dg_m/dV_GS / g_m) d_vth, and the common
+source of each pair moves so that the pair's two currents add up to its tail's. The
+sample's MCMRR is the mixer-level form above, in dB. The sample's LO-to-IF feedthrough is
+the difference of the two pairs' current imbalances over g_m times the RF amplitude,
+through the IF node's impedance at f_LO over its resistance at the IF.
+
 Noise
 -----
 
@@ -139,13 +159,13 @@ C_P
    extraction and writes ``design/wiring_allowance.toml``. The record holds the SHA-256 of
    the netlist that it was measured on, and ``wiring.load`` refuses it for any other
    extraction, so ``make cg-model`` and ``make core-ac`` never take the wiring of another
-   layout. On the sized core XB carries 112.85 fF over 2 x 160 + 130 um
-   (XA 111.85 fF, 12.47 fF between them), or 0.2508 fF/um.
+   layout. On the sized core XB carries 105.94 fF over 2 x 160 + 110 um
+   (XA 105.10 fF, 12.88 fF between them), or 0.2464 fF/um.
 
    The sizing cannot measure a layout that does not exist yet, so ``ilmos size`` reads the
    first cut's record, ``design/wiring_allowance_first_cut.toml``, through ``wiring.read``,
    which does not compare the hash. There XB carries 106.34 fF over 2 x 160 + 80 um
-   (XA 105.73 fF, 12.15 fF between them), or 0.2658 fF/um, which puts 6 % more wiring on
+   (XA 105.73 fF, 12.15 fF between them), or 0.2658 fF/um, which puts 8 % more wiring on
    the sized tail node than its own extraction gives.
 
    ``make core-ac`` (``benches/core_ac.sp``) checks C_P by a second simulation. It drives

@@ -26,7 +26,7 @@ the interpolated device curves.
 variable             range                               note
 ==================== =================================== ===============================
 pair fingers         16 to 64, in 4 units of even count  M1, M2, M4, M5
-pair L               0.13, 0.15, 0.18 um
+pair L               0.13, 0.15, 0.18, 0.25 um
 tail fingers         8 to 32, even                       M3, M6
 tail L               0.13, 0.15 um
 I_B at tt            1.0 to 2.3 mA                       other corners follow the law
@@ -79,7 +79,15 @@ against a hand value of 549.6 ohm from the kit's sheet and head resistance
   generator built with ``make layout`` and signoff passed in drc, lvs and pex (1640, 2709
   and 8967 um2: a small trial sizing, the first cut with a 12-finger bleed and a large
   trial sizing), with a factor of 1.1 so that the model stays above each of them. On the
-  sized core it predicts 4682 um2 against 4046 um2 built (``make layout``).
+  sized core it predicts 4647 um2 against 4020 um2 built (``make layout``).
+* The MCMRR row is judged at tt as the mean minus 3 sigma of the per-sample dB figure
+  over 40 samples. The sizing draws 100 independent sets of 40 samples from seed 1 out
+  of the Pelgrom fit of the kit's own mismatch models (``make mismatch-fit``, below),
+  takes each sample's mixer-level MCMRR from (23) with each pair device as
+  g_m + j omega C_gs, and each set's statistic. The row is held on the 5th lowest set,
+  so that a seed that signoff draws lands above it 19 times in 20. It is held in the
+  merged grouping, one draw of w and l for each device, which the signed-off netlist
+  will have once its fingers are merged, and on the worse device form.
 
 Margins
 -------
@@ -96,6 +104,7 @@ IIP3                 3 dB     1.5 dB of model error plus 1.6 dB by which the mod
                               high at ss_hot against the two-tone run of a first sizing
                               (see Findings)
 gain drop            0.3 dB   the real LO driver's edges
+MCMRR                1 dB     model error, on top of the 5th lowest of 100 sample sets
 core area            15000    the bias, the LO driver and the MIM capacitors
                      um2
 ==================== ======== ==============================================================
@@ -113,40 +122,92 @@ best score.
 ========= ========== ===================================
 law       best score binding constraint of its own best
 ========= ========== ===================================
-fixed     0.32       core area
-1/R       0.14       IIP3 at ff_cold
-const g_m -0.16      bleed headroom at ss_hot
+fixed     0.04       gain drop at ss_hot
+1/R       -0.01      bleed headroom at ss_hot
+const g_m -0.20      conversion gain at ss_hot
 ========= ========== ===================================
 
-The fixed current wins, as design review R20 expected. Constant g_m cannot meet every
-row. On the chosen sizing it needs 2.05 mA at ss_hot, which costs headroom, and it cuts
-the current to 0.97 mA at ff_cold, which costs 1.35 dB of IIP3 there (window report). The
-1/R law lies between the two.
+The fixed current wins, as design review R20 expected, and it is the only law that meets
+every row with its margin once the MCMRR row is held. The MCMRR constraint moved the pair
+from L 0.15 um to 0.18 um, where the per-instance draw of L is 1.12 % of current factor
+against 1.56 %, and the longer pair raised C_P from 409 to 447 fF (schematic form, tt).
+That lengthened tau, so the drop at ss_hot now binds (0.70 dB against 1 dB less its
+0.3 dB margin), and the 5th lowest MCMRR set sits 0.33 dB above its 31 dB. Constant g_m
+needs 2.11 mA at ss_hot and cuts the current to 0.97 mA at ff_cold, which costs IIP3
+there (window report).
+
+Mismatch
+--------
+
+``ilmos mismatch-fit`` (``make mismatch-fit``, ``ilmos/mismatch.py``) runs the kit's
+``mos_tt_mismatch`` section on 200 instances of each of 29 geometries of sg13_lv_pmos and
+sg13_lv_nmos, with one finger and with 16 fingers an instance, at tt and 27 C. Every
+instance draws its own w, l, delvto and factuo. Each instance's threshold and
+current-factor shifts are read from its current against the nominal device's along V_GS,
+where ln(I/I_0) = d_beta - (g_m/I_D) d_vth. The covariance of an instance of m fingers is
+fitted as P/(m W L) + Q(L). P holds the delvto and factuo draws, which shrink with area,
+and Q the w and l draws, which the kit takes once an instance with absolute sigmas. A
+device of several instances averages Q over them.
+
+============== ============= ============= =========================
+device         A_vth         A_beta        residual, largest factor
+============== ============= ============= =========================
+sg13_lv_pmos   2.159 mV um   0.345 % um    1.126
+sg13_lv_nmos   3.985 mV um   0.458 % um    1.144
+============== ============= ============= =========================
+
+The kit's own constants are 2.2 mV um and 0.33 % um for the pMOS. The per-instance
+current-factor sigma of the pMOS is 2.53 % at L 0.13 um, 1.56 % at 0.15 um and 1.12 % at
+0.18 um (``build/mismatch/mismatch_fit.txt``), so a merged pair device of 32 fingers at
+L 0.18 um draws about 1.1 % where Magic's 32 fingers average it to 0.2 %. The whole fit
+takes about 15 s on four cores.
+
+The window report gives the statistic in both groupings. On the sized core the median
+set reads 38.25 dB merged and 47.47 dB per finger (extracted form), and the sets spread
+with a sigma of 3.6 to 4.1 dB. The same samples give the LO-to-IF feedthrough, and the
+report predicts the two sizing faults of the specification (design review R3 and R4).
+``make mcmrr`` runs the core's MCMRR bench (``benches/core_mcmrr.sp``) on the schematic,
+with a faulted netlist if asked, and ``make mismatch-compare`` runs 200 seeds of the
+schematic and of Magic's netlist with the quasi-static gains of both pairs
+(``benches/core_mismatch_ac.sp``).
 
 Benchmark
 ---------
 
-A whole ``ilmos size`` (three laws, 7443 model evaluations) was timed as a process over
-three runs on one AMD EPYC core of this 8-core machine, with the process pinned to that
-core. The median wall time was 462 s (456.9 to 484.0 s), nearly all of it the search,
-about 62 ms per evaluation, and the peak memory 532 MiB. Each run wrote the committed
-sizing file byte for byte. The search runs in one process, so a second core does not
-shorten it.
+A whole ``ilmos size`` (three laws, 7443 model evaluations, with the MCMRR sample sets)
+was timed as a process over three runs on one AMD EPYC core of this 8-core machine, with
+the process pinned to that core and other jobs on the other cores. The median wall time
+was 454 s (437.5 to 479.5 s), nearly all of it the search, about 61 ms per evaluation,
+and the peak memory 538 MiB. The 4000 mismatch samples of an evaluation take about 4 ms
+of it. Each run wrote the committed sizing file byte for byte. The search runs in one
+process, so a second core does not shorten it.
 
 Proof
 -----
 
 ``make tran`` and ``make tran-extracted`` run the sized core at every corner with the
 bias of the sizing file, and ``make sizing-proof`` compares them with the sizing's own
-predictions in ``doc/swgm_core_proof.rst``. The gain model reads 0.64 to 0.74 dB low at
-every corner and in both netlists, and the drop model 0.18 to 0.23 dB high, so both are
-on the safe side and inside the proof's 1.5 dB. The extracted gain at ss_hot is 12.05 dB
-against the 10 dB row. The two-tone runs (``make iip3`` and ``make iip3-extracted`` at
-each corner) put the worst IIP3 at ss_hot, -2.07 dBm on the schematic and -1.82 dBm
-extracted, where the model reads -1.65 dBm. At tt and ff_cold the model reads 2.6 to
-4.0 dB low. The ff_cold gaps are past the proof's 3 dB bound and are listed in
-``signoff/pending``. One extracted two-tone run of 520 ns took about 970 s of wall time
-on one core, against about 38 s for the schematic.
+predictions in ``doc/swgm_core_proof.rst``. The gain model reads 0.69 to 0.80 dB low at
+every corner and in both netlists, and the drop model 0.19 to 0.23 dB high, so both are
+on the safe side and inside the proof's 1.5 dB. The extracted gain at ss_hot is 12.00 dB
+against the 10 dB row, with a drop of 0.49 dB. The two-tone runs (``make iip3`` and
+``make iip3-extracted`` at each corner) put the worst IIP3 at ss_hot, -2.92 dBm on the
+schematic and -2.70 dBm extracted, where the model reads -1.89 dBm. The model therefore
+reads 0.8 to 1.0 dB high at the row's worst corner, inside the sizing's 3 dB IIP3
+margin, and 1.5 to 2.5 dB low at tt and ff_cold. Every gap lies within the proof's 3 dB.
+One extracted two-tone run of 520 ns took 748 to 819 s of wall time on one core, three
+at a time, against 40 to 57 s for the schematic.
+
+The mismatch model is checked three ways. ``tests/test_mismatch_second_simulation.py``
+runs 40 pMOS pairs of the kit's Monte Carlo at one bias and holds the fit's current
+mismatch within a factor of 1.5, once with one-finger instances and once with m = 32.
+``tests/test_mismatch_netlists.py`` runs 200 seeds of the schematic and of Magic's
+netlist (``make mismatch-compare``) and holds the model's mean sample MCMRR within 3 dB
+and its imbalance sigma within a factor of 1.5 of each. ``tests/test_fault_predictions.py``
+runs the MCMRR bench with M1 30 % narrower (38.30 dB against 36.90 dB predicted) and the
+transient with the switch length doubled at tt (0.877 against 0.879 mA, 13.11 against
+11.95 dB of gain, and a drop of 0.38 against 0.77 dB). The drop model reads that fault's
+drop twice as high as the transient, which is listed in ``signoff/pending``.
 
 ``tests/test_gain_proof.py`` reruns the tt schematic transient and checks the gap, and
 ``tests/test_sizing_second_simulation.py`` checks the two halves of the IIP3 model
@@ -169,3 +230,10 @@ Findings
 * The static model of the IIP3 does not see the switching: the turn-off tail, the RF
   swing on C_P and the LO-rate ripple on the IF node. That is the likely cause of the
   2.6 to 3.6 dB by which it reads low at tt and ff_cold, and it is not settled.
+* The MCMRR bench drives the pair's gates with the common-mode tone, so the gate-to-source
+  capacitance of each pair device is not part of the tail's impedance to ground. With all
+  of C_P in Z_s, (23) read the narrow-transconductor fault 8 dB below the bench
+  (design review F5). Each device now enters (23) as g_m + j omega C_gs.
+* The per-sample MCMRR of the 200-seed runs spreads with a sigma of 7.7 to 7.9 dB, not
+  the 9.6 dB of a single-phase leak, because the w and l draw moves the leak at another
+  phase (design review F6). The model keeps the single phase, so its statistic errs low.

@@ -9,10 +9,14 @@ is commutated. An nMOS bleed at each IF node carries part of the pair current pa
 load, so the load can be longer for the same IF level.
 
 The core is sized by ``ilmos size`` (``make size``) against the locked limits at every
-corner, as the sizing note describes. The sizes and bias levels below are its output in
-``design/swgm_core.toml``. The layout generator and the benches read that file, and the
-schematic carries the same sizes. The hand-sized first cut that came before it is kept under First cut, with the runs
-that were made on it.
+corner and against the MCMRR row from sampled mismatch, as the sizing note describes. The
+sizes and bias levels below are its output in ``design/swgm_core.toml``. The layout
+generator and the benches read that file, and the schematic carries the same sizes.
+
+The sizing was redone when the MCMRR row joined the optimiser. The sizing before it had
+pairs at L 0.15 um, tails of 26 fingers, loads of 19.89 um and I_B = 1.383 mA, and only
+two findings under First cut still quote it. The hand-sized first cut that came before
+both is kept under First cut, with the runs that were made on it.
 
 Circuit
 -------
@@ -34,27 +38,27 @@ output.
    * - M3
      - sg13_lv_pmos
      - VDD to XA, gate LOA (on while LOA is low)
-     - 26 fingers of 5 um, L 0.13 um
+     - 22 fingers of 5 um, L 0.13 um
    * - M6
      - sg13_lv_pmos
      - VDD to XB, gate LOB
-     - 26 fingers of 5 um, L 0.13 um
+     - 22 fingers of 5 um, L 0.13 um
    * - M1
      - sg13_lv_pmos
      - drain IFP, gate RFP, source XA
-     - 32 fingers of 5 um, L 0.15 um, in 4 units
+     - 32 fingers of 5 um, L 0.18 um, in 4 units
    * - M2
      - sg13_lv_pmos
      - drain IFN, gate RFN, source XA
-     - 32 fingers of 5 um, L 0.15 um, in 4 units
+     - 32 fingers of 5 um, L 0.18 um, in 4 units
    * - M4
      - sg13_lv_pmos
      - drain IFP, gate RFN, source XB
-     - 32 fingers of 5 um, L 0.15 um, in 4 units
+     - 32 fingers of 5 um, L 0.18 um, in 4 units
    * - M5
      - sg13_lv_pmos
      - drain IFN, gate RFP, source XB
-     - 32 fingers of 5 um, L 0.15 um, in 4 units
+     - 32 fingers of 5 um, L 0.18 um, in 4 units
    * - M7
      - sg13_lv_nmos
      - drain IFP, gate VBLEED, source and body VSS
@@ -66,11 +70,11 @@ output.
    * - RL1
      - rppd
      - IFP to VSS
-     - w 2 um, l 19.89 um
+     - w 2 um, l 19.66 um
    * - RL2
      - rppd
      - IFN to VSS
-     - w 2 um, l 19.89 um
+     - w 2 um, l 19.66 um
 
 Each MOS device is written in the layout's finger form: the finger width, ng = 1 and the
 finger count as m on the kit's device. The kit's model gives a device with ng fingers the
@@ -91,8 +95,8 @@ device source, AS and PS         drain, AD and PD      strips
 ====== ========================= ===================== ======================================
 pair   0.95 pm2, 5.38 um         1.1375 pm2, 6.705 um  source 16 shared, drain 12 shared and
                                                        8 row ends, over 32 fingers
-tail   1.00769 pm2, 5.78769 um   0.95 pm2, 5.38 um     drain 13 shared, source 12 shared and
-                                                       2 row ends, over 26 fingers
+tail   1.01818 pm2, 5.86182 um   0.95 pm2, 5.38 um     drain 11 shared, source 10 shared and
+                                                       2 row ends, over 22 fingers
 bleed  1.2 pm2, 7.14667 um       0.95 pm2, 5.38 um     drain 6 shared, source 4 shared and
                                                        4 row ends, over 12 fingers
 ====== ========================= ===================== ======================================
@@ -116,20 +120,21 @@ trapezoid.
 Operating point
 ---------------
 
-Of the three bias laws the sizing chose a fixed tail current. A replica is to hold the tail at V_SD3 = 0.30 V and
-the common-mode loop the IF level at V_IF = 0.38 V at every corner (``[bias]`` of the
-sizing file). The levels below are those of ``[bias.<corner>]``, and R_L is the load that
-``ilmos size`` measured at each corner (``doc/swgm_core_window.rst``).
+Of the three bias laws the sizing chose a fixed tail current. A replica is to hold the
+tail at V_SD3 = 0.31 V and the common-mode loop the IF level at V_IF = 0.37 V at every
+corner (``[bias]`` of the sizing file). The levels below are those of
+``[bias.<corner>]``, and R_L is the load that ``ilmos size`` measured at each corner
+(``doc/swgm_core_window.rst``).
 
 ======= =========== ===== ===== ============= ======== ========== ========== ===== ======
 corner  VDD, T      VB    VLOL  VBLEED at 1   I_B (mA) I at 1 GHz I_bleed    V_XA  R_L
                     (V)   (V)   and 0.5 GHz            (mA)       (mA)       (V)   (ohm)
                                 (V)
 ======= =========== ===== ===== ============= ======== ========== ========== ===== ======
-tt      1.2 V, 27 C 0.339 0.601 0.415, 0.425  1.383    1.179      0.444      0.900 2605
-ss_hot  1.08 V,     0.208 0.460 0.429, 0.442  1.383    1.188      0.435      0.780 2392
+tt      1.2 V, 27 C 0.314 0.582 0.417, 0.427  1.399    1.195      0.454      0.890 2576
+ss_hot  1.08 V,     0.186 0.438 0.432, 0.445  1.399    1.204      0.445      0.770 2365
         125 C
-ff_cold 1.32 V,     0.491 0.758 0.391, 0.399  1.383    1.175      0.454      1.020 2837
+ff_cold 1.32 V,     0.465 0.742 0.393, 0.401  1.399    1.191      0.464      1.010 2805
         -40 C
 ======= =========== ===== ===== ============= ======== ========== ========== ===== ======
 
@@ -137,10 +142,11 @@ While the LO runs, the two tails share each LO edge, so the mean tail current (I
 1 GHz) is below I_B. The common-mode loop will set the bleed for that mean current, and
 it is lower at 1 GHz than at 0.5 GHz, so VBLEED has a level for each LO frequency
 (design review F4). The ``op`` step of ``make tran`` (pair A on, LO stopped) gives I_B of
-1.374, 1.373 and 1.375 mA and V_XA of 0.907, 0.788 and 1.026 V at tt, ss_hot and
-ff_cold. Its IF level is 0.53 to 0.55 V, above V_IF, because at DC the full I_B flows
-while the bleed is set for the mean current. At tt that point has V_SD3 = 0.293 V against
-a V_DSsat3 of 0.207 V, so the tail is saturated.
+1.392, 1.390 and 1.393 mA and V_XA of 0.895, 0.777 and 1.015 V at tt, ss_hot and
+ff_cold. Its IF level is 0.520 to 0.535 V, above V_IF, because at DC the full I_B flows
+while the bleed is set for the mean current. At that point V_SD3 is 0.305 V against a
+V_DSsat3 of 0.218 V at tt and 0.303 V against 0.251 V at ss_hot, so the tail is
+saturated at both. Its g_ds3 is 1.27 mS at tt.
 
 Transient bench
 ---------------
@@ -184,8 +190,11 @@ when a corner is not in the limits file, the limits file names another kit, the 
 file has no ``[bias.<corner>]`` or a level lies outside 0 to VDD, ngspice exits with an
 error or logs one, or a case prints no operating point or writes no samples. NETLIST and
 RUN_DIR select another netlist and folder, as ``make tran-extracted`` does for the
-extracted core. The device probes of the operating point are printed for the schematic
-netlist only, because an extracted netlist does not keep the device names.
+extracted core. ``VARIANT`` (``--variant``) runs a faulted copy of the netlist that
+``benches/variants.py`` writes (``narrow_transconductor`` or ``long_switch``) into a
+folder of its own, for example ``build/tran/long_switch/<corner>/``. The device probes of
+the operating point are printed for the schematic netlist only, because an extracted
+netlist does not keep the device names.
 
 The window holds a whole number of periods of every tone (200 LO periods, 201 RF periods
 and one IF period at 1 GHz). ``benches/core_tran_post.py`` reads the ``wrdata`` samples,
@@ -249,10 +258,10 @@ the extracted core into ``build/iip3_extracted/<corner>/``.
 Results
 -------
 
-The table gives the runs of ``make tran``, ``make tran-extracted`` and ``make iip3`` with
-``CORNER=tt``, ``ss_hot`` and ``ff_cold`` on the sized core. ``make sizing-proof``
-(``benches/sizing_proof.py``) sets the same runs beside the predictions of ``ilmos size``
-in ``doc/swgm_core_proof.rst``.
+The table gives the runs of ``make tran`` and ``make tran-extracted`` and those of
+``make iip3`` and ``make iip3-extracted`` with ``CORNER=tt``, ``ss_hot`` and ``ff_cold``
+on the sized core. ``make sizing-proof`` (``benches/sizing_proof.py``) sets the same runs
+beside the predictions of ``ilmos size`` in ``doc/swgm_core_proof.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -265,109 +274,165 @@ in ``doc/swgm_core_proof.rst``.
      - extracted, ss_hot
      - extracted, ff_cold
    * - cg_db
-     - 13.81
-     - 12.17
-     - 14.96
-     - 13.70
-     - 12.05
-     - 14.86
-   * - cg_low_db
-     - 14.07
-     - 12.53
+     - 13.97
+     - 12.11
+     - 15.25
+     - 13.87
+     - 12.00
      - 15.16
-     - 14.02
-     - 12.46
-     - 15.11
+   * - cg_low_db
+     - 14.31
+     - 12.55
+     - 15.51
+     - 14.25
+     - 12.49
+     - 15.47
    * - cg_drop_db
+     - 0.34
+     - 0.44
      - 0.27
-     - 0.36
-     - 0.20
-     - 0.32
-     - 0.41
-     - 0.25
+     - 0.38
+     - 0.49
+     - 0.30
    * - core_current_ma
-     - 1.202
-     - 1.213
-     - 1.197
-     - 1.199
-     - 1.210
-     - 1.193
+     - 1.218
+     - 1.228
+     - 1.211
+     - 1.215
+     - 1.226
+     - 1.209
    * - if_level_v
-     - 0.3979
-     - 0.3997
-     - 0.3973
-     - 0.3956
-     - 0.3976
-     - 0.3949
+     - 0.3875
+     - 0.3895
+     - 0.3856
+     - 0.3856
+     - 0.3878
+     - 0.3836
    * - if_level_low_v
-     - 0.3900
-     - 0.3916
-     - 0.3891
-     - 0.3889
-     - 0.3907
-     - 0.3879
+     - 0.3797
+     - 0.3805
+     - 0.3788
+     - 0.3787
+     - 0.3797
+     - 0.3778
    * - lo_if_feedthrough_dbc
-     - -150.7
-     - -141.1
-     - -156.7
+     - -148.2
+     - -139.0
+     - -153.7
      - -112.0
-     - -109.3
-     - -113.8
+     - -108.9
+     - -114.2
    * - xa_turn_off_ps
-     - 93.0
-     - 76.6
-     - 115.2
-     - 95.2
-     - 75.6
-     - 122.8
+     - 86.0
+     - 71.2
+     - 106.0
+     - 84.9
+     - 68.3
+     - 108.0
    * - xa_turn_on_ps
-     - 77.2
-     - 82.8
-     - 72.1
-     - 72.6
-     - 78.8
-     - 67.3
+     - 75.8
+     - 82.4
+     - 70.2
+     - 71.8
+     - 78.7
+     - 66.0
    * - iip3_dbm
-     - 1.60
-     - -2.07
-     - 2.21
-     - 1.90
-     - -1.82
-     - 2.57
+     - 1.00
+     - -2.92
+     - 1.82
+     - 1.24
+     - -2.70
+     - 2.16
    * - im3_slope
-     - 3.09
+     - 3.10
+     - 3.13
+     - 3.05
+     - 3.11
      - 3.12
-     - 3.01
-     - 3.09
-     - 3.12
-     - 3.00
+     - 3.05
 
-The worst corner of every row is ss_hot. There the extracted core gives 12.05 dB of
-gain against the 10 dB row, 0.41 dB of drop, 1.210 mA and -1.82 dBm of IIP3 (-2.07 dBm on
+The worst corner of every row is ss_hot. There the extracted core gives 12.00 dB of
+gain against the 10 dB row, 0.49 dB of drop, 1.226 mA and -2.70 dBm of IIP3 (-2.92 dBm on
 the schematic). These are core benches with ideal bias and LO, so the rows of the
 limits file stay on the pending list until the mixer's own benches exist. The IF level
-sits 8 to 20 mV above V_IF at both LO frequencies and every corner, and it moves by 7 to
-8 mV between them.
+sits 8 to 20 mV above V_IF at both LO frequencies and every corner, and it moves by 6 to
+9 mV between them.
 
-The proof compares these runs with the sizing's predictions. The gain model reads 0.64 to
-0.74 dB low at every corner and in both netlists, and the drop model 0.18 to 0.23 dB
+The proof compares these runs with the sizing's predictions. The gain model reads 0.69 to
+0.80 dB low at every corner and in both netlists, and the drop model 0.19 to 0.23 dB
 high, so both err on the safe side and lie inside the 1.5 dB of the proof. The predicted
-IIP3 reads 0.42 dB high at ss_hot and 2.63 and 3.59 dB low at tt and ff_cold on the
-schematic, and 0.17 dB high and 2.93 and 3.95 dB low on the extracted core. The
-ff_cold gaps are past the proof's 3 dB bound and is listed in ``signoff/pending`` as
-``ilmos:proof:iip3_ff_cold`` (design review F3). ``tests/test_gain_proof.py`` reruns the
-tt schematic transient, checks its gap against the proof's bound and pins C_P (409.4 fF),
-tau (48.4 ps), the model gain (13.07 dB) and the model drop (0.49 dB) at the committed
-sizing.
+IIP3 reads 1.03 dB high at ss_hot and 1.47 and 2.11 dB low at tt and ff_cold on the
+schematic, and 0.81 dB high and 1.71 and 2.45 dB low on the extracted core. Every IIP3
+gap is inside the proof's 3 dB bound. The model errs on the unsafe side at ss_hot, where
+the sizing held the row with a 3 dB margin, so the simulated IIP3 there lies 2.08 dB
+(schematic) and 2.30 dB (extracted) inside the -5 dBm row. ``tests/test_gain_proof.py``
+reruns the tt schematic transient, checks its gap against the proof's bound and pins C_P
+(447.4 fF), tau (56.3 ps), the model gain (13.17 dB) and the model drop (0.56 dB) at the
+committed sizing.
 
-The matched schematic reads -141.1 to -156.7 dBc of LO at the IF, above the rounding
-floor, and the extracted core -109.3 to -113.8 dBc. The cause of the schematic residue is
-not studied, and neither figure means anything until mismatch is in.
+The matched schematic reads -139.0 to -153.7 dBc of LO at the IF, above the rounding
+floor, and the extracted core -108.9 to -114.2 dBc. The cause of the schematic residue is
+not studied. Both lie far below the feedthrough that the sizing predicts under mismatch
+(Mismatch).
 
-In the runs quoted here each case of ``make tran`` took 13 to 20 s of wall time and each
-case of ``make tran-extracted`` 294 to 354 s, with the six cases of a target run side by
-side. The extracted figure is 1.4 to 1.7 s per simulated nanosecond. Each 520 ns two-tone
-case of ``make iip3`` took 36 to 42 s, and of ``make iip3-extracted`` 936 to 994 s.
+In the runs quoted here each case of ``make tran`` took 12.5 to 18.6 s of wall time and
+each case of ``make tran-extracted`` 266 to 314 s, which is 1.3 to 1.5 s per simulated
+nanosecond. Each 520 ns two-tone case of ``make iip3`` took 40 to 57 s, and of
+``make iip3-extracted`` 748 to 819 s.
+
+Mismatch
+~~~~~~~~
+
+The MCMRR row (min 30 dB, with a 1 dB margin) is judged at tt on the mean minus 3 sigma of
+the dB figure over 40 samples. ``ilmos size`` draws 100 sets of 40 from seed 1 out of the
+Pelgrom fit of the kit's mismatch models and holds the row on the 5th lowest set, in the
+merged grouping and on the worse device form (``doc/swgm_core_window.rst``, Mismatch).
+The merged grouping draws w and l once for each device, as the signed-off netlist with
+its fingers merged will, while Magic's netlist draws them once for each finger. For the
+present sizing the held set reads 31.33 dB in the extracted form, which is the worse one.
+The median set reads 38.25 dB merged and 47.47 dB per finger, both in the extracted form,
+so the merged grouping costs about 9 dB. No netlist has both the merged grouping and the
+extracted form yet, so the held figure rests on the model alone. The same samples predict
+a median LO-to-IF feedthrough of -37.2 dBc and a 95th percentile of -28.0 dBc in the
+merged grouping, against the stretch row of at most -40 dBc.
+
+``make mcmrr`` (``benches/core_mcmrr.sp``, run by ``benches/run_core_mcmrr.py``) measures
+MCMRR in a transient, with a differential tone at 1.020 GHz and a common-mode tone at
+1.030 GHz of -30 dBm each and the LO at 1 GHz. It runs the netlist as drawn and the
+``narrow_transconductor`` variant (M1 30 % narrower) at tt, each into
+``build/mcmrr/<variant>/<corner>/``. On the matched schematic the common-mode gain is a
+residue of -131.86 dB, so the 145.79 dB that it prints carries no information. The
+variant reads 38.30 dB (13.60 dB of differential and -24.69 dB of common-mode gain),
+where the sizing's model gives 36.90 dB for the same fault without mismatch in the
+schematic's device form (``tests/test_fault_predictions.py``) and 34.63 dB in the worse
+form (Predicted faults of the window). The bench therefore puts this fault further from
+the row than the model does. Each case took 8 to 11 s of wall time.
+
+``make mismatch-compare`` (``benches/core_mismatch_ac.sp``, run by
+``benches/run_mismatch_compare.py``) runs seeds 1 to 200 of the kit's mismatch section on
+the schematic, whose devices are merged, and on Magic's netlist, which has a device for
+every finger. Each sample clamps IFP and IFN at V_IF and takes the DC and 1.03 GHz AC
+response in both LO states in one ngspice run. Its MCMRR is the change of the
+differential gain between the two states over that of the common-mode gain. The run in
+``build/mismatch_compare/figures.txt`` on the present netlists is set beside the model
+below.
+
+===================== ========================= =========== ============ ===========================
+netlist, grouping     source                    sample mean sample sigma mean minus 3 sigma, sets
+                                                (dB)        (dB)         of 40 (dB)
+===================== ========================= =========== ============ ===========================
+schematic, merged     ``ilmos size``            68.58       9.31         median 40.61 and 5th lowest
+                                                                         33.69 of 100 sets
+schematic, merged     ``make mismatch-compare`` 70.56       7.88         43.82 to 50.84 over 5 sets
+extracted, per finger ``ilmos size``            75.60       9.63         median 47.47 and 5th lowest
+                                                                         39.04 of 100 sets
+extracted, per finger ``make mismatch-compare`` 76.98       7.67         50.96 to 57.75 over 5 sets
+===================== ========================= =========== ============ ===========================
+
+The simulated samples sit 1.4 to 2.0 dB higher on average and spread 1.4 to 2.0 dB less
+than the model's, and in this run every simulated set lies above the model's median set,
+so the model's statistic errs on the safe side. The run took 15.0 s on the schematic and
+74.1 s on Magic's netlist, with two ngspice runs at a time.
 
 Layout
 ------
@@ -382,7 +447,7 @@ to right the core holds the tails, the XA, XB and RF columns, the quad in its ri
 IF columns, and the loads and bleed row in their own ring.
 
 - The quad holds two rows of eight units, each a generated sg13_lv_pmos of 8 fingers of
-  5 um at L 0.15 um. The rows read M1 M2 M4 M5 M5 M4 M2 M1 and M2 M1 M5 M4 M4 M5 M1 M2.
+  5 um at L 0.18 um. The rows read M1 M2 M4 M5 M5 M4 M2 M1 and M2 M1 M5 M4 M4 M5 M1 M2.
   All four transistors share one centroid, and each pair (M1 and M2, M4 and M5) has
   equal first and second moments of position, so neither a linear nor a quadratic
   gradient leaves a pair offset. A two-finger dummy closes each row end, with every
@@ -394,7 +459,7 @@ IF columns, and the loads and bleed row in their own ring.
   in the other, so it couples equally to both and its LO-rate swing cancels in the
   differential output. The IF straps keep their order, so each IF net has one outer and
   one inner strap. Metal4 columns join the two rows.
-- The tails M3 and M6 (26 fingers each) sit beside the quad in the same N-well, and the
+- The tails M3 and M6 (22 fingers each) sit beside the quad in the same N-well, and the
   drain strap of each runs straight into the row that it feeds. Their sources take VDD
   from a Metal3 bar (the VDD pin) over an N-well tie strip beside them.
 - An N-well tie strip runs between the quad rows. A Metal1 spine joins it to the tail tie
@@ -415,8 +480,8 @@ IF columns, and the loads and bleed row in their own ring.
   out past the ring as the VBLEED pin.
 - Every port and the tail nets XA and XB are labelled on metal in the top cell.
 
-``make layout`` prints the bounding box of the sized core as 113.84 um by 35.54 um
-(4046 um2, in the layout report), against the 20000 um2 row and the 4681.9 um2 of the
+``make layout`` prints the bounding box of the sized core as 113.84 um by 35.31 um
+(4020 um2 in the layout report), against the 20000 um2 row and the 4646.94 um2 of the
 sizing's area model (``doc/swgm_core_window.rst``). The LO stubs of the tails set the top
 and the ring under the loads the bottom.
 
@@ -443,14 +508,15 @@ M7 M8 M8 M7 leaves their x2 moments 864 um2 apart, so a quadratic gradient along
 leaves an offset between the two bleed devices.
 
 ``make extract`` (``signoff extract``) writes Magic's netlist of the sized core to
-``build/extracted/swgm_core.spice``. ``make wiring-allowance`` measured on it the wiring
-of the tail nodes in ``design/wiring_allowance.toml``. With the 12.47 fF between XA and
-XB counted twice for the antiphase swing, XB carries 112.85 fF and XA 111.85 fF. Over the
-2 x 160 + 130 um of device width on the node that is 0.2508 fF/um, against 0.2658 fF/um
-on the first cut. The sizing ran before this layout existed, so it took the first cut's
-allowance (``design/wiring_allowance_first_cut.toml``), which puts 119.6 fF on the sized
-node, 6.8 fF more than the layout carries. No DRC or LVS run of the sized layout is
-quoted in this note.
+``build/extracted/swgm_core.spice``. ``ilmos/wiring.py``, which ``make wiring-allowance``
+runs, measures on it 105.94 fF of wiring on XB and 105.10 fF on XA, with the 12.88 fF
+between them counted twice for the antiphase swing. Over the 2 x 160 + 110 um of device
+width on the node that is 0.2464 fF/um, against 0.2658 fF/um on the first cut. The
+sizing takes the first cut's allowance (``design/wiring_allowance_first_cut.toml``), which
+puts 114.3 fF on the sized node, 8.4 fF more than the layout carries.
+
+``signoff run signoff/swgm_mixer.toml --only drc,lvs,pex`` passes DRC, LVS and extraction
+of the sized core and reports an area of 4019.7 um2.
 
 Guard ring
 ~~~~~~~~~~
@@ -482,10 +548,10 @@ closed in Activ and Metal1 and carry contacts, and the bounds below hold.
      - 6.0 um max
      - SG13G2 Layout Rules, section 7.2.2
 
-``make ringcheck`` on the sized core gives 1.0 um on the N-well ring and 0.6 um on the
-substrate ring. The substrate ring around the loads and the bleed row is not part of
-this check. The kit's LU.a (P+ Activ in an N-well within 20 um of an N-well tie) is met
-by the tie strips alone and is left to the kit's DRC.
+``make ringcheck`` passes on the sized core, with a largest gap of 1.0 um to the N-well
+ring and 0.6 um to the substrate ring. The substrate ring around the loads and the bleed
+row is not part of this check. The kit's LU.a (P+ Activ in an N-well within 20 um of an
+N-well tie) is met by the tie strips alone and is left to the kit's DRC.
 
 The fault ``guard_ring_removed`` (``tests/faults/guard_ring_removed.patch``) leaves the
 ring out and keeps the well. On a copy of the first-cut tree with the patch applied,
@@ -508,19 +574,19 @@ near -60 dBc of the IF tone).
 to     first cut, IF straps      first cut, tail straps    sized core, IFP / IFN (fF)
        swapped, IFP / IFN (fF)   swapped, IFP / IFN (fF)
 ====== ========================= ========================= =========================
-VDD    2.742 / 2.459             2.671 / 2.606             2.694 / 2.628
-VSS    3.023 / 1.163             2.048 / 2.383             10.369 / 10.465
-XA     28.464 / 28.415           28.502 / 28.500           26.596 / 26.594
-XB     28.409 / 28.470           28.508 / 28.507           26.601 / 26.601
+VDD    2.742 / 2.459             2.671 / 2.606             2.725 / 2.658
+VSS    3.023 / 1.163             2.048 / 2.383             10.413 / 10.509
+XA     28.464 / 28.415           28.502 / 28.500           24.346 / 24.343
+XB     28.409 / 28.470           28.508 / 28.507           24.351 / 24.350
 ====== ========================= ========================= =========================
 
 When the IF straps swapped between the rows, IFP had both outer straps and IFN both inner
 ones, and IFP carried 1.86 fF more to VSS. Keeping the IF order and swapping the tail
 straps instead gives each IF net one outer and one inner strap. The remaining 0.33 fF to
 VSS did not move with the first-cut load positions that we tried. The last column is
-``ilmos/layout/balance.py`` on the sized core's extraction, the netlist that
-``design/wiring_allowance.toml`` was measured on. Each IF net carries about 8 fF more to
-VSS than on the first cut, and the two differ by 0.096 fF, so every difference lies
+``make balance`` on the sized core, the same extraction that the wiring above was
+measured on. Each IF net carries about 8 fF more to VSS than on the first cut, and the
+largest difference between IFP and IFN is 0.096 fF to VSS, so every difference lies
 inside its bound.
 
 First cut
@@ -834,13 +900,14 @@ Findings
   therefore missing. More V_SD3 alone did not mend it. In the operating-point sweep of
   ``make tail-sweep`` (``benches/tail_op_sweep.sp``), VB = 0.30 V put XA at 0.90 V and
   V_SD3 at 0.30 V, and g_ds3 was still 2.2 mS at 2.11 mA. This is item F1 of the design
-  review, closed by the sizing. The sized tail has 26 fingers and runs at 1.38 mA, and
-  the ``op`` step of ``make tran`` at tt gives V_SD3 = 0.293 V against a V_DSsat3 of
-  0.207 V with g_ds3 = 1.30 mS.
+  review, closed by the sizing. In the sizing before the MCMRR row the tail had 26
+  fingers and ran at 1.38 mA, and the ``op`` step of ``make tran`` at tt gave
+  V_SD3 = 0.293 V against a V_DSsat3 of 0.207 V with g_ds3 = 1.30 mS. Operating point
+  gives the same figures for the present sizing.
 - V_swing = VDD - VLOL was 0.74 V, not the 0.6 V of the operating-point table, because the
   80 um tail needed V_SG3 = 0.74 V at 2 mA. The tails still never conducted together
-  (V_swing/2 = 0.37 V is below V_th3 = 0.43 V). The sized core has VLOL = 0.601 V at tt,
-  a swing of 0.60 V.
+  (V_swing/2 = 0.37 V is below V_th3 = 0.43 V). The sizing before the MCMRR row had
+  VLOL = 0.601 V at tt, a swing of 0.60 V.
 - The loss to r_o was 3.2 dB, not about 2 dB.
 - The first-cut gain at tt was below the 10 dB row before extraction.
 
@@ -848,7 +915,9 @@ Not run
 -------
 
 - The corner crossings.
-- Mismatch and Monte Carlo, so there is no feedthrough or MCMRR figure.
+- Monte Carlo of the transient and MCMRR benches. Under mismatch the MCMRR comes from the
+  sizing's samples and the quasi-static runs of ``make mismatch-compare``, and the
+  feedthrough from the sizing's samples alone (Mismatch).
 - The bias (constant-gm reference, VB replica, VLOL restore), the LO driver and the IF
   common-mode loop, which do not exist yet. VB, VLOL and VBLEED are ideal sources, and the
   LO is an ideal trapezoid.

@@ -1,6 +1,6 @@
 import sys
 
-from ilmos import kf, schematic, sizing
+from ilmos import kf, mismatch, schematic, sizing
 from ilmos.layout import devices, swgm_core
 from ilmos.rules import guard_ring
 from ilmos.tables import check, plot, sweep
@@ -15,6 +15,7 @@ COMMANDS = {
     "tables-plot": plot.main,
     "tables-check": check.main,
     "kf-fit": kf.main,
+    "mismatch-fit": mismatch.main,
 }
 
 

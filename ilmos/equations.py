@@ -2,6 +2,7 @@ import cmath
 import math
 from dataclasses import dataclass
 
+import numpy as np
 from scipy.integrate import quad
 from scipy.special import sici
 
@@ -334,6 +335,22 @@ def mixer_mcmrr(pair_a, pair_b, z_s):
     difference = leakage(*pair_a, z_s) - leakage(*pair_b, z_s)
     if difference == 0:
         raise EquationError("the two pairs leak equally, so the mixer has no finite MCMRR")
+    return 2 / difference
+
+
+def mixer_mcmrr_array(y_1, y_2, y_4, y_5, z_s):
+    """mixer_mcmrr over arrays of sampled devices. Each y is the device's gate-to-source
+    admittance, g_m + j omega C_gs, since the common-mode input drives the gates; Z_s then
+    holds only what ties the tail node to ground."""
+    values = [np.asarray(value, dtype=complex) for value in (y_1, y_2, y_4, y_5)]
+    if not all(np.all(np.isfinite(value)) and np.all(value.real > 0) for value in values):
+        raise EquationError("every sampled admittance must be finite with a positive g_m")
+    y_1, y_2, y_4, y_5 = values
+    z_s = check_impedance(z_s)
+    difference = (2 * (y_1 - y_2) / (y_1 + y_2 + 4 * y_1 * y_2 * z_s)
+                  - 2 * (y_4 - y_5) / (y_4 + y_5 + 4 * y_4 * y_5 * z_s))
+    if np.any(difference == 0):
+        raise EquationError("the two pairs leak equally in a sample, so it has no finite MCMRR")
     return 2 / difference
 
 

@@ -6,14 +6,14 @@ import sys
 import time
 import tomllib
 from collections import OrderedDict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, differential_evolution
 
-from ilmos import diffusion, equations, limits, rppd, schematic, spice, wiring
+from ilmos import diffusion, equations, limits, mismatch, rppd, schematic, spice, wiring
 from ilmos.equations import EquationError
 from ilmos.tables import sweep
 from ilmos.tables.lookup import INTERPOLATED, OutsideGrid, Tables, along
@@ -22,6 +22,7 @@ from ilmos.tables.sweep import TableError, derive
 REPO = Path(__file__).resolve().parent.parent
 LIMITS = REPO / "signoff" / "swgm_mixer.limits.toml"
 ALLOWANCE = REPO / "design" / "wiring_allowance_first_cut.toml"
+MISMATCH_FIT = REPO / "build" / "mismatch"
 
 # ROWS THAT THE CORE ALONE DECIDES
 # Each is held at its own worst corner with the margin below. The core-current margin
@@ -29,14 +30,27 @@ ALLOWANCE = REPO / "design" / "wiring_allowance_first_cut.toml"
 # restore, none of which is drawn yet. The IIP3 margin also covers the 1.6 dB by which
 # the model read high at ss_hot against the two-tone run of a first sizing. The area
 # margin leaves the rest of the block's area to the bias, the LO driver and the MIM
-# capacitors.
-BINDING = ("cg_db", "core_current_ma", "iip3_dbm", "cg_drop_db", "core_area_um2")
+# capacitors. The MCMRR figure is already a low set of the seed spread (MCMRR_HELD), and
+# its margin is for the model.
+BINDING = ("cg_db", "core_current_ma", "iip3_dbm", "cg_drop_db", "core_area_um2", "mcmrr_db")
 MARGINS = {"cg_db": 1.0, "core_current_ma": 0.35, "iip3_dbm": 3.0, "cg_drop_db": 0.3,
-           "core_area_um2": 15000.0}
+           "core_area_um2": 15000.0, "mcmrr_db": 1.0}
 # one unit of slack on each row weighs the same in the search
-SCALES = {"cg_db": 1.0, "core_current_ma": 0.1, "iip3_dbm": 1.0, "cg_drop_db": 0.1,
+SCALES = {"cg_db": 1.0, "core_current_ma": 0.1, "iip3_dbm": 1.0, "cg_drop_db": 0.1, "mcmrr_db": 1.0,
           "core_area_um2": 1000.0, "headroom_tail": 0.02, "headroom_pair": 0.02,
           "headroom_bleed": 0.02, "bleed_ma": 0.05, "vb": 0.05}
+
+# MISMATCH
+# The row takes mean minus 3 sigma over its samples at tt, which moves by several dB from
+# seed to seed. The search draws MCMRR_SETS independent sample sets from one seed and holds
+# the row on the MCMRR_HELD-th lowest statistic, in the merged grouping that the signed-off
+# netlist will have, on the worse device form.
+MCMRR_SEED = 1
+MCMRR_SETS = 100
+MCMRR_HELD = 5
+MCMRR_CORNER = "tt"
+NARROW = 0.7                # the narrow-transconductor fault, on M1
+LONG = 2.0                  # the long-switch fault, on M3 and M6
 
 # HEADROOM
 SATURATION_MARGIN = 0.05    # V of V_DS above V_DSsat, under the peak IF swing
@@ -49,6 +63,7 @@ LO_EDGE = 100e-12           # s, the ideal LO edges of the core benches until th
 TONE_DBM = -25.0            # each of the two iip3 tones
 Z_IN = 100.0                # ohm, differential input reference
 OUTPUT_STEP = 0.03          # V, spacing of the IF-node points that the output fit uses
+C_IF = 0.5e-12              # F, the benches' load on each IF pin
 
 # FIXED GEOMETRY
 FINGER_W_UM = 5.0
@@ -72,6 +87,7 @@ class Row:
     bound: float
     sense: str              # "min" or "max"
     unit: str
+    samples: int = 0        # mismatch samples of a statistic row
 
     def slack(self, figure, margin=0.0):
         """How far the figure lies inside the bound and its margin; negative outside."""
@@ -110,7 +126,14 @@ def read_limits(path=LIMITS, kit=spice.KIT):
             bound = limits.number(bounds[0][1], f"row {name} {bounds[0][0]}")
         except limits.LimitsError as error:
             raise SizingError(f"{path}: {error}") from None
-        rows[name] = Row(name, bound, bounds[0][0], str(entry.get("unit", "")))
+        samples = 0
+        if name == "mcmrr_db":
+            samples = entry.get("samples")
+            if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+                raise SizingError(f"{path}: row {name} needs a sample count of 2 or more")
+            if entry.get("statistic") != "3sigma" or bounds[0][0] != "min":
+                raise SizingError(f"{path}: row {name} must be a min on the 3sigma statistic")
+        rows[name] = Row(name, bound, bounds[0][0], str(entry.get("unit", "")), samples)
     missing = [name for name in BINDING if name not in rows]
     if missing:
         raise SizingError(f"{path}: no binding row {', '.join(missing)}")
@@ -126,7 +149,7 @@ def worst(figures, row):
 
 # DESIGN VARIABLES
 
-PAIR_L = (0.13, 0.15, 0.18)
+PAIR_L = (0.13, 0.15, 0.18, 0.25)
 TAIL_L = (0.13, 0.15)
 BLEED_L = (0.5, 0.7, 1.0, 1.5, 2.0)
 # (low, high) of each variable; integers are counts or indexes, volts are in 10 mV steps
@@ -217,14 +240,17 @@ class Lookup:
         return self.curves[key]
 
     def conductance(self, model, process, temperature, l_um, v_sb, v_ds, v_gs):
-        """g_ds per um at one point, interpolated on the log g_ds column alone. The tables'
-        V_DS grid is too coarse to take g_ds as the slope of I_D, whose interpolant then
+        """g_ds per um at one point, interpolated on the log g_ds column alone, and in log L
+        between grid lengths. The tables' V_DS grid is too coarse to take g_ds as the slope of I_D, whose interpolant then
         gives its curvature the wrong sign near V_DSsat."""
         cube = self.tables.cube(model, process, temperature)
         exact = np.flatnonzero(np.abs(cube.l_um - l_um) <= 1e-9)
-        if not exact.size:
-            raise OutsideGrid(f"L = {l_um:g} um is not on the tables' grid")
-        block = cube.data[exact[0], ..., cube.column["gds"]]
+        if exact.size:
+            block = cube.data[exact[0], ..., cube.column["gds"]]
+        else:
+            if not cube.l_um[0] < l_um < cube.l_um[-1]:
+                raise OutsideGrid(f"L = {l_um:g} um is outside the tables' grid")
+            block = along(cube.log_l, cube.data[..., cube.column["gds"]], math.log(l_um), 0, "L")
         block = along(cube.v_sb, block, v_sb, 0, "V_SB")
         block = along(cube.v_ds, block, v_ds, 0, "V_DS")
         return math.exp(float(along(cube.v_gs, block, v_gs, 0, "V_GS")))
@@ -305,6 +331,13 @@ class Point:
     iip3_dbm: float
     iip3_input_dbm: float
     swing_v: float
+    pair_gm_id: float       # 1/V
+    pair_gm_slope: float    # 1/V, d(g_m)/dV_GS over g_m
+    tail_gm_id: float       # 1/V
+    tail_gds_ms: float
+    c_if_ff: float          # one IF node with the bench's load
+    c_gs_ff: float          # one pair device, gate to source, in the extracted form
+    c_gs_schematic_ff: float
     headroom: dict = field(default_factory=dict)   # device: V_DS - V_DSsat - swing - margin
 
     @property
@@ -373,6 +406,12 @@ def iip3_dbm(a1, a3, b1, b3, k):
         return math.inf
     amplitude = math.sqrt(4 / 3 / abs(total))
     return 10 * math.log10(amplitude ** 2 / (2 * Z_IN) / 1e-3)
+
+
+def gm_slope(lookup, curve, values, step=0.005):
+    """d(g_m)/dV_GS over g_m at one point of a curve."""
+    return (lookup.values(curve, values["v_gs"] + step)["gm"]
+            - lookup.values(curve, values["v_gs"] - step)["gm"]) / (2 * step * values["gm"])
 
 
 def tail_duty(lookup, curve, v_swing, i_b_per_um, f_lo):
@@ -462,6 +501,15 @@ def evaluate_corner(lookup, candidate, corner, i_b, load, widths, wiring_per_um)
         "pair": v_sd1 - swing - pair["vdsat"] - SATURATION_MARGIN,
         "bleed": candidate.v_if - swing - bleed["main"]["vdsat"] - SATURATION_MARGIN,
     }
+    # MISMATCH SENSITIVITIES
+    slope = gm_slope(lookup, pair_curve, pair)
+    tail_gds = lookup.conductance(PMOS, process, temperature, candidate.tail_l_um, 0.0, candidate.v_sd3,
+                                  v_sg3) * candidate.tail_w_um
+    c_if = (C_IF + 2 * pair["cdd_total"] * candidate.pair_w_um
+            + bleed["main"]["cdd_total"] * candidate.bleed_w_um)
+    c_gs = {form: candidate.pair_w_um * (pair["cgs_intr" + suffix] + pair["cgs_ovl" + suffix])
+            for form, suffix in (("extracted", "_post"), ("schematic", ""))}
+
     cg = {label: 20 * math.log10(value.linear) for label, value in gains.items()}
     return Point(
         corner=corner.name, i_b_ma=i_b * 1e3, r_l_ohm=r_l, v_xa=v_xa, v_if=candidate.v_if,
@@ -474,7 +522,9 @@ def evaluate_corner(lookup, candidate, corner, i_b, load, widths, wiring_per_um)
         tau_ps=c_p["extracted"] / g_m0 * 1e12, t_1_ps=t_1 * 1e12, cg_db=cg["main"],
         cg_low_db=cg["low"], cg_schematic_db=cg["schematic"], cg_schematic_low_db=cg["schematic_low"],
         cg_drop_db=cg["low"] - cg["main"],
-        iip3_dbm=iip3, iip3_input_dbm=iip3_input, swing_v=swing, headroom=headroom)
+        iip3_dbm=iip3, iip3_input_dbm=iip3_input, swing_v=swing, pair_gm_id=pair["gm_id"],
+        pair_gm_slope=slope, tail_gm_id=tail["gm_id"], tail_gds_ms=tail_gds * 1e3, c_if_ff=c_if * 1e15,
+        c_gs_ff=c_gs["extracted"] * 1e15, c_gs_schematic_ff=c_gs["schematic"] * 1e15, headroom=headroom)
 
 
 # AREA
@@ -500,6 +550,133 @@ def core_area_um2(candidate):
     return AREA_FIT * width * height
 
 
+# SAMPLED MCMRR
+# The common-mode input drives the pair's gates, so each device's gate-to-source
+# capacitance joins its g_m and only the rest of C_P ties the tail node to ground.
+
+def core_bias(point, form, pair=None):
+    """The tt operating point as the mismatch samples need it. pair replaces the pair
+    device's own figures, for a fault that moves its current density."""
+    c_p = point.c_p_ff if form == "extracted" else point.c_p_schematic_ff
+    c_gs = point.c_gs_ff if form == "extracted" else point.c_gs_schematic_ff
+    ground = (c_p - 2 * c_gs) * 1e-15
+    device = {"g_m": point.g_m_ms * 1e-3, "c_gs": c_gs * 1e-15, "gm_id": point.pair_gm_id,
+              "gm_slope": point.pair_gm_slope} | (pair or {})
+    return mismatch.CoreBias(
+        z_s=1 / (point.tail_gds_ms * 1e-3 + 2j * math.pi * mismatch.F_CM * ground),
+        tail_gm_id=point.tail_gm_id, i_d=point.i_b_ma * 1e-3 / 2,
+        z_if=1 / (1 / point.r_out_ohm + 2j * math.pi * F_LO * point.c_if_ff * 1e-15),
+        r_out=point.r_out_ohm, **device)
+
+
+def groupings(fits, candidate, narrow=None):
+    """The merged grouping of the signed-off netlist, one instance a device, and Magic's,
+    one instance a finger."""
+    pair = (FINGER_W_UM, candidate.pair_l_um, candidate.pair_fingers)
+    tail = (FINGER_W_UM, candidate.tail_l_um, candidate.tail_fingers)
+    return {"merged": mismatch.grouping(fits, "merged", pair, tail, 1, 1, narrow),
+            "per_finger": mismatch.grouping(fits, "per_finger", pair, tail, candidate.pair_fingers,
+                                            candidate.tail_fingers, narrow)}
+
+
+def held_statistic(statistics):
+    return float(np.sort(statistics)[MCMRR_HELD - 1])
+
+
+# PREDICTED FAULTS
+# Both faults leave the bias alone: the replicas that make VB and VLOL are not faulted, and
+# the common-mode loop holds the IF level, as it will once it is drawn.
+
+@dataclass
+class NarrowFault:
+    forms: dict             # form: (without mismatch, median set, MCMRR_HELD-th lowest, -highest) in dB
+    i_m1_ma: float
+
+    @property
+    def worse(self):
+        return min(self.forms.values(), key=lambda item: item[1])
+
+
+def narrow_fault(model, candidate, point):
+    """MCMRR with M1 NARROW times as wide, at the density that both devices of pair A take
+    to share the tail."""
+    corner = next(corner for corner in model.spec.corners if corner.name == MCMRR_CORNER)
+    curve = model.lookup.curve(PMOS, corner.process, corner.temperature, candidate.pair_l_um,
+                               candidate.v_sd3, point.v_xa - point.v_if)
+    values = model.lookup.gate_for_current(curve, point.i_b_ma * 1e-3 / ((1 + NARROW) * candidate.pair_w_um))
+    slope = gm_slope(model.lookup, curve, values)
+    width = candidate.pair_w_um
+    narrow = {"M1": (FINGER_W_UM * NARROW, candidate.pair_l_um, candidate.pair_fingers)}
+    groups = groupings(model.fits, candidate, narrow)["merged"]
+    matched = np.zeros((1, 2, len(mismatch.DEVICES), 2, 2))
+    forms = {}
+    for form, suffix in (("extracted", "_post"), ("schematic", "")):
+        pair = {"g_m": values["gm"] * width, "gm_id": values["gm_id"], "gm_slope": slope,
+                "c_gs": width * (values["cgs_intr" + suffix] + values["cgs_ovl" + suffix])}
+        bias = core_bias(point, form, pair)
+        statistics = np.sort(mismatch.sample_core(bias, groups, model.draws, (NARROW, 1.0)).statistics())
+        forms[form] = (float(mismatch.sample_core(bias, groups, matched, (NARROW, 1.0)).mcmrr_db[0, 0]),
+                       float(np.median(statistics)), float(statistics[MCMRR_HELD - 1]),
+                       float(statistics[-MCMRR_HELD]))
+    return NarrowFault(forms, i_m1_ma=values["id"] * width * NARROW * 1e3)
+
+
+def long_switch(model, candidate, evaluation):
+    """Each corner's Point with M3 and M6 LONG times as long, at the nominal VB and VLOL.
+    The tail current falls until the pair, at its lower V_SG, leaves the tail its V_SD."""
+    points = {}
+    for corner in model.spec.corners:
+        nominal = evaluation.points[corner.name]
+        tail_l = LONG * candidate.tail_l_um
+        v_sg3 = corner.vdd - nominal.vlol
+
+        def tail_current(v_sd3, corner=corner, v_sg3=v_sg3, tail_l=tail_l):
+            curve = model.lookup.curve(PMOS, corner.process, corner.temperature, tail_l, 0.0, v_sd3)
+            return float(model.lookup.current(curve, v_sg3)) * candidate.tail_w_um
+
+        def excess(v_sd3, corner=corner, nominal=nominal):
+            curve = model.lookup.curve(PMOS, corner.process, corner.temperature, candidate.pair_l_um,
+                                       v_sd3, corner.vdd - v_sd3 - candidate.v_if)
+            pair = model.lookup.gate_for_current(curve, tail_current(v_sd3) / 2 / candidate.pair_w_um)
+            return corner.vdd - v_sd3 - pair["v_gs"] - nominal.vb
+
+        v_sd3 = brentq(excess, 0.12, 0.58, xtol=1e-6)
+        faulted = replace(candidate, tail_l_um=tail_l, v_sd3=v_sd3)
+        points[corner.name] = evaluate_corner(model.lookup, faulted, corner, tail_current(v_sd3),
+                                              model.loads[corner.name], model.widths, model.wiring_per_um)
+    return points
+
+
+@dataclass
+class MismatchReport:
+    statistics: dict        # (grouping, form): statistic of every set
+    samples: dict           # (grouping, form): every sample's MCMRR in dB
+    feedthrough: dict       # grouping: every sample's LO-to-IF feedthrough in dBc
+    narrow: NarrowFault | None
+    long: dict              # corner: faulted Point
+    problems: list          # faults that the model could not place, with the reason
+
+
+def mismatch_report(model, evaluation):
+    candidate, point = evaluation.candidate, evaluation.points[MCMRR_CORNER]
+    statistics, samples, feedthrough, problems = {}, {}, {}, []
+    for grouping in ("merged", "per_finger"):
+        for form, sets in model.mcmrr_sets(candidate, point, grouping).items():
+            statistics[grouping, form] = np.sort(sets.statistics())
+            samples[grouping, form] = sets.mcmrr_db.ravel()
+            feedthrough[grouping] = sets.feedthrough_dbc.ravel()
+    narrow, long = None, {}
+    try:
+        narrow = narrow_fault(model, candidate, point)
+    except UNUSABLE as error:
+        problems.append(f"narrow transconductor: {error}")
+    try:
+        long = long_switch(model, candidate, evaluation)
+    except UNUSABLE as error:
+        problems.append(f"long switch: {error}")
+    return MismatchReport(statistics, samples, feedthrough, narrow, long, problems)
+
+
 # WHOLE SIZING
 
 @dataclass
@@ -520,14 +697,27 @@ class Evaluation:
 
 
 class Model:
-    def __init__(self, spec, lookup, loads, widths, wiring_per_um, margins=None):
+    def __init__(self, spec, lookup, loads, widths, wiring_per_um, fits, margins=None):
         self.spec = spec
         self.lookup = lookup
         self.loads = loads
         self.widths = widths
         self.wiring_per_um = wiring_per_um
+        self.fits = fits
         self.margins = dict(MARGINS if margins is None else margins)
+        self.draws = mismatch.normals(MCMRR_SEED, MCMRR_SETS, spec.rows["mcmrr_db"].samples)
         self.evaluations = 0
+
+    def mcmrr_sets(self, candidate, point, grouping="merged", narrow=None, pair=None,
+                   widths=None):
+        """{form: Samples} of every sample set."""
+        groups = groupings(self.fits, candidate, narrow)[grouping]
+        return {form: mismatch.sample_core(core_bias(point, form, pair), groups, self.draws, widths)
+                for form in equations.FORMS}
+
+    def mcmrr_held(self, candidate, point):
+        return min(held_statistic(samples.statistics())
+                   for samples in self.mcmrr_sets(candidate, point).values())
 
     def pair_gm_current(self, candidate, corner, g_m_target):
         """I_B at which the pair's g_m0 reaches a target, for the constant-g_m law."""
@@ -558,15 +748,17 @@ class Model:
                                  g_m_tt)
             points[name] = evaluate_corner(self.lookup, candidate, corner, i_b, self.loads[name],
                                            self.widths, self.wiring_per_um)
-        return self.judge(candidate, law, points, core_area_um2(candidate))
+        mcmrr = self.mcmrr_held(candidate, points[MCMRR_CORNER])
+        return self.judge(candidate, law, points, core_area_um2(candidate), mcmrr)
 
-    def judge(self, candidate, law, points, area):
+    def judge(self, candidate, law, points, area, mcmrr):
         figures = {
             "cg_db": {name: point.cg_held_db for name, point in points.items()},
             "core_current_ma": {name: point.core_current_ma for name, point in points.items()},
             "iip3_dbm": {name: point.iip3_dbm for name, point in points.items()},
             "cg_drop_db": {name: point.drop_held_db for name, point in points.items()},
             "core_area_um2": {name: area for name in points},
+            "mcmrr_db": {MCMRR_CORNER: mcmrr},
         }
         slacks = {}
         for name, row in self.spec.rows.items():
@@ -585,16 +777,18 @@ class Model:
         return Evaluation(candidate, law, points, figures, slacks)
 
 
-def load_model(spec, tables, run_folder, allowance=ALLOWANCE, margins=None):
+def load_model(spec, tables, run_folder, allowance=ALLOWANCE, margins=None, fit=MISMATCH_FIT):
     loads = {corner.name: rppd.measure(corner.name, corner.res, corner.temperature, LOAD_W_UM,
                                        Path(run_folder) / "rppd", kit=spec.kit)
              for corner in spec.corners}
     per_um, _, _ = wiring.read(allowance)
     widths = diffusion.kit_widths(PMOS, kit=spec.kit)
-    return Model(spec, Lookup(Tables(tables)), loads, widths, per_um, margins)
+    return Model(spec, Lookup(Tables(tables)), loads, widths, per_um, mismatch.load_fit(fit, spec.kit),
+                 margins)
 
 
-UNUSABLE = (OutsideGrid, EquationError, TableError, rppd.ResistorError, ValueError, ArithmeticError)
+UNUSABLE = (OutsideGrid, EquationError, TableError, rppd.ResistorError, mismatch.MismatchError,
+            ValueError, ArithmeticError)
 
 
 # SEARCH
@@ -641,6 +835,7 @@ class Result:
     seed: int
     generations: int
     population: int
+    mismatch: MismatchReport | None = None
 
     @property
     def evaluations(self):
@@ -662,7 +857,8 @@ def size(model, seed=1, generations=30, population=8, laws=LAWS):
                 compared[law] = model.evaluate(chosen.candidate, law)
             except UNUSABLE:
                 compared[law] = None
-    return Result(searches, chosen, compared, seed, generations, population)
+    report = mismatch_report(model, chosen) if chosen is not None else None
+    return Result(searches, chosen, compared, seed, generations, population, report)
 
 
 def failures(evaluation):
@@ -737,7 +933,7 @@ def read_sizing(path):
 
 ROW_TITLES = {"cg_db": "conversion gain (dB)", "core_current_ma": "core current (mA)",
               "iip3_dbm": "IIP3 (dBm)", "cg_drop_db": "gain drop, 0.5 to 1 GHz (dB)",
-              "core_area_um2": "core area (um2)"}
+              "core_area_um2": "core area (um2)", "mcmrr_db": "MCMRR, set held (dB)"}
 CONSTRAINT_TITLES = {"headroom_tail": "tail V_SD above V_DSsat and margin (V)",
                      "headroom_pair": "pair V_SD above swing, V_DSsat and margin (V)",
                      "headroom_bleed": "bleed V_DS above swing, V_DSsat and margin (V)",
@@ -795,7 +991,7 @@ def report_text(result, spec, margins, command):
     rows = []
     for name, row in spec.rows.items():
         worst_corner, _ = worst(chosen.figures[name], row)
-        for corner in corners:
+        for corner in [corner for corner in corners if corner in chosen.figures[name]]:
             figure = chosen.figures[name][corner]
             rows.append([ROW_TITLES[name], corner, number(figure), f"{row.sense} {row.bound:g}",
                          f"{margins[name]:g}", number(row.slack(figure, margins[name])),
@@ -828,7 +1024,89 @@ def report_text(result, spec, margins, command):
             for name, point in chosen.points.items()]
     lines += table(["corner", "C_P (fF)", "C_P sch.", "tau (ps)", "t_1 (ps)", "gain sch.", "gain",
                     "gain 0.5 GHz", "IIP3 input", "IIP3", "swing (V)"], rows)
+    return lines + mismatch_lines(result, spec)
+
+
+def mismatch_lines(result, spec):
+    report = result.mismatch
+    if report is None:
+        return []
+    row = spec.rows["mcmrr_db"]
+    lines = ["Mismatch", "--------", "",
+             f"The MCMRR row takes the mean minus 3 sigma of the dB figure over {row.samples} "
+             f"samples at {MCMRR_CORNER}. The model draws {MCMRR_SETS} independent sets of "
+             f"{row.samples} from seed {MCMRR_SEED} out of the Pelgrom fit of the kit's mismatch "
+             "models, takes each sample's MCMRR from equation (23) at mixer level and each set's "
+             f"statistic, and holds the row on the {ordinal(MCMRR_HELD)} lowest set in the merged "
+             "grouping on the worse device form. The merged grouping draws w and l once for each "
+             "device, as the signed-off netlist with its fingers merged will. Magic's netlist draws "
+             "them once for each finger.", ""]
+    rows = []
+    for (grouping, form), statistics in report.statistics.items():
+        values = report.samples[grouping, form]
+        rows.append([grouping.replace("_", " "), form, number(float(np.median(statistics))),
+                     number(float(statistics[MCMRR_HELD - 1])), number(float(statistics[0])),
+                     number(float(np.std(statistics, ddof=1))), number(float(np.mean(values))),
+                     number(float(np.std(values, ddof=1)))])
+    lines += table(["grouping", "form", "median set", f"{ordinal(MCMRR_HELD)} lowest", "lowest",
+                    "sigma of sets", "sample mean", "sample sigma"], rows)
+    rows = []
+    for grouping, values in report.feedthrough.items():
+        above = int(np.sum(values > -40.0))
+        rows.append([grouping.replace("_", " "), number(float(np.median(values)), 1),
+                     number(float(np.percentile(values, 95)), 1), f"{above} of {len(values)}"])
+    lines += ["The same samples give the LO-to-IF feedthrough from the offsets of the two pairs, "
+              "a stretch row of at most -40 dBc that signoff judges on the matched core. The "
+              "figures are predictions, in dBc.", ""]
+    lines += table(["grouping", "median", "95th percentile", "samples above -40 dBc"], rows)
+
+    lines += ["Predicted faults", "----------------", "",
+              "Both faults keep the bias that the replicas and the common-mode loop make: VB, VLOL "
+              "and the IF level stay as sized.", ""]
+    narrow = report.narrow
+    if narrow is not None:
+        matched, median, low, high = narrow.worse
+        verdict = spread_verdict(row, low, high)
+        lines += [f"One transconductor {100 * (1 - NARROW):.0f} % narrower (M1) against the MCMRR "
+                  f"row (min {row.bound:g} dB), merged grouping, worse form. Without mismatch it "
+                  f"reads {number(matched)} dB. Over the sample sets the statistic has a median of "
+                  f"{number(median)} dB, {number(low)} dB at the {ordinal(MCMRR_HELD)} lowest set and "
+                  f"{number(high)} dB at the {ordinal(MCMRR_HELD)} highest, so the row is predicted to "
+                  f"be {verdict} (median margin {number(row.bound - median)} dB).", ""]
+    if report.long:
+        drop, gain = spec.rows["cg_drop_db"], spec.rows["cg_db"]
+        rows = []
+        for name, point in report.long.items():
+            nominal = result.chosen.points[name]
+            rows.append([name, number(point.i_b_ma, 3), number(point.v_xa, 3),
+                         number(point.cg_held_db), number(point.drop_held_db),
+                         number(nominal.drop_held_db), verdict_of(drop, point.drop_held_db),
+                         verdict_of(gain, point.cg_held_db)])
+        lines += [f"Switch L doubled (M3 and M6 at {LONG * result.chosen.candidate.tail_l_um:g} um) "
+                  f"against the drop row (max {drop.bound:g} dB) at each corner, and against the "
+                  f"gain row (min {gain.bound:g} dB), which may catch it instead. The tail current "
+                  "falls at the fixed VLOL until the pair leaves the tail its V_SD.", ""]
+        lines += table(["corner", "I_B (mA)", "V_XA", "gain (dB)", "drop (dB)", "drop sized",
+                        "drop row", "gain row"], rows)
+    for problem in report.problems:
+        lines += [f"The model could not place the {problem}.", ""]
     return lines
+
+
+def verdict_of(row, figure):
+    """Whether a row catches a faulted figure, that is, the figure fails the bare limit."""
+    return "caught" if row.slack(figure) < 0 else "missed"
+
+
+def spread_verdict(row, low, high):
+    """The same for a figure that moves with the seed between low and high."""
+    if verdict_of(row, low) == verdict_of(row, high):
+        return verdict_of(row, low)
+    return "caught for some seeds only"
+
+
+def ordinal(count):
+    return {1: "1st", 2: "2nd", 3: "3rd"}.get(count, f"{count}th")
 
 
 def failure_lines(result):
@@ -851,6 +1129,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--tables", default=str(REPO / "build" / "tables"))
     parser.add_argument("--allowance", default=str(ALLOWANCE))
+    parser.add_argument("--mismatch", default=str(MISMATCH_FIT), help="folder of the mismatch fit")
     parser.add_argument("--run", default=str(REPO / "build" / "size"), help="folder of the rppd runs")
     parser.add_argument("--out", default=str(REPO / "design" / "swgm_core.toml"))
     parser.add_argument("--report", default=str(REPO / "doc" / "swgm_core_window.rst"))
@@ -871,10 +1150,10 @@ def main(argv=None):
         if args.generations < 1 or args.population < 1:
             raise SizingError("generations and population must be at least 1")
         spec = read_limits(args.limits)
-        model = load_model(spec, args.tables, args.run, args.allowance)
+        model = load_model(spec, args.tables, args.run, args.allowance, fit=args.mismatch)
         result = size(model, args.seed, args.generations, args.population, laws)
     except (SizingError, TableError, OutsideGrid, spice.SpiceError, rppd.ResistorError,
-            diffusion.DiffusionError, wiring.WiringError, OSError) as error:
+            diffusion.DiffusionError, wiring.WiringError, mismatch.MismatchError, OSError) as error:
         print(f"ilmos size: {error}", file=sys.stderr)
         return 1
     wall = time.monotonic() - start

@@ -43,8 +43,8 @@ def test_schematic_c_p(tables, tmp_path):
     assert (tmp_path / run_core_tran.INCLUDE).read_text() == run_core_tran.corner_include(tt)
     # no wiring joins XA to XB in the schematic
     assert abs(result["c_xa_xb_ff"]) < 0.01
-    # sizing of ilmos size, tt: 411.4 fF from the tables with the drawn diffusions
-    assert result["c_p_model_ff"] == pytest.approx(411.4, abs=0.5)
+    # sizing of ilmos size, tt: 449.6 fF from the tables with the drawn diffusions
+    assert result["c_p_model_ff"] == pytest.approx(449.6, abs=0.5)
 
 
 def test_extracted_c_p_with_the_allowance(tables, tmp_path):
@@ -57,9 +57,9 @@ def test_extracted_c_p_with_the_allowance(tables, tmp_path):
     coupling = wiring.coupling(extracted) * 1e15
     assert result["c_xa_xb_ff"] == pytest.approx(coupling, rel=0.01)
     assert result["c_xa_antiphase_ff"] - result["c_xa_ground_ff"] == pytest.approx(coupling, rel=0.01)
-    # sizing of ilmos size, tt: 420.0 fF, of which 112.8 fF is the wiring allowance
-    assert result["c_p_model_ff"] == pytest.approx(420.0, abs=0.5)
-    assert result["wiring_ff"] == pytest.approx(112.8, abs=0.5)
+    # sizing of ilmos size, tt: 451.8 fF, of which 105.9 fF is the wiring allowance
+    assert result["c_p_model_ff"] == pytest.approx(451.8, abs=0.5)
+    assert result["wiring_ff"] == pytest.approx(105.9, abs=0.5)
 
 
 def test_pre_layout_devices_with_the_allowance_miss_the_extraction(tables, tmp_path):

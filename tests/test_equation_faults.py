@@ -17,6 +17,7 @@ CATCHES = {
     "mcmrr_absolute": test_equations.check_mcmrr_sign,
     "mcmrr_max_minus_min": test_equations.check_mcmrr_sign,
     "mixer_factor_dropped": test_equations.check_mixer_level,
+    "mixer_factor_dropped_sampled": test_equations.check_mixer_level,
 }
 
 

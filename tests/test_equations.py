@@ -59,6 +59,9 @@ def check_mixer_level(module):
     assert module.mixer_mcmrr((G_HIGH, G_LOW), matched, z_s) == pytest.approx(2 * pair, rel=1e-12)
     assert module.mixer_mcmrr(matched, (G_HIGH, G_LOW), z_s) == pytest.approx(-2 * pair, rel=1e-12)
     assert module.mixer_mcmrr((G_HIGH, G_LOW), (G_LOW, G_HIGH), z_s) == pytest.approx(pair, rel=1e-12)
+    # the sampled form, with real admittances, is the same function
+    sampled = module.mixer_mcmrr_array([G_HIGH, G_M0], [G_LOW, G_M0], [G_M0, G_HIGH], [G_M0, G_LOW], z_s)
+    assert sampled == pytest.approx([2 * pair, -2 * pair], rel=1e-12)
 
 
 # EDGES (20) AND (22)

@@ -47,12 +47,12 @@ def test_sized_gain_model_against_its_transient(tmp_path):
     assert sizing_proof.misses(rows, []) == []
 
     # pinned at the committed sizing, tt: a table, formula or bench change shows here
-    assert point.c_p_schematic_ff == pytest.approx(409.4, abs=0.05)
-    assert point.tau_ps == pytest.approx(48.4, abs=0.05)
-    assert point.cg_schematic_db == pytest.approx(13.07, abs=0.005)
-    assert rows[0]["drop_predicted"] == pytest.approx(0.49, abs=0.005)
-    assert rows[0]["cg_simulated"] == pytest.approx(13.81, abs=0.005)
-    assert rows[0]["drop_simulated"] == pytest.approx(0.27, abs=0.005)
+    assert point.c_p_schematic_ff == pytest.approx(447.4, abs=0.05)
+    assert point.tau_ps == pytest.approx(56.26, abs=0.05)
+    assert point.cg_schematic_db == pytest.approx(13.174, abs=0.005)
+    assert rows[0]["drop_predicted"] == pytest.approx(0.562, abs=0.005)
+    assert rows[0]["cg_simulated"] == pytest.approx(13.97, abs=0.005)
+    assert rows[0]["drop_simulated"] == pytest.approx(0.34, abs=0.005)
 
 
 @pytest.mark.parametrize("gap, misses", [(1.49, False), (1.51, True), (-1.49, False), (-1.51, True),

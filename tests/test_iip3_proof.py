@@ -33,9 +33,9 @@ def test_sized_iip3_model_against_a_two_tone_transient(tmp_path):
     model = sizing.load_model(sizing.read_limits(), TABLES, tmp_path / "size")
     point = model.evaluate(candidate, law).points[CORNER]
     row = {"form": "schematic", "corner": CORNER, "iip3_gap": figures.iip3_dbm - point.iip3_dbm}
-    print(f"\npredicted {point.iip3_dbm:.2f} dBm, two-tone {figures.iip3_dbm:.2f} dBm")
+    print(f"\npredicted {point.iip3_dbm:.3f} dBm, two-tone {figures.iip3_dbm:.3f} dBm")
     assert sizing_proof.misses([{"form": "schematic", "corner": CORNER, "cg_gap": 0.0}], [row]) == []
 
     # pinned at the committed sizing: a model, table or bench change shows here
-    assert point.iip3_dbm == pytest.approx(-1.65, abs=0.005)
-    assert figures.iip3_dbm == pytest.approx(-2.07, abs=0.005)
+    assert point.iip3_dbm == pytest.approx(-1.887, abs=0.005)
+    assert figures.iip3_dbm == pytest.approx(-2.922, abs=0.005)

@@ -40,20 +40,20 @@ def test_netlist_carries_the_finger_form_and_the_diffusions():
     # 10.68 um. Pair units of 8 fingers hold the sources on 4 shared strips, 0.95 pm2 and
     # 5.38 um a finger, and the drains on 3 shared strips and both ends,
     # (3 x 1.9 + 2 x 1.7) / 8 = 1.1375 pm2 and (3 x 10.76 + 2 x 10.68) / 8 = 6.705 um.
-    # The 26 tail fingers hold the drain on 13 shared strips, 0.95 pm2 and 5.38 um, and
-    # the sources on 12 shared strips and both ends,
-    # (12 x 1.9 + 2 x 1.7) / 26 = 1.00769 pm2 and (12 x 10.76 + 2 x 10.68) / 26 = 5.78769 um.
+    # The 22 tail fingers hold the drain on 11 shared strips, 0.95 pm2 and 5.38 um, and
+    # the sources on 10 shared strips and both ends,
+    # (10 x 1.9 + 2 x 1.7) / 22 = 1.01818 pm2 and (10 x 10.76 + 2 x 10.68) / 22 = 5.86182 um.
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing: run make netlist before the tests")
     sizes = load_sizes()
     pair, tail = sizes.pair, sizes.tail
     assert (sizes.unit_fingers, tail.fingers, pair.w_finger_um, tail.w_finger_um) == (
-        8, 26, 5.0, 5.0), "the diffusions below are worked for these fingers"
+        8, 22, 5.0, 5.0), "the diffusions below are worked for these fingers"
     lines = NETLIST.read_text().splitlines()
     assert (f"XM1 IFP RFP XA VDD sg13_lv_pmos w={pair.w_finger_um:g}u l={pair.l_um:g}u ng=1 "
             f"m={pair.fingers} as=0.95p ad=1.1375p ps=5.38u pd=6.705u") in lines
     assert (f"XM3 XA LOA VDD VDD sg13_lv_pmos w={tail.w_finger_um:g}u l={tail.l_um:g}u ng=1 "
-            f"m={tail.fingers} as=1.00769p ad=0.95p ps=5.78769u pd=5.38u") in lines
+            f"m={tail.fingers} as=1.01818p ad=0.95p ps=5.86182u pd=5.38u") in lines
     assert (f"XRL1 IFP VSS VSS rppd w={sizes.load_w_um:g}e-6 l={sizes.load_l_um:g}e-6 m=1 "
             "b=0") in lines
 

@@ -13,7 +13,9 @@ SPEC = sizing.read_limits()
 CANDIDATE = sizing.Candidate(pair_fingers=40, pair_l_um=0.13, tail_fingers=28, tail_l_um=0.13, i_b_ma=1.7,
                              load_l_um=19.0, v_sd3=0.31, v_if=0.42, bleed_fingers=16, bleed_l_um=0.7)
 COMFORTABLE = {"cg_db": 13.0, "core_current_ma": 1.7, "iip3_dbm": 0.0, "cg_drop_db": 0.3,
-               "core_area_um2": 3000.0}
+               "core_area_um2": 3000.0, "mcmrr_db": 40.0}
+# the MCMRR row is judged at tt alone, the others at their worst corner
+JUDGED_AT = {"core_area_um2": None, "mcmrr_db": "tt"}
 
 
 # LIMITS FILE
@@ -29,6 +31,7 @@ def limits_copy(tmp_path, old, new):
 def test_locked_limits_give_every_binding_row():
     assert set(SPEC.rows) == set(sizing.BINDING)
     assert SPEC.rows["cg_db"] == sizing.Row("cg_db", 10.0, "min", "dB")
+    assert SPEC.rows["mcmrr_db"] == sizing.Row("mcmrr_db", 30.0, "min", "dB", 40)
     assert SPEC.rows["core_current_ma"].sense == "max"
     assert [corner.name for corner in SPEC.corners] == ["tt", "ss_hot", "ff_cold"]
     assert SPEC.corners[1] == limits.Corner("ss_hot", "ss", 1.08, 125.0, "bcs")
@@ -75,15 +78,17 @@ def point(corner, **figures):
         c_p_schematic_ff=400.0, tau_ps=45.0, t_1_ps=20.0, cg_db=values["cg_db"],
         cg_low_db=values["cg_db"] + values["cg_drop_db"], cg_schematic_db=values["cg_db"],
         cg_schematic_low_db=values["cg_db"] + values["cg_drop_db"], cg_drop_db=values["cg_drop_db"], iip3_dbm=values["iip3_dbm"], iip3_input_dbm=values["iip3_dbm"],
-        swing_v=0.1, headroom={"tail": 0.05, "pair": 0.05, "bleed": 0.05})
+        swing_v=0.1, pair_gm_id=12.0, pair_gm_slope=8.0, tail_gm_id=9.0, tail_gds_ms=1.3, c_if_ff=800.0,
+        c_gs_ff=100.0, c_gs_schematic_ff=150.0, headroom={"tail": 0.05, "pair": 0.05, "bleed": 0.05})
 
 
 def judged(row_name, figure):
-    model = sizing.Model(SPEC, None, {}, None, 0.0)
-    figures = {} if row_name == "core_area_um2" else {row_name: figure}
+    model = sizing.Model(SPEC, None, {}, None, 0.0, None)
+    figures = {} if row_name in JUDGED_AT else {row_name: figure}
     points = {"tt": point("tt"), "ss_hot": point("ss_hot", **figures), "ff_cold": point("ff_cold")}
     area = figure if row_name == "core_area_um2" else COMFORTABLE["core_area_um2"]
-    return model.judge(CANDIDATE, "fixed", points, area)
+    mcmrr = figure if row_name == "mcmrr_db" else COMFORTABLE["mcmrr_db"]
+    return model.judge(CANDIDATE, "fixed", points, area, mcmrr)
 
 
 def edge(row_name):
@@ -100,7 +105,7 @@ def test_figure_just_inside_its_margin_is_taken(row_name):
     assert evaluation.score >= 0
     assert evaluation.binding[0] == row_name
     if row_name != "core_area_um2":     # the area is the same at every corner
-        assert evaluation.binding[1][1] == "ss_hot"
+        assert evaluation.binding[1][1] == (JUDGED_AT.get(row_name) or "ss_hot")
 
 
 @pytest.mark.parametrize("row_name", sizing.BINDING)
@@ -118,10 +123,10 @@ def test_nan_figure_is_refused(row_name):
 
 
 def test_headroom_just_past_zero_is_refused():
-    model = sizing.Model(SPEC, None, {}, None, 0.0)
+    model = sizing.Model(SPEC, None, {}, None, 0.0, None)
     points = {name: point(name) for name in ("tt", "ss_hot", "ff_cold")}
     points["ff_cold"].headroom["bleed"] = -1e-4
-    evaluation = model.judge(CANDIDATE, "fixed", points, 3000.0)
+    evaluation = model.judge(CANDIDATE, "fixed", points, 3000.0, 40.0)
     assert evaluation.binding[0] == "headroom_bleed" and evaluation.binding[1][1] == "ff_cold"
     assert evaluation.score < 0
 

@@ -33,7 +33,8 @@ def point(corner, cg=11.0, drop=0.5, iip3=-2.0):
         vbleed_low=0.46, i_bleed_ma=0.6, i_bleed_low_ma=0.65, duty=0.87, duty_low=0.93, g_m_ms=10.0,
         r_out_ohm=700.0, c_p_ff=470.0, c_p_schematic_ff=360.0, tau_ps=48.0, t_1_ps=17.0, cg_db=cg,
         cg_low_db=cg + drop, cg_schematic_db=cg + 0.2, cg_schematic_low_db=cg + 0.2 + drop, cg_drop_db=drop,
-        iip3_dbm=iip3, iip3_input_dbm=iip3 + 1, swing_v=0.1, headroom={})
+        iip3_dbm=iip3, iip3_input_dbm=iip3 + 1, swing_v=0.1, pair_gm_id=12.0, pair_gm_slope=8.0,
+        tail_gm_id=9.0, tail_gds_ms=1.3, c_if_ff=800.0, c_gs_ff=100.0, c_gs_schematic_ff=150.0, headroom={})
 
 
 def runs(tmp_path, text=TRAN, corners=("ss_hot",)):

@@ -101,12 +101,12 @@ def test_record_of_another_extraction_is_refused(tmp_path):
 
 
 def test_committed_record_is_the_current_extraction():
-    # the sized core's extracted XB: 100.38 fF with XA to XB (12.47 fF) once more, over
-    # 2 x 160 + 130 um
+    # the sized core's extracted XB: 93.06 fF with XA to XB (12.88 fF) once more, over
+    # 2 x 160 + 110 um
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing: run make extract before the tests")
     loaded = wiring.load(RECORD, EXTRACTED)
-    assert loaded.per_um == pytest.approx((100.38e-15 + 12.47e-15) / 450, rel=1e-4)
+    assert loaded.per_um == pytest.approx((93.06e-15 + 12.88e-15) / 430, rel=1e-4)
 
 
 def test_first_cut_record_keeps_the_first_cut():

@@ -39,10 +39,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M3
 l=0.13u
 w=5u
 ng=1
-m=26
-as=1.00769p
+m=22
+as=1.01818p
 ad=0.95p
-ps=5.78769u
+ps=5.86182u
 pd=5.38u
 model=sg13_lv_pmos
 spiceprefix=X
@@ -52,17 +52,17 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M6
 l=0.13u
 w=5u
 ng=1
-m=26
-as=1.00769p
+m=22
+as=1.01818p
 ad=0.95p
-ps=5.78769u
+ps=5.86182u
 pd=5.38u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1
-l=0.15u
+l=0.18u
 w=5u
 ng=1
 m=32
@@ -75,7 +75,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=M2
-l=0.15u
+l=0.18u
 w=5u
 ng=1
 m=32
@@ -88,7 +88,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M4
-l=0.15u
+l=0.18u
 w=5u
 ng=1
 m=32
@@ -101,7 +101,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=M5
-l=0.15u
+l=0.18u
 w=5u
 ng=1
 m=32
@@ -115,7 +115,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RL1
 w=2e-6
-l=19.89e-6
+l=19.66e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -124,7 +124,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RL2
 w=2e-6
-l=19.89e-6
+l=19.66e-6
 model=rppd
 body=VSS
 spiceprefix=X

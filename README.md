@@ -11,9 +11,10 @@ library of the mixer in its pMOS form (`ilmos/equations.py`), with Kf fitted fro
 the kit's own .noise results. The tables keep the junctions in parts, so that each
 node takes the junction of the diffusion that the layout draws (`ilmos/diffusion.py`),
 and the schematic is written in the layout's finger form. The third step, the
-optimiser (`ilmos size`), is built except for its mismatch part. It sizes the core
-with an nMOS bleed at each IF node against the locked limits at every corner
-(`doc/sizing.rst`). The bias, the LO driver and the common-mode loop are not built
+optimiser (`ilmos size`), is built. It sizes the core with an nMOS bleed at each IF
+node against the locked limits at every corner, holds the MCMRR row from mismatch
+sampled out of a Pelgrom fit of the kit's own Monte Carlo models, and predicts the
+two sizing faults of the specification (`doc/sizing.rst`). The bias, the LO driver and the common-mode loop are not built
 yet, and `signoff/pending` lists everything that is still open.
 
 ## Use
@@ -24,7 +25,7 @@ On a fresh machine, from the repository root:
     make test     # the tests
 
 `make test` first builds the netlist, the layout and its extraction, the device
-tables and the Kf fit, which the tests read.
+tables, the Kf fit and the mismatch fit, which the tests read.
 
 `make` builds the device tables, the core from `design/swgm_core.toml` and the
 same sizing again under `build/size/`, and runs
@@ -54,7 +55,12 @@ kit's post-layout form), `make tran-step` (the 1 ps step comparison),
 runs against the sizing's predictions, written to `doc/swgm_core_proof.rst`),
 `make core-ac` (the tail-node capacitance by .ac on the schematic and the extracted
 core, against the library's C_P), `make kf-fit` (the flicker-noise fit under
-`build/kf/`), `make wiring-allowance` (the tail-node wiring of the current
+`build/kf/`), `make mismatch-fit` (the Pelgrom fit of both devices under
+`build/mismatch/`), `make mcmrr` (the MCMRR bench of the core schematic at tt unless `CORNER` is
+given, with the narrow-transconductor fault beside it),
+`make mismatch-compare` (200 Monte Carlo seeds of the schematic and of Magic's
+netlist, in quasi-static gains of both pairs), `make tran VARIANT=long_switch` (the
+transient with the switch length doubled), `make wiring-allowance` (the tail-node wiring of the current
 extraction, written to `design/wiring_allowance.toml`), `make cg-model` (the gain
 model of the equation library against `make tran` and `make tran-extracted` at tt),
 `make tail-sweep` (an operating-point sweep of the tail) and `make review` (the

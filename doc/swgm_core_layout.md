@@ -7,28 +7,28 @@ their PolyRes bodies. Do not edit.
 
 | device | cell | instances | fingers | finger W (um) | L (um) | W (um) | gate | source, drain |
 |---|---|---|---|---|---|---|---|---|
-| M1 | pair_unit | 4 | 32 | 5 | 0.15 | 160 | RFP | XA, IFP |
-| M2 | pair_unit | 4 | 32 | 5 | 0.15 | 160 | RFN | XA, IFN |
-| M3 | tail | 1 | 26 | 5 | 0.13 | 130 | LOA | VDD, XA |
-| M4 | pair_unit | 4 | 32 | 5 | 0.15 | 160 | RFN | XB, IFP |
-| M5 | pair_unit | 4 | 32 | 5 | 0.15 | 160 | RFP | XB, IFN |
-| M6 | tail | 1 | 26 | 5 | 0.13 | 130 | LOB | VDD, XB |
+| M1 | pair_unit | 4 | 32 | 5 | 0.18 | 160 | RFP | XA, IFP |
+| M2 | pair_unit | 4 | 32 | 5 | 0.18 | 160 | RFN | XA, IFN |
+| M3 | tail | 1 | 22 | 5 | 0.13 | 110 | LOA | VDD, XA |
+| M4 | pair_unit | 4 | 32 | 5 | 0.18 | 160 | RFN | XB, IFP |
+| M5 | pair_unit | 4 | 32 | 5 | 0.18 | 160 | RFP | XB, IFN |
+| M6 | tail | 1 | 22 | 5 | 0.13 | 110 | LOB | VDD, XB |
 | M7 | bleed_unit | 2 | 12 | 5 | 0.5 | 60 | VBLEED | VSS, IFP |
 | M8 | bleed_unit | 2 | 12 | 5 | 0.5 | 60 | VBLEED | VSS, IFN |
-| dummy | pair_dummy | 4 | 8 | 5 | 0.15 | 40 | VDD | VDD, VDD |
+| dummy | pair_dummy | 4 | 8 | 5 | 0.18 | 40 | VDD | VDD, VDD |
 | bleed_dummy | bleed_dummy | 2 | 2 | 5 | 0.5 | 10 | VSS | VSS, VSS |
 
 | device | cell | instances | w (um) | l (um) |
 |---|---|---|---|---|
-| RL1 | load | 1 | 2 | 19.89 |
-| RL2 | load | 1 | 2 | 19.89 |
+| RL1 | load | 1 | 2 | 19.66 |
+| RL2 | load | 1 | 2 | 19.66 |
 
 | cell | source | size (um) |
 |---|---|---|
-| pair_unit | Magic generator sg13g2::sg13_lv_pmos | 5.16 x 5.74 |
-| pair_dummy | Magic generator sg13g2::sg13_lv_pmos | 1.98 x 5.74 |
-| tail | Magic generator sg13g2::sg13_lv_pmos | 14.18 x 5.74 |
-| load | Magic generator sg13g2::rppd, EXTBlock added | 2.40 x 21.11 |
+| pair_unit | Magic generator sg13g2::sg13_lv_pmos | 5.40 x 5.74 |
+| pair_dummy | Magic generator sg13g2::sg13_lv_pmos | 2.04 x 5.74 |
+| tail | Magic generator sg13g2::sg13_lv_pmos | 12.14 x 5.74 |
+| load | Magic generator sg13g2::rppd, EXTBlock added | 2.40 x 20.88 |
 | bleed_unit | Magic generator sg13g2::sg13_lv_nmos | 5.58 x 5.74 |
 | bleed_dummy | Magic generator sg13g2::sg13_lv_nmos | 1.18 x 5.74 |
 
@@ -64,4 +64,4 @@ M7 and M8 share one centroid. The row order M7 M8 M8 M7 leaves a difference in x
 | M7 | 12 | 0 | 0 | 0 | 0 |
 | M8 | 12 | 0 | 0 | 0 | 0 |
 
-Bounding box of swgm_core: 113.84 um x 35.54 um = 4046 um2.
+Bounding box of swgm_core: 113.84 um x 35.31 um = 4020 um2.
