@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from core_tran_post import (BelowFloor, PostError, check_coherent, feedthrough, fft_floor, read_samples,
-                            resample, tone_amplitude, written_decimals)
+from core_tran_post import (BelowFloor, PostError, check_coherent, feedthrough, fft_floor, printed,
+                            read_samples, resample, tone_amplitude, written_decimals)
 
 REQUIRED = ("time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)")
 R_DIFF = 100.0              # ohm, the differential reference of every power figure
@@ -172,11 +172,7 @@ def report(main, low):
     lines.append(("im3_worse_mhz", Unmeasured("IM3 below the floor") if worse is None else worse.im3_hz / 1e6, 0))
     lines += level_lines(low, "_low")
     lines.append(("im3_slope", im3_slope(main, low), 2))
-    return "\n".join(f"{name} = {shown(value, digits)}" for name, value, digits in lines)
-
-
-def shown(value, digits):
-    return str(value) if isinstance(value, (BelowFloor, AboveBound, Unmeasured)) else f"{value:.{digits}f}"
+    return printed(lines, (BelowFloor, AboveBound, Unmeasured))
 
 
 def main(argv=None):

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from core_iip3_post import AboveBound
-from core_tran_post import (BelowFloor, PostError, check_coherent, feedthrough, fft_floor, read_samples,
-                            resample, tone_amplitude, written_decimals)
+from core_tran_post import (BelowFloor, PostError, check_coherent, feedthrough, fft_floor, printed,
+                            read_samples, resample, tone_amplitude, written_decimals)
 
 REQUIRED = ("time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)")
 HARMONICS = (1, 2, 3)       # neither IF bin may sit on these multiples of the other
@@ -114,11 +114,7 @@ def report(figures):
         ("v_cm_in_mv", figures.v_cm_in_mv, 4),
         ("core_current_ma", figures.core_current_ma, 3),
     ]
-    return "\n".join(f"{name} = {shown(value, digits)}" for name, value, digits in lines)
-
-
-def shown(value, digits):
-    return str(value) if isinstance(value, (BelowFloor, AboveBound)) else f"{value:.{digits}f}"
+    return printed(lines, (BelowFloor, AboveBound))
 
 
 def main(argv=None):

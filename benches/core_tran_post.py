@@ -221,11 +221,14 @@ def report(main, low):
         ("if_level_low_v", low.if_level_v, 4),
         ("cg_drop_db", low.cg_db - main.cg_db, 2),
     ]
-    return "\n".join(f"{name} = {shown(value, digits)}" for name, value, digits in lines)
+    return printed(lines)
 
 
-def shown(value, digits):
-    return str(value) if isinstance(value, BelowFloor) else f"{value:.{digits}f}"
+def printed(lines, bounds=(BelowFloor,)):
+    """name = value lines from (name, value, digits); a bound of one of the given kinds prints
+    as its words, so that no parser takes it for a number."""
+    return "\n".join(f"{name} = {value if isinstance(value, bounds) else f'{value:.{digits}f}'}"
+                     for name, value, digits in lines)
 
 
 def printed_figures(text, prefixes=("op",)):

@@ -150,7 +150,7 @@ def corner_include(corner, low=False):
 
 # RUNS
 
-def run_deck(deck, name, netlist, include, folder, defines):
+def run_beside_core(deck, name, netlist, include, folder, defines=None, seed=spice.SEED):
     """Run a deck in a fresh folder beside the core and its corner; return the log and the wall time in seconds."""
     if folder.exists():
         shutil.rmtree(folder)
@@ -159,9 +159,13 @@ def run_deck(deck, name, netlist, include, folder, defines):
     (folder / INCLUDE).write_text(include)
 
     start = time.monotonic()
-    log = spice.run(deck.read_text(), folder, name, defines=defines)
-    wall = time.monotonic() - start
+    log = spice.run(deck.read_text(), folder, name, defines=defines, seed=seed)
+    return log, time.monotonic() - start
 
+
+def run_deck(deck, name, netlist, include, folder, defines):
+    """run_beside_core for a bench that prints the core's op and writes its samples."""
+    log, wall = run_beside_core(deck, name, netlist, include, folder, defines)
     try:
         core_tran_post.operating_point(log, ("op_i_b_ma",))
     except core_tran_post.PostError as error:

@@ -3,7 +3,6 @@ import cmath
 import csv
 import math
 import os
-import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -180,15 +179,8 @@ def mismatch_include(corner):
 
 
 def run_sample(netlist, include, folder, seed):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "core_netlist.spice").write_text(netlist)
-    (folder / bench.INCLUDE).write_text(include)
-
-    start = time.monotonic()
-    log = spice.run(DECK.read_text(), folder, NAME, seed=seed)
-    return sample_from_log(log, seed, time.monotonic() - start)
+    log, wall = bench.run_beside_core(DECK, NAME, netlist, include, folder, seed=seed)
+    return sample_from_log(log, seed, wall)
 
 
 def run_netlist(netlist, include, folder, samples, jobs):

@@ -460,19 +460,18 @@ class CoreBias:
 
 @dataclass(frozen=True)
 class Grouping:
-    name: str
     pair: tuple             # (Cholesky of the area part, of the instance part) per pair device
     tail: tuple
 
 
-def grouping(fits, name, pair_geometry, tail_geometry, pair_groups, tail_groups, narrow=None):
+def grouping(fits, pair_geometry, tail_geometry, pair_groups, tail_groups, narrow=None):
     """Cholesky factors of every device. A geometry is (w_um, l_um, fingers). narrow maps a
     pair device to its own geometry."""
     pmos = fits["sg13_lv_pmos"]
     narrow = narrow or {}
     pair = tuple(pmos.parts(*narrow.get(device, pair_geometry), pair_groups) for device in DEVICES[:4])
     tail = tuple(pmos.parts(*tail_geometry, tail_groups) for _ in DEVICES[4:])
-    return Grouping(name, pair, tail)
+    return Grouping(pair, tail)
 
 
 def normals(seed, sets, samples):

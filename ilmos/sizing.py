@@ -241,8 +241,8 @@ class Lookup:
 
     def conductance(self, model, process, temperature, l_um, v_sb, v_ds, v_gs):
         """g_ds per um at one point, interpolated on the log g_ds column alone, and in log L
-        between grid lengths. The tables' V_DS grid is too coarse to take g_ds as the slope of I_D, whose interpolant then
-        gives its curvature the wrong sign near V_DSsat."""
+        between grid lengths. The tables' V_DS grid is too coarse to take g_ds as the slope
+        of I_D, whose interpolant then gives its curvature the wrong sign near V_DSsat."""
         cube = self.tables.cube(model, process, temperature)
         exact = np.flatnonzero(np.abs(cube.l_um - l_um) <= 1e-9)
         if exact.size:
@@ -414,6 +414,12 @@ def gm_slope(lookup, curve, values, step=0.005):
             - lookup.values(curve, values["v_gs"] - step)["gm"]) / (2 * step * values["gm"])
 
 
+def gate_source(values, w_um):
+    """A pair device's gate-to-source capacitance in F, in each device form."""
+    return {form: w_um * (values["cgs_intr" + suffix] + values["cgs_ovl" + suffix])
+            for form, suffix in (("extracted", "_post"), ("schematic", ""))}
+
+
 def tail_duty(lookup, curve, v_swing, i_b_per_um, f_lo):
     """Mean current of the two tails over I_B, for the benches' trapezoid LO: each tail
     gate ramps over LO_EDGE between full V_SG and none, and sits at each level for half
@@ -507,8 +513,7 @@ def evaluate_corner(lookup, candidate, corner, i_b, load, widths, wiring_per_um)
                                   v_sg3) * candidate.tail_w_um
     c_if = (C_IF + 2 * pair["cdd_total"] * candidate.pair_w_um
             + bleed["main"]["cdd_total"] * candidate.bleed_w_um)
-    c_gs = {form: candidate.pair_w_um * (pair["cgs_intr" + suffix] + pair["cgs_ovl" + suffix])
-            for form, suffix in (("extracted", "_post"), ("schematic", ""))}
+    c_gs = gate_source(pair, candidate.pair_w_um)
 
     cg = {label: 20 * math.log10(value.linear) for label, value in gains.items()}
     return Point(
@@ -574,9 +579,9 @@ def groupings(fits, candidate, narrow=None):
     one instance a finger."""
     pair = (FINGER_W_UM, candidate.pair_l_um, candidate.pair_fingers)
     tail = (FINGER_W_UM, candidate.tail_l_um, candidate.tail_fingers)
-    return {"merged": mismatch.grouping(fits, "merged", pair, tail, 1, 1, narrow),
-            "per_finger": mismatch.grouping(fits, "per_finger", pair, tail, candidate.pair_fingers,
-                                            candidate.tail_fingers, narrow)}
+    return {"merged": mismatch.grouping(fits, pair, tail, 1, 1, narrow),
+            "per_finger": mismatch.grouping(fits, pair, tail, candidate.pair_fingers, candidate.tail_fingers,
+                                            narrow)}
 
 
 def held_statistic(statistics):
@@ -590,7 +595,6 @@ def held_statistic(statistics):
 @dataclass
 class NarrowFault:
     forms: dict             # form: (without mismatch, median set, MCMRR_HELD-th lowest, -highest) in dB
-    i_m1_ma: float
 
     @property
     def worse(self):
@@ -610,15 +614,14 @@ def narrow_fault(model, candidate, point):
     groups = groupings(model.fits, candidate, narrow)["merged"]
     matched = np.zeros((1, 2, len(mismatch.DEVICES), 2, 2))
     forms = {}
-    for form, suffix in (("extracted", "_post"), ("schematic", "")):
-        pair = {"g_m": values["gm"] * width, "gm_id": values["gm_id"], "gm_slope": slope,
-                "c_gs": width * (values["cgs_intr" + suffix] + values["cgs_ovl" + suffix])}
+    for form, c_gs in gate_source(values, width).items():
+        pair = {"g_m": values["gm"] * width, "gm_id": values["gm_id"], "gm_slope": slope, "c_gs": c_gs}
         bias = core_bias(point, form, pair)
         statistics = np.sort(mismatch.sample_core(bias, groups, model.draws, (NARROW, 1.0)).statistics())
         forms[form] = (float(mismatch.sample_core(bias, groups, matched, (NARROW, 1.0)).mcmrr_db[0, 0]),
                        float(np.median(statistics)), float(statistics[MCMRR_HELD - 1]),
                        float(statistics[-MCMRR_HELD]))
-    return NarrowFault(forms, i_m1_ma=values["id"] * width * NARROW * 1e3)
+    return NarrowFault(forms)
 
 
 def long_switch(model, candidate, evaluation):
@@ -661,10 +664,12 @@ def mismatch_report(model, evaluation):
     candidate, point = evaluation.candidate, evaluation.points[MCMRR_CORNER]
     statistics, samples, feedthrough, problems = {}, {}, {}, []
     for grouping in ("merged", "per_finger"):
-        for form, sets in model.mcmrr_sets(candidate, point, grouping).items():
-            statistics[grouping, form] = np.sort(sets.statistics())
-            samples[grouping, form] = sets.mcmrr_db.ravel()
-            feedthrough[grouping] = sets.feedthrough_dbc.ravel()
+        sets = model.mcmrr_sets(candidate, point, grouping)
+        for form, samples_of_form in sets.items():
+            statistics[grouping, form] = np.sort(samples_of_form.statistics())
+            samples[grouping, form] = samples_of_form.mcmrr_db.ravel()
+        # the feedthrough does not depend on the tail node's capacitance
+        feedthrough[grouping] = sets["extracted"].feedthrough_dbc.ravel()
     narrow, long = None, {}
     try:
         narrow = narrow_fault(model, candidate, point)
@@ -708,11 +713,10 @@ class Model:
         self.draws = mismatch.normals(MCMRR_SEED, MCMRR_SETS, spec.rows["mcmrr_db"].samples)
         self.evaluations = 0
 
-    def mcmrr_sets(self, candidate, point, grouping="merged", narrow=None, pair=None,
-                   widths=None):
+    def mcmrr_sets(self, candidate, point, grouping="merged"):
         """{form: Samples} of every sample set."""
-        groups = groupings(self.fits, candidate, narrow)[grouping]
-        return {form: mismatch.sample_core(core_bias(point, form, pair), groups, self.draws, widths)
+        groups = groupings(self.fits, candidate)[grouping]
+        return {form: mismatch.sample_core(core_bias(point, form), groups, self.draws)
                 for form in equations.FORMS}
 
     def mcmrr_held(self, candidate, point):

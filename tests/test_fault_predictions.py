@@ -71,13 +71,13 @@ def long_switch_runs(sized, folder):
     point = sizing.long_switch(model, candidate, evaluation)[CORNER]
     corner = bench.load_corner(CORNER, faulted_sizes(folder / "sizes.toml", point))
     netlist = variants.named_variant(bench.read_netlist(SCHEMATIC), "long_switch")
+    (main, _), (low, _) = bench.CASES
     figures = {}
     for label, frequency in bench.CASES:
-        log, _ = bench.run_deck(bench.DECK, "core_tran", netlist, bench.corner_include(corner, label != "lo_1g"),
-                                folder / label, {"lo_freq": frequency})
-        figures[label] = core_tran_post.run_figures(folder / label / "core_tran.txt", float(frequency), bench.F_IF,
-                                                    bench.START, bench.WINDOW, bench.STEP, bench.XA_DROP)
-        if label == "lo_1g":
+        log, _ = bench.run_case(netlist, bench.corner_include(corner, label == low), folder / label, frequency,
+                                probes=False)
+        figures[label] = bench.case_figures(folder / label, frequency)
+        if label == main:
             figures["i_b_ma"] = core_tran_post.operating_point(log, ("op_i_b_ma",))["op_i_b_ma"]
     return point, figures
 

@@ -314,7 +314,7 @@ BIAS = mismatch.CoreBias(g_m=G_M, c_gs=0.1e-12, gm_id=G_M / 0.7e-3, gm_slope=8.0
 
 
 def groups():
-    return mismatch.grouping({"sg13_lv_pmos": FIT}, "merged", (5.0, 0.13, 32), (5.0, 0.13, 26), 1, 1)
+    return mismatch.grouping({"sg13_lv_pmos": FIT}, (5.0, 0.13, 32), (5.0, 0.13, 26), 1, 1)
 
 
 def test_independent_mismatch_in_both_pairs_costs_three_db():
