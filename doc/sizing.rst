@@ -130,7 +130,8 @@ const g_m -0.20      conversion gain at ss_hot
 The fixed current wins, as design review R20 expected, and it is the only law that meets
 every row with its margin once the MCMRR row is held. The MCMRR constraint moved the pair
 from L 0.15 um to 0.18 um, where the per-instance draw of L is 1.12 % of current factor
-against 1.56 %, and the longer pair raised C_P from 409 to 447 fF (schematic form, tt).
+against 1.56 % (``make mismatch-fit``), and the longer pair raised C_P from 409 to 447 fF
+(schematic form, tt, in the window reports of ``make size`` before and after).
 That lengthened tau, so the drop at ss_hot now binds (0.70 dB against 1 dB less its
 0.3 dB margin), and the 5th lowest MCMRR set sits 0.33 dB above its 31 dB. Constant g_m
 needs 2.11 mA at ss_hot and cuts the current to 0.97 mA at ff_cold, which costs IIP3
