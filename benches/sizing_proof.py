@@ -4,8 +4,7 @@ import sys
 from pathlib import Path
 
 import cg_model
-from ilmos import sizing
-from ilmos.tables import sweep
+from ilmos import sizing, spice
 
 REPO = Path(__file__).resolve().parents[1]
 GAIN_BOUND_DB = 1.5         # the proof's bound on predicted against simulated gain
@@ -127,7 +126,7 @@ def main(argv=None):
     for row in gains + iip3s:
         print(" ".join(f"{key}={value:.3f}" if isinstance(value, float) else f"{key}={value}"
                        for key, value in row.items()))
-    sweep.write_text(args.out, report(gains, iip3s, found, args.sizes.relative_to(REPO)
+    spice.write_text(args.out, report(gains, iip3s, found, args.sizes.relative_to(REPO)
                                       if args.sizes.is_relative_to(REPO) else args.sizes))
     print(f"proof = {'miss: ' + '; '.join(found) if found else 'pass'}")
     return 0

@@ -368,22 +368,10 @@ def run_point(point, runs, c_ox, section=SECTION, temperature=TEMPERATURE, kit=s
 
 
 def worker_count():
-    return min(MAX_WORKERS, sweep.worker_count())
+    return min(MAX_WORKERS, spice.worker_count())
 
 
 # RECORD
-def model_files(kit=spice.KIT):
-    folder = spice.models_folder(kit)
-    files = []
-    for relative in sweep.MODEL_FILES:
-        path = folder / relative
-        if not path.is_file():
-            raise KfError(f"model file missing: {path}")
-        files.append({"path": f"$PDK_ROOT/{kit}/libs.tech/ngspice/{relative}",
-                      "sha256": sweep.sha256(path)})
-    return files
-
-
 def point_key(result):
     return (result["role"], result["w_um"], result["l_um"], result["overdrive"], result["v_ds"])
 
@@ -444,7 +432,7 @@ def fit(out=DEFAULT_OUT, points=FIT_SET, workers=None, section=SECTION, temperat
     for stale in (out / FIT_FILE, out / SUMMARY_FILE):
         stale.unlink(missing_ok=True)
     oxides = {device: oxide(device, section, kit) for device in devices}
-    files = model_files(kit)
+    files = spice.model_files(kit=kit)
     runs = out / "runs"
     results, failures = spice.run_all(
         lambda point: run_point(point, runs, oxides[point.device]["c_ox"], section, temperature, kit),
@@ -467,7 +455,7 @@ def fit(out=DEFAULT_OUT, points=FIT_SET, workers=None, section=SECTION, temperat
         "section": section,
         "temperature": temperature,
         "model_files": files,
-        "simulator": sweep.simulator_version(),
+        "simulator": spice.simulator_version(),
         "equation": "v_n^2(f) = Kf / (C_ox W L f), W and L drawn",
         "spectrum": {"start_hz": START_HZ, "stop_hz": STOP_HZ, "per_decade": PER_DECADE,
                      "miss_limit": MISS_LIMIT},
@@ -475,9 +463,9 @@ def fit(out=DEFAULT_OUT, points=FIT_SET, workers=None, section=SECTION, temperat
         "units": UNITS,
         "devices": entries,
     }
-    sweep.write_text(out / SUMMARY_FILE, summary(record))
+    spice.write_text(out / SUMMARY_FILE, summary(record))
     text = json.dumps(record, indent=1, sort_keys=True, allow_nan=False) + "\n"
-    sweep.write_text(out / FIT_FILE, text)
+    spice.write_text(out / FIT_FILE, text)
     return record
 
 
@@ -515,7 +503,7 @@ def load_fit(folder=DEFAULT_OUT, devices=tuple(sweep.DEVICES), kit=spice.KIT):
 
     if recorded_kit != kit:
         raise KfError(f"{path}: fit of kit {recorded_kit!r}, not {kit}")
-    installed = {entry["path"]: entry["sha256"] for entry in model_files(kit)}
+    installed = {entry["path"]: entry["sha256"] for entry in spice.model_files(kit=kit)}
     if set(recorded_files) != set(installed):
         raise KfError(f"{path}: the recorded model files are not {', '.join(sorted(installed))}")
     for name, digest in installed.items():

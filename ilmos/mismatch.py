@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ilmos import equations, kf, spice
+from ilmos import equations, spice
 from ilmos.tables import sweep
 
 SECTION = "mos_tt_mismatch"
@@ -282,15 +282,7 @@ def positive_semidefinite(matrix):
 # RECORD
 
 def model_files(kit=spice.KIT):
-    folder = spice.models_folder(kit)
-    files = kf.model_files(kit)
-    for relative in MISMATCH_FILES:
-        path = folder / relative
-        if not path.is_file():
-            raise MismatchError(f"model file missing: {path}")
-        files.append({"path": f"$PDK_ROOT/{kit}/libs.tech/ngspice/{relative}",
-                      "sha256": sweep.sha256(path)})
-    return files
+    return spice.model_files(spice.MOS_MODEL_FILES + MISMATCH_FILES, kit)
 
 
 def geometry_rows(fit, results):
@@ -363,7 +355,7 @@ def fit(out=DEFAULT_OUT, geometries=FIT_SET, workers=None, kit=spice.KIT):
     indexed = list(enumerate(geometries))
     runs, failures = spice.run_all(
         lambda item: run_geometry(item[1], out / "runs", item[0], kit=kit), indexed,
-        lambda item: item[1].label(), workers or min(MAX_WORKERS, sweep.worker_count()),
+        lambda item: item[1].label(), workers or min(MAX_WORKERS, spice.worker_count()),
         (spice.SpiceError, MismatchError))
     if failures:
         raise MismatchError("mismatch fit failed:\n  " + "\n  ".join(failures))
@@ -379,11 +371,11 @@ def fit(out=DEFAULT_OUT, geometries=FIT_SET, workers=None, kit=spice.KIT):
                            "q": [[list(row) for row in q] for q in device_fit.q],
                            "residual": residual(rows), "geometries": rows}
     record = {"kit": kit, "section": SECTION, "temperature": TEMPERATURE, "count": COUNT,
-              "v_ds": V_DS, "model_files": files, "simulator": sweep.simulator_version(),
+              "v_ds": V_DS, "model_files": files, "simulator": spice.simulator_version(),
               "sign": "pMOS voltages and currents are magnitudes; d_vth raises |V_th|",
               "devices": entries}
-    sweep.write_text(out / SUMMARY_FILE, summary(record))
-    sweep.write_text(out / FIT_FILE, json.dumps(record, indent=1, sort_keys=True, allow_nan=False) + "\n")
+    spice.write_text(out / SUMMARY_FILE, summary(record))
+    spice.write_text(out / FIT_FILE, json.dumps(record, indent=1, sort_keys=True, allow_nan=False) + "\n")
     return record
 
 
@@ -561,7 +553,7 @@ def main(argv=None):
         parser.error(f"--workers must be 1 to {MAX_WORKERS}")
     try:
         record = fit(args.out, workers=args.workers, kit=args.kit)
-    except (spice.SpiceError, sweep.TableError, kf.KfError, MismatchError) as error:
+    except (spice.SpiceError, sweep.TableError, MismatchError) as error:
         print(f"ilmos mismatch-fit: {error}", file=sys.stderr)
         return 1
     for device, entry in record["devices"].items():

@@ -15,7 +15,6 @@ from scipy.optimize import brentq, differential_evolution
 
 from ilmos import diffusion, equations, limits, mismatch, rppd, schematic, spice, wiring
 from ilmos.equations import EquationError
-from ilmos.tables import sweep
 from ilmos.tables.lookup import INTERPOLATED, OutsideGrid, Tables, along
 from ilmos.tables.sweep import TableError, derive
 
@@ -1168,16 +1167,16 @@ def main(argv=None):
     if not result.met:
         lines = failure_lines(result)
         report += ["Failing rows", "------------", ""] + [f"- {line}" for line in lines] + [""]
-        sweep.write_text(args.report, "\n".join(report))
+        spice.write_text(args.report, "\n".join(report))
         for line in lines:
             print(f"ilmos size: {line}", file=sys.stderr)
         return 1
 
-    sweep.write_text(args.out, sizing_text(result))
-    sweep.write_text(args.report, "\n".join(report))
+    spice.write_text(args.out, sizing_text(result))
+    spice.write_text(args.report, "\n".join(report))
     if args.schematic != "none":
         try:
-            sweep.write_text(args.schematic, schematic.render(args.schematic, args.out))
+            spice.write_text(args.schematic, schematic.render(args.schematic, args.out))
         except (schematic.SchematicError, diffusion.DiffusionError, ValueError, OSError) as error:
             print(f"ilmos size: {error}", file=sys.stderr)
             return 1

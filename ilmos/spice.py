@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import subprocess
@@ -51,6 +52,59 @@ def models_folder(kit=KIT):
     if not (folder / ".spiceinit").is_file():
         raise SpiceError(f"kit {kit!r} has no ngspice set-up in {folder}")
     return folder
+
+
+# KIT MODEL FILES
+MOS_MODEL_FILES = (
+    "models/cornerMOSlv.lib",
+    "models/sg13g2_moslv_mod.lib",
+    "models/sg13g2_moslv_parm.lib",
+    "osdi/psp103.osdi",
+)
+
+
+def model_files(relatives=MOS_MODEL_FILES, kit=KIT):
+    """Each model file under the kit's ngspice folder with its hash, for a record that must
+    refuse another kit release."""
+    folder = models_folder(kit)
+    files = []
+    for relative in relatives:
+        path = folder / relative
+        if not path.is_file():
+            raise SpiceError(f"model file missing: {path}")
+        files.append({"path": f"$PDK_ROOT/{kit}/libs.tech/ngspice/{relative}", "sha256": sha256(path)})
+    return files
+
+
+def sha256(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def write_text(path, text):
+    """Write through a temporary file, so that the file is whole or absent."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def simulator_version():
+    try:
+        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    except OSError as exc:
+        raise SpiceError(f"ngspice is not runnable: {exc}") from exc
+    match = re.search(r"ngspice-\S+", text)
+    if not match:
+        raise SpiceError("ngspice -v printed no version")
+    return match.group(0)
+
+
+def worker_count():
+    return len(os.sched_getaffinity(0))
 
 
 def render(template, folder=TEMPLATES, **values):

@@ -68,7 +68,7 @@ def write_set(folder, entries, grid=SMALL):
         sweep.write_table(synthetic(job, shape), path)
         records.append({"device": device, "corner": corner, "temperature": temperature,
                         "file": path.name, "rows": job.points * len(job.units),
-                        "sha256": sweep.sha256(path)})
+                        "sha256": spice.sha256(path)})
     index = {"kit": spice.KIT, "tables": records, "grid": {
         "l_um": list(grid["l_um"]), "v_sb": list(grid["v_sb"]),
         "v_ds": {"start": grid["v_ds"].start, "stop": grid["v_ds"].stop, "step": grid["v_ds"].step},
@@ -220,7 +220,7 @@ def test_table_with_missing_rows_fails(tmp_path):
     path = tmp_path / sweep.table_name("sg13_lv_pmos", "tt", 27)
     sweep.write_table(pd.read_pickle(path).iloc[:-1], path)
     index = json.loads((tmp_path / "index.json").read_text())
-    index["tables"][0]["sha256"] = sweep.sha256(path)
+    index["tables"][0]["sha256"] = spice.sha256(path)
     (tmp_path / "index.json").write_text(json.dumps(index))
     with pytest.raises(TableError, match="rows"):
         Tables(tmp_path).at("sg13_lv_pmos", "tt", 27, l_um=0.5, v_ds=0.3, v_sb=0.3, v_gs=0.5)
@@ -357,7 +357,7 @@ def test_rebuild_is_identical(tmp_path):
     tables = built_tables()
     sweep.build(tmp_path, ["sg13_lv_pmos"], ["tt"], [27], workers=1)
     entry = tables.entry("sg13_lv_pmos", "tt", 27)
-    assert sweep.sha256(tmp_path / entry["file"]) == entry["sha256"]
+    assert spice.sha256(tmp_path / entry["file"]) == entry["sha256"]
 
 
 @pytest.mark.parametrize("temperature", sweep.TEMPERATURES)

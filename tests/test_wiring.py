@@ -115,7 +115,7 @@ def test_first_cut_record_keeps_the_first_cut():
     per_um, node, digest = wiring.read(ROOT / "design" / "wiring_allowance_first_cut.toml")
     assert per_um == pytest.approx((94.19e-15 + 12.15e-15) / 400, rel=1e-4)
     assert node == "XB"
-    assert digest != wiring.sweep.sha256(EXTRACTED)
+    assert digest != wiring.spice.sha256(EXTRACTED)
 
 
 @pytest.mark.parametrize("text, says", [

@@ -168,7 +168,7 @@ def compare(points, tables, runs, kit=spice.KIT, workers=None):
     members = list(groups.items())
     results, failures = spice.run_all(
         lambda item: simulate(*item[0], [points[index] for index in item[1]], runs, kit), members,
-        lambda item: " ".join(str(key) for key in item[0]), workers or sweep.worker_count(),
+        lambda item: " ".join(str(key) for key in item[0]), workers or spice.worker_count(),
         spice.SpiceError)
     if failures:
         raise sweep.TableError("interpolation check failed:\n  " + "\n  ".join(failures))

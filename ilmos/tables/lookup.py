@@ -170,7 +170,7 @@ class Tables:
         path = self.folder / entry["file"]
         if not path.is_file():
             raise sweep.TableError(f"table missing: {path}")
-        if sweep.sha256(path) != entry["sha256"]:
+        if spice.sha256(path) != entry["sha256"]:
             raise sweep.TableError(f"{path}: contents differ from the index")
         return pd.read_pickle(path)
 

@@ -1,11 +1,9 @@
 import argparse
-import hashlib
 import json
 import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,12 +20,6 @@ TEMPERATURES = (-40, 27, 125)
 L_UM = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0)
 V_SB = (0.0, 0.15, 0.3, 0.45, 0.6)
 CORNER_FILE = "cornerMOSlv.lib"
-MODEL_FILES = (
-    "models/cornerMOSlv.lib",
-    "models/sg13g2_moslv_mod.lib",
-    "models/sg13g2_moslv_parm.lib",
-    "osdi/psp103.osdi",
-)
 KEYS = ("l_um", "v_sb", "v_ds", "v_gs")
 
 
@@ -308,22 +300,6 @@ def write_table(table, path):
     os.replace(partial, path)
 
 
-def write_text(path, text):
-    """Write through a temporary file, so that the file is whole or absent."""
-    path = Path(path)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
-def sha256(path):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
-
-
 def build_one(job, out, runs, kit=spice.KIT):
     folder = Path(runs) / job.name
     if folder.exists():
@@ -338,32 +314,14 @@ def build_one(job, out, runs, kit=spice.KIT):
     return path, len(table)
 
 
-def simulator_version():
-    try:
-        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    except OSError as exc:
-        raise TableError(f"ngspice is not runnable: {exc}") from exc
-    match = re.search(r"ngspice-\S+", text)
-    if not match:
-        raise TableError("ngspice -v printed no version")
-    return match.group(0)
-
-
 def index_record(jobs, results, kit=spice.KIT):
-    folder = spice.models_folder(kit)
     lone = lone_finger(kit)
-    models = []
-    for relative in MODEL_FILES:
-        path = folder / relative
-        if not path.is_file():
-            raise TableError(f"model file missing: {path}")
-        models.append({"path": f"$PDK_ROOT/{kit}/libs.tech/ngspice/{relative}",
-                       "sha256": sha256(path)})
+    models = spice.model_files(kit=kit)
     job = jobs[0]
     return {
         "kit": kit,
         "model_files": models,
-        "simulator": simulator_version(),
+        "simulator": spice.simulator_version(),
         "finger_w_um": FINGER_W_UM,
         "ng": 1,
         "lone_finger": {"as_um2": lone.area_um2, "ps_um": lone.perimeter_um},
@@ -377,14 +335,10 @@ def index_record(jobs, results, kit=spice.KIT):
         "units": UNITS,
         "tables": [
             {"device": job.device, "corner": job.corner, "temperature": job.temperature,
-             "file": path.name, "rows": rows, "sha256": sha256(path)}
+             "file": path.name, "rows": rows, "sha256": spice.sha256(path)}
             for job, (path, rows) in zip(jobs, results)
         ],
     }
-
-
-def worker_count():
-    return len(os.sched_getaffinity(0))
 
 
 def build(out, devices=None, corners=None, temperatures=None, workers=None, kit=spice.KIT,
@@ -407,13 +361,13 @@ def build(out, devices=None, corners=None, temperatures=None, workers=None, kit=
     index.unlink(missing_ok=True)
     runs = out / "runs"
     results, failures = spice.run_all(lambda job: build_one(job, out, runs, kit), jobs,
-                                      lambda job: job.name, workers or worker_count(),
+                                      lambda job: job.name, workers or spice.worker_count(),
                                       (spice.SpiceError, TableError))
     if failures:
         raise TableError("table build failed:\n  " + "\n  ".join(failures))
 
     record = index_record(jobs, results, kit)
-    write_text(index, json.dumps(record, indent=1, sort_keys=True) + "\n")
+    spice.write_text(index, json.dumps(record, indent=1, sort_keys=True) + "\n")
     return record
 
 
