@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swgm_mixer.toml
 
-.PHONY: all venv schematic netlist devices layout extract ringcheck balance tables tables-check kf-fit mismatch-fit signoff test tran tran-post-layout tran-extracted tran-step core-ac iip3 iip3-extracted mcmrr mismatch-compare size size-check sizing-proof cg-model wiring-allowance tail-sweep review clean
+.PHONY: all venv schematic netlist devices layout extract ringcheck balance tables tables-check kf-fit mismatch-fit signoff test tran tran-post-layout tran-extracted tran-step core-ac iip3 iip3-extracted crossings mcmrr mismatch-compare size size-check sizing-proof cg-model wiring-allowance tail-sweep review clean
 
 all: tables signoff
 
@@ -48,7 +48,8 @@ $(MISMATCH_FIT): $(MISMATCH_SOURCES) | $(VENV)/.installed
 # make size rewrites the committed sizing file, window report and schematic. The check
 # builds the same sizing under build/ for signoff to compare with the committed one.
 SIZE_SOURCES := ilmos/sizing.py ilmos/rppd.py ilmos/equations.py ilmos/diffusion.py ilmos/mismatch.py \
-    ilmos/templates/rppd.sp.j2 signoff/swgm_mixer.limits.toml design/wiring_allowance_first_cut.toml
+    ilmos/templates/rppd.sp.j2 signoff/swgm_mixer.limits.toml design/wiring_allowance_first_cut.toml \
+    design/crossings.toml
 size: venv tables mismatch-fit
 	$(VENV)/bin/ilmos size
 
@@ -132,7 +133,7 @@ tail-sweep: netlist
 	cd build/tail_sweep && ngspice -b ../../benches/tail_op_sweep.sp > tail_op_sweep.log 2>&1
 	grep '^vb ' build/tail_sweep/tail_op_sweep.log
 
-review: venv netlist
+review: venv netlist tables
 	bash benches/review/run.sh all
 
 # the schematic with every finger in the kit's post-layout form, as Magic writes it
@@ -147,6 +148,11 @@ tran-extracted: venv netlist extract
 
 iip3: venv netlist
 	$(PY) benches/run_core_iip3.py --corner $(CORNER)
+
+# both schematic benches at every crossing of the corners, four ngspice runs at a time unless JOBS is given.
+# The predictions read the device tables and the mismatch fit as they stand, so that they match the sizing.
+crossings: venv netlist
+	$(PY) benches/crossing_study.py $(JOBS_OPTION)
 
 mcmrr: venv netlist
 	$(PY) benches/run_core_mcmrr.py --corner $(MCMRR_CORNER) $(foreach variant,$(MCMRR_VARIANT),--variant $(variant)) $(JOBS_OPTION)

@@ -12,6 +12,11 @@ from core_tran_post import (BelowFloor, PostError, check_coherent, feedthrough, 
 REQUIRED = ("time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)")
 HARMONICS = (1, 2, 3)       # neither IF bin may sit on these multiples of the other
 LEAK = 1e-6                 # largest part of the other kind that an RF tone may carry, over its own peak
+# The simulator leaves a residue in every IF bin, far above the written digits. A tone must
+# stand three times the median bin below 2 GHz clear of it, as it must stand three times
+# the rms clear of the rounding noise, or it bounds its figure instead.
+RESIDUE_BINS = 200
+RESIDUE_MARGIN = 3.0
 
 
 @dataclass
@@ -69,6 +74,18 @@ def input_tones(grid, samples, f_dm, f_cm, floor):
 
 # FIGURES
 
+def residue_floor(grid, values, if_bins, window):
+    """RESIDUE_MARGIN times the median amplitude of the first RESIDUE_BINS bins of values
+    that hold neither IF tone."""
+    spectrum = 2.0 * np.abs(np.fft.rfft(values)) / len(values)
+    last = min(RESIDUE_BINS, len(spectrum) - 1)
+    tones = {round(frequency * window) for frequency in if_bins}
+    bins = [index for index in range(1, last + 1) if index not in tones]
+    if len(bins) < RESIDUE_BINS // 2:
+        raise PostError(f"only {len(bins)} bins below the residue limit, too few for its median")
+    return RESIDUE_MARGIN * float(np.median(spectrum[bins]))
+
+
 def common_mode(cg_dm_db, out_cm, v_cm, floor):
     """Common-mode-to-differential gain and MCMRR, both in dB.
 
@@ -90,7 +107,8 @@ def mcmrr_figures(path, f_lo, f_dm, f_cm, t_start, window, step):
     v_dm, v_cm = input_tones(grid, samples, f_dm, f_cm, rf_floor)
 
     if_diff = samples["v(ifp)"] - samples["v(ifn)"]
-    if_floor = fft_floor(len(grid), largest(columns, ("v(ifp)", "v(ifn)")), decimals)
+    if_floor = max(fft_floor(len(grid), largest(columns, ("v(ifp)", "v(ifn)")), decimals),
+                   residue_floor(grid, if_diff, (if_dm, if_cm), window))
     out_dm = tone_amplitude(grid, if_diff, if_dm)
     if not out_dm > if_floor:
         raise PostError(f"{path}: no IF tone at {if_dm:g} Hz above the floor")

@@ -17,6 +17,7 @@ REPO = Path(__file__).resolve().parents[1]
 SCHEMATIC = REPO / "build" / "xschem" / "swgm_core.spice"
 DECK = REPO / "benches" / "core_tran.sp"
 LIMITS = REPO / "signoff" / "swgm_mixer.limits.toml"
+CROSSINGS = REPO / "design" / "crossings.toml"
 SUBCKT_LINE = re.compile(r"^\.subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN VBLEED *$",
                          re.IGNORECASE | re.MULTILINE)
 CASES = (("lo_1g", "1e9"), ("lo_500m", "0.5e9"))
@@ -103,11 +104,22 @@ def limits_corners(path=LIMITS):
     return corners
 
 
-def load_corner(name, sizes=design.DEFAULT, limits_path=LIMITS):
+def named_corner(name, limits_path=LIMITS, crossings_path=CROSSINGS):
+    """The corner or crossing of that name, with the file that gives it."""
     corners = {corner.name: corner for corner in limits_corners(limits_path)}
-    if name not in corners:
-        raise BenchError(f"corner {name!r} is not in {limits_path} ({', '.join(corners)})")
-    corner = corners[name]
+    crossings = {corner.name: corner for corner in limits_corners(crossings_path)}
+    if name in corners and name in crossings:
+        raise BenchError(f"{name!r} is both a corner of {limits_path} and a crossing of {crossings_path}")
+    if name in corners:
+        return corners[name], Path(limits_path)
+    if name in crossings:
+        return crossings[name], Path(crossings_path)
+    raise BenchError(f"corner {name!r} is not in {limits_path} ({', '.join(corners)}) "
+                     f"nor a crossing of {crossings_path} ({', '.join(crossings)})")
+
+
+def load_corner(name, sizes=design.DEFAULT, limits_path=LIMITS, crossings_path=CROSSINGS):
+    corner, source = named_corner(name, limits_path, crossings_path)
     vdd = corner.vdd
 
     bias = read_toml(sizes).get("bias")
@@ -127,7 +139,7 @@ def load_corner(name, sizes=design.DEFAULT, limits_path=LIMITS):
             raise BenchError(f"bias.{name}.vbleed_low = {levels['vbleed_low']} V is outside 0 to vdd = {vdd} V")
     predicted = {key: number(bias[key], f"bias.{name}.{key}") for key in PREDICTED if key in bias}
     return Corner(name, corner.process, corner.res, vdd, corner.temperature, levels, predicted,
-                  (Path(limits_path), Path(sizes)))
+                  (source, Path(sizes)))
 
 
 def shown_path(path):
@@ -214,9 +226,11 @@ def comparison(log, corner):
 
 
 def add_options(parser):
-    parser.add_argument("--corner", action="append", help="corner of the limits file (repeatable, default every one)")
+    parser.add_argument("--corner", action="append",
+                        help="corner of the limits file or crossing (repeatable, default every corner)")
     parser.add_argument("--sizes", type=Path, default=design.DEFAULT, help="sizing file with [bias.<corner>]")
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--crossings", type=Path, default=CROSSINGS, help="crossings of the corners")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at a time")
 
 
@@ -225,7 +239,7 @@ def prepare(args):
     if args.jobs < 1:
         raise BenchError(f"--jobs {args.jobs} is not a positive count")
     names = list(dict.fromkeys(args.corner or [corner.name for corner in limits_corners(args.limits)]))
-    corners = [load_corner(name, args.sizes, args.limits) for name in names]
+    corners = [load_corner(name, args.sizes, args.limits, args.crossings) for name in names]
     netlist = read_netlist(REPO / os.environ.get("NETLIST", "build/xschem/swgm_core.spice"))
     return corners, netlist, has_device_names(netlist)
 

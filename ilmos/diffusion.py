@@ -1,5 +1,3 @@
-"""Source and drain diffusions of a multi-finger device, as the layout draws them."""
-
 import re
 from dataclasses import dataclass
 

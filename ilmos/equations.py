@@ -354,6 +354,42 @@ def mixer_mcmrr_array(y_1, y_2, y_4, y_5, z_s):
     return 2 / difference
 
 
+def mixer_mcmrr_drains(g, y, g_o, x_gate, x_common, z_s, omega):
+    """MCMRR of the mixer with each device's drain current written out, over arrays of
+    sampled devices M1, M2, M4 and M5 (IF+ device first in each pair).
+
+    g holds each device's g_m, y its gate-to-source admittance g_m + j omega C_gs, g_o its
+    g_mb + g_ds, x_gate its channel's drain charge per volt of V_SG (C_dg) and x_common per
+    volt of gate and source moving together (C_dd - C_db). The common mode moves the tail
+    node nearly as far as the gates, so g_o and x_common answer that node's swing and g_m
+    and x_gate only the small V_SG left. A C_gs mismatch alone moves the tail node and
+    leaks nothing."""
+    arrays = [[np.asarray(value, dtype=kind) for value in group]
+              for group, kind in ((g, float), (y, complex), (g_o, float), (x_gate, float), (x_common, float))]
+    if any(len(group) != 4 for group in arrays):
+        raise EquationError("the drains need every figure of M1, M2, M4 and M5")
+    if not all(np.all(np.isfinite(value)) for group in arrays for value in group):
+        raise EquationError("every sampled figure of the drains must be finite")
+    if not all(np.all(value > 0) for value in arrays[0]) or not all(np.all(value >= 0) for value in arrays[2]):
+        raise EquationError("every sampled g_m must be positive and every g_o at least 0")
+    g, y, g_o, x_gate, x_common = arrays
+    omega = positive("omega", omega)
+    admittance = 1 / check_impedance(z_s)
+
+    def leak(a, b):
+        node = admittance + y[a] + y[b] + g_o[a] + g_o[b]
+        gate = (admittance + g_o[a] + g_o[b]) / node
+        source = (y[a] + y[b]) / node
+        current = ((g[a] - g[b] - 1j * omega * (x_gate[a] - x_gate[b])) * gate
+                   - (g_o[a] - g_o[b] + 1j * omega * (x_common[a] - x_common[b])) * source)
+        return current / ((g[a] + g[b]) / 2)
+
+    difference = leak(0, 1) - leak(2, 3)
+    if np.any(difference == 0):
+        raise EquationError("the two pairs leak equally in a sample, so it has no finite MCMRR")
+    return 2 / difference
+
+
 # FLICKER NOISE (2), (5), (8), (14) TO (16), (19)
 
 def flicker_psd(kf, c_ox, w, l, f):

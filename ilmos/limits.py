@@ -1,5 +1,3 @@
-"""The corners of a limits file, as the sizing tool and the benches read them."""
-
 import math
 import tomllib
 from dataclasses import dataclass

@@ -1,8 +1,7 @@
-"""Device mismatch from the kit's own Monte Carlo models, and the sampled MCMRR of the core."""
-
 import argparse
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -33,6 +32,7 @@ V_GS_START, V_GS_STOP, V_GS_STEP = 0.30, 1.00, 0.01
 GM_ID_WINDOW = (4.0, 16.0)
 MANY = 16                    # fingers of the instances that show the per-instance draw
 FINGER_W_UM = 5.0
+DRAWN = re.compile(r"^drawn_([lw])_(\d+) = (\S+)\s*$", re.MULTILINE)
 
 
 class MismatchError(RuntimeError):
@@ -129,22 +129,50 @@ def read_currents(path, count, gate=None):
     return currents
 
 
+def read_drawn(log, count, geometry):
+    """(dw, dl) in nm of each instance, its drawn width and length less the geometry's, from
+    the deck's printout. A value missing, doubled, unparsed or more than a micrometre off
+    fails."""
+    found = {}
+    for name, index, text in DRAWN.findall(log):
+        key = (name, int(index))
+        if key in found:
+            raise MismatchError(f"drawn_{name}_{index} is printed twice")
+        try:
+            found[key] = float(text)
+        except ValueError:
+            raise MismatchError(f"drawn_{name}_{index} = {text!r} does not parse") from None
+    nominal = {"w": geometry.w_um * 1e-6, "l": geometry.l_um * 1e-6}
+    drawn = np.empty((count, 2))
+    for index in range(count):
+        for column, name in enumerate("wl"):
+            value = found.get((name, index))
+            if value is None or not math.isfinite(value):
+                raise MismatchError(f"the deck printed no drawn {name} of instance {index}")
+            drawn[index, column] = (value - nominal[name]) * 1e9
+    if len(found) != 2 * count or np.any(np.abs(drawn) > 1e3):
+        raise MismatchError(f"the drawn w and l of {geometry.label()} do not fit its {count} instances")
+    return drawn
+
+
 def run_geometry(geometry, folder, index, section=SECTION, count=COUNT, kit=spice.KIT):
-    """The currents of count instances against V_GS, and the nominal device's."""
+    """The currents of count instances against V_GS, the nominal device's, and the drawn
+    (dw, dl) of each instance."""
     folder = Path(folder) / geometry.name
     chunks = count // CHUNK
     if chunks < 1 or count % CHUNK:
         raise MismatchError(f"{count} instances do not split into decks of {CHUNK}")
-    parts = []
+    parts, drawn = [], []
     for chunk in range(chunks):
         label = f"draws{chunk}"
         (folder / f"{label}.txt").unlink(missing_ok=True)
-        spice.run(deck(geometry, section, CHUNK, f"{label}.txt"), folder, label, kit=kit,
-                  seed=1 + index * chunks + chunk)
+        log = spice.run(deck(geometry, section, CHUNK, f"{label}.txt"), folder, label, kit=kit,
+                        seed=1 + index * chunks + chunk)
         parts.append(read_currents(folder / f"{label}.txt", CHUNK))
+        drawn.append(read_drawn(log, CHUNK, geometry))
     (folder / "nominal.txt").unlink(missing_ok=True)
     spice.run(deck(geometry, NOMINAL_SECTION, 1, "nominal.txt"), folder, "nominal", kit=kit)
-    return np.hstack(parts), read_currents(folder / "nominal.txt", 1)[:, 0]
+    return np.hstack(parts), read_currents(folder / "nominal.txt", 1)[:, 0], np.vstack(drawn)
 
 
 # SHIFTS OF EACH INSTANCE
@@ -196,6 +224,28 @@ class DeviceFit:
     rho_area: float
     lengths: tuple          # um
     q: tuple                # 2 x 2 per length
+    sigma_wl: tuple = ()    # nm, sigma of the w and of the l draw
+    sensitivity: tuple = () # per length, d(d_vth, d_beta)/d(dw, dl) in V/nm and 1/nm
+
+    def draw_sensitivity(self, l_um):
+        """The sensitivity at a length, linear in log L between the fit's lengths."""
+        if len(self.sensitivity) != len(self.lengths):
+            raise MismatchError("the fit holds no sensitivity to the w and l draw")
+        lengths = np.log(self.lengths)
+        target = math.log(l_um)
+        if not lengths[0] - 1e-9 <= target <= lengths[-1] + 1e-9:
+            raise MismatchError(f"L = {l_um:g} um lies outside the fit's lengths "
+                                f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
+        table = np.array(self.sensitivity)
+        return np.array([[np.interp(target, lengths, table[:, row, column]) for column in (0, 1)]
+                         for row in (0, 1)])
+
+    def drawn(self, l_um, shifts):
+        """(dw, dl) in nm behind per-instance (d_vth, d_beta) shifts, along the last axis."""
+        sensitivity = self.draw_sensitivity(l_um)
+        if abs(np.linalg.det(sensitivity)) < 1e-12 * np.abs(sensitivity).max() ** 2:
+            raise MismatchError(f"the w and l draws at L = {l_um:g} um move d_vth and d_beta alike")
+        return np.asarray(shifts) @ np.linalg.inv(sensitivity).T
 
     def per_instance(self, l_um):
         """Q at a length, log-interpolated in sigma and linear in the correlation."""
@@ -228,6 +278,14 @@ class DeviceFit:
         area = self.per_area() / (fingers * w_um * l_um)
         instance = self.per_instance(l_um) / groups
         return cholesky(area), cholesky(instance)
+
+    def draw_parts(self, w_um, l_um, fingers, groups):
+        """The Cholesky factor of the area part, and the factors that take two standard
+        normals to the device's mean (dw, dl) in nm over its groups and on to its
+        (d_vth, d_beta) through the fit's sensitivity."""
+        area = self.per_area() / (fingers * w_um * l_um)
+        drawn = np.diag(self.sigma_wl) / math.sqrt(groups)
+        return cholesky(area), drawn, self.draw_sensitivity(l_um) @ drawn
 
 
 def cholesky(matrix):
@@ -268,6 +326,37 @@ def fit_device(results):
         q.append(tuple(map(tuple, part)))
     return DeviceFit(a_vth=a_vth, a_beta=a_beta, rho_area=float(np.clip(p[0, 1] / (a_vth * a_beta), -1, 1)),
                      lengths=tuple(lengths), q=tuple(q))
+
+
+def fit_draws(results):
+    """The sigma of the w and l draws and the sensitivity of each length's shifts to them,
+    from {Geometry: (d_vth, d_beta, drawn)}.
+
+    The shifts are regressed on each instance's drawn (dw, dl). The area part is the
+    scatter about the line, and it shrinks with the fingers of an instance, so each
+    instance weighs m."""
+    drawn = np.vstack([value[2] for value in results.values()])
+    sigma = tuple(float(value) for value in np.std(drawn, axis=0, ddof=1))
+    by_length = {}
+    for geometry, (d_vth, d_beta, wl) in results.items():
+        if geometry.w_um == FINGER_W_UM:
+            by_length.setdefault(geometry.l_um, []).append((geometry.m, d_vth, d_beta, wl))
+    lengths, sensitivity = [], []
+    for length in sorted(by_length):
+        sets = by_length[length]
+        if {m for m, *_ in sets} < {1, MANY}:
+            continue
+        weight = np.sqrt(np.concatenate([np.full(len(wl), m, dtype=float) for m, _, _, wl in sets]))
+        design = np.column_stack([np.ones(len(weight)), np.vstack([wl for *_, wl in sets])]) * weight[:, None]
+        rows = []
+        for column in (1, 2):
+            target = np.concatenate([item[column] for item in sets]) * weight
+            rows.append(np.linalg.lstsq(design, target, rcond=None)[0][1:])
+        lengths.append(length)
+        sensitivity.append(tuple(tuple(float(value) for value in row) for row in rows))
+    if len(lengths) < 2:
+        raise MismatchError("the draw sensitivity needs one-finger and many-finger sets at two lengths at least")
+    return sigma, tuple(lengths), tuple(sensitivity)
 
 
 def positive_semidefinite(matrix):
@@ -332,11 +421,19 @@ def summary(record):
                          f"{row['model_vth_mv']:>7.3f}{row['sigma_beta_pct']:>10.3f}"
                          f"{row['model_beta_pct']:>7.3f}{row['rho']:>7.2f}{row['line_miss_pct']:>8.3f}"
                          f"  {'yes' if row['in_solve'] else 'no'}")
-        lines += ["", f"{'L':>6}{'Q s_vth mV':>12}{'Q s_beta %':>12}{'Q rho':>7}"]
-        for length, q in zip(entry["lengths"], entry["q"]):
+        sigma_w, sigma_l = entry["sigma_wl_nm"]
+        lines += ["", f"w and l draws: sigma {sigma_w:.3f} nm and {sigma_l:.3f} nm. The sensitivity of "
+                      "each length's shifts to them, and Q against the draws through it:", "",
+                  f"{'L':>6}{'Q s_vth mV':>12}{'Q s_beta %':>12}{'Q rho':>7}{'mV/nm w':>9}{'mV/nm l':>9}"
+                  f"{'%/nm w':>8}{'%/nm l':>8}{'s_vth mV':>10}{'s_beta %':>10}"]
+        for length, q, matrix in zip(entry["lengths"], entry["q"], entry["sensitivity"]):
             s_vth, s_beta = math.sqrt(max(q[0][0], 0)), math.sqrt(max(q[1][1], 0))
             rho = q[0][1] / (s_vth * s_beta) if s_vth * s_beta > 0 else 0.0
-            lines.append(f"{length:>6g}{s_vth * 1e3:>12.3f}{s_beta * 100:>12.3f}{rho:>7.2f}")
+            through = np.array(matrix) @ np.diag(np.square([sigma_w, sigma_l])) @ np.array(matrix).T
+            lines.append(f"{length:>6g}{s_vth * 1e3:>12.3f}{s_beta * 100:>12.3f}{rho:>7.2f}"
+                         f"{matrix[0][0] * 1e3:>9.4f}{matrix[0][1] * 1e3:>9.4f}{matrix[1][0] * 100:>8.4f}"
+                         f"{matrix[1][1] * 100:>8.4f}{math.sqrt(through[0, 0]) * 1e3:>10.3f}"
+                         f"{math.sqrt(through[1, 1]) * 100:>10.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -362,13 +459,20 @@ def fit(out=DEFAULT_OUT, geometries=FIT_SET, workers=None, kit=spice.KIT):
 
     entries = {}
     for device in sorted({geometry.device for geometry in geometries}):
-        results = {geometry: shifts(*run) for geometry, run in zip(geometries, runs)
+        results = {geometry: shifts(*run[:2]) for geometry, run in zip(geometries, runs)
                    if geometry.device == device}
+        drawn = {geometry: run[2] for geometry, run in zip(geometries, runs) if geometry.device == device}
         device_fit = fit_device({geometry: value[:2] for geometry, value in results.items()})
+        sigma, lengths, sensitivity = fit_draws({geometry: value[:2] + (drawn[geometry],)
+                                                 for geometry, value in results.items()})
+        if lengths != device_fit.lengths:
+            raise MismatchError(f"{device}: the draw sensitivity and Q cover different lengths")
         rows = geometry_rows(device_fit, results)
         entries[device] = {"a_vth": device_fit.a_vth, "a_beta": device_fit.a_beta,
                            "rho_area": device_fit.rho_area, "lengths": list(device_fit.lengths),
                            "q": [[list(row) for row in q] for q in device_fit.q],
+                           "sigma_wl_nm": list(sigma),
+                           "sensitivity": [[list(row) for row in matrix] for matrix in sensitivity],
                            "residual": residual(rows), "geometries": rows}
     record = {"kit": kit, "section": SECTION, "temperature": TEMPERATURE, "count": COUNT,
               "v_ds": V_DS, "model_files": files, "simulator": spice.simulator_version(),
@@ -391,12 +495,20 @@ def load_fit(folder=DEFAULT_OUT, kit=spice.KIT):
             values = [float(entry[name]) for name in ("a_vth", "a_beta", "rho_area")]
             q = tuple(tuple(tuple(float(value) for value in row) for row in matrix) for matrix in entry["q"])
             lengths = tuple(float(value) for value in entry["lengths"])
+            sigma = tuple(float(value) for value in entry["sigma_wl_nm"])
+            sensitivity = tuple(tuple(tuple(float(value) for value in row) for row in matrix)
+                                for matrix in entry["sensitivity"])
             if not all(math.isfinite(value) for value in values) or min(values[:2]) <= 0:
                 raise ValueError(f"{device}: a constant is not finite and positive")
             if len(q) != len(lengths) or len(lengths) < 2 or any(
                     len(matrix) != 2 or any(len(row) != 2 for row in matrix) for matrix in q):
                 raise ValueError(f"{device}: the per-instance table is malformed")
-            fits[device] = DeviceFit(*values, lengths=lengths, q=q)
+            if (len(sigma) != 2 or not all(math.isfinite(value) and value > 0 for value in sigma)
+                    or len(sensitivity) != len(lengths) or any(
+                        len(matrix) != 2 or any(len(row) != 2 or not all(map(math.isfinite, row))
+                                                for row in matrix) for matrix in sensitivity)):
+                raise ValueError(f"{device}: the w and l draw table is malformed")
+            fits[device] = DeviceFit(*values, lengths=lengths, q=q, sigma_wl=sigma, sensitivity=sensitivity)
         recorded = {entry["path"]: entry["sha256"] for entry in record["model_files"]}
         recorded_kit = record["kit"]
     except (ValueError, KeyError, TypeError, AttributeError) as error:
@@ -448,12 +560,28 @@ class CoreBias:
     i_d: float              # A, one pair device
     z_if: complex           # ohm, one IF node at f_LO
     r_out: float            # ohm, one IF node at the IF
+    drain: "Drain | None" = None
+
+
+@dataclass(frozen=True)
+class Drain:
+    """How a pair device's drain current answers its gate and its source beyond g_m, at the
+    tt operating point, for the two-phase leak. Slopes are of the log of g_o / g_m, x_gate
+    and x_common, against V_SG and against log L at fixed voltages."""
+    g_o: float              # S, g_mb + g_ds
+    x_gate: float           # F, channel drain charge per volt of V_SG (C_dg)
+    x_common: float         # F, per volt of gate and source moving together (C_dd - C_db)
+    slopes_v: tuple         # 1/V
+    slopes_l: tuple
+    l_um: float
+    finger_w_um: float = FINGER_W_UM
 
 
 @dataclass(frozen=True)
 class Grouping:
     pair: tuple             # (Cholesky of the area part, of the instance part) per pair device
     tail: tuple
+    drawn: tuple = ()       # draw_parts of every device, in the order of DEVICES
 
 
 def grouping(fits, pair_geometry, tail_geometry, pair_groups, tail_groups, narrow=None):
@@ -463,7 +591,11 @@ def grouping(fits, pair_geometry, tail_geometry, pair_groups, tail_groups, narro
     narrow = narrow or {}
     pair = tuple(pmos.parts(*narrow.get(device, pair_geometry), pair_groups) for device in DEVICES[:4])
     tail = tuple(pmos.parts(*tail_geometry, tail_groups) for _ in DEVICES[4:])
-    return Grouping(pair, tail)
+    drawn = ()
+    if pmos.sensitivity:
+        drawn = tuple(pmos.draw_parts(*narrow.get(device, pair_geometry), pair_groups) for device in DEVICES[:4])
+        drawn += tuple(pmos.draw_parts(*tail_geometry, tail_groups) for _ in DEVICES[4:])
+    return Grouping(pair, tail, drawn)
 
 
 def normals(seed, sets, samples):
@@ -481,21 +613,61 @@ def device_shifts(groups, draws):
     return out
 
 
+def drawn_shifts(groups, draws):
+    """(d_vth, d_beta) and the mean (dw, dl) in nm of every device, each of shape
+    (..., device, 2), with the instance part drawn as w and l."""
+    if len(groups.drawn) != len(DEVICES):
+        raise MismatchError("the grouping holds no factors of the w and l draw")
+    shifts_all = np.empty(draws.shape[:-3] + (len(DEVICES), 2))
+    drawn = np.empty_like(shifts_all)
+    for index, (area, wl, instance) in enumerate(groups.drawn):
+        shifts_all[..., index, :] = draws[..., index, 0, :] @ area.T + draws[..., index, 1, :] @ instance.T
+        drawn[..., index, :] = draws[..., index, 1, :] @ wl.T
+    return shifts_all, drawn
+
+
+def common_shift(bias, shift_1, shift_2, tail, ratio=(1.0, 1.0)):
+    """The move of a pair's common V_SG that keeps its two currents at the tail's."""
+    u = bias.gm_id
+    w_1, w_2 = ratio
+    tail_shift = tail[..., 1] - bias.tail_gm_id * tail[..., 0]
+    return ((w_1 + w_2) * tail_shift - w_1 * (shift_1[..., 1] - u * shift_1[..., 0])
+            - w_2 * (shift_2[..., 1] - u * shift_2[..., 0])) / (u * (w_1 + w_2))
+
+
 def pair_response(bias, shift_1, shift_2, tail, ratio=(1.0, 1.0)):
     """Relative g_m and current of a pair's two devices. ratio holds their widths over the
     nominal, so a narrower device carries its share of the tail at the common gate."""
     u, v = bias.gm_id, bias.gm_slope
     w_1, w_2 = ratio
-    tail_shift = tail[..., 1] - bias.tail_gm_id * tail[..., 0]
     d_vth_1, d_beta_1 = shift_1[..., 0], shift_1[..., 1]
     d_vth_2, d_beta_2 = shift_2[..., 0], shift_2[..., 1]
-    common = ((w_1 + w_2) * tail_shift - w_1 * (d_beta_1 - u * d_vth_1)
-              - w_2 * (d_beta_2 - u * d_vth_2)) / (u * (w_1 + w_2))
+    common = common_shift(bias, shift_1, shift_2, tail, ratio)
     gm_1 = w_1 * (1 + d_beta_1 - v * (d_vth_1 - common))
     gm_2 = w_2 * (1 + d_beta_2 - v * (d_vth_2 - common))
     current_1 = w_1 * (1 + d_beta_1 - u * (d_vth_1 - common))
     current_2 = w_2 * (1 + d_beta_2 - u * (d_vth_2 - common))
     return gm_1, gm_2, current_1, current_2
+
+
+def drain_response(bias, g, shifts_all, drawn, widths):
+    """g_o, x_gate and x_common of M1, M2, M4 and M5, each a list of arrays, from each
+    device's g_m in S, its V_SG move and its drawn w and l. The beta draw moves the
+    currents and not the charge."""
+    drain = bias.drain
+    outputs = ([], [], [])
+    for index, width in enumerate(widths):
+        first = index - index % 2
+        common = common_shift(bias, shifts_all[..., first, :], shifts_all[..., first + 1, :],
+                              shifts_all[..., 4 + index // 2, :], widths[first:first + 2])
+        gate = -(shifts_all[..., index, 0] - common)
+        length = drawn[..., index, 1] * 1e-3 / drain.l_um
+        area = drawn[..., index, 0] * 1e-3 / (drain.finger_w_um * width)
+        relative = [1 + slope_v * gate + slope_l * length for slope_v, slope_l in zip(drain.slopes_v, drain.slopes_l)]
+        outputs[0].append(drain.g_o / bias.g_m * g[index] * relative[0])
+        outputs[1].append(drain.x_gate * width * (relative[1] + area))
+        outputs[2].append(drain.x_common * width * (relative[2] + area))
+    return outputs
 
 
 @dataclass(frozen=True)
@@ -508,36 +680,61 @@ class Samples:
         return statistic(self.mcmrr_db)
 
 
-def sample_core(bias, groups, draws, pair_a=None, pair_b=None):
+def sample_core(bias, groups, draws, pair_a=None, pair_b=None, phases=1):
     """Per-sample MCMRR and LO-to-IF feedthrough of the core.
 
     pair_a and pair_b give the width ratios of each pair's two devices to the nominal, for
     a faulted device; bias then holds the nominal-width device at the faulted current
-    density."""
-    shifts_all = device_shifts(groups, draws)
-    widths_a = pair_a or (1.0, 1.0)
-    widths_b = pair_b or (1.0, 1.0)
-    g1, g2, i1, i2 = pair_response(bias, shifts_all[..., 0, :], shifts_all[..., 1, :],
-                                   shifts_all[..., 4, :], widths_a)
-    g4, g5, i4, i5 = pair_response(bias, shifts_all[..., 2, :], shifts_all[..., 3, :],
-                                   shifts_all[..., 5, :], widths_b)
-    g_m = bias.g_m
-    gate = 2j * math.pi * F_CM * bias.c_gs
-    mcmrr = equations.mixer_mcmrr_array(g1 * g_m + widths_a[0] * gate, g2 * g_m + widths_a[1] * gate,
-                                        g4 * g_m + widths_b[0] * gate, g5 * g_m + widths_b[1] * gate,
-                                        bias.z_s)
+    density. With one phase every device enters (23) through its g_m alone, and its
+    instance part is drawn from Q. With two, the instance part is drawn as w and l, and
+    each pair device's drain also answers the tail node's swing through its output
+    conductance and channel charge, which puts the l draw at another phase."""
+    widths = (pair_a or (1.0, 1.0)) + (pair_b or (1.0, 1.0))
+    if phases == 1:
+        shifts_all, drawn = device_shifts(groups, draws), None
+    elif phases == 2:
+        shifts_all, drawn = drawn_shifts(groups, draws)
+    else:
+        raise MismatchError(f"the leak is drawn with one or two phases, not {phases}")
+    mcmrr, currents = core_mcmrr(bias, shifts_all, drawn, widths)
     mcmrr_db = 20 * np.log10(np.abs(mcmrr))
 
     # LO TONE
     # Each pair's current imbalance is switched by a 0/1 wave, the wanted tone by a +-1
     # wave, so the commutation factor cancels and the ratio is that of the two currents
     # into the IF node at its own frequency.
+    i1, i2, i4, i5 = currents
     amplitude = math.sqrt(2 * 100 * 1e-3 * 10 ** (RF_DBM / 10))
     imbalance = bias.i_d * ((i1 - i2) - (i4 - i5))
-    tone = np.abs(imbalance) * abs(bias.z_if) / (g_m * amplitude * bias.r_out)
+    tone = np.abs(imbalance) * abs(bias.z_if) / (bias.g_m * amplitude * bias.r_out)
     with np.errstate(divide="ignore"):
         feedthrough = 20 * np.log10(tone)
     return Samples(mcmrr_db, feedthrough, imbalance * 1e6)
+
+
+def core_mcmrr(bias, shifts_all, drawn=None, widths=(1.0,) * 4):
+    """The complex MCMRR of the core and the relative currents of M1, M2, M4 and M5, from
+    every device's (d_vth, d_beta), shape (..., device, 2). Without the drawn (dw, dl) of
+    each device the leak has one phase."""
+    g1, g2, i1, i2 = pair_response(bias, shifts_all[..., 0, :], shifts_all[..., 1, :],
+                                   shifts_all[..., 4, :], widths[:2])
+    g4, g5, i4, i5 = pair_response(bias, shifts_all[..., 2, :], shifts_all[..., 3, :],
+                                   shifts_all[..., 5, :], widths[2:])
+    g_m = bias.g_m
+    omega = 2 * math.pi * F_CM
+    gate = 1j * omega * bias.c_gs
+    if drawn is None:
+        mcmrr = equations.mixer_mcmrr_array(g1 * g_m + widths[0] * gate, g2 * g_m + widths[1] * gate,
+                                            g4 * g_m + widths[2] * gate, g5 * g_m + widths[3] * gate,
+                                            bias.z_s)
+    else:
+        if bias.drain is None:
+            raise MismatchError("two phases need the pair's drain response")
+        g = [value * g_m for value in (g1, g2, g4, g5)]
+        y = [value + width * gate for value, width in zip(g, widths)]
+        g_o, x_gate, x_common = drain_response(bias, g, shifts_all, drawn, widths)
+        mcmrr = equations.mixer_mcmrr_drains(g, y, g_o, x_gate, x_common, bias.z_s, omega)
+    return mcmrr, (i1, i2, i4, i5)
 
 
 # COMMAND

@@ -1,5 +1,3 @@
-"""Write the sizes of design/swgm_core.toml into the instances of the core schematic."""
-
 import argparse
 import re
 import sys
@@ -106,7 +104,9 @@ def render(schematic=SCHEMATIC, sizes_path=design.DEFAULT, kit=spice.KIT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilmos schematic", description=__doc__)
+    parser = argparse.ArgumentParser(
+        prog="ilmos schematic",
+        description="Write the sizes of design/swgm_core.toml into the instances of the core schematic.")
     parser.add_argument("--sizes", default=str(design.DEFAULT))
     parser.add_argument("--schematic", default=str(SCHEMATIC))
     parser.add_argument("--out", help="write here instead of over the schematic")

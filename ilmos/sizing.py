@@ -1,5 +1,3 @@
-"""Size the mixer core against the locked limits, from the tables and the equation library."""
-
 import argparse
 import math
 import sys
@@ -21,32 +19,28 @@ from ilmos.tables.sweep import TableError, derive
 REPO = Path(__file__).resolve().parent.parent
 LIMITS = REPO / "signoff" / "swgm_mixer.limits.toml"
 ALLOWANCE = REPO / "design" / "wiring_allowance_first_cut.toml"
+CROSSINGS = REPO / "design" / "crossings.toml"
 MISMATCH_FIT = REPO / "build" / "mismatch"
 
 # ROWS THAT THE CORE ALONE DECIDES
-# Each is held at its own worst corner with the margin below. The core-current margin
-# leaves room for the reference, the replicas, the bleed's bias branch and the VLOL
-# restore, none of which is drawn yet. The IIP3 margin also covers the 1.6 dB by which
-# the model read high at ss_hot against the two-tone run of a first sizing. The area
-# margin leaves the rest of the block's area to the bias, the LO driver and the MIM
-# capacitors. The MCMRR figure is already a low set of the seed spread (MCMRR_HELD), and
-# its margin is for the model.
 BINDING = ("cg_db", "core_current_ma", "iip3_dbm", "cg_drop_db", "core_area_um2", "mcmrr_db")
-MARGINS = {"cg_db": 1.0, "core_current_ma": 0.35, "iip3_dbm": 3.0, "cg_drop_db": 0.3,
-           "core_area_um2": 15000.0, "mcmrr_db": 1.0}
+MARGINS = {
+    "cg_db": 1.0,
+    "core_current_ma": 0.35,        # reference, replicas, bleed bias and VLOL restore, not drawn yet
+    "iip3_dbm": 3.0,                # the model read 1.6 dB high at ss_hot on a first sizing
+    "cg_drop_db": 0.3,
+    "core_area_um2": 15000.0,       # bias, LO driver and MIM capacitors
+    "mcmrr_db": 1.0,                # the model's own error; MCMRR_HELD takes the seed spread
+}
 # one unit of slack on each row weighs the same in the search
 SCALES = {"cg_db": 1.0, "core_current_ma": 0.1, "iip3_dbm": 1.0, "cg_drop_db": 0.1, "mcmrr_db": 1.0,
           "core_area_um2": 1000.0, "headroom_tail": 0.02, "headroom_pair": 0.02,
           "headroom_bleed": 0.02, "bleed_ma": 0.05, "vb": 0.05}
 
 # MISMATCH
-# The row takes mean minus 3 sigma over its samples at tt, which moves by several dB from
-# seed to seed. The search draws MCMRR_SETS independent sample sets from one seed and holds
-# the row on the MCMRR_HELD-th lowest statistic, in the merged grouping that the signed-off
-# netlist will have, on the worse device form.
 MCMRR_SEED = 1
-MCMRR_SETS = 100
-MCMRR_HELD = 5
+MCMRR_SETS = 100            # independent sets of the row's samples, against the seed spread
+MCMRR_HELD = 5              # the row is held on this lowest set
 MCMRR_CORNER = "tt"
 NARROW = 0.7                # the narrow-transconductor fault, on M1
 LONG = 2.0                  # the long-switch fault, on M3 and M6
@@ -102,13 +96,18 @@ class Specification:
     corners: tuple
     rows: dict
     kit: str
+    crossings: tuple = ()   # corners that the report checks but the search does not hold
 
 
-def read_limits(path=LIMITS, kit=spice.KIT):
+def read_limits(path=LIMITS, kit=spice.KIT, crossings=CROSSINGS):
     try:
         corners, table = limits.read_corners(path, kit)
+        checked = limits.read_corners(crossings, kit)[0] if crossings is not None else []
     except limits.LimitsError as error:
         raise SizingError(str(error)) from None
+    doubled = sorted({corner.name for corner in corners} & {corner.name for corner in checked})
+    if doubled:
+        raise SizingError(f"{crossings}: crossing {', '.join(doubled)} is also a corner of {path}")
     if "tt" not in {corner.name for corner in corners}:
         raise SizingError(f"{path}: no tt corner, which the bias laws are referred to")
     rows = {}
@@ -136,7 +135,7 @@ def read_limits(path=LIMITS, kit=spice.KIT):
     missing = [name for name in BINDING if name not in rows]
     if missing:
         raise SizingError(f"{path}: no binding row {', '.join(missing)}")
-    return Specification(tuple(corners), rows, kit)
+    return Specification(tuple(corners), rows, kit, tuple(checked))
 
 
 def worst(figures, row):
@@ -558,14 +557,60 @@ def core_area_um2(candidate):
 # The common-mode input drives the pair's gates, so each device's gate-to-source
 # capacitance joins its g_m and only the rest of C_P ties the tail node to ground.
 
-def core_bias(point, form, pair=None):
+def drain_response(lookup, corner, candidate, v_sd1, v_gs, step=0.005):
+    """mismatch.Drain of one pair device in each form, at a gate voltage: g_o, the channel's
+    drain charges, and the slopes of their logs against V_SG and against log L at fixed
+    voltages, from the tables."""
+    def at(l_um, gate=v_gs):
+        curve = lookup.curve(PMOS, corner.process, corner.temperature, l_um, candidate.v_sd3, v_sd1)
+        return lookup.values(curve, gate)
+
+    def figures(values, suffix):
+        return ((values["gmb"] + values["gds"]) / values["gm"], values["cdg_intr" + suffix],
+                values["cdd_intr" + suffix] - values["cdb_intr" + suffix])
+
+    grid = list(lookup.tables.cube(PMOS, corner.process, corner.temperature).l_um)
+    length = candidate.pair_l_um
+    beside = ([value for value in grid if value < length - 1e-9][-1:]
+              + [value for value in grid if value > length + 1e-9][:1])
+    if not beside:
+        raise OutsideGrid(f"the tables hold no length beside L = {length:g} um")
+    here = at(length)
+    drains = {}
+    for form, suffix in (("extracted", "_post"), ("schematic", "")):
+        middle = figures(here, suffix)
+        if not all(math.isfinite(value) and value != 0 for value in middle):
+            raise OutsideGrid(f"a drain figure of the pair is zero at L = {length:g} um")
+        up, down = figures(at(length, v_gs + step), suffix), figures(at(length, v_gs - step), suffix)
+        slopes_v = tuple(math.log(high / low) / (2 * step) for high, low in zip(up, down))
+        steps = [(math.log(value / length), figures(at(value), suffix)) for value in beside]
+        slopes_l = []
+        for index, centre in enumerate(middle):
+            logs = [(offset, math.log(values[index] / centre)) for offset, values in steps]
+            if len(logs) == 2:
+                # three-point derivative on the uneven log L grid
+                (h_1, f_1), (h_2, f_2) = logs
+                slopes_l.append((f_1 * h_2 ** 2 - f_2 * h_1 ** 2) / (h_1 * h_2 * (h_2 - h_1)))
+            else:
+                slopes_l.append(logs[0][1] / logs[0][0])
+        drains[form] = mismatch.Drain(
+            g_o=middle[0] * here["gm"] * candidate.pair_w_um, x_gate=middle[1] * candidate.pair_w_um,
+            x_common=middle[2] * candidate.pair_w_um, slopes_v=slopes_v, slopes_l=tuple(slopes_l), l_um=length)
+    return drains
+
+
+def core_bias(point, form, pair=None, drains=None):
     """The tt operating point as the mismatch samples need it. pair replaces the pair
-    device's own figures, for a fault that moves its current density."""
+    device's own figures, for a fault that moves its current density, and drains adds
+    what the two-phase leak needs (drain_charge and the pair's length)."""
     c_p = point.c_p_ff if form == "extracted" else point.c_p_schematic_ff
     c_gs = point.c_gs_ff if form == "extracted" else point.c_gs_schematic_ff
     ground = (c_p - 2 * c_gs) * 1e-15
     device = {"g_m": point.g_m_ms * 1e-3, "c_gs": c_gs * 1e-15, "gm_id": point.pair_gm_id,
-              "gm_slope": point.pair_gm_slope} | (pair or {})
+              "gm_slope": point.pair_gm_slope}
+    if drains is not None:
+        device["drain"] = drains[form]
+    device |= pair or {}
     return mismatch.CoreBias(
         z_s=1 / (point.tail_gds_ms * 1e-3 + 2j * math.pi * mismatch.F_CM * ground),
         tail_gm_id=point.tail_gm_id, i_d=point.i_b_ma * 1e-3 / 2,
@@ -611,13 +656,14 @@ def narrow_fault(model, candidate, point):
     width = candidate.pair_w_um
     narrow = {"M1": (FINGER_W_UM * NARROW, candidate.pair_l_um, candidate.pair_fingers)}
     groups = groupings(model.fits, candidate, narrow)["merged"]
+    drains = model.drains(candidate, point, values["v_gs"])
     matched = np.zeros((1, 2, len(mismatch.DEVICES), 2, 2))
     forms = {}
     for form, c_gs in gate_source(values, width).items():
         pair = {"g_m": values["gm"] * width, "gm_id": values["gm_id"], "gm_slope": slope, "c_gs": c_gs}
-        bias = core_bias(point, form, pair)
-        statistics = np.sort(mismatch.sample_core(bias, groups, model.draws, (NARROW, 1.0)).statistics())
-        forms[form] = (float(mismatch.sample_core(bias, groups, matched, (NARROW, 1.0)).mcmrr_db[0, 0]),
+        bias = core_bias(point, form, pair, drains)
+        statistics = np.sort(mismatch.sample_core(bias, groups, model.draws, (NARROW, 1.0), phases=2).statistics())
+        forms[form] = (float(mismatch.sample_core(bias, groups, matched, (NARROW, 1.0), phases=2).mcmrr_db[0, 0]),
                        float(np.median(statistics)), float(statistics[MCMRR_HELD - 1]),
                        float(statistics[-MCMRR_HELD]))
     return NarrowFault(forms)
@@ -651,8 +697,8 @@ def long_switch(model, candidate, evaluation):
 
 @dataclass
 class MismatchReport:
-    statistics: dict        # (grouping, form): statistic of every set
-    samples: dict           # (grouping, form): every sample's MCMRR in dB
+    statistics: dict        # (phases, grouping, form): statistic of every set
+    samples: dict           # (phases, grouping, form): every sample's MCMRR in dB
     feedthrough: dict       # grouping: every sample's LO-to-IF feedthrough in dBc
     narrow: NarrowFault | None
     long: dict              # corner: faulted Point
@@ -662,13 +708,15 @@ class MismatchReport:
 def mismatch_report(model, evaluation):
     candidate, point = evaluation.candidate, evaluation.points[MCMRR_CORNER]
     statistics, samples, feedthrough, problems = {}, {}, {}, []
-    for grouping in ("merged", "per_finger"):
-        sets = model.mcmrr_sets(candidate, point, grouping)
-        for form, samples_of_form in sets.items():
-            statistics[grouping, form] = np.sort(samples_of_form.statistics())
-            samples[grouping, form] = samples_of_form.mcmrr_db.ravel()
-        # the feedthrough does not depend on the tail node's capacitance
-        feedthrough[grouping] = sets["extracted"].feedthrough_dbc.ravel()
+    for phases in (1, 2):
+        for grouping in ("merged", "per_finger"):
+            sets = model.mcmrr_sets(candidate, point, grouping, phases)
+            for form, samples_of_form in sets.items():
+                statistics[phases, grouping, form] = np.sort(samples_of_form.statistics())
+                samples[phases, grouping, form] = samples_of_form.mcmrr_db.ravel()
+            # the feedthrough does not depend on the tail node's capacitance
+            if phases == 2:
+                feedthrough[grouping] = sets["extracted"].feedthrough_dbc.ravel()
     narrow, long = None, {}
     try:
         narrow = narrow_fault(model, candidate, point)
@@ -712,11 +760,23 @@ class Model:
         self.draws = mismatch.normals(MCMRR_SEED, MCMRR_SETS, spec.rows["mcmrr_db"].samples)
         self.evaluations = 0
 
-    def mcmrr_sets(self, candidate, point, grouping="merged"):
+    def mcmrr_sets(self, candidate, point, grouping="merged", phases=1):
         """{form: Samples} of every sample set."""
         groups = groupings(self.fits, candidate)[grouping]
-        return {form: mismatch.sample_core(core_bias(point, form), groups, self.draws)
+        drains = self.drains(candidate, point) if phases == 2 else None
+        return {form: mismatch.sample_core(core_bias(point, form, drains=drains), groups, self.draws,
+                                           phases=phases)
                 for form in equations.FORMS}
+
+    def drains(self, candidate, point, v_gs=None):
+        """drain_response at a Point, at the pair's own gate voltage unless one is given."""
+        corner = next(corner for corner in self.spec.corners if corner.name == point.corner)
+        v_sd1 = point.v_xa - point.v_if
+        if v_gs is None:
+            curve = self.lookup.curve(PMOS, corner.process, corner.temperature, candidate.pair_l_um,
+                                      candidate.v_sd3, v_sd1)
+            v_gs = self.lookup.gate_for_current(curve, point.i_b_ma * 1e-3 / 2 / candidate.pair_w_um)["v_gs"]
+        return drain_response(self.lookup, corner, candidate, v_sd1, v_gs)
 
     def mcmrr_held(self, candidate, point):
         return min(held_statistic(samples.statistics())
@@ -736,23 +796,36 @@ class Model:
 
     def evaluate(self, candidate, law):
         self.evaluations += 1
-        corners = {corner.name: corner for corner in self.spec.corners}
-        tt = corners["tt"]
-        r_tt = self.loads["tt"].resistance(candidate.load_l_um)
+        tt = next(corner for corner in self.spec.corners if corner.name == "tt")
         points = {"tt": evaluate_corner(self.lookup, candidate, tt, candidate.i_b_ma * 1e-3,
                                         self.loads["tt"], self.widths, self.wiring_per_um)}
-        g_m_tt = points["tt"].g_m_ms * 1e-3
-        for name, corner in corners.items():
-            if name == "tt":
-                continue
-            r_corner = self.loads[name].resistance(candidate.load_l_um)
-            i_b = corner_current(law, candidate.i_b_ma * 1e-3, r_tt, r_corner,
-                                 lambda target, c=corner: self.pair_gm_current(candidate, c, target),
-                                 g_m_tt)
-            points[name] = evaluate_corner(self.lookup, candidate, corner, i_b, self.loads[name],
-                                           self.widths, self.wiring_per_um)
+        points |= self.points_at(candidate, law, points["tt"],
+                                 [corner for corner in self.spec.corners if corner.name != "tt"])
         mcmrr = self.mcmrr_held(candidate, points[MCMRR_CORNER])
         return self.judge(candidate, law, points, core_area_um2(candidate), mcmrr)
+
+    def points_at(self, candidate, law, tt, corners):
+        """The Point of each corner, with the law's current referred to the tt Point."""
+        r_tt = self.loads["tt"].resistance(candidate.load_l_um)
+        points = {}
+        for corner in corners:
+            r_corner = self.loads[corner.name].resistance(candidate.load_l_um)
+            i_b = corner_current(law, candidate.i_b_ma * 1e-3, r_tt, r_corner,
+                                 lambda target, c=corner: self.pair_gm_current(candidate, c, target),
+                                 tt.g_m_ms * 1e-3)
+            points[corner.name] = evaluate_corner(self.lookup, candidate, corner, i_b, self.loads[corner.name],
+                                                  self.widths, self.wiring_per_um)
+        return points
+
+    def crossings(self, evaluation):
+        """The chosen sizing at each crossing, or the reason the model could not place it."""
+        points, problems = {}, {}
+        for corner in self.spec.crossings:
+            try:
+                points |= self.points_at(evaluation.candidate, evaluation.law, evaluation.points["tt"], [corner])
+            except UNUSABLE as error:
+                problems[corner.name] = str(error)
+        return points, problems
 
     def judge(self, candidate, law, points, area, mcmrr):
         figures = {
@@ -783,7 +856,7 @@ class Model:
 def load_model(spec, tables, run_folder, allowance=ALLOWANCE, margins=None, fit=MISMATCH_FIT):
     loads = {corner.name: rppd.measure(corner.name, corner.res, corner.temperature, LOAD_W_UM,
                                        Path(run_folder) / "rppd", kit=spec.kit)
-             for corner in spec.corners}
+             for corner in spec.corners + spec.crossings}
     per_um, _, _ = wiring.read(allowance)
     widths = diffusion.kit_widths(PMOS, kit=spec.kit)
     return Model(spec, Lookup(Tables(tables)), loads, widths, per_um, mismatch.load_fit(fit, spec.kit),
@@ -839,6 +912,8 @@ class Result:
     generations: int
     population: int
     mismatch: MismatchReport | None = None
+    crossings: dict = field(default_factory=dict)          # crossing: Point
+    crossing_problems: dict = field(default_factory=dict)  # crossing: why the model could not place it
 
     @property
     def evaluations(self):
@@ -861,7 +936,8 @@ def size(model, seed=1, generations=30, population=8, laws=LAWS):
             except UNUSABLE:
                 compared[law] = None
     report = mismatch_report(model, chosen) if chosen is not None else None
-    return Result(searches, chosen, compared, seed, generations, population, report)
+    crossings, problems = model.crossings(chosen) if chosen is not None else ({}, {})
+    return Result(searches, chosen, compared, seed, generations, population, report, crossings, problems)
 
 
 def failures(evaluation):
@@ -875,7 +951,8 @@ def failures(evaluation):
 HEADER = """\
 # Generated by ilmos/sizing.py ('ilmos size', make size) from signoff/swgm_mixer.limits.toml,
 # the device tables and design/wiring_allowance_first_cut.toml. Do not edit. The window
-# report is doc/swgm_core_window.rst, and the benches read the bias of each corner below.
+# report is doc/swgm_core_window.rst, and the benches read the bias of each corner below,
+# and of each crossing of design/crossings.toml, which the search does not hold.
 # vbleed holds the IF level while the LO runs at 1 GHz and vbleed_low at 0.5 GHz, as the
 # common-mode loop will once it is drawn. i_lo_ma is the mean tail current at 1 GHz.
 """
@@ -901,7 +978,7 @@ def sizing_text(result):
              "[bias]", f'law = "{chosen.law}"',
              f"v_sd3 = {candidate.v_sd3:.2f}          # V, tail V_SD held by the replica",
              f"v_if = {candidate.v_if:.2f}           # V, IF level held by the common-mode loop"]
-    for name, point in chosen.points.items():
+    for name, point in (chosen.points | result.crossings).items():
         lines += ["", f"[bias.{name}]", f"vb = {point.vb:.4f}", f"vlol = {point.vlol:.4f}",
                   f"vbleed = {point.vbleed:.4f}", f"vbleed_low = {point.vbleed_low:.4f}",
                   f"i_b_ma = {point.i_b_ma:.4f}", f"i_lo_ma = {point.i_b_ma * point.duty:.4f}",
@@ -1027,7 +1104,38 @@ def report_text(result, spec, margins, command):
             for name, point in chosen.points.items()]
     lines += table(["corner", "C_P (fF)", "C_P sch.", "tau (ps)", "t_1 (ps)", "gain sch.", "gain",
                     "gain 0.5 GHz", "IIP3 input", "IIP3", "swing (V)"], rows)
-    return lines + mismatch_lines(result, spec)
+    return lines + crossing_lines(result, spec, margins) + mismatch_lines(result, spec)
+
+
+def crossing_lines(result, spec, margins):
+    if not spec.crossings:
+        return []
+    lines = ["Crossings", "---------", "",
+             "The chosen sizing at the crossings of the corners, with the current of its law. "
+             "The search does not hold these points. A slack is the figure's distance inside "
+             "the limit and the row's margin, and a headroom is the least of the tail's, the "
+             "pair's and the bleed's under the peak two-tone swing.", ""]
+    rows = [[corner.name, corner.process, f"{corner.temperature:g}", f"{corner.vdd:g}", corner.res]
+            for corner in spec.crossings]
+    lines += table(["crossing", "MOS", "T (C)", "VDD (V)", "rppd"], rows)
+    rows = []
+    for corner in spec.crossings:
+        point = result.crossings.get(corner.name)
+        if point is None:
+            continue
+        figures = {"cg_db": point.cg_held_db, "iip3_dbm": point.iip3_dbm, "cg_drop_db": point.drop_held_db,
+                   "core_current_ma": point.core_current_ma}
+        cells = [corner.name]
+        for name, figure in figures.items():
+            cells += [number(figure), number(spec.rows[name].slack(figure, margins[name]))]
+        device, headroom = min(point.headroom.items(), key=lambda item: (item[1], item[0]))
+        cells += [f"{number(headroom, 3)} {device}", number(point.vb, 3), number(point.i_bleed_ma, 3)]
+        rows.append(cells)
+    lines += table(["crossing", "gain (dB)", "slack", "IIP3 (dBm)", "slack", "drop (dB)", "slack",
+                    "I_B (mA)", "slack", "headroom (V)", "VB (V)", "I_bleed (mA)"], rows)
+    for name, problem in result.crossing_problems.items():
+        lines += [f"The model could not place {name}: {problem}.", ""]
+    return lines
 
 
 def mismatch_lines(result, spec):
@@ -1039,26 +1147,31 @@ def mismatch_lines(result, spec):
              f"The MCMRR row takes the mean minus 3 sigma of the dB figure over {row.samples} "
              f"samples at {MCMRR_CORNER}. The model draws {MCMRR_SETS} independent sets of "
              f"{row.samples} from seed {MCMRR_SEED} out of the Pelgrom fit of the kit's mismatch "
-             "models, takes each sample's MCMRR from equation (23) at mixer level and each set's "
-             f"statistic, and holds the row on the {ordinal(MCMRR_HELD)} lowest set in the merged "
-             "grouping on the worse device form. The merged grouping draws w and l once for each "
-             "device, as the signed-off netlist with its fingers merged will. Magic's netlist draws "
-             "them once for each finger.", ""]
+             "models, takes each sample's MCMRR at mixer level and each set's statistic. The "
+             "merged grouping draws w and l once for each device, as the signed-off netlist with "
+             "its fingers merged will. Magic's netlist draws them once for each finger.", "",
+             "With one phase, each device enters equation (23) through its g_m alone, so every "
+             "sample leaks at one phase. With two, each pair device's drain also answers the tail "
+             "node's swing through its output conductance and channel charge, which the l draw "
+             "moves at another phase than the g_m. The two-phase leak is the model's prediction. "
+             f"The search holds the row on the {ordinal(MCMRR_HELD)} lowest set of the one-phase "
+             "leak in the merged grouping on the worse device form, which lies below it, until "
+             "the core is sized again on the bias step's measured law.", ""]
     rows = []
-    for (grouping, form), statistics in report.statistics.items():
-        values = report.samples[grouping, form]
-        rows.append([grouping.replace("_", " "), form, number(float(np.median(statistics))),
+    for (phases, grouping, form), statistics in report.statistics.items():
+        values = report.samples[phases, grouping, form]
+        rows.append([f"{phases}", grouping.replace("_", " "), form, number(float(np.median(statistics))),
                      number(float(statistics[MCMRR_HELD - 1])), number(float(statistics[0])),
                      number(float(np.std(statistics, ddof=1))), number(float(np.mean(values))),
                      number(float(np.std(values, ddof=1)))])
-    lines += table(["grouping", "form", "median set", f"{ordinal(MCMRR_HELD)} lowest", "lowest",
+    lines += table(["phases", "grouping", "form", "median set", f"{ordinal(MCMRR_HELD)} lowest", "lowest",
                     "sigma of sets", "sample mean", "sample sigma"], rows)
     rows = []
     for grouping, values in report.feedthrough.items():
         above = int(np.sum(values > -40.0))
         rows.append([grouping.replace("_", " "), number(float(np.median(values)), 1),
                      number(float(np.percentile(values, 95)), 1), f"{above} of {len(values)}"])
-    lines += ["The same samples give the LO-to-IF feedthrough from the offsets of the two pairs, "
+    lines += ["The two-phase samples give the LO-to-IF feedthrough from the offsets of the two pairs, "
               "a stretch row of at most -40 dBc that signoff judges on the matched core. The "
               "figures are predictions, in dBc.", ""]
     lines += table(["grouping", "median", "95th percentile", "samples above -40 dBc"], rows)
@@ -1071,7 +1184,7 @@ def mismatch_lines(result, spec):
         matched, median, low, high = narrow.worse
         verdict = spread_verdict(row, low, high)
         lines += [f"One transconductor {100 * (1 - NARROW):.0f} % narrower (M1) against the MCMRR "
-                  f"row (min {row.bound:g} dB), merged grouping, worse form. Without mismatch it "
+                  f"row (min {row.bound:g} dB), two-phase leak, merged grouping, worse form. Without mismatch it "
                   f"reads {number(matched)} dB. Over the sample sets the statistic has a median of "
                   f"{number(median)} dB, {number(low)} dB at the {ordinal(MCMRR_HELD)} lowest set and "
                   f"{number(high)} dB at the {ordinal(MCMRR_HELD)} highest, so the row is predicted to "
@@ -1128,10 +1241,12 @@ def failure_lines(result):
 # COMMAND
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ilmos size", description=__doc__)
+    parser = argparse.ArgumentParser(prog="ilmos size", description="Size the mixer core against the "
+                                     "locked limits, from the tables and the equation library.")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--tables", default=str(REPO / "build" / "tables"))
     parser.add_argument("--allowance", default=str(ALLOWANCE))
+    parser.add_argument("--crossings", default=str(CROSSINGS), help="corners that the report checks ('none' to leave them)")
     parser.add_argument("--mismatch", default=str(MISMATCH_FIT), help="folder of the mismatch fit")
     parser.add_argument("--run", default=str(REPO / "build" / "size"), help="folder of the rppd runs")
     parser.add_argument("--out", default=str(REPO / "design" / "swgm_core.toml"))
@@ -1152,7 +1267,7 @@ def main(argv=None):
             raise SizingError(f"unknown bias law {', '.join(unknown)}; the laws are {', '.join(LAWS)}")
         if args.generations < 1 or args.population < 1:
             raise SizingError("generations and population must be at least 1")
-        spec = read_limits(args.limits)
+        spec = read_limits(args.limits, crossings=None if args.crossings == "none" else args.crossings)
         model = load_model(spec, args.tables, args.run, args.allowance, fit=args.mismatch)
         result = size(model, args.seed, args.generations, args.population, laws)
     except (SizingError, TableError, OutsideGrid, spice.SpiceError, rppd.ResistorError,

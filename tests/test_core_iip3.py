@@ -65,7 +65,7 @@ def figures(path, **changes):
     return post.level_figures(path, **settings)
 
 
-def hand_iip3_dbm(a1, a3):
+def closed_form_iip3_dbm(a1, a3):
     """Input power of each tone where a1 x meets the IM3 part 3/4 a3 x^3."""
     amplitude = math.sqrt(4 / 3 * abs(a1 / a3))
     return 10 * math.log10(amplitude ** 2 / (2 * 100) / 1e-3)
@@ -85,23 +85,23 @@ def low_level(tmp_path_factory):
     return write(tmp_path_factory.mktemp("iip3") / "low.txt", synthetic(pin_dbm=-35.0))
 
 
-# HAND CALCULATION
+# CLOSED FORM
 
-def test_iip3_matches_hand_value(main_level):
+def test_iip3_matches_closed_form(main_level):
     result = figures(main_level)
     # a1 = 2 and a3 = -4 put the IIP3 at an amplitude of 0.816 V, 5.23 dBm
-    assert hand_iip3_dbm(2.0, -4.0) == pytest.approx(5.229, abs=0.001)
-    assert result.iip3_dbm == pytest.approx(hand_iip3_dbm(2.0, -4.0), abs=0.05)
+    assert closed_form_iip3_dbm(2.0, -4.0) == pytest.approx(5.229, abs=0.001)
+    assert result.iip3_dbm == pytest.approx(closed_form_iip3_dbm(2.0, -4.0), abs=0.05)
     assert result.pin_dbm == pytest.approx(-25.0, abs=0.01)
 
 
 def test_iip3_follows_a3(tmp_path):
     # four times a3 halves the IIP3 amplitude, 6.02 dB lower
     result = figures(write(tmp_path / "strong.txt", synthetic(a3=-16.0)))
-    assert result.iip3_dbm == pytest.approx(hand_iip3_dbm(2.0, -4.0) - 20 * math.log10(2), abs=0.05)
+    assert result.iip3_dbm == pytest.approx(closed_form_iip3_dbm(2.0, -4.0) - 20 * math.log10(2), abs=0.05)
 
 
-def test_levels_match_hand_values(main_level):
+def test_levels_match_closed_form(main_level):
     result = figures(main_level)
     fundamental = 2.0 * amplitude_at(-25.0)
     for frequency in (IF_1, IF_2):
@@ -131,9 +131,9 @@ def test_the_larger_im3_product_sets_the_iip3(tmp_path, frequency):
     extra = (frequency, 2 * im3_amplitude(-25.0, -4.0))
     result = figures(write(tmp_path / "uneven.txt", synthetic(extra=extra)))
     assert result.worse.im3_hz == frequency
-    assert result.iip3_dbm == pytest.approx(hand_iip3_dbm(2.0, -4.0) - 10 * math.log10(5) / 2, abs=0.05)
+    assert result.iip3_dbm == pytest.approx(closed_form_iip3_dbm(2.0, -4.0) - 10 * math.log10(5) / 2, abs=0.05)
     other = next(item for item in result.products if item.im3_hz != frequency)
-    assert other.iip3_dbm == pytest.approx(hand_iip3_dbm(2.0, -4.0), abs=0.05)
+    assert other.iip3_dbm == pytest.approx(closed_form_iip3_dbm(2.0, -4.0), abs=0.05)
 
 
 def item(iip3, im3_hz=40e6):
@@ -280,7 +280,7 @@ def test_main_prints_every_figure(main_level, low_level, capsys):
              "v_if_cm{}", "core_current{}_ma"]
     assert list(printed) == ([name.format("") for name in level] + ["im3_worse_mhz"]
                              + [name.format("_low") for name in level] + ["im3_slope"])
-    assert float(printed["iip3_dbm"]) == pytest.approx(hand_iip3_dbm(2.0, -4.0), abs=0.05)
+    assert float(printed["iip3_dbm"]) == pytest.approx(closed_form_iip3_dbm(2.0, -4.0), abs=0.05)
     assert float(printed["im3_slope"]) == pytest.approx(3.0, abs=0.02)
 
 

@@ -29,16 +29,21 @@ V_PIN = math.sqrt(2 * 100 * 1e-3 * 1e-3) / 2
 # SYNTHETIC SAMPLES
 
 def synthetic(a_dm=0.07, a_cm=3e-4, v_dm_pin=V_PIN, v_cm_pin=V_PIN, f_dm=F_DM, f_cm=F_CM, rf_levels=(0.34, 0.34),
-              if_levels=(0.38, 0.38), leak=0.0, i_core=-1.2e-3, spacing=1.9e-12):
+              if_levels=(0.38, 0.38), leak=0.0, i_core=-1.2e-3, spacing=1.9e-12, residue=0.0):
     """The core taken as a pure frequency shift, a_dm and a_cm being the differential IF peaks of the two tones.
 
-    leak puts a differential part of that peak into the common-mode tone."""
+    leak puts a differential part of that peak into the common-mode tone, and residue a tone of
+    that peak into every other bin of the IF difference below 2 GHz, as the simulator's residue."""
     time = np.append(np.arange(19.9e-9, T_START + WINDOW + 0.1e-9, spacing), T_START + WINDOW + 0.1e-9)
     dm = v_dm_pin * np.cos(2 * np.pi * f_dm * time)
     cm = v_cm_pin * np.cos(2 * np.pi * f_cm * time + 0.7)
     skew = leak / 2 * np.cos(2 * np.pi * f_cm * time + 0.7)
     out = a_dm * np.cos(2 * np.pi * (f_dm - F_LO) * time + 0.3) + a_cm * np.cos(2 * np.pi * (f_cm - F_LO) * time + 1.1)
     ripple = 0.02 * np.cos(2 * np.pi * 2 * F_LO * time)
+    tones = {round((f_dm - F_LO) * WINDOW), round((f_cm - F_LO) * WINDOW)}
+    for index in range(1, post.RESIDUE_BINS + 1):
+        if residue and index not in tones:
+            out = out + residue * np.cos(2 * np.pi * index / WINDOW * (time - T_START) + 0.1 * index)
     return {
         "time": time,
         "v(ifp)": if_levels[0] + ripple + out / 2,
@@ -78,9 +83,9 @@ def floor_db(largest_if, v_cm=V_PIN):
     return 20 * math.log10(6 * ulp * math.sqrt(2 / (12 * COUNT)) / v_cm)
 
 
-# HAND VALUES
+# CLOSED-FORM VALUES
 
-def test_gains_match_hand_values(nominal):
+def test_gains_match_closed_form(nominal):
     result = figures(nominal)
     # differential: 0.07 V over the 14.142 mV differential peak is 4.9497, 13.891 dB
     assert result.cg_dm_db == pytest.approx(13.891, abs=0.01)
@@ -152,6 +157,27 @@ def test_common_mode_output_at_the_floor_edge(scale, below):
         assert mcmrr == pytest.approx(190.0, abs=1e-4)
 
 
+@pytest.mark.parametrize("scale, bounded", [(0.99, True), (1.01, False)])
+def test_common_mode_output_at_the_residue_edge(tmp_path, scale, bounded):
+    """A 1 uV residue in every other bin puts the floor at three times it. The common-mode
+    tone just under that reads as a bound, and just over as a figure."""
+    level = post.RESIDUE_MARGIN * 1e-6
+    result = figures(write(tmp_path / "residue.txt", synthetic(a_cm=level * scale, residue=1e-6)))
+    floor = 20 * math.log10(level / V_PIN)
+    if bounded:
+        assert result.cg_cm_db == BelowFloor(pytest.approx(floor, abs=0.01))
+        assert result.mcmrr_db == AboveBound(pytest.approx(13.891 - floor, abs=0.01))
+    else:
+        assert result.cg_cm_db == pytest.approx(floor + 20 * math.log10(scale), abs=0.01)
+        assert result.mcmrr_db == pytest.approx(13.891 - floor - 20 * math.log10(scale), abs=0.01)
+
+
+def test_residue_floor_of_too_short_a_record_fails():
+    grid = T_START + STEP * np.arange(100)
+    with pytest.raises(PostError, match="too few"):
+        post.residue_floor(grid, np.cos(grid), (20e6, 30e6), WINDOW)
+
+
 def test_missing_differential_if_tone_fails(tmp_path):
     with pytest.raises(PostError, match="no IF tone at 2e"):
         figures(write(tmp_path / "silent.txt", synthetic(a_dm=0.0)))
@@ -168,7 +194,7 @@ def grid_inputs(v_dm=2 * V_PIN, v_cm=V_PIN, common_at_dm=0.0, differential_at_cm
     return grid, {"v(rfp)": plus, "v(rfn)": minus}
 
 
-def test_input_tones_hand_values():
+def test_input_tones_closed_form():
     v_dm, v_cm = post.input_tones(*grid_inputs(v_dm=0.02, v_cm=0.003), F_DM, F_CM, 1e-11)
     assert v_dm == pytest.approx(0.02, rel=1e-9)
     assert v_cm == pytest.approx(0.003, rel=1e-9)
@@ -439,7 +465,8 @@ def test_narrow_transconductor_lowers_the_mcmrr_of_the_schematic(tmp_path):
         assert result.v_dm_in_mv == pytest.approx(2 * V_PIN * 1e3, abs=1e-3)
         assert result.v_cm_in_mv == pytest.approx(V_PIN * 1e3, abs=1e-3)
     assert narrow.mcmrr_db == pytest.approx(narrow.cg_dm_db - narrow.cg_cm_db, abs=1e-9)
-    # The drawn core is matched, so its common-mode output is a residue far under the narrowed one.
-    bound = drawn.mcmrr_db.bound if isinstance(drawn.mcmrr_db, AboveBound) else drawn.mcmrr_db
-    assert bound > narrow.mcmrr_db + 40
+    # The drawn core is matched, so its common-mode output is the simulator's residue, which
+    # bounds the figure instead of giving one.
+    assert isinstance(drawn.mcmrr_db, AboveBound)
+    assert drawn.mcmrr_db.bound > narrow.mcmrr_db + 40
     assert abs(drawn.cg_dm_db - narrow.cg_dm_db) < 1

@@ -92,7 +92,7 @@ def nominal(tmp_path):
 
 # TONES AND CURRENT
 
-def test_cg_matches_hand_value(nominal):
+def test_cg_matches_closed_form(nominal):
     result = figures(nominal)
     assert result.cg_db == pytest.approx(20 * math.log10(0.02 / 0.01414), abs=0.05)
 
@@ -102,7 +102,7 @@ def test_cg_catches_factor_of_two(tmp_path):
     assert half.cg_db == pytest.approx(20 * math.log10(0.01 / 0.01414), abs=0.05)
 
 
-def test_feedthrough_matches_hand_value(nominal):
+def test_feedthrough_matches_closed_form(nominal):
     assert figures(nominal).lo_if_feedthrough_dbc == pytest.approx(-40.0, abs=0.05)
 
 
@@ -113,7 +113,7 @@ def test_feedthrough_matches_hand_value(nominal):
 FLOOR_DBC = 20 * math.log10(6e-9 * math.sqrt(2 / 120000) / 0.02)
 
 
-def test_floor_hand_value():
+def test_floor_closed_form():
     assert post.fft_floor(10000, 0.55, 8) == pytest.approx(6e-9 * math.sqrt(2 / 120000), rel=1e-12)
     assert post.fft_floor(10000, 1.2, 8) == pytest.approx(6e-8 * math.sqrt(2 / 120000), rel=1e-12)
 
@@ -186,7 +186,7 @@ def test_columns_are_found_by_name(tmp_path, nominal):
 
 # EDGES
 
-def test_edges_match_hand_values(nominal):
+def test_edges_match_closed_form(nominal):
     result = figures(nominal)
     assert result.xa_turn_off_ps == pytest.approx(10 + 100, abs=1.0)
     assert result.xa_turn_on_ps == pytest.approx(5 + 20, abs=1.0)

@@ -179,7 +179,7 @@ def test_core_junctions_match_magic_extraction():
         assert area == pytest.approx(junction.area_um2, abs=1e-3), key
         assert perimeter == pytest.approx(junction.perimeter_um, abs=1e-3), key
 
-    # hand values of the sized core
+    # closed-form values of the sized core
     # A shared strip of a 5 um finger is 5 x 0.38 = 1.9 um2 with 2 x 0.38 + 2 x 5 = 10.76 um
     # of edge. The pair's 4 units of 8 fingers hold their sources on 4 shared strips each,
     # 16 x 1.9 = 30.4 um2 and 16 x 10.76 = 172.16 um. The tail's 22 fingers hold its drain on
@@ -187,7 +187,7 @@ def test_core_junctions_match_magic_extraction():
     # 10 shared strips and both row ends (5 x 0.34 = 1.7 um2 and 5 + 2 x 0.34 + 5 = 10.68 um
     # each), 22.4 um2 and 128.96 um.
     assert (sizes.pair_units, sizes.unit_fingers, sizes.tail.fingers) == (4, 8, 22), (
-        "the hand values below are worked for 4 pair units of 8 fingers and 22 tail fingers")
+        "the values below are worked for 4 pair units of 8 fingers and 22 tail fingers")
     assert (sizes.pair.w_finger_um, sizes.tail.w_finger_um) == (5.0, 5.0)
     assert core["pair"]["source"].area_um2 == pytest.approx(30.4)
     assert core["pair"]["source"].perimeter_um == pytest.approx(172.16)

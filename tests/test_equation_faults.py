@@ -18,6 +18,7 @@ CATCHES = {
     "mcmrr_max_minus_min": test_equations.check_mcmrr_sign,
     "mixer_factor_dropped": test_equations.check_mixer_level,
     "mixer_factor_dropped_sampled": test_equations.check_mixer_level,
+    "drain_charge_sign_swapped": test_equations.check_drain_charge,
 }
 
 

@@ -64,6 +64,22 @@ def check_mixer_level(module):
     assert sampled == pytest.approx([2 * pair, -2 * pair], rel=1e-12)
 
 
+
+def check_drain_charge(module):
+    """On a real Z_s with real admittances a g_m mismatch leaks at 0 degrees, and more channel
+    charge on M1, against its V_SG or against the tail node's swing, at -90 degrees."""
+    omega = 2 * math.pi * 1.03e9
+    real = [np.array([G_M0])] * 4
+    zero = [np.zeros(1)] * 4
+    one = [np.array([1e-15]), np.zeros(1), np.zeros(1), np.zeros(1)]
+    g_m = module.mixer_mcmrr_drains([np.array([G_HIGH]), np.array([G_LOW])] + real[2:],
+                                    [np.array([G_HIGH]), np.array([G_LOW])] + real[2:], zero, zero, zero, R_S, omega)
+    assert math.degrees(cmath.phase(1 / g_m[0])) == pytest.approx(0.0, abs=1e-9)
+    for charges in ((one, zero), (zero, one)):
+        leak = 1 / module.mixer_mcmrr_drains(real, real, zero, *charges, R_S, omega)[0]
+        assert math.degrees(cmath.phase(leak)) == pytest.approx(-90.0, abs=1e-9)
+
+
 # EDGES (20) AND (22)
 
 def test_edges_of_section_three():
@@ -117,7 +133,7 @@ def test_bad_edge_inputs_fail(name, arguments):
 
 # RESET-AWARE EDGES
 
-def test_dead_time_hand_value():
+def test_dead_time_closed_form():
     # 0.5 V lift of 300 fF at 2 mA: 75 ps, and cos(pi x 75 ps x 1 GHz) = cos(0.23562) = 0.97237
     t_d = equations.dead_time(300e-15, 1.0, 0.5, 2e-3)
     assert t_d == pytest.approx(75e-12)
@@ -190,7 +206,7 @@ def test_switching_instant_within_a_quarter_period(t_1, fails):
         assert equations.conversion_coefficient(t_1, 1e9) > 0
 
 
-def test_second_switching_instant_hand_value():
+def test_second_switching_instant_closed_form():
     # 1 GHz: t_2 = 500 ps - 7.7 ps = 492.3 ps
     assert equations.second_switching_instant(7.7e-12, 1e9) == pytest.approx(492.3e-12)
 
@@ -273,7 +289,7 @@ def test_tail_loss_of_the_first_cut():
     assert loss == pytest.approx(0.54, abs=0.005)
 
 
-def test_slow_tail_hand_value():
+def test_slow_tail_closed_form():
     # For tau far above the period the off pair's g_m is 1 - s/tau for the whole half
     # period, so the pair difference over the first half is t/tau, whose fundamental is
     # (T/tau) sqrt(1 + 4/pi^2)/pi against 4/pi.
@@ -460,6 +476,10 @@ def test_mixer_level_factors():
     check_mixer_level(equations)
 
 
+def test_drain_charge_leaks_in_quadrature():
+    check_drain_charge(equations)
+
+
 def test_independent_mismatch_in_both_pairs_gives_root_two():
     # equal sigma in both pairs: the rms leak of the mixer is sqrt(2)/2 of one pair's,
     # so its MCMRR is sqrt(2) times (23) at one sigma
@@ -503,7 +523,7 @@ def test_negative_transconductance_fails():
 
 # FLICKER NOISE
 
-def test_flicker_psd_hand_value():
+def test_flicker_psd_closed_form():
     # first-cut pair with the fitted pMOS Kf:
     # 1.174e-23 / (17.525e-3 F/m^2 x 160 um x 0.13 um x 1 kHz) = 3.2208e-14 V^2/Hz
     assert equations.flicker_psd(1.174e-23, 17.525e-3, 160e-6, 0.13e-6, 1e3) == pytest.approx(
@@ -549,7 +569,7 @@ def test_flicker_is_one_over_f():
     assert ratio == pytest.approx(10.0)
 
 
-def test_switch_terms_hand_values():
+def test_switch_terms_closed_form():
     # (14): 2 x 10 uA / (6e9 V/s x 1 ns) = 3.333 uS
     assert equations.switch_offset_term(10e-6, 6e9, 1e9) == pytest.approx(2 * 10e-6 / 6.0)
     # (15): 0.47 x (12.8 - 12.2)/25 x 13 mS
@@ -589,7 +609,7 @@ def test_bad_flicker_inputs_fail(arguments):
 
 # THERMAL NOISE FACTOR (18)
 
-def test_thermal_noise_factor_hand_value():
+def test_thermal_noise_factor_closed_form():
     # alpha = 1 - 8 x 27 ps x 1 GHz / 3 = 0.928, c = cos(2 pi x 0.027) = 0.98567
     # F = [0.928 x (11 mS)^2 x 50 + 2 x 1.9 x 11 mS x 0.928 + 1/800] / (c^2 (11 mS)^2 x 50)
     folding = equations.noise_folding(27e-12, 1e9)

@@ -124,7 +124,7 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def first_cut(tmp_path_factory):
-    # The hand values of the tests below are worked for the first-cut cells (pair unit pitch
+    # The expected values below are worked for the first-cut cells (pair unit pitch
     # 4.8 um, strip pitch 0.51 um at L 0.13 um, bleed unit pitch 9 um), so they are
     # generated here whatever the sizing file holds.
     out = tmp_path_factory.mktemp("first_cut")

@@ -365,3 +365,182 @@ def test_feedthrough_of_one_millivolt_between_the_pairs():
     # g_m times the full offset
     expected = 20 * math.log10(1e-3 / amplitude * abs(BIAS.z_if) / BIAS.r_out)
     assert samples.feedthrough_dbc[0, 0] == pytest.approx(expected, abs=0.05)
+
+
+# W AND L DRAWS
+
+GEOMETRY = Geometry("sg13_lv_pmos", 5.0, 0.18, 16)
+
+
+def drawn_log(pairs):
+    return "".join(f"drawn_l_{index} = {l:.12e}\ndrawn_w_{index} = {w:.12e}\n"
+                   for index, (w, l) in enumerate(pairs))
+
+
+def test_drawn_w_and_l_read_against_the_geometry():
+    log = "Circuit\n" + drawn_log([(5.004e-6, 0.178e-6), (4.996e-6, 0.1825e-6)])
+    drawn = mismatch.read_drawn(log, 2, GEOMETRY)
+    assert drawn == pytest.approx(np.array([[4.0, -2.0], [-4.0, 2.5]]), abs=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda log: log.replace("drawn_w_1", "drawn_x_1"), "no drawn w of instance 1"),
+    (lambda log: log + "drawn_l_0 = 1.8e-07\n", "printed twice"),
+    (lambda log: log.replace("1.825000000000e-07", "1.8250x0000000e-07"), "does not parse"),
+    (lambda log: log.replace("1.825000000000e-07", "nan"), "no drawn l of instance 1"),
+    (lambda log: log.replace("1.825000000000e-07", "1.825000000000e-05"), "do not fit"),
+    (lambda log: log + "drawn_l_2 = 1.8e-07\n", "do not fit"),
+])
+def test_bad_drawn_printout_fails(change, message):
+    log = change(drawn_log([(5.004e-6, 0.178e-6), (4.996e-6, 0.1825e-6)]))
+    with pytest.raises(MismatchError, match=message):
+        mismatch.read_drawn(log, 2, GEOMETRY)
+
+
+def draw_results(sensitivity, sigma=(4.0, 2.0), count=400, seed=7):
+    """Sets whose shifts follow the drawn w and l exactly, plus an area part that shrinks with m."""
+    generator = np.random.default_rng(seed)
+    results = {}
+    for length, matrix in sensitivity.items():
+        for m in (1, mismatch.MANY):
+            drawn = generator.standard_normal((count, 2)) * sigma
+            area = generator.standard_normal((count, 2)) * np.array([5e-4, 3e-3]) / math.sqrt(m)
+            shifts = drawn @ np.array(matrix).T + area
+            results[Geometry("sg13_lv_pmos", 5.0, length, m)] = (shifts[:, 0], shifts[:, 1], drawn)
+    return results
+
+
+SENSITIVITY = {0.13: ((1e-5, -2e-4), (2e-4, -1.3e-2)), 0.5: ((5e-6, -4e-5), (2e-4, -2e-3))}
+
+
+def test_draw_fit_recovers_the_sensitivity_and_the_sigmas():
+    sigma, lengths, sensitivity = mismatch.fit_draws(draw_results(SENSITIVITY))
+    assert lengths == (0.13, 0.5)
+    assert sigma == pytest.approx((4.0, 2.0), rel=0.05)
+    for length, found in zip(lengths, sensitivity):
+        expected = np.array(SENSITIVITY[length])
+        assert np.array(found)[:, 1] == pytest.approx(expected[:, 1], rel=0.1)
+
+
+def test_draw_fit_needs_two_lengths():
+    results = {key: value for key, value in draw_results(SENSITIVITY).items() if key.l_um == 0.13}
+    with pytest.raises(MismatchError, match="two lengths"):
+        mismatch.fit_draws(results)
+
+
+DRAWN_FIT = DeviceFit(a_vth=2.2e-3, a_beta=0.35e-2, rho_area=0.0, lengths=(0.13, 0.5),
+                      q=(((1e-7, 0.0), (0.0, 6.25e-4)), ((4e-8, 0.0), (0.0, 1e-4))),
+                      sigma_wl=(4.0, 2.0), sensitivity=tuple(SENSITIVITY.values()))
+
+
+def test_draw_sensitivity_interpolates_in_log_length():
+    middle = math.sqrt(0.13 * 0.5)
+    assert DRAWN_FIT.draw_sensitivity(middle)[1, 1] == pytest.approx((-1.3e-2 - 2e-3) / 2)
+    assert DRAWN_FIT.draw_sensitivity(0.13)[0, 1] == pytest.approx(-2e-4)
+    with pytest.raises(MismatchError, match="outside"):
+        DRAWN_FIT.draw_sensitivity(1.0)
+    with pytest.raises(MismatchError, match="no sensitivity"):
+        FIT.draw_sensitivity(0.13)
+
+
+def test_draw_parts_split_the_draw_over_the_groups():
+    _, merged, shifts = DRAWN_FIT.draw_parts(5.0, 0.13, 32, 1)
+    _, per_finger, _ = DRAWN_FIT.draw_parts(5.0, 0.13, 32, 32)
+    assert merged == pytest.approx(np.diag([4.0, 2.0]))
+    assert per_finger == pytest.approx(np.diag([4.0, 2.0]) / math.sqrt(32))
+    assert shifts == pytest.approx(np.array(SENSITIVITY[0.13]) @ np.diag([4.0, 2.0]))
+
+
+@pytest.mark.parametrize("change", [
+    lambda entry: entry.pop("sensitivity"),
+    lambda entry: entry.update(sigma_wl_nm=[4.0]),
+    lambda entry: entry.update(sigma_wl_nm=[4.0, 0.0]),
+    lambda entry: entry["sensitivity"].pop(),
+    lambda entry: entry["sensitivity"][0][1].append(1.0),
+])
+def test_fit_file_with_a_garbled_draw_table_fails(tmp_path, monkeypatch, change):
+    entry = {"a_vth": 2.2e-3, "a_beta": 3.5e-3, "rho_area": 0.0, "lengths": [0.13, 0.5],
+             "q": [[[1e-7, 0.0], [0.0, 6e-4]], [[4e-8, 0.0], [0.0, 1e-4]]], "sigma_wl_nm": [4.0, 2.0],
+             "sensitivity": [[list(row) for row in matrix] for matrix in SENSITIVITY.values()]}
+    monkeypatch.setattr(mismatch, "model_files", lambda kit: [])
+    record = {"kit": "ihp-sg13g2", "model_files": [], "devices": {"sg13_lv_pmos": entry, "sg13_lv_nmos": entry}}
+    (tmp_path / mismatch.FIT_FILE).write_text(json.dumps(record))
+    assert mismatch.load_fit(tmp_path)["sg13_lv_pmos"].sigma_wl == (4.0, 2.0)
+    change(entry)
+    (tmp_path / mismatch.FIT_FILE).write_text(json.dumps(record))
+    with pytest.raises(MismatchError, match="unreadable"):
+        mismatch.load_fit(tmp_path)
+
+
+# TWO-PHASE LEAK
+# One pair device whose drain current answers its V_SG through g_m, its source through g_o
+# and both through its channel charge, on a tail node of admittance 1/Z_S.
+
+OMEGA = 2 * math.pi * 1.03e9
+Y_GATE = G_M + 1j * OMEGA * 0.2e-12
+
+
+def drains(g=(G_M,) * 4, y=(Y_GATE,) * 4, g_o=(0.0,) * 4, x_gate=(0.0,) * 4, x_common=(0.0,) * 4, z_s=Z_S):
+    return equations.mixer_mcmrr_drains(g, y, g_o, x_gate, x_common, z_s, OMEGA)
+
+
+def test_drains_of_a_g_m_mismatch_alone_are_equation_twenty_three():
+    """Without g_o and channel charge the leak is 2 (g_1 - g_2) / ((g_1 + g_2)(1 + Z_s Y))."""
+    g_1 = 1.01 * G_M
+    found = drains(g=(g_1, G_M, G_M, G_M), y=(g_1 + Y_GATE - G_M, Y_GATE, Y_GATE, Y_GATE))
+    closed = 2 / (2 * (g_1 - G_M) / ((g_1 + G_M) * (1 + Z_S * (g_1 + G_M + 2 * (Y_GATE - G_M)))))
+    assert found == pytest.approx(closed, rel=1e-12)
+
+
+def test_a_gate_capacitance_mismatch_alone_leaks_nothing():
+    with pytest.raises(EquationError, match="leak equally"):
+        drains(y=(Y_GATE + 1j * OMEGA * 20e-15, Y_GATE, Y_GATE, Y_GATE))
+
+
+def test_output_conductance_in_step_with_g_m_only_loads_the_tail_node():
+    """With g_o = r g_m on every device the g_o mismatch cancels the g_o that the tail node
+    carries, and the leak is 2 dg (1/Z_s - r j omega (C_1 + C_2)) / (2 g (1/Z_s + Y + G_o))."""
+    ratio, g_1 = 0.2, 1.01 * G_M
+    y_1 = g_1 + Y_GATE - G_M
+    found = drains(g=(g_1, G_M, G_M, G_M), y=(y_1, Y_GATE, Y_GATE, Y_GATE),
+                   g_o=(ratio * g_1, ratio * G_M, ratio * G_M, ratio * G_M))
+    gate = 1j * OMEGA * 0.2e-12
+    node = 1 / Z_S + y_1 + Y_GATE + ratio * (g_1 + G_M)
+    closed = 2 / (2 * (g_1 - G_M) * (1 / Z_S - 2 * ratio * gate) / ((g_1 + G_M) * node))
+    assert found == pytest.approx(closed, rel=1e-9)
+
+
+def test_drains_in_both_pairs_alike_cancel():
+    with pytest.raises(EquationError, match="leak equally"):
+        drains(x_common=(1e-15, 0.0, 1e-15, 0.0))
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(g=(G_M,) * 3), "every figure"),
+    (dict(g=(-G_M, G_M, G_M, G_M)), "positive"),
+    (dict(g_o=(-1e-3, 0.0, 0.0, 0.0)), "at least 0"),
+    (dict(x_gate=(math.nan, 0.0, 0.0, 0.0)), "finite"),
+])
+def test_drains_refuse_bad_figures(change, message):
+    with pytest.raises(EquationError, match=message):
+        drains(**({"x_common": (1e-15, 0.0, 0.0, 0.0)} | change))
+
+
+DRAIN = mismatch.Drain(g_o=2e-3, x_gate=40e-15, x_common=-6e-15, slopes_v=(0.5, 2.5, 1.7),
+                       slopes_l=(-0.1, 2.0, 1.9), l_um=0.13)
+DRAWN_BIAS = mismatch.CoreBias(g_m=G_M, c_gs=0.1e-12, gm_id=G_M / 0.7e-3, gm_slope=8.0, tail_gm_id=9.0,
+                               z_s=Z_S, i_d=0.7e-3, z_if=800 - 300j, r_out=950.0, drain=DRAIN)
+
+
+def drawn_groups():
+    return mismatch.grouping({"sg13_lv_pmos": DRAWN_FIT}, (5.0, 0.13, 32), (5.0, 0.13, 26), 1, 1)
+
+
+def test_two_phases_need_the_drain_and_the_draw_table():
+    draws = mismatch.normals(5, 2, 40)
+    with pytest.raises(MismatchError, match="drain response"):
+        mismatch.sample_core(BIAS, drawn_groups(), draws, phases=2)
+    with pytest.raises(MismatchError, match="w and l draw"):
+        mismatch.sample_core(DRAWN_BIAS, groups(), draws, phases=2)
+    with pytest.raises(MismatchError, match="one or two phases"):
+        mismatch.sample_core(DRAWN_BIAS, drawn_groups(), draws, phases=3)

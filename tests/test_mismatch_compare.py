@@ -16,11 +16,11 @@ CORE = ".subckt swgm_core VDD VSS RFP RFN LOA LOB IFP IFN VBLEED\n.ends\n"
 CASES = Path(__file__).resolve().parent / "cases"
 SIZES = CASES / "swgm_core_bias.toml"
 
-# HAND CLAMP CURRENTS
+# CLAMP CURRENTS
 # dI_A = 5 uA and dI_B = -20 uA, so the imbalance is 25 uA. G_dm,A = -10 mA/V and G_dm,B = 10 mA/V
 # differ by 20 mA/V, G_cm,A = 4+5j uA/V and G_cm,B = -2-3j uA/V by 6+8j uA/V of magnitude 10 uA/V,
 # so the MCMRR is 20 log10(2000) = 66.0206 dB. The DC step moves dI by -20 uA over 2 mV, -10 mA/V.
-HAND = {
+CURRENTS = {
     "mc_a_ifp": 110e-6, "mc_a_ifn": 105e-6,
     "mc_b_ifp": 100e-6, "mc_b_ifn": 120e-6,
     "mc_a_dm_ifp": -5e-3 + 0j, "mc_a_dm_ifn": 5e-3 + 0j,
@@ -31,12 +31,12 @@ HAND = {
     "mc_a_step_up_ifp": 100e-6, "mc_a_step_up_ifn": 110e-6,
     "mc_a_step_down_ifp": 110e-6, "mc_a_step_down_ifn": 100e-6,
 }
-HAND_MCMRR_DB = 66.02059991327962
+EXPECTED_MCMRR_DB = 66.02059991327962
 
 
-def hand_log(**changes):
-    """An ngspice log that prints the hand currents, complex ones as _re and _im."""
-    values = {**HAND, **changes}
+def sample_log(**changes):
+    """An ngspice log that prints the clamp currents, complex ones as _re and _im."""
+    values = {**CURRENTS, **changes}
     lines = ["Circuit: swgm_core mismatch sample", "No. of Data Rows : 1"]
     for name, value in values.items():
         if value is None:
@@ -50,12 +50,12 @@ def hand_log(**changes):
 
 # PER-SAMPLE ARITHMETIC
 
-def test_mcmrr_of_hand_gains():
-    assert compare.mcmrr_db(-10e-3, 10e-3, 4e-6 + 5e-6j, -2e-6 - 3e-6j) == pytest.approx(HAND_MCMRR_DB, abs=1e-9)
+def test_mcmrr_of_known_gains():
+    assert compare.mcmrr_db(-10e-3, 10e-3, 4e-6 + 5e-6j, -2e-6 - 3e-6j) == pytest.approx(EXPECTED_MCMRR_DB, abs=1e-9)
 
 
 def test_mcmrr_keeps_its_value_with_the_states_swapped():
-    assert compare.mcmrr_db(10e-3, -10e-3, -2e-6 - 3e-6j, 4e-6 + 5e-6j) == pytest.approx(HAND_MCMRR_DB, abs=1e-9)
+    assert compare.mcmrr_db(10e-3, -10e-3, -2e-6 - 3e-6j, 4e-6 + 5e-6j) == pytest.approx(EXPECTED_MCMRR_DB, abs=1e-9)
 
 
 def test_mcmrr_takes_the_complex_difference():
@@ -73,8 +73,8 @@ def test_differential_current_is_ifp_less_ifn():
     assert compare.differential(105e-6, 110e-6) == pytest.approx(-5e-6, abs=1e-15)
 
 
-def test_sample_from_hand_log():
-    sample = compare.sample_from_log(hand_log(), 7, 0.5)
+def test_sample_from_a_log():
+    sample = compare.sample_from_log(sample_log(), 7, 0.5)
     assert sample.seed == 7 and sample.wall_s == 0.5
     assert sample.di_a == pytest.approx(5e-6, abs=1e-15)
     assert sample.di_b == pytest.approx(-20e-6, abs=1e-15)
@@ -83,20 +83,20 @@ def test_sample_from_hand_log():
     assert sample.gcm_a == pytest.approx(4e-6 + 5e-6j, abs=1e-15)
     assert sample.gcm_b == pytest.approx(-2e-6 - 3e-6j, abs=1e-15)
     assert sample.gdm_a_dc == pytest.approx(-10e-3, abs=1e-12)
-    assert sample.mcmrr_db == pytest.approx(HAND_MCMRR_DB, abs=1e-6)
+    assert sample.mcmrr_db == pytest.approx(EXPECTED_MCMRR_DB, abs=1e-6)
     assert sample.imbalance_ua == pytest.approx(25.0, abs=1e-6)
 
 
 def test_sample_with_the_states_swapped_flips_the_imbalance_only():
     swapped = {}
     for name in ("ifp", "ifn", "dm_ifp", "dm_ifn", "cm_ifp", "cm_ifn"):
-        swapped[f"mc_a_{name}"], swapped[f"mc_b_{name}"] = HAND[f"mc_b_{name}"], HAND[f"mc_a_{name}"]
-    swapped.update(mc_a_repeat_ifp=HAND["mc_b_ifp"], mc_a_repeat_ifn=HAND["mc_b_ifn"],
-                   mc_a_step_up_ifp=HAND["mc_a_step_down_ifp"], mc_a_step_up_ifn=HAND["mc_a_step_down_ifn"],
-                   mc_a_step_down_ifp=HAND["mc_a_step_up_ifp"], mc_a_step_down_ifn=HAND["mc_a_step_up_ifn"])
-    sample = compare.sample_from_log(hand_log(**swapped), 1)
+        swapped[f"mc_a_{name}"], swapped[f"mc_b_{name}"] = CURRENTS[f"mc_b_{name}"], CURRENTS[f"mc_a_{name}"]
+    swapped.update(mc_a_repeat_ifp=CURRENTS["mc_b_ifp"], mc_a_repeat_ifn=CURRENTS["mc_b_ifn"],
+                   mc_a_step_up_ifp=CURRENTS["mc_a_step_down_ifp"], mc_a_step_up_ifn=CURRENTS["mc_a_step_down_ifn"],
+                   mc_a_step_down_ifp=CURRENTS["mc_a_step_up_ifp"], mc_a_step_down_ifn=CURRENTS["mc_a_step_up_ifn"])
+    sample = compare.sample_from_log(sample_log(**swapped), 1)
     assert sample.imbalance_ua == pytest.approx(-25.0, abs=1e-6)
-    assert sample.mcmrr_db == pytest.approx(HAND_MCMRR_DB, abs=1e-6)
+    assert sample.mcmrr_db == pytest.approx(EXPECTED_MCMRR_DB, abs=1e-6)
 
 
 # FACTOR OF 2
@@ -105,36 +105,36 @@ def test_sample_with_the_states_swapped_flips_the_imbalance_only():
 
 @pytest.mark.parametrize("scale", [0.5, 2.0])
 def test_differential_drive_off_by_two_fails(scale):
-    changes = {f"mc_{state}_dm_{clamp}": HAND[f"mc_{state}_dm_{clamp}"] * scale
+    changes = {f"mc_{state}_dm_{clamp}": CURRENTS[f"mc_{state}_dm_{clamp}"] * scale
                for state in "ab" for clamp in ("ifp", "ifn")}
     with pytest.raises(BenchError, match=r"from the DC step.*over 5%"):
-        compare.sample_from_log(hand_log(**changes), 1)
+        compare.sample_from_log(sample_log(**changes), 1)
 
 
 def test_differential_drive_of_the_wrong_sign_fails():
-    changes = {f"mc_{state}_dm_{clamp}": -HAND[f"mc_{state}_dm_{clamp}"] for state in "ab" for clamp in ("ifp", "ifn")}
+    changes = {f"mc_{state}_dm_{clamp}": -CURRENTS[f"mc_{state}_dm_{clamp}"] for state in "ab" for clamp in ("ifp", "ifn")}
     with pytest.raises(BenchError, match="from the DC step"):
-        compare.sample_from_log(hand_log(**changes), 1)
+        compare.sample_from_log(sample_log(**changes), 1)
 
 
 @pytest.mark.parametrize("scale, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
 def test_drive_scale_limit(scale, passes):
-    changes = {f"mc_a_dm_{clamp}": HAND[f"mc_a_dm_{clamp}"] * scale for clamp in ("ifp", "ifn")}
+    changes = {f"mc_a_dm_{clamp}": CURRENTS[f"mc_a_dm_{clamp}"] * scale for clamp in ("ifp", "ifn")}
     if passes:
-        assert compare.sample_from_log(hand_log(**changes), 1).gdm_a == pytest.approx(-10e-3 * scale + 0j, abs=1e-12)
+        assert compare.sample_from_log(sample_log(**changes), 1).gdm_a == pytest.approx(-10e-3 * scale + 0j, abs=1e-12)
     else:
         with pytest.raises(BenchError, match="from the DC step"):
-            compare.sample_from_log(hand_log(**changes), 1)
+            compare.sample_from_log(sample_log(**changes), 1)
 
 
 def test_quadrature_part_of_the_differential_gain_passes():
     changes = {"mc_a_dm_ifp": -5e-3 + 1e-3j, "mc_a_dm_ifn": 5e-3 - 1e-3j}
-    assert compare.sample_from_log(hand_log(**changes), 1).gdm_a == pytest.approx(-10e-3 + 2e-3j, abs=1e-12)
+    assert compare.sample_from_log(sample_log(**changes), 1).gdm_a == pytest.approx(-10e-3 + 2e-3j, abs=1e-12)
 
 
 def test_flat_dc_step_fails():
     with pytest.raises(BenchError, match="DC step moves no differential current"):
-        compare.sample_from_log(hand_log(mc_a_step_up_ifp=105e-6, mc_a_step_up_ifn=105e-6,
+        compare.sample_from_log(sample_log(mc_a_step_up_ifp=105e-6, mc_a_step_up_ifn=105e-6,
                                          mc_a_step_down_ifp=105e-6, mc_a_step_down_ifn=105e-6), 1)
 
 
@@ -142,13 +142,13 @@ def test_flat_dc_step_fails():
 
 def test_equal_common_mode_gains_fail():
     with pytest.raises(BenchError, match="G_cm of states A and B are equal"):
-        compare.sample_from_log(hand_log(mc_b_cm_ifp=HAND["mc_a_cm_ifp"], mc_b_cm_ifn=HAND["mc_a_cm_ifn"]), 3)
+        compare.sample_from_log(sample_log(mc_b_cm_ifp=CURRENTS["mc_a_cm_ifp"], mc_b_cm_ifn=CURRENTS["mc_a_cm_ifn"]), 3)
 
 
 def test_zero_common_mode_gains_fail():
     zero = {f"mc_{state}_cm_{clamp}": 0j for state in "ab" for clamp in ("ifp", "ifn")}
     with pytest.raises(BenchError, match="G_cm of states A and B are equal"):
-        compare.sample_from_log(hand_log(**zero), 1)
+        compare.sample_from_log(sample_log(**zero), 1)
 
 
 def test_equal_differential_gains_fail():
@@ -182,12 +182,12 @@ def test_non_finite_current_fails(currents):
 ])
 def test_garbled_or_missing_figure_fails(changes, message):
     with pytest.raises(BenchError, match=re.escape(message)):
-        compare.sample_from_log(hand_log(**changes), 1)
+        compare.sample_from_log(sample_log(**changes), 1)
 
 
 def test_figure_printed_twice_fails():
     with pytest.raises(BenchError, match="mc_a_ifp is printed twice"):
-        compare.sample_from_log(hand_log() + "mc_a_ifp = 1.1e-04\n", 1)
+        compare.sample_from_log(sample_log() + "mc_a_ifp = 1.1e-04\n", 1)
 
 
 def test_empty_log_fails():
@@ -198,7 +198,7 @@ def test_empty_log_fails():
 @pytest.mark.parametrize("clamp", ["ifp", "ifn"])
 @pytest.mark.parametrize("shift, passes", [(0.9e-9, True), (-0.9e-9, True), (1.1e-9, False), (-1.1e-9, False)])
 def test_repeated_op_limit(clamp, shift, passes):
-    log = hand_log(**{f"mc_a_repeat_{clamp}": HAND[f"mc_a_{clamp}"] + shift})
+    log = sample_log(**{f"mc_a_repeat_{clamp}": CURRENTS[f"mc_a_{clamp}"] + shift})
     if passes:
         compare.sample_from_log(log, 1)
     else:
@@ -288,7 +288,7 @@ def stand_in_runs(tmp_path, stand_in, monkeypatch):
 
 
 def test_main_writes_one_folder_per_seed_with_its_own_seed(stand_in_runs, capsys):
-    runs = stand_in_runs(hand_log())
+    runs = stand_in_runs(sample_log())
     assert compare.main(["--samples", "3", "--jobs", "2", "--sizes", str(SIZES)]) == 0
     for name in ("schematic", "extracted"):
         for seed in (1, 2, 3):
@@ -298,7 +298,7 @@ def test_main_writes_one_folder_per_seed_with_its_own_seed(stand_in_runs, capsys
         rows = list(csv.reader((runs / f"{name}.csv").read_text().splitlines()[1:]))
         assert tuple(rows[0]) == compare.COLUMNS
         assert [row[0] for row in rows[1:]] == ["1", "2", "3"]
-        assert float(rows[1][1]) == pytest.approx(HAND_MCMRR_DB, abs=1e-5)
+        assert float(rows[1][1]) == pytest.approx(EXPECTED_MCMRR_DB, abs=1e-5)
     figures = (runs / "figures.txt").read_text()
     assert figures.startswith("# Generated by benches/run_mismatch_compare.py")
     assert "schematic_mcmrr_db_mean = 66.021" in figures and "extracted_sets_of_40 = 0" in figures
@@ -311,7 +311,7 @@ def test_main_writes_one_folder_per_seed_with_its_own_seed(stand_in_runs, capsys
     (["--jobs", "5"], "--jobs 5 is outside 1 to 4"),
 ])
 def test_counts_past_their_limits_fail(stand_in_runs, capsys, arguments, message):
-    runs = stand_in_runs(hand_log())
+    runs = stand_in_runs(sample_log())
     assert compare.main(arguments + ["--sizes", str(SIZES)]) == 1
     assert message in capsys.readouterr().err
     assert not runs.exists()
@@ -319,14 +319,14 @@ def test_counts_past_their_limits_fail(stand_in_runs, capsys, arguments, message
 
 @pytest.mark.parametrize("arguments", [["--samples", "2", "--jobs", "1"], ["--samples", "2", "--jobs", "4"]])
 def test_counts_at_their_limits_pass(stand_in_runs, arguments):
-    stand_in_runs(hand_log())
+    stand_in_runs(sample_log())
     assert compare.main(arguments + ["--netlist", "schematic", "--sizes", str(SIZES)]) == 0
 
 
 def test_failed_run_fails_main_and_leaves_no_figures(stand_in_runs, capsys):
-    runs = stand_in_runs(hand_log())
+    runs = stand_in_runs(sample_log())
     assert compare.main(["--samples", "2", "--netlist", "schematic", "--sizes", str(SIZES)]) == 0
-    stand_in_runs(hand_log(), code=1)
+    stand_in_runs(sample_log(), code=1)
     assert compare.main(["--samples", "2", "--netlist", "schematic", "--sizes", str(SIZES)]) == 1
     error = capsys.readouterr().err
     assert "schematic seed 1: core_mismatch_ac: ngspice exit code 1" in error and "schematic seed 2:" in error
@@ -334,7 +334,7 @@ def test_failed_run_fails_main_and_leaves_no_figures(stand_in_runs, capsys):
 
 
 def test_garbled_run_fails_main(stand_in_runs, capsys):
-    stand_in_runs(hand_log(mc_b_ifn="1.2e-04x"))
+    stand_in_runs(sample_log(mc_b_ifn="1.2e-04x"))
     assert compare.main(["--samples", "2", "--netlist", "extracted", "--sizes", str(SIZES)]) == 1
     assert "extracted seed 1: unparsed line mc_b_ifn = 1.2e-04x" in capsys.readouterr().err
 
@@ -347,7 +347,7 @@ def test_silent_run_fails_main(stand_in_runs, capsys):
 
 @pytest.mark.parametrize("text", ["", CORE.replace("IFP IFN", "IFN IFP"), CORE.replace("swgm_core", "other")])
 def test_netlist_without_the_core_is_refused(tmp_path, stand_in_runs, monkeypatch, capsys, text):
-    runs = stand_in_runs(hand_log())
+    runs = stand_in_runs(sample_log())
     netlist = tmp_path / "broken.spice"
     netlist.write_text(text)
     monkeypatch.setitem(compare.NETLISTS, "extracted", netlist)
@@ -357,7 +357,7 @@ def test_netlist_without_the_core_is_refused(tmp_path, stand_in_runs, monkeypatc
 
 
 def test_missing_netlist_is_refused(tmp_path, stand_in_runs, monkeypatch, capsys):
-    stand_in_runs(hand_log())
+    stand_in_runs(sample_log())
     monkeypatch.setitem(compare.NETLISTS, "schematic", tmp_path / "absent.spice")
     assert compare.main(["--samples", "2", "--netlist", "schematic", "--sizes", str(SIZES)]) == 1
     assert "absent.spice not found" in capsys.readouterr().err
@@ -381,7 +381,7 @@ def test_summary_takes_whole_sets_of_40(count, sets):
     assert len([line for line in lines if "minus_3sigma" in line]) == sets
 
 
-def test_summary_figures_on_hand_values():
+def test_summary_figures_closed_form():
     values = [70.0, 74.0] * 20 + [60.0] * 39 + [64.0]
     lines = dict(line.split(" = ") for line in compare.summary("extracted", samples_with(values), 12.34))
     assert float(lines["extracted_samples"]) == 80

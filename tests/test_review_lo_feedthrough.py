@@ -57,17 +57,45 @@ def test_bad_core_fails(core, offsets):
         lo_feedthrough.add_gate_offsets(core, offsets)
 
 
-# HAND FIGURES
+# CLOSED FORM
 
-def test_hand_estimate_of_one_millivolt():
+def test_closed_form_of_one_millivolt():
     amplitude = lo_feedthrough.rf_amplitude(-30)
     assert amplitude == pytest.approx(14.142e-3, rel=1e-4)
-    # 1 mV against 14.1 mV is -23 dB, and the 550 ohm, 0.5 pF pole takes 6 dB at 1 GHz
-    assert lo_feedthrough.hand_estimate_dbc(1e-3, amplitude) == pytest.approx(-29.0, abs=0.1)
+    # 1 mV against 14.1 mV is -23.0 dB, and 1071 ohm with 0.804 pF leaves 195 ohm at 1 GHz
+    estimate = lo_feedthrough.closed_form_feedthrough_dbc(1e-3, amplitude, 1071.0, 0.804e-12)
+    assert estimate == pytest.approx(-37.8, abs=0.1)
 
 
-def test_hand_gain_of_ideal_commutation():
-    assert lo_feedthrough.hand_gain_db(10e-3, 0.0, 500) == pytest.approx(20 * math.log10(10 / math.pi))
+def test_closed_form_without_capacitance_is_the_offset_ratio():
+    estimate = lo_feedthrough.closed_form_feedthrough_dbc(-2e-3, 20e-3, 1000.0, 0.0)
+    assert estimate == pytest.approx(-20.0)
+
+
+def test_closed_form_gain_of_ideal_commutation():
+    gain = lo_feedthrough.closed_form_gain_db(10e-3, 0.0, 500)
+    assert gain == pytest.approx(20 * math.log10(10 / math.pi))
+
+
+def figures(feedthrough_error_db=0.0, gain_error_db=0.0):
+    return {"pair_a_1mv.lo_if_feedthrough_dbc": -37.6,
+            "closed_form.pair_a_1mv_dbc": -37.8 + feedthrough_error_db,
+            "matched.cg_db": 13.97, "closed_form.cg_db": 14.3 + gain_error_db}
+
+
+def test_closed_form_within_3_db_passes():
+    lo_feedthrough.check_closed_form(figures())
+
+
+@pytest.mark.parametrize("errors", [(6.02, 0.0), (-6.02, 0.0), (0.0, 6.02), (0.0, -6.02)])
+def test_closed_form_off_by_a_factor_of_2_fails(errors):
+    with pytest.raises(ReviewError):
+        lo_feedthrough.check_closed_form(figures(*errors))
+
+
+def test_sized_output_without_tables_fails(tmp_path):
+    with pytest.raises(ReviewError, match="make tables"):
+        lo_feedthrough.sized_output(lo_feedthrough.design.DEFAULT, tmp_path, tables=tmp_path / "none")
 
 
 def test_load_from_the_op_leaves_out_the_bleed():

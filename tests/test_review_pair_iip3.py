@@ -34,7 +34,7 @@ def test_cubic_coefficients():
     assert pair_iip3.iip3_amplitude(a1, a3) == pytest.approx(math.sqrt(4 / 3 * 0.2))
 
 
-def test_tanh_pair_hand_calculation():
+def test_tanh_pair_closed_form():
     thermal = 0.025
     x = np.linspace(-0.1, 0.1, 401)
     a1, a3 = pair_iip3.transfer_coefficients(x, np.tanh(x / (2 * thermal)), 0.02)

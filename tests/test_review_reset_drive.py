@@ -103,7 +103,7 @@ def test_cells_are_unique():
 
 # RC DISCHARGE IN NGSPICE
 
-def test_rc_discharge_matches_hand_calculation(tmp_path):
+def test_rc_discharge_matches_closed_form(tmp_path):
     deck = """RC discharge toward a rail
 VR rail 0 0.6
 R1 node rail 1k

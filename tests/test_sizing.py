@@ -164,14 +164,14 @@ def test_unknown_law_fails():
         sizing.corner_current("nolaw", 2e-3, 1000, 900, None, 0)
 
 
-# IIP3 MODEL, AGAINST HAND CALCULATIONS
+# IIP3 MODEL, AGAINST CLOSED FORMS
 
-def test_iip3_of_a_cubic_matches_its_hand_value():
+def test_iip3_of_a_cubic_matches_its_closed_form():
     # i = a1 v + a3 v^3 alone: A^2 = 4/3 |a1/a3|, P = A^2 / 200 ohm
     a1, a3 = 0.012, -0.03
-    hand = 10 * math.log10(4 / 3 * 0.4 / 200 / 1e-3)
-    assert sizing.iip3_dbm(a1, a3, 500.0, 0.0, 0.5) == pytest.approx(hand, abs=1e-9)
-    assert sizing.iip3_dbm(-a1, -a3, 500.0, 0.0, 0.5) == pytest.approx(hand, abs=1e-9)
+    expected = 10 * math.log10(4 / 3 * 0.4 / 200 / 1e-3)
+    assert sizing.iip3_dbm(a1, a3, 500.0, 0.0, 0.5) == pytest.approx(expected, abs=1e-9)
+    assert sizing.iip3_dbm(-a1, -a3, 500.0, 0.0, 0.5) == pytest.approx(expected, abs=1e-9)
 
 
 def test_output_term_in_phase_lowers_iip3_and_opposed_raises_it():
@@ -183,7 +183,7 @@ def test_output_term_in_phase_lowers_iip3_and_opposed_raises_it():
     assert sizing.iip3_dbm(a1, a3, b1, -b3, k) == math.inf
 
 
-def test_output_cubic_of_an_odd_node_matches_its_hand_value():
+def test_output_cubic_of_an_odd_node_matches_its_closed_form():
     # sink(u) = g1 u + g3 u^3 on each side, no pair term: v_d = d with i = g1 d + g3 d^3 / 4
     g1, g3, step = 2e-3, 0.05, 0.02
     offsets = step * np.arange(-3, 4)
@@ -192,7 +192,7 @@ def test_output_cubic_of_an_odd_node_matches_its_hand_value():
     assert b3 == pytest.approx(-(g3 / 4) / g1 ** 4, rel=1e-6)
 
 
-def test_output_cubic_of_an_even_node_matches_its_hand_value():
+def test_output_cubic_of_an_even_node_matches_its_closed_form():
     # sink(u) = g1 u + g2 u^2: the tail holds the sum, so the common mode sits at
     # -g2 d^2 / (4 g1) and the difference gains -g2^2 d^3 / (2 g1)
     g1, g2, step = 2e-3, 0.01, 0.02
@@ -217,7 +217,7 @@ class SquareLaw:
         return self.k * max(v_sg - self.v_t, 0.0) ** 2
 
 
-def test_input_cubic_of_a_square_law_pair_matches_its_hand_value():
+def test_input_cubic_of_a_square_law_pair_matches_its_closed_form():
     # i_od = sqrt(2 K I_T) v (1 - K v^2 / (4 I_T)), so a3 / a1 = -K / (4 I_T)
     k, v_t, half = 0.05, 0.4, 1e-3
     v_sg = v_t + math.sqrt(half / k)
@@ -228,11 +228,11 @@ def test_input_cubic_of_a_square_law_pair_matches_its_hand_value():
 
 # RPPD LOAD
 
-def test_rppd_at_tt_matches_its_hand_value(tmp_path):
+def test_rppd_at_tt_matches_its_closed_form(tmp_path):
     # 260 ohm/sq over W + 6 nm, and 35 ohm um of head resistance at each end
     load = rppd.measure("tt", None, 27, 2.0, tmp_path)
-    hand = 260 * 3.97 / 2.006 + 2 * 35 / 2.0
-    assert load.resistance(3.97) == pytest.approx(hand, rel=0.01)
+    expected = 260 * 3.97 / 2.006 + 2 * 35 / 2.0
+    assert load.resistance(3.97) == pytest.approx(expected, rel=0.01)
     assert load.length(load.resistance(7.5)) == pytest.approx(7.5)
 
 

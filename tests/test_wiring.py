@@ -29,7 +29,7 @@ def write(tmp_path, text):
     return path
 
 
-def test_node_sums_hand_value(tmp_path):
+def test_node_sums_closed_form(tmp_path):
     totals = wiring.node_capacitance(write(tmp_path, NETLIST))
     # the tail nodes swing in antiphase, so XA to XB counts twice on each:
     # XA: 28.4997 + 28.5023 + 13.9824 + 2 x 12.1516 fF; XB: 2 x 12.1516 + 30 + 50 fF

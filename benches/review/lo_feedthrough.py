@@ -10,12 +10,10 @@ sys.path.insert(0, str(review_sim.REPO / "benches"))
 import core_tran_post  # noqa: E402
 import run_core_tran  # noqa: E402
 
-from ilmos import design  # noqa: E402
+from ilmos import design, sizing  # noqa: E402
 
 CASE = "lo_feedthrough"
 CORNER = "tt"
-C_IF = 0.5e-12
-R_LOAD = 550.0
 F_LO = 1e9
 F_IF = 5e6
 RF_DBM = -30.0
@@ -27,6 +25,10 @@ NETLIST = review_sim.REPO / "build" / "xschem" / "swgm_core.spice"
 DECK = review_sim.REPO / "benches" / "core_tran.sp"
 OP_NEEDED = ("op_i_b_ma", "op_v_xa", "op_v_ifp", "op_gm1_ms", "op_gds1_ms", "op_id7_ma", "op_gds7_ms")
 SUBCKT_PORTS = ["VDD", "VSS", "RFP", "RFN", "LOA", "LOB", "IFP", "IFN", "VBLEED"]
+TABLES = review_sim.REPO / "build" / "tables"
+TOLERANCE_DB = 3.0
+CHECKS = (("pair_a_1mv.lo_if_feedthrough_dbc", "closed_form.pair_a_1mv_dbc"),
+          ("matched.cg_db", "closed_form.cg_db"))
 
 # Offsets in volts in series with a gate, positive raises that gate. M1 and M4 both
 # drive IFP, so +3 mV on M1 and +2 mV on M4 leave the pairs' own offsets 1 mV apart.
@@ -84,15 +86,38 @@ def add_gate_offsets(netlist, offsets, subckt="swgm_core"):
     return "\n".join(lines) + "\n"
 
 
-def hand_estimate_dbc(offset, amplitude, resistance=R_LOAD, capacitance=C_IF):
-    """Offset over RF amplitude, through the IF pole at f_LO (the 5 MHz tone is below it)."""
-    pole = 1 / math.sqrt(1 + (2 * math.pi * F_LO * resistance * capacitance) ** 2)
-    return 20 * math.log10(abs(offset) / amplitude * pole)
+def closed_form_feedthrough_dbc(offset, amplitude, r_out, c_if, frequency=F_LO):
+    """LO tone over IF tone for a gate offset, offset / amplitude times |Z_IF(f_LO)| / R_out.
+
+    The offset current is switched by a 0/1 wave and the wanted current by a +-1 wave, and
+    the commutation factor cancels. Z_IF is R_out in parallel with the node's whole
+    capacitance, the drains included."""
+    z_if = 1 / abs(1 / r_out + 2j * math.pi * frequency * c_if)
+    return 20 * math.log10(abs(offset) / amplitude * z_if / r_out)
 
 
-def hand_gain_db(gm, gds, load):
+def closed_form_gain_db(gm, gds, load):
     """Ideal commutation, (2/pi) gm (R_L || r_o), edges and turn-off tail left out."""
     return 20 * math.log10(2 / math.pi * gm / (1 / load + gds))
+
+
+def sized_output(sizes, run_folder, tables=TABLES):
+    """R_out in ohm and the IF node's capacitance in farad, from the sizing model at tt."""
+    try:
+        model = sizing.load_model(sizing.read_limits(), tables, run_folder)
+        candidate, law, _ = sizing.read_sizing(sizes)
+        point = model.evaluate(candidate, law).points[CORNER]
+    except (sizing.SizingError, *sizing.UNUSABLE, OSError, KeyError) as error:
+        raise review_sim.ReviewError(f"sizing model: {error}") from None
+    r_out, c_if = point.r_out_ohm, point.c_if_ff * 1e-15
+    if not (math.isfinite(r_out) and math.isfinite(c_if) and r_out > 0 and c_if > 0):
+        raise review_sim.ReviewError(f"sizing model: R_out {r_out} ohm, C_IF {c_if} F")
+    return r_out, c_if
+
+
+def check_closed_form(figures, tolerance=TOLERANCE_DB):
+    for measured, estimate in CHECKS:
+        review_sim.require_close(measured, figures[measured], figures[estimate], tolerance)
 
 
 def read_netlist(path=NETLIST):
@@ -137,9 +162,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     include = corner_include(args.sizes)
     folder = review_sim.run_dir(CASE)
+    (folder / "figures.txt").unlink(missing_ok=True)
     matched = read_netlist()
     deck = DECK.read_text()
     amplitude = rf_amplitude(RF_DBM)
+    r_out, c_if = sized_output(args.sizes, folder / "size")
     figures = {}
 
     # The variants run the core transient bench itself, with offsets in the netlist.
@@ -165,13 +192,15 @@ def main(argv=None):
         figures[f"{variant}.cg_db"] = run.cg_db
         figures[f"{variant}.run_s"] = elapsed
 
-    figures["hand.pair_a_1mv_dbc"] = hand_estimate_dbc(1e-3, amplitude)
+    # CLOSED FORM
     load = load_resistance(figures["bias.v_ifp"], figures["bias.i_b_ma"], figures["bias.id7_ma"])
-    figures["hand.cg_db"] = hand_gain_db(figures["bias.gm1_ms"] * 1e-3,
-                                         (figures["bias.gds1_ms"] + figures["bias.gds7_ms"]) * 1e-3, load)
-    for measured, estimate in (("pair_a_1mv.lo_if_feedthrough_dbc", "hand.pair_a_1mv_dbc"),
-                               ("matched.cg_db", "hand.cg_db")):
-        review_sim.require_close(measured, figures[measured], figures[estimate], 3.0)
+    gds = (figures["bias.gds1_ms"] + figures["bias.gds7_ms"]) * 1e-3
+    figures["bias.r_out_ohm"] = 1 / (1 / load + gds)
+    figures["closed_form.r_out_ohm"] = r_out
+    figures["closed_form.c_if_ff"] = c_if * 1e15
+    figures["closed_form.pair_a_1mv_dbc"] = closed_form_feedthrough_dbc(1e-3, amplitude, r_out, c_if)
+    figures["closed_form.cg_db"] = closed_form_gain_db(figures["bias.gm1_ms"] * 1e-3, gds, load)
+    check_closed_form(figures)
     for line in review_sim.write_figures(folder / "figures.txt", figures):
         print(line)
     return 0

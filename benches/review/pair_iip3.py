@@ -97,9 +97,9 @@ def run_point(label, corner, i_tail, gm_target=None, two_tone=False):
     a1, a3 = transfer_coefficients(sweep, ifp - ifn, FIT_SPAN)
     a1_check, a3_check = transfer_coefficients(sweep, ifp - ifn, FIT_SPAN_CHECK)
     amplitude_fit = iip3_amplitude(a1, a3)
-    gain_hand = small_signal_gain(op["gm"], op["gds"], op["rl"])
-    review_sim.require_close(f"{label} transfer slope against gm (R_L || r_o)", abs(a1), gain_hand,
-                             0.1, relative=True)
+    gain_closed_form = small_signal_gain(op["gm"], op["gds"], op["rl"])
+    review_sim.require_close(f"{label} transfer slope against gm (R_L || r_o)", abs(a1),
+                             gain_closed_form, 0.1, relative=True)
     gm_over_id = op["gm"] / op["ids"]
     figures = {
         f"{label}.i_tail_ma": op["itail"] * 1e3,
@@ -110,7 +110,7 @@ def run_point(label, corner, i_tail, gm_target=None, two_tone=False):
         f"{label}.vdrain_v": op["vdrain"],
         f"{label}.rl_ohm": op["rl"],
         f"{label}.a1": a1,
-        f"{label}.gain_hand": gain_hand,
+        f"{label}.gain_closed_form": gain_closed_form,
         f"{label}.a3": a3,
         f"{label}.iip3_dc_dbm": dbm_from_amplitude(amplitude_fit),
         f"{label}.iip3_dc_30mv_fit_dbm": dbm_from_amplitude(iip3_amplitude(a1_check, a3_check)),

@@ -1,5 +1,3 @@
-"""Wiring-capacitance balance of the differential nets in an extracted netlist."""
-
 import argparse
 import re
 import sys
@@ -73,7 +71,8 @@ def check(caps, bounds=BOUNDS_FF):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Wiring-capacitance balance of the differential nets in an extracted netlist.")
     parser.add_argument("netlist")
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,3 @@
-"""Device cells of the mixer core from the kit's Magic generators."""
-
 import argparse
 import os
 import shutil
@@ -95,7 +93,8 @@ def generate(outdir, sizes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Device cells of the mixer core from the kit's Magic generators.")
     parser.add_argument("--sizes", default=str(DEFAULT))
     parser.add_argument("--out", default="build/devices")
     args = parser.parse_args(argv)

@@ -1,5 +1,3 @@
-"""Fingers, nets and positions of the built core, read back from its GDS."""
-
 import re
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Layout report of the mixer core, measured from the built GDS."""
-
 from collections import Counter, defaultdict
 
 import klayout.db as db

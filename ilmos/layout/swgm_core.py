@@ -1,5 +1,3 @@
-"""Placement and wiring of the mixer core, from the Magic device cells."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -569,7 +567,8 @@ def shown(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Placement and wiring of the mixer core, from the Magic device cells.")
     parser.add_argument("--sizes", default=str(DEFAULT))
     parser.add_argument("--devices", default="build/devices")
     parser.add_argument("--schematic", default="build/xschem/swgm_core.spice",

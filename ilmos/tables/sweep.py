@@ -40,7 +40,7 @@ V_DS = Sweep(0.1, 1.2, 0.1)
 
 # operating-point vectors of the PSP instance, as the model names them
 OPVARS = ("gm", "gmb", "gds", "vth", "vdss", "cgg", "cgs", "cgd", "cgb", "cdb", "csb",
-          "cdd", "css", "cgsol", "cgdol", "cjs", "cjd", "lp_cgbov")
+          "cdd", "css", "cdg", "cgsol", "cgdol", "cjs", "cjd", "lp_cgbov")
 
 # COLUMNS, per um of drawn width where a quantity scales with it
 UNITS = {
@@ -48,6 +48,7 @@ UNITS = {
     "id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "vth": "V", "vdsat": "V",
     "cgg_intr": "F/um", "cgs_intr": "F/um", "cgd_intr": "F/um", "cgb_intr": "F/um",
     "cdb_intr": "F/um", "csb_intr": "F/um", "cdd_intr": "F/um", "css_intr": "F/um",
+    "cdg_intr": "F/um",     # transcapacitance, drain charge against the gate
     "cgs_ovl": "F/um", "cgd_ovl": "F/um", "cgb_ovl": "F/um",
     "cdb_junc": "F/um", "csb_junc": "F/um",
     "cdb_junc_area": "F/um2", "cdb_junc_sti": "F/um", "cdb_junc_gate": "F/um",
@@ -63,7 +64,7 @@ UNITS = {
 # finger in that form beside each swept finger gives these columns. Its DC is the same.
 POST = {"cgg": "cgg_intr_post", "cgs": "cgs_intr_post", "cgd": "cgd_intr_post",
         "cgb": "cgb_intr_post", "cdb": "cdb_intr_post", "csb": "csb_intr_post",
-        "cdd": "cdd_intr_post", "css": "css_intr_post", "cgsol": "cgs_ovl_post",
+        "cdd": "cdd_intr_post", "css": "css_intr_post", "cdg": "cdg_intr_post", "cgsol": "cgs_ovl_post",
         "cgdol": "cgd_ovl_post", "lp_cgbov": "cgb_ovl_post"}
 UNITS |= {column: "F/um" for column in POST.values()}
 COLUMNS = tuple(UNITS)
@@ -265,7 +266,7 @@ def frame(job, vectors):
             "vth": op["vth"], "vdsat": op["vdss"],
             "cgg_intr": per_um["cgg"], "cgs_intr": per_um["cgs"], "cgd_intr": per_um["cgd"],
             "cgb_intr": per_um["cgb"], "cdb_intr": per_um["cdb"], "csb_intr": per_um["csb"],
-            "cdd_intr": per_um["cdd"], "css_intr": per_um["css"],
+            "cdd_intr": per_um["cdd"], "css_intr": per_um["css"], "cdg_intr": per_um["cdg"],
             "cgs_ovl": per_um["cgsol"], "cgd_ovl": per_um["cgdol"], "cgb_ovl": cgb_ovl,
         }
         part |= {f"{prefix}_junc": per_um[side] for side, prefix in JUNCTION_SIDES}

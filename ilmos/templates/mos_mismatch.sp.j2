@@ -26,6 +26,14 @@ set wr_vecnames
 dc Vgs {{ v_gs_start }} {{ v_gs_stop }} {{ v_gs_step }}
 wrdata {{ data }}{% for index in range(count) %} i(Vid{{ index }}){% endfor %}
 
+* DRAWN W AND L OF EACH INSTANCE
+set numdgt=12
+{% for index in range(count) -%}
+let drawn_l_{{ index }} = @n.x{{ index }}.n{{ device }}[l]
+let drawn_w_{{ index }} = @n.x{{ index }}.n{{ device }}[w]
+print drawn_l_{{ index }} drawn_w_{{ index }}
+{% endfor %}
+
 quit
 .endc
 .end

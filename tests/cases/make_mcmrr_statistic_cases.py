@@ -1,5 +1,3 @@
-"""Write the two MCMRR statistic cases of tests/test_mismatch.py."""
-
 import math
 import random
 from pathlib import Path
