@@ -103,6 +103,22 @@ the tail's output conductance and the part of C_P that ties XA to ground. With a
 in Z_s the model read the narrow-transconductor fault 8 dB below its transient (design
 review F5).
 
+The gate-to-source capacitance moves only the tail node, so a C_gs mismatch alone leaks
+nothing, and the drain of each device answers more than its V_SG. With the gates at v, the
+tail node of a pair moves to v_s = v Y / (1/Z_s + Y + G_o), where Y sums the two devices'
+g_m + j omega C_gs and G_o their g_mb + g_ds, and device k sends into the IF node
+
+   i_k = (g_m,k - j omega C_dg,k) (v - v_s) - (g_o,k + j omega (C_dd,k - C_db,k)) v_s,
+
+in the magnitudes of the pMOS, with the channel's C_dg, C_dd and C_db. The pair's leak is
+the difference of the two currents over the mean g_m. A g_o in step with g_m cancels the
+G_o of the tail node, but the channel charges, which follow L rather than g_m, leak through
+the tail node's whole swing, so a draw of l leaks at another phase than a draw of the
+threshold (``mixer_mcmrr_drains``; design review F6 and F7). An .ac run of one sized pair
+device gives its g_o, C_dg and C_dd - C_db within 0.3 % of the tables, and a longer M1 in
+the core's ac bench turns the leak by 13.0 degrees against 10.8 degrees from the model
+(``tests/test_mcmrr_leak_second_simulation.py``).
+
 Sampled MCMRR
 -------------
 
@@ -112,7 +128,10 @@ tails from the Pelgrom fit of the kit's mismatch models, in the grouping of the 
 (one draw of w and l per instance). At the pair's bias a device's current moves by
 d_beta - (g_m/I_D) d_vth and its g_m by d_beta - (dg_m/dV_GS / g_m) d_vth, and the common
 source of each pair moves so that the pair's two currents add up to its tail's. The
-sample's MCMRR is the mixer-level form above, in dB. The sample's LO-to-IF feedthrough is
+sample's MCMRR is the mixer-level form above, in dB. With two phases each device also
+draws its w and l, which set its instance part through the fit's sensitivity of d_vth and
+d_beta to them and move its g_o, C_dg and C_dd - C_db through their slopes against V_SG and
+log L. The sample's LO-to-IF feedthrough is
 the difference of the two pairs' current imbalances over g_m times the RF amplitude,
 through the IF node's impedance at f_LO over its resistance at the IF.
 

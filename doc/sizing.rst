@@ -2,15 +2,15 @@ Sizing the core
 ===============
 
 ``ilmos size`` (``make size``) sizes the mixer core against the locked limits
-(``signoff/swgm_mixer.limits.toml``) and writes three files: the sizing file
-``design/swgm_core.toml``, the window report ``doc/swgm_core_window.rst`` and the sized
-instances of ``xschem/swgm_core.sch``. The layout generator and the benches read the
+(``signoff/swgm_mixer.limits.toml``) and writes the sizing file ``design/swgm_core.toml``,
+the window report (Sizing window of swgm_core) and the sized instances of
+``xschem/swgm_core.sch``. The layout generator and the benches read the
 sizing file, so the schematic, the layout and the benches always carry the same sizes.
 ``make size-check`` builds the same sizing under ``build/size/``, and signoff compares it
 with the committed files (``[[rebuilt]]``), so CI proves that the committed sizing is what
 the tool gives.
 
-The core now carries an nMOS bleed at each IF node (M7 on IFP, M8 on IFN). The bleed
+The core carries an nMOS bleed at each IF node (M7 on IFP, M8 on IFN). The bleed
 carries part of the pair current past the load, so the load can be longer for the same
 IF level. Its gate is the port VBLEED, which the bench drives until the common-mode loop
 is drawn.
@@ -44,8 +44,8 @@ The corner's process, supply and temperature come from the limits file, and the 
 figures from the tables at that process and temperature. The rppd load is measured once
 per corner by an operating point of the kit's own model at two lengths (``ilmos/rppd.py``),
 which gives R_L as a line in the length. At tt a 2 um by 3.97 um load reads 548.0 ohm
-against a hand value of 549.6 ohm from the kit's sheet and head resistance
-(``tests/test_sizing.py``, the rppd hand-value test).
+against a closed-form value of 549.6 ohm from the kit's sheet and head resistance
+(``test_rppd_at_tt_matches_its_closed_form``).
 
 * The bias law sets I_B at the corner from its tt value. A replica holds XA at VDD - V_SD3,
   so V_SD1 = VDD - V_SD3 - V_IF and V_SB1 = V_SD3. VB, VLOL and VBLEED follow from the
@@ -64,7 +64,7 @@ against a hand value of 549.6 ohm from the kit's sheet and head resistance
   diffusions in both device forms, with the first cut's wiring allowance
   (``design/wiring_allowance_first_cut.toml``, 0.266 fF per um of device width on the
   node) added to the extracted form. The gain and drop rows are held on the worse of the
-  two forms (design review F2).
+  two forms (Design review, F2).
 * IIP3 is that of the pair's differential transfer and of the IF node together. The
   input side comes from the pair's I_D(V_GS) with the tail current fixed and the common
   source free. The output side comes from the g_ds of the pair and of the bleed along the
@@ -78,8 +78,9 @@ against a hand value of 549.6 ohm from the kit's sheet and head resistance
   the taller of the quad and the loads. Its pitches were fitted to three layouts that the
   generator built with ``make layout`` and signoff passed in drc, lvs and pex (1640, 2709
   and 8967 um2: a small trial sizing, the first cut with a 12-finger bleed and a large
-  trial sizing), with a factor of 1.1 so that the model stays above each of them. On the
-  sized core it predicts 4647 um2 against 4020 um2 built (``make layout``).
+  trial sizing), with a factor of 1.1 so that the model stays above each of them. Sizing
+  window of swgm_core, Rows gives the model's figure and swgm_core layout report the built
+  one.
 * The MCMRR row is judged at tt as the mean minus 3 sigma of the per-sample dB figure
   over 40 samples. The sizing draws 100 independent sets of 40 samples from seed 1 out
   of the Pelgrom fit of the kit's own mismatch models (``make mismatch-fit``, below),
@@ -113,29 +114,18 @@ Search
 ------
 
 scipy's differential evolution searches the variables above, with the integer ones marked
-as such, from seed 1 for 30 generations of 8 times the variable count (2481 evaluations
-for each law). The cost is the smallest slack of every row and constraint, each divided
-by a scale (1 dB, 0.1 mA, 1000 um2, 20 mV, 0.05 mA), so the search raises the tightest
-margin first. Each bias law is searched on its own, and the sizing takes the law with the
-best score.
+as such, from seed 1. The window report gives the generations and the evaluation count.
+The cost is the smallest slack of every row and constraint, each divided by a scale (1 dB,
+0.1 mA, 1000 um2, 20 mV, 0.05 mA), so the search raises the tightest margin first. Each
+bias law is searched on its own, and the sizing takes the law with the best score (Sizing
+window of swgm_core, Bias laws).
 
-========= ========== ===================================
-law       best score binding constraint of its own best
-========= ========== ===================================
-fixed     0.04       gain drop at ss_hot
-1/R       -0.01      bleed headroom at ss_hot
-const g_m -0.20      conversion gain at ss_hot
-========= ========== ===================================
-
-The fixed current wins, as design review R20 expected, and it is the only law that meets
-every row with its margin once the MCMRR row is held. The MCMRR constraint moved the pair
-from L 0.15 um to 0.18 um, where the per-instance draw of L is 1.12 % of current factor
-against 1.56 % (``make mismatch-fit``), and the longer pair raised C_P from 409 to 447 fF
-(schematic form, tt, in the window reports of ``make size`` before and after).
-That lengthened tau, so the drop at ss_hot now binds (0.70 dB against 1 dB less its
-0.3 dB margin), and the 5th lowest MCMRR set sits 0.33 dB above its 31 dB. Constant g_m
-needs 2.11 mA at ss_hot and cuts the current to 0.97 mA at ff_cold, which costs IIP3
-there (window report).
+The fixed current wins (Design review, R20), and it is the only law that meets every row
+with its margin while the MCMRR row is held. The MCMRR row sets the pair length, because a
+longer pair draws less current-factor mismatch for each instance (Mismatch). The longer
+pair has a larger C_P and a longer tau, so the drop at ss_hot is the binding row (Sizing
+window of swgm_core, Rows). Constant g_m raises the current at ss_hot and cuts it at
+ff_cold, which costs IIP3 there.
 
 Mismatch
 --------
@@ -163,10 +153,9 @@ current-factor sigma of the pMOS is 2.53 % at L 0.13 um, 1.56 % at 0.15 um and 1
 L 0.18 um draws about 1.1 % where Magic's 32 fingers average it to 0.2 %. The whole fit
 takes about 15 s on four cores.
 
-The window report gives the statistic in both groupings. On the sized core the median
-set reads 38.25 dB merged and 47.47 dB per finger (extracted form), and the sets spread
-with a sigma of 3.6 to 4.1 dB. The same samples give the LO-to-IF feedthrough, and the
-report predicts the two sizing faults of the specification (design review R3 and R4).
+Sizing window of swgm_core, Mismatch gives the statistic in both groupings and the
+LO-to-IF feedthrough of the same samples, and Sizing window of swgm_core, Predicted faults
+gives the two sizing faults of the specification (Design review, R3 and R4).
 ``make mcmrr`` runs the core's MCMRR bench (``benches/core_mcmrr.sp``) on the schematic,
 with a faulted netlist if asked, and ``make mismatch-compare`` runs 200 seeds of the
 schematic and of Magic's netlist with the quasi-static gains of both pairs
@@ -175,39 +164,39 @@ schematic and of Magic's netlist with the quasi-static gains of both pairs
 Benchmark
 ---------
 
-A whole ``ilmos size`` (three laws, 7443 model evaluations, with the MCMRR sample sets)
-was timed as a process over three runs on one AMD EPYC core of this 8-core machine, with
-the process pinned to that core and other jobs on the other cores. The median wall time
-was 454 s (437.5 to 479.5 s), nearly all of it the search, about 61 ms per evaluation,
-and the peak memory 538 MiB. The 4000 mismatch samples of an evaluation take about 4 ms
-of it. Each run wrote the committed sizing file byte for byte. The search runs in one
-process, so a second core does not shorten it.
+A whole ``ilmos size`` (three laws, with the MCMRR sample sets) was timed as a process over
+three runs on one AMD EPYC core of this 8-core machine, with the process pinned to that
+core and other jobs on the other cores. The median wall time was 454 s (437.5 to 479.5 s),
+nearly all of it the search, about 61 ms per evaluation, and the peak memory 538 MiB. The
+4000 mismatch samples of an evaluation take about 4 ms of it. Each run wrote the committed
+sizing file byte for byte. The search runs in one process, so a second core does not
+shorten it.
 
 Proof
 -----
 
 ``make tran`` and ``make tran-extracted`` run the sized core at every corner with the
 bias of the sizing file, and ``make sizing-proof`` compares them with the sizing's own
-predictions in ``doc/swgm_core_proof.rst``. The gain model reads 0.69 to 0.80 dB low at
-every corner and in both netlists, and the drop model 0.19 to 0.23 dB high, so both are
-on the safe side and inside the proof's 1.5 dB. The extracted gain at ss_hot is 12.00 dB
-against the 10 dB row, with a drop of 0.49 dB. The two-tone runs (``make iip3`` and
-``make iip3-extracted`` at each corner) put the worst IIP3 at ss_hot, -2.92 dBm on the
-schematic and -2.70 dBm extracted, where the model reads -1.89 dBm. The model therefore
-reads 0.8 to 1.0 dB high at the row's worst corner, inside the sizing's 3 dB IIP3
-margin, and 1.5 to 2.5 dB low at tt and ff_cold. Every gap lies within the proof's 3 dB.
-One extracted two-tone run of 520 ns took 748 to 819 s of wall time on one core, three
-at a time, against 40 to 57 s for the schematic.
+predictions (Proof of the sized core, Gain and drop). The gain model reads low and the
+drop model high at every corner and in both netlists, so both are on the safe side. The
+two-tone runs (``make iip3`` and ``make iip3-extracted`` at each corner) put the worst IIP3
+at ss_hot, where the model reads high by less than the sizing's 3 dB IIP3 margin, and the
+model reads low at tt and ff_cold (Proof of the sized core, IIP3).
 
-The mismatch model is checked three ways. ``tests/test_mismatch_second_simulation.py``
+The mismatch model is checked four ways. ``tests/test_mismatch_second_simulation.py``
 runs 40 pMOS pairs of the kit's Monte Carlo at one bias and holds the fit's current
 mismatch within a factor of 1.5, once with one-finger instances and once with m = 32.
 ``tests/test_mismatch_netlists.py`` runs 200 seeds of the schematic and of Magic's
-netlist (``make mismatch-compare``) and holds the model's mean sample MCMRR within 3 dB
-and its imbalance sigma within a factor of 1.5 of each. ``tests/test_fault_predictions.py``
-runs the MCMRR bench with M1 30 % narrower (38.30 dB against 36.90 dB predicted) and the
-transient with the switch length doubled at tt (0.877 against 0.879 mA, 13.11 against
-11.95 dB of gain, and a drop of 0.38 against 0.77 dB). The drop model reads that fault's
+netlist (``make mismatch-compare``) and holds the two-phase model's mean sample MCMRR
+within 3 dB, its sample sigma within 0.8 dB, the statistic of the runs' sets of 40 within
+3 dB and its imbalance sigma within a factor of 1.5 of each, and it refuses the one-phase
+sigma. ``tests/test_mcmrr_leak_second_simulation.py`` checks one pair device's drain
+figures against an .ac run of the device, and the turn that a longer M1 gives the leak
+against the core's own ac bench. ``tests/test_fault_predictions.py`` runs the MCMRR bench
+with M1 30 % narrower against the schematic form's prediction (the run is in swgm_core
+mixer core, Results). It also runs the transient with the
+switch length doubled at tt (0.877 against 0.879 mA, 13.11 against 11.95 dB of gain, and a
+drop of 0.38 against 0.77 dB). The drop model reads that fault's
 drop twice as high as the transient, which is listed in ``signoff/pending``.
 
 ``tests/test_gain_proof.py`` reruns the tt schematic transient and checks the gap, and
@@ -229,12 +218,19 @@ Findings
   10 to 20 % in the curvature (``tests/test_sizing_second_simulation.py``). With it the
   same sizing read -2.47 dBm, still 1.6 dB above its two-tone run.
 * The static model of the IIP3 does not see the switching: the turn-off tail, the RF
-  swing on C_P and the LO-rate ripple on the IF node. That is the likely cause of the
-  2.6 to 3.6 dB by which it reads low at tt and ff_cold, and it is not settled.
+  swing on C_P and the LO-rate ripple on the IF node. That is the likely cause of its
+  reading low at tt and ff_cold (Proof of the sized core, IIP3), and it is not settled.
 * The MCMRR bench drives the pair's gates with the common-mode tone, so the gate-to-source
   capacitance of each pair device is not part of the tail's impedance to ground. With all
   of C_P in Z_s, (23) read the narrow-transconductor fault 8 dB below the bench
-  (design review F5). Each device now enters (23) as g_m + j omega C_gs.
-* The per-sample MCMRR of the 200-seed runs spreads with a sigma of 7.7 to 7.9 dB, not
-  the 9.6 dB of a single-phase leak, because the w and l draw moves the leak at another
-  phase (design review F6). The model keeps the single phase, so its statistic errs low.
+  (Design review, F5), so each device enters (23) as g_m + j omega C_gs.
+* A leak of one phase spreads each sample's dB figure more widely than the 200-seed runs
+  do (Design review, F6). Each pair device's drain also answers the tail node's swing
+  through g_mb + g_ds and through its channel charge, C_dg on the small V_SG and
+  C_dd - C_db on the source's swing, and the l draw moves these at another phase than the
+  g_m. The fit now reads each instance's drawn w and l and regresses its shifts on them,
+  and the two-phase model draws w and l for each device, takes the drain figures and their
+  slopes against V_SG and log L from the tables, and gives the leak of each pair from the
+  tail node's voltage divider (``mixer_mcmrr_drains`` in the equations). The search still
+  holds the row on the one-phase leak, which lies below it, until the bias step sizes the
+  core again (``ilmos:step:mcmrr_two_phase``).

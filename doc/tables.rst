@@ -2,8 +2,8 @@ Device tables
 =============
 
 Every later step of the sizing tool (equations, optimiser, LO driver, proof) reads its
-device quantities from tables swept from the PDK's own models, never from hand estimates.
-The tables hold sg13_lv_nmos and sg13_lv_pmos at every process corner of
+device quantities from tables swept from the PDK's own models, never from closed-form
+estimates. The tables hold sg13_lv_nmos and sg13_lv_pmos at every process corner of
 ``cornerMOSlv.lib`` (tt, ss, ff, sf, fs) and at -40, 27 and 125 C, 30 tables in all.
 ``make tables`` builds them under ``build/tables/``, and ``make`` and ``make test`` build
 them first.
@@ -77,6 +77,7 @@ column                               unit  meaning
                                      S/um
 ``vth``, ``vdsat``                   V     PSP ``vth`` (with body effect and DIBL) and ``vdss``
 ``cgg_intr`` ... ``css_intr``        F/um  PSP intrinsic capacitances ``cgg``, ``cgs``, ``cgd``, ``cgb``, ``cdb``, ``csb``, ``cdd``, ``css``
+``cdg_intr``                         F/um  PSP transcapacitance ``cdg``, the channel's drain charge against the gate
 ``cgs_ovl``, ``cgd_ovl``             F/um  overlaps as the model reports them (``cgsol``, ``cgdol``)
 ``cgb_ovl``                          F/um  gate-bulk overlap, the instance parameter ``lp_cgbov`` (no bias dependence)
 ``cdb_junc``, ``csb_junc``           F/um  junctions of the lone finger (``cjd``, ``cjs``)
@@ -177,10 +178,8 @@ table without the overlaps fails. The unity crossing of \|h21\| lies about 10 % 
 g_m/(2 pi C_gg) (14.38 and 5.73 GHz), because C_gd feeds the gate drive forward to the
 drain. The tables define f_T by g_m/(2 pi C_gg,total).
 
-Until this check was extended, every capacitance comparison of the tests ran under
-pytest's default absolute tolerance of 1e-12, which passes any two figures in farads.
-The printed figures had agreed, but the assertions could not fail. The tests now drop the
-absolute default (``tests/conftest.py``), and each comparison is relative.
+pytest's default absolute tolerance of 1e-12 passes any two figures in farads, so the tests
+drop it (``tests/conftest.py``) and every capacitance comparison is relative.
 
 A direct operating point at one grid point of each device gives I_D through a series
 source and g_m by a central difference over +-1 mV.
@@ -195,7 +194,7 @@ nMOS L 0.35, V_GS 0.65, V_DS 0.4, V_SB 0.15, ff,   329.748 and 329.750 uA       
 ================================================== ============================= ===============================
 
 Interpolation is checked at the 20 points of
-``tests/cases/table_interpolation_points.csv`` (hand-written, each off every grid line,
+``tests/cases/table_interpolation_points.csv`` (each chosen off every grid line,
 both devices, all five corners and three temperatures, four of them in weak inversion)
 against direct operating points (``make tables-check``, report in
 ``build/tables/interpolation.txt``). The bounds on \|table / direct - 1\| are 1.5 % for
