@@ -118,17 +118,15 @@ bench                     drives and reads
 
 ``make tran-extracted`` and ``make iip3-extracted`` run the same decks on Magic's netlist,
 and ``make tran-post-layout`` on the schematic with every finger in the kit's post-layout
-form (``pre_layout=0``, as Magic writes it, without wiring). ``VARIANT`` runs a faulted copy
-of the netlist that ``benches/variants.py`` writes (``narrow_transconductor`` or
-``long_switch``). The .ac bench uses a current drive, because a voltage drive through a
-large capacitor leaves the small imaginary part of the admittance to rounding.
+form (``pre_layout=0``, as Magic writes it). ``VARIANT`` runs a faulted copy of the netlist
+from ``benches/variants.py`` (``narrow_transconductor`` or ``long_switch``).
 
 Every window holds a whole number of periods of each tone, and the post scripts take each
-tone at its own bin after resampling on a uniform 2 ps grid. ngspice writes 9 significant
-digits, so one bin of the differential IF over N samples holds 2 ulp sqrt(2/(12 N)) of
-rounding noise. An LO tone below three times that is printed as ``below N`` (N in dBc).
-``tests/test_core_tran_post.py`` and ``tests/test_core_iip3.py`` check the post scripts on
-synthetic samples against closed-form tones, currents and edges.
+tone at its own bin after resampling on a uniform 2 ps grid. A tone under three times the
+rounding noise of the written digits prints as ``below N`` (N in dBc), and the MCMRR bench
+also bounds a common-mode tone under three times the median of the other IF bins, the
+simulator's residue. ``tests/test_core_tran_post.py``, ``tests/test_core_iip3.py`` and
+``tests/test_core_mcmrr.py`` check the post scripts on synthetic samples.
 
 ===================== =======================================================================
 figure                definition
@@ -213,8 +211,8 @@ studied. Both netlists lie far below the feedthrough that the sizing predicts un
 mismatch (Sizing window of swgm_core, Mismatch).
 
 On the matched schematic the common-mode bin of ``make mcmrr`` holds only the simulator's
-residue, so the bench prints its MCMRR as a bound. The sizing's prediction for the narrow-transconductor fault is in
-Sizing window of swgm_core, Predicted faults. ``make mismatch-compare`` takes the statistic
+residue, so the bench prints its MCMRR as a bound. The sizing's prediction for the
+narrow-transconductor fault is in Sizing window of swgm_core, Predicted faults. ``make mismatch-compare`` takes the statistic
 of the MCMRR row over simulated seeds in both groupings, and the model's figures for the
 same groupings are in Sizing window of swgm_core, Mismatch.
 
@@ -238,13 +236,9 @@ sf               14.03      13.22  0.34       0.57   1.221         1.199  0.92  
 fs               13.94      13.16  0.34       0.55   1.213         1.191  1.08        -0.41  3.10       none
 ===============  =========  =====  =========  =====  ============  =====  ==========  =====  =========  ==========
 
-No crossing fails a limit. The least gain and the greatest current are at ff_hot, and the
-greatest drop and the least IIP3 at ss_hot_res_wcs, whose IIP3 lies about 1 dB below
-ss_hot's (Proof of the sized core, IIP3). The gain model reads 0.7 to 0.9 dB low and the
-drop model 0.2 to 0.3 dB high at every crossing, as at the corners, and the IIP3 model reads
-1.1 to 1.3 dB high at the two hot crossings at 1.08 V. The search does not hold the
-crossings yet, and with the sizing's margins the model falls short at ff_hot and
-ss_hot_res_wcs (Sizing window of swgm_core, Crossings).
+No crossing fails a limit. The IIP3 at ss_hot_res_wcs lies about 1 dB below ss_hot's
+(Proof of the sized core, IIP3), and the models err as at the corners, except that the IIP3
+model reads 1.1 to 1.3 dB high at the two hot crossings at 1.08 V.
 
 Layout
 ------
@@ -272,19 +266,14 @@ the loads and the bleed row in a ring of their own.
 - Every port and the tail nets XA and XB are labelled on metal in the top cell.
 
 The device table, the moments of the quad and of the bleed row, and the bounding box are
-in swgm_core layout report, and the sizing's area model is in Sizing window of swgm_core,
-Rows. The bleed row leaves a second moment between M7 and M8, so a quadratic gradient along
-it leaves an offset between the two bleed devices. The moment tests of
-``tests/test_layout.py`` read the moments back from the built GDS, and show that a pair
-shifted as a whole passes the pair differences but not the device centroids.
+in swgm_core layout report. The bleed row leaves a second moment between M7 and M8, so a
+quadratic gradient along it leaves an offset between the two bleed devices.
 
-``make extract`` (``signoff extract``) writes Magic's netlist of the core to
-``build/extracted/swgm_core.spice``, and ``make wiring-allowance`` measures the wiring of
-the tail nodes on it into ``design/wiring_allowance.toml``. The sizing takes the first
-cut's allowance (``design/wiring_allowance_first_cut.toml``), which is about 8 % above the
-sized core's per um of device width, so the extracted form of the sizing errs on the safe
-side. ``signoff run signoff/swgm_mixer.toml --only drc,lvs,pex`` passes DRC, LVS and
-extraction of the core.
+``make extract`` (``signoff extract``) writes Magic's netlist of the core, and
+``make wiring-allowance`` measures the tail nodes' wiring on it. The sizing takes the first
+cut's allowance, about 8 % above the sized core's per um of device width, so its extracted
+form errs on the safe side. ``signoff run signoff/swgm_mixer.toml --only drc,lvs,pex``
+passes DRC, LVS and extraction of the core.
 
 Guard ring
 ~~~~~~~~~~
