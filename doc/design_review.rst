@@ -21,7 +21,7 @@ a name or a note would be.
 
    "Item", "Failing case", "Severity", "Fix, or the reason for none", "Cover"
    "R1", "In the pMOS port the slow edge (20) belongs to turn-off, and the decaying g_m of the turning-off pair overlaps the other pair, which costs 1.2 to 2 dB of gain at 1 GHz and 0.5 to 0.9 dB of the drop.", "serious", "The equation library maps each edge to its own equation, the gain model carries the turn-off tail and r_o, tau = C_P/g_m0 is a sizing constraint, and the proof measures both edges of XA.", "``test_turn_off_is_the_slow_edge`` and ``test_turn_off_tail_against_a_sampled_waveform`` in ``tests/test_equations.py``, the swapped-edge patch of ``tests/test_equation_faults.py``, ``make cg-model``. Open under ``ilmos:review:R1``. The t_0 proof, the losweep row and tau as a constraint are not built."
-   "R2", "Each sample's MCMRR in dB is a constant minus 20 log of a half-normal variable, so the row's mean minus 3 sigma over 40 samples sits about 23 dB below (23) at one sigma of mismatch.", "serious", "The sizing draws 100 sets of 40 samples from the Pelgrom fit of the kit's mismatch models and holds the row on the 5th lowest set, so the seed spread lies inside the constraint. The leak is drawn with both of its phases (F6).", "``tests/test_mismatch.py``, ``make size`` (Sizing window of swgm_core, Mismatch), ``tests/test_mismatch_netlists.py`` against the 200 seeds of ``make mismatch-compare``. Closed. The row itself is ``swgm_mixer:spec:mcmrr_db``, and the search holds it on the one-phase leak until the bias step (``ilmos:step:mcmrr_two_phase``)."
+   "R2", "Each sample's MCMRR in dB is a constant minus 20 log of a half-normal variable, so the row's mean minus 3 sigma over 40 samples sits about 23 dB below (23) at one sigma of mismatch.", "serious", "The sizing draws 100 sets of 40 samples from the Pelgrom fit of the kit's mismatch models and holds the row on the 5th lowest set, so the seed spread lies inside the constraint. The leak is drawn with both of its phases (F6).", "``tests/test_mismatch.py``, ``make size`` (Sizing window of swgm_core, Mismatch), ``tests/test_mismatch_netlists.py`` against the 200 seeds of ``make mismatch-compare``. Closed. The row itself is ``swgm_mixer:spec:mcmrr_db``, and the search holds it on the one-phase leak until the bias step (``ilmos:review:F6``)."
    "R3", "A mismatch in one pair reads 6 dB above (23) at mixer level, so M1 made 30 % narrower still meets the 30 dB row.", "serious", "The MCMRR model carries the mixer-level factor (2 for one pair, the square root of 2 for both) and predicts the faulted figure before the entry is written (Sizing window of swgm_core, Predicted faults). The fault is a predicted miss, and C_P is never raised to catch it.", "``test_mixer_level_factors`` and ``test_independent_mismatch_in_both_pairs_gives_root_two`` in ``tests/test_equations.py``, the dropped-factor patches of ``tests/test_equation_faults.py``, the bench check of F5. Open under ``ilmos:review:R3``. The ``[[fault]]`` entry, listed as a miss, is not written."
    "R4", "C_P follows the switch width, not its length, so doubling L only slows the LO slope at the gate and moves the drop by 0.1 to 0.35 dB, which a design with margin passes.", "serious", "The sizing predicts the faulted gain and drop at each corner with the replicas wired as built (Sizing window of swgm_core, Predicted faults), and the drop row misses the fault. With the bleed held at its sized level, as the benches hold it until the loop is drawn, the gain row catches it at every corner (``make tran VARIANT=long_switch``).", "``tests/test_fault_predictions.py`` at tt reads a drop of 0.38 dB against 0.77 dB predicted, a listed miss of the model (``ilmos:proof:long_switch_drop``). Open under ``ilmos:review:R4``. The ``[[fault]]`` entries are not written."
    "R5", "The Monte Carlo and the fault that reruns it have no budget line, and at the planned cost they alone fill most of the 60 minutes on 2 cores.", "serious", "MCMRR tones at 1.020 and 1.030 GHz for a 100 ns window, the cost per simulated ns measured at the first extracted run, and a budget line for every item. Windows and steps are cut first, rows, corners and samples never.", "Open under ``ilmos:review:R5``. The extracted core costs about 1.1 s of wall time per simulated ns on one core (``make tran-extracted``, 2 ps step), at which the budget does not close, and the budget lines are not drawn up."
@@ -57,9 +57,9 @@ a name or a note would be.
    "F3", "The sizing's static IIP3 model leaves out the turn-off tail, the RF swing on C_P and the LO-rate ripple on the IF node, so it reads high at ss_hot, the row's worst corner, and low at tt and ff_cold (Proof of the sized core, IIP3).", "serious", "The model integrates the tables' own g_ds column, because the slope of I_D on the 0.1 V V_DS grid gives the curvature the wrong sign. The sizing's 3 dB IIP3 margin covers the gap. No model of the switched pair is built.", "``make sizing-proof``, ``tests/test_iip3_proof.py``, ``tests/test_sizing_second_simulation.py``. Closed at this sizing."
    "F4", "Both tails are off around each LO crossing, so the mean tail current falls as f_LO rises, and with one bleed level for both LO frequencies the IF level follows until the bleed leaves saturation.", "serious", "The sizing takes the mean tail current along the LO edge and gives VBLEED for 1 and 0.5 GHz, and the transient bench applies each at its own frequency, as the common-mode loop will (R14).", "``make tran`` and ``make tran-extracted`` (Proof of the sized core, Gain and drop). Closed for the benches."
    "F5", "The common-mode input drives the pair's gates, so the current through each pair device's C_gs is not lost to ground, and (23) with all of C_P in Z_s reads the MCMRR several dB too harsh.", "serious", "Each device enters (23) as g_m + j omega C_gs, and Z_s keeps the tail's output conductance and the rest of C_P.", "``tests/test_fault_predictions.py`` holds the narrow-transconductor prediction within 3 dB of ``make mcmrr`` on the faulted schematic at tt without mismatch. Closed."
-   "F6", "The half-normal argument of R2 takes the leak as one Gaussian of fixed phase, with a sample sigma of 9.3 to 9.6 dB, while the 200 seeds of ``make mismatch-compare`` give 7.7 to 7.9 dB. Each pair device's drain also answers the tail node's swing through g_mb + g_ds and its channel charge (C_dg, C_dd - C_db), which the l draw moves at another phase than g_m, so a one-phase model puts the row's statistic 7 to 10 dB low.", "minor", "The mismatch fit reads each instance's drawn w and l and regresses its shifts on them, the tables carry C_dg, and the two-phase leak takes each device's g_m, g_o, C_dg and C_dd - C_db with their slopes against V_SG and log L (Sizing window of swgm_core, Mismatch). Its sample mean reads 1.2 to 1.8 dB and its set statistic 0.3 to 0.7 dB above the runs (``tests/test_mismatch_netlists.py``), which the row's 1 dB model margin covers.", "``tests/test_mismatch_netlists.py`` (sample sigma within 0.8 dB and the statistic of the sets within 3 dB of the 200 seeds, and the one-phase sigma refused), ``tests/test_mcmrr_leak_second_simulation.py`` (one device's drain by .ac, and the turn of an l draw's leak in the core's ac bench). Closed. The search moves onto it under ``ilmos:step:mcmrr_two_phase``."
+   "F6", "The half-normal argument of R2 takes the leak as one Gaussian of fixed phase, with a sample sigma of 9.3 to 9.6 dB (Sizing window of swgm_core, Mismatch, one phase), while the 200 seeds of ``make mismatch-compare`` give 7.7 to 7.9 dB. Each pair device's drain also answers the tail node's swing through g_mb + g_ds and its channel charge (C_dg, C_dd - C_db), which the l draw moves at another phase than g_m, so a one-phase model puts the row's statistic 7 to 10 dB low.", "minor", "The mismatch fit reads each instance's drawn w and l and regresses its shifts on them, the tables carry C_dg, and the two-phase leak takes each device's g_m, g_o, C_dg and C_dd - C_db with their slopes against V_SG and log L (Sizing window of swgm_core, Mismatch). Its sample mean reads 1.2 to 1.8 dB and its set statistic 0.3 to 0.7 dB above the runs (``tests/test_mismatch_netlists.py``), which the row's 1 dB model margin covers.", "``tests/test_mismatch_netlists.py`` (sample sigma within 0.8 dB and the statistic of the sets within 3 dB of the 200 seeds, and the one-phase sigma refused), ``tests/test_mcmrr_leak_second_simulation.py`` (one device's drain by .ac, and the turn of an l draw's leak in the core's ac bench). Open under ``ilmos:review:F6`` until the bias step's re-size holds the row on the two-phase leak."
    "F7", "The mixer-level (23) puts each device's C_gs into the leak's numerator as g_m + j omega C_gs, so a device of another width reads a leak from its C_gs alone. A C_gs mismatch only moves the tail node and leaks nothing, which the core's ac bench shows exactly.", "minor", "The two-phase leak takes the difference of the g_m and of the drain figures only, and C_gs enters the tail node's admittance. The narrow-transconductor prediction moves closer to ``make mcmrr``.", "``test_a_gate_capacitance_mismatch_alone_leaks_nothing`` in ``tests/test_mismatch.py``, ``tests/test_fault_predictions.py``. Closed."
-   "F8", "The proof covers only the three corners, and the crossings of process, temperature, supply and rppd reach lower IIP3 and gain than their corners. The core schematic's worst IIP3 is at ss_hot_res_wcs, below ss_hot's, and with the sizing's margins the model falls short of IIP3 and bleed headroom at ff_hot and ss_hot_res_wcs.", "serious", "The window report checks every row at six crossings beside the corners (Sizing window of swgm_core, Crossings), and ``make crossings`` runs the core schematic at each (swgm_core mixer core, Crossings). No crossing fails a limit. The bias step's re-size holds the crossings with their margins.", "``tests/test_crossing_study.py``, ``make crossings``. Open under ``ilmos:step:crossings_held`` and, for the blocks not drawn, ``ilmos:study:crossings``."
+   "F8", "The proof covers only the three corners, and the crossings of process, temperature, supply and rppd reach lower IIP3 and gain than their corners. The core schematic's worst IIP3 is at ss_hot_res_wcs, below ss_hot's, and with the sizing's margins the model falls short of IIP3 and bleed headroom at ff_hot and ss_hot_res_wcs.", "serious", "The window report checks every row at six crossings beside the corners (Sizing window of swgm_core, Crossings), and ``make crossings`` runs the core schematic at each (swgm_core mixer core, Crossings). No crossing fails a limit. The bias step's re-size holds the crossings with their margins.", "``tests/test_crossing_study.py``, ``make crossings``. Open under ``ilmos:review:F8`` and, for the blocks not drawn, ``ilmos:study:crossings``."
    "P1", "The quad rows cancel only the first moment of each pair, and M1 and M2, like M4 and M5, differ in their second moment.", "serious", "Rows M1 M2 M4 M5 M5 M4 M2 M1 over M2 M1 M5 M4 M4 M5 M1 M2, whose pairs have equal first and second moments and share one centroid.", "``test_built_quad_cancels_first_and_second_moments`` and ``test_first_cut_row_order_leaves_a_second_moment`` in ``tests/test_layout.py``."
    "P2", "The N-well ring is the only tie of the well and carries the tails' VDD.", "serious", "The tails take VDD from their own Metal3 bar over an N-well tie strip, a strip between the quad's rows ties its well, and the ring meets VDD at one point.", "``test_faulted_layout_still_builds`` in ``tests/test_fault_patches.py``."
    "P3", "Removing the ring also removes the supply path, so checks other than the rule script catch the guard-ring fault.", "minor", "As P2.", "``signoff run signoff/swgm_mixer.toml --only drc,lvs`` passes on the faulted copy, and ``make ringcheck`` fails on it."

@@ -233,4 +233,4 @@ Findings
   slopes against V_SG and log L from the tables, and gives the leak of each pair from the
   tail node's voltage divider (``mixer_mcmrr_drains`` in the equations). The search still
   holds the row on the one-phase leak, which lies below it, until the bias step sizes the
-  core again (``ilmos:step:mcmrr_two_phase``).
+  core again (``ilmos:review:F6``).

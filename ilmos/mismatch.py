@@ -227,33 +227,27 @@ class DeviceFit:
     sigma_wl: tuple = ()    # nm, sigma of the w and of the l draw
     sensitivity: tuple = () # per length, d(d_vth, d_beta)/d(dw, dl) in V/nm and 1/nm
 
+    def log_lengths(self, l_um):
+        """The fit's lengths and a length inside them, as logs."""
+        lengths = np.log(self.lengths)
+        target = math.log(l_um)
+        if not lengths[0] - 1e-9 <= target <= lengths[-1] + 1e-9:
+            raise MismatchError(f"L = {l_um:g} um lies outside the fit's lengths "
+                                f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
+        return lengths, target
+
     def draw_sensitivity(self, l_um):
         """The sensitivity at a length, linear in log L between the fit's lengths."""
         if len(self.sensitivity) != len(self.lengths):
             raise MismatchError("the fit holds no sensitivity to the w and l draw")
-        lengths = np.log(self.lengths)
-        target = math.log(l_um)
-        if not lengths[0] - 1e-9 <= target <= lengths[-1] + 1e-9:
-            raise MismatchError(f"L = {l_um:g} um lies outside the fit's lengths "
-                                f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
+        lengths, target = self.log_lengths(l_um)
         table = np.array(self.sensitivity)
         return np.array([[np.interp(target, lengths, table[:, row, column]) for column in (0, 1)]
                          for row in (0, 1)])
 
-    def drawn(self, l_um, shifts):
-        """(dw, dl) in nm behind per-instance (d_vth, d_beta) shifts, along the last axis."""
-        sensitivity = self.draw_sensitivity(l_um)
-        if abs(np.linalg.det(sensitivity)) < 1e-12 * np.abs(sensitivity).max() ** 2:
-            raise MismatchError(f"the w and l draws at L = {l_um:g} um move d_vth and d_beta alike")
-        return np.asarray(shifts) @ np.linalg.inv(sensitivity).T
-
     def per_instance(self, l_um):
         """Q at a length, log-interpolated in sigma and linear in the correlation."""
-        lengths = np.log(self.lengths)
-        target = math.log(l_um)
-        if not lengths[0] - 1e-9 <= target <= lengths[-1] + 1e-9:
-            raise MismatchError(f"L = {l_um:g} um lies outside the fit's lengths "
-                                f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
+        lengths, target = self.log_lengths(l_um)
         q = np.array(self.q)
         sigma = np.sqrt(np.clip(q[:, [0, 1], [0, 1]], 1e-30, None))
         rho = np.clip(q[:, 0, 1] / (sigma[:, 0] * sigma[:, 1]), -1, 1)
@@ -655,12 +649,11 @@ def drain_response(bias, g, shifts_all, drawn, widths):
     device's g_m in S, its V_SG move and its drawn w and l. The beta draw moves the
     currents and not the charge."""
     drain = bias.drain
+    commons = [common_shift(bias, shifts_all[..., first, :], shifts_all[..., first + 1, :],
+                            shifts_all[..., 4 + first // 2, :], widths[first:first + 2]) for first in (0, 2)]
     outputs = ([], [], [])
     for index, width in enumerate(widths):
-        first = index - index % 2
-        common = common_shift(bias, shifts_all[..., first, :], shifts_all[..., first + 1, :],
-                              shifts_all[..., 4 + index // 2, :], widths[first:first + 2])
-        gate = -(shifts_all[..., index, 0] - common)
+        gate = -(shifts_all[..., index, 0] - commons[index // 2])
         length = drawn[..., index, 1] * 1e-3 / drain.l_um
         area = drawn[..., index, 0] * 1e-3 / (drain.finger_w_um * width)
         relative = [1 + slope_v * gate + slope_l * length for slope_v, slope_l in zip(drain.slopes_v, drain.slopes_l)]

@@ -336,6 +336,7 @@ class Point:
     c_if_ff: float          # one IF node with the bench's load
     c_gs_ff: float          # one pair device, gate to source, in the extracted form
     c_gs_schematic_ff: float
+    v_sg1: float = 0.0      # V, pair device
     headroom: dict = field(default_factory=dict)   # device: V_DS - V_DSsat - swing - margin
 
     @property
@@ -527,7 +528,8 @@ def evaluate_corner(lookup, candidate, corner, i_b, load, widths, wiring_per_um)
         cg_drop_db=cg["low"] - cg["main"],
         iip3_dbm=iip3, iip3_input_dbm=iip3_input, swing_v=swing, pair_gm_id=pair["gm_id"],
         pair_gm_slope=slope, tail_gm_id=tail["gm_id"], tail_gds_ms=tail_gds * 1e3, c_if_ff=c_if * 1e15,
-        c_gs_ff=c_gs["extracted"] * 1e15, c_gs_schematic_ff=c_gs["schematic"] * 1e15, headroom=headroom)
+        c_gs_ff=c_gs["extracted"] * 1e15, c_gs_schematic_ff=c_gs["schematic"] * 1e15, v_sg1=pair["v_gs"],
+        headroom=headroom)
 
 
 # AREA
@@ -557,7 +559,7 @@ def core_area_um2(candidate):
 # The common-mode input drives the pair's gates, so each device's gate-to-source
 # capacitance joins its g_m and only the rest of C_P ties the tail node to ground.
 
-def drain_response(lookup, corner, candidate, v_sd1, v_gs, step=0.005):
+def pair_drain(lookup, corner, candidate, v_sd1, v_gs, step=0.005):
     """mismatch.Drain of one pair device in each form, at a gate voltage: g_o, the channel's
     drain charges, and the slopes of their logs against V_SG and against log L at fixed
     voltages, from the tables."""
@@ -602,7 +604,7 @@ def drain_response(lookup, corner, candidate, v_sd1, v_gs, step=0.005):
 def core_bias(point, form, pair=None, drains=None):
     """The tt operating point as the mismatch samples need it. pair replaces the pair
     device's own figures, for a fault that moves its current density, and drains adds
-    what the two-phase leak needs (drain_charge and the pair's length)."""
+    what the two-phase leak needs (pair_drain in each form)."""
     c_p = point.c_p_ff if form == "extracted" else point.c_p_schematic_ff
     c_gs = point.c_gs_ff if form == "extracted" else point.c_gs_schematic_ff
     ground = (c_p - 2 * c_gs) * 1e-15
@@ -769,14 +771,10 @@ class Model:
                 for form in equations.FORMS}
 
     def drains(self, candidate, point, v_gs=None):
-        """drain_response at a Point, at the pair's own gate voltage unless one is given."""
+        """pair_drain at a Point, at the pair's own V_SG unless another is given."""
         corner = next(corner for corner in self.spec.corners if corner.name == point.corner)
-        v_sd1 = point.v_xa - point.v_if
-        if v_gs is None:
-            curve = self.lookup.curve(PMOS, corner.process, corner.temperature, candidate.pair_l_um,
-                                      candidate.v_sd3, v_sd1)
-            v_gs = self.lookup.gate_for_current(curve, point.i_b_ma * 1e-3 / 2 / candidate.pair_w_um)["v_gs"]
-        return drain_response(self.lookup, corner, candidate, v_sd1, v_gs)
+        return pair_drain(self.lookup, corner, candidate, point.v_xa - point.v_if,
+                          point.v_sg1 if v_gs is None else v_gs)
 
     def mcmrr_held(self, candidate, point):
         return min(held_statistic(samples.statistics())

@@ -34,9 +34,7 @@ def sized(tmp_path_factory):
     model = sizing.load_model(sizing.read_limits(), TABLES, tmp_path_factory.mktemp("size"))
     candidate, law, _ = sizing.read_sizing(design.DEFAULT)
     point = model.evaluate(candidate, law).points[CORNER]
-    curve = model.lookup.curve(sizing.PMOS, "tt", 27, candidate.pair_l_um, candidate.v_sd3, point.v_xa - point.v_if)
-    v_gs = model.lookup.gate_for_current(curve, point.i_b_ma * 1e-3 / 2 / candidate.pair_w_um)["v_gs"]
-    return model, candidate, point, v_gs
+    return model, candidate, point, point.v_sg1
 
 
 # ONE PAIR DEVICE
@@ -79,7 +77,7 @@ def device_run(folder, candidate, point, v_gs, l_um, common):
     return (figures["drain_re"], figures["drain_im"] / omega - figures["@n.x0.nsg13_lv_pmos[cgdol]"])
 
 
-def test_drain_response_against_one_device(sized, tmp_path):
+def test_pair_drain_against_one_device(sized, tmp_path):
     model, candidate, point, v_gs = sized
     drain = model.drains(candidate, point)["schematic"]
     runs = {(l_um, common): device_run(tmp_path / f"{l_um}_{common}", candidate, point, v_gs, l_um, common)
