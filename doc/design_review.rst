@@ -34,7 +34,7 @@ a name or a note would be.
    "R12", "A reset replaces both tail edges. The turning-on tail must lift C_P from VRST before the pair conducts, a dead time t_d = C_P (V_XA,on - V_RST)/I_B of 88 to 150 ps that costs up to 1 dB at 1 GHz.", "serious", "Reset-aware edges and t_d in the equation library and the gain model, and the reset width and VRST as sizing variables once a reset is drawn.", "The library's part is in ``tests/test_equations.py`` (``test_dead_time_closed_form``, ``test_reset_turn_off_becomes_equation_twenty_without_reset``, ``test_dead_time_and_instant_shorten_one_pulse``, ``test_weak_reset_tail_is_the_hyperbolic_tail``). Closed, because the sized core has no reset (Proof of the sized core, Gain and drop). Reopened if a later step draws a reset."
    "R13", "Each off phase moves about C_P x 0.4 V into the reset's return node, tenths of a mA at 1 GHz, which lifts a follower-fed VB until M3 leaves saturation.", "serious", "A reset returns to its own rail VRST with a sinking stage and decoupling, and losweep prints the VRST shift.", "Closed, because the sized core has no reset (Proof of the sized core, Gain and drop). Reopened if a later step draws a reset."
    "R14", "The IF level moves with f_LO because the mean tail current does, and a bleed doubles the move, so the iip3 swing can push the bleed out of saturation (F4).", "serious", "A common-mode loop sets the bleed while the LO runs, and the bleed's V_DS is checked at 1 GHz under the iip3 swing at ss_hot and ff_cold. Until the loop is drawn the benches apply the sizing's bleed level for each LO frequency.", "IF levels of the proof runs (Proof of the sized core, Gain and drop). Open under ``ilmos:review:R14``. The common-mode loop and the bleed V_DS figure are not built."
-   "R15", "The bleed's 1/f noise reaches the IF directly and is not in (16).", "minor", "Its 1/f term joins (16) with the nMOS Kf of ``make kf-fit``, and its gate area is sized for a stated share of the flicker-corner row.", "``test_bleed_adds_its_own_flicker`` and ``test_corner_without_bleed_is_equation_nineteen`` in ``tests/test_equations.py``. Open under ``ilmos:review:R15``. The bleed's gate area is not sized for its share of the row."
+   "R15", "The bleed's 1/f noise reaches the IF directly and is not in (16).", "minor", "Its 1/f term joins (16) with the nMOS Kf of ``make kf-fit``, and its gate area is sized for a stated share of the flicker-corner row.", "``test_bleed_adds_its_own_flicker`` and ``test_corner_without_bleed_is_equation_nineteen`` in ``tests/test_equations.py``. Open under ``ilmos:review:R15``. The bleed's gate area is not sized for its share of the row. The pair's own 1/f noise, not the bleed, sets the static corner."
    "R16", "Once r_o carries more of the IF conductance, g_m R_L no longer sets the gain alone, and a constant-gm bias holds the gain less flat.", "minor", "The window check takes the pair's and the bleed's g_ds across R_L at each corner.", "``make size`` (Sizing window of swgm_core, Operating points) and the proof runs (Proof of the sized core, Gain and drop). Closed."
    "R17", "The charge that M3 supplies during a reset's dead time raises the core current at 1 GHz by up to 0.15 mA.", "minor", "The core-current row is budgeted at 1 GHz and ss_hot, and the sizing holds it on the DC tail current with 0.35 mA left for the bias branches (Sizing window of swgm_core, Rows).", "Mean core current at 1 GHz of the proof runs (Proof of the sized core, Gain and drop). Open under ``ilmos:review:R17``. The core_current_ma row is not in signoff."
    "R18", "An nMOS reset toward a VRST near the pair's cut-off (about 0.8 V) has too little V_GS to conduct at tt and at ss, -40 C, 1.08 V (Review studies, Reset drive).", "serious", "A reset is an sg13_lv_pmos from XA to VRST, gated by the opposite phase's full-swing inverter output, and it must bring XA within 50 mV of VRST within a quarter of the LO period at the slow and cold crossing.", "Review studies, Reset drive. Closed, because the sized core has no reset (Proof of the sized core, Gain and drop). Reopened if a later step draws a reset."

@@ -199,6 +199,9 @@ wall time, schematic and extracted, 4 jobs (s)      10.7, 48.3                  
 
 The worst corner of every row is ss_hot. These are core benches with ideal bias and LO, so
 the rows of the limits file stay on the pending list until the mixer's own benches exist.
+The static flicker corner of the drawn core fails its stretch row, because with one tail
+held on the pair's own 1/f noise reaches the IF unswitched and sets the corner, not the
+bleed.
 The gain model reads low and the drop model high at every corner and in both netlists, and
 the IIP3 model reads high at ss_hot only, where the sizing holds its 3 dB margin.
 ``tests/test_gain_proof.py`` reruns the tt schematic transient, checks its gap against the
@@ -305,7 +308,7 @@ Not run
   sizing holds rests on the model alone.
 - The bias (reference, VB replica, VLOL restore), the LO driver, the common-mode loop and
   the tail reset, none of which is drawn.
-- Noise, the flicker corner and the start-up bench.
+- The noise benches and the start-up bench.
 - The t_0 proof. The benches time the XA edges between other levels than equations (20)
   and (22), so the two are not compared.
 - ``make tran-step``, ``make mcmrr`` and ``make core-ac`` at ss_hot and ff_cold.
