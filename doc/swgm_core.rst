@@ -199,13 +199,13 @@ wall time, schematic and extracted, 4 jobs (s)      10.7, 48.3                  
 
 The worst corner of every row is ss_hot. These are core benches with ideal bias and LO, so
 the rows of the limits file stay on the pending list until the mixer's own benches exist.
-The static flicker corner of the drawn core fails its stretch row, because with one tail
-held on the pair's own 1/f noise reaches the IF unswitched and sets the corner, not the
-bleed.
 The gain model reads low and the drop model high at every corner and in both netlists, and
 the IIP3 model reads high at ss_hot only, where the sizing holds its 3 dB margin.
 ``tests/test_gain_proof.py`` reruns the tt schematic transient, checks its gap against the
 proof's bound and pins C_P, tau and the model's gain and drop at the committed sizing.
+
+The drawn core fails the stretch row of the static flicker corner, which is set by the
+pair's own 1/f noise reaching the IF unswitched while one tail is held on, not by the bleed.
 
 The post-layout form takes the gate fringe off C_P, because the kit expects the extraction
 to carry it, and the wiring of the extracted core puts back about as much (Design review,
